@@ -1,0 +1,51 @@
+# Tekal build
+
+PYTHON ?= python3.11
+VENV := .venv
+STAMP := $(VENV)/.installed
+TEKAL := $(VENV)/bin/tekal
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+export PDK := ihp-sg13g2
+
+CELLS := tgate capunit caparray
+BENCHES := switch
+
+.PHONY: all netlists benches layout gds signoff test characterise clean
+
+all: netlists benches gds
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlists: $(STAMP)
+	$(TEKAL) netlist $(CELLS)
+
+benches: $(STAMP)
+	$(TEKAL) bench $(BENCHES)
+
+layout: $(STAMP)
+	for cell in $(CELLS); do $(TEKAL) layout $$cell || exit 1; done
+
+gds: layout
+	mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  echo "magic: $$cell"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl < /dev/null > $$cell.magic.log 2>&1) || { tail -n 20 build/layout/$$cell.magic.log; exit 1; }; \
+	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; tail -n 20 build/layout/$$cell.magic.log; exit 1; }; \
+	done
+
+signoff: netlists benches gds
+	signoff run signoff/modulator.toml
+	signoff run signoff/bandgap.toml
+
+test: $(STAMP) netlists benches
+	$(VENV)/bin/pytest
+
+characterise: netlists benches gds
+	$(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Layout generators that write Magic Tcl for IHP SG13G2."""

@@ -1,0 +1,31 @@
+# Cell layout dispatch
+
+import importlib
+from pathlib import Path
+
+from tekal.errors import TekalError
+from tekal.layout.magic import KIT
+from tekal.spec import read_toml
+
+SIZES = {"tgate": "tgate", "capunit": "capunit", "caparray": "capunit"}
+
+
+def write_cell(cell, design, out, kit=KIT):
+    """Write build/layout/<cell>.tcl from the sizes in design/, or fail and write nothing."""
+    if kit != KIT:
+        raise TekalError(f"kit '{kit}' is not supported; the layout generators draw for {KIT} only")
+    if cell not in SIZES:
+        raise TekalError(f"no layout generator for cell '{cell}'")
+    sizes = read_toml(Path(design) / f"{SIZES[cell]}.toml")
+    generator = importlib.import_module(f"tekal.layout.{cell}")
+    out = Path(out)
+    try:
+        script = generator.build(sizes, out / "devices")
+    except (KeyError, TypeError, ValueError) as error:
+        raise TekalError(f"{Path(design) / (SIZES[cell] + '.toml')}: sizes missing or garbled ({error!r})") from None
+    text = script.finish(f"../gds/{cell}.gds")
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{cell}.tcl"
+    path.write_text(text)
+    print(f"wrote {path}")
+    return path

@@ -1,0 +1,224 @@
+# Magic Tcl writer
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tekal.errors import TekalError
+
+KIT = "ihp-sg13g2"
+GRID = 0.005
+MAGIC_UNITS = 0.005
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TekalError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    if not path.is_file():
+        raise TekalError(f"{path}: the kit's Magic rc file is missing")
+    return path
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if self.x2 < self.x1 or self.y2 < self.y1:
+            raise ValueError(f"inverted rectangle {self}")
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def contains(self, x, y):
+        return self.x1 <= x <= self.x2 and self.y1 <= y <= self.y2
+
+    def touches(self, other):
+        return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
+
+    def tcl(self):
+        return " ".join(f"{snap(value):g}" for value in (self.x1, self.y1, self.x2, self.y2))
+
+
+@dataclass
+class DeviceView:
+    """A generated device cell, in its own coordinates (microns)."""
+
+    gencell: str
+    parameters: str
+    bbox: Rect
+    layers: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+
+    def rects(self, layer):
+        return self.layers.get(layer, [])
+
+    def merged(self, layers, seed):
+        """The union box of every rectangle on the layers that connects to the seed box."""
+        pool = [rect for layer in layers for rect in self.rects(layer)]
+        box, grown = seed, True
+        taken = set()
+        while grown:
+            grown = False
+            for index, rect in enumerate(pool):
+                if index not in taken and rect.touches(box):
+                    box, grown = box.union(rect), True
+                    taken.add(index)
+        return box
+
+    def terminal(self, name, layers):
+        """The box of a terminal on the given layers, grown from the contact under its label."""
+        if name not in self.labels:
+            raise TekalError(f"{self.gencell}: the generated device has no terminal {name}")
+        layer, x, y = self.labels[name]
+        seeds = [rect for candidate in layers for rect in self.rects(candidate) if rect.contains(x, y)]
+        if not seeds:
+            raise TekalError(f"{self.gencell}: terminal {name} has no {'/'.join(layers)} under its label")
+        return self.merged(layers, seeds[0])
+
+
+def parse_mag(text):
+    """Read the rectangles, labels and fixed box of a Magic .mag file."""
+    scale = None
+    layers, labels, bbox = {}, {}, None
+    layer = None
+    for line in text.splitlines():
+        if match := re.fullmatch(r"magscale (\d+) (\d+)", line):
+            scale = 0.01 * int(match[1]) / int(match[2])
+        elif match := re.fullmatch(r"<< (\w+) >>", line):
+            layer = match[1]
+        elif line.startswith("rect ") and layer not in (None, "checkpaint", "labels", "properties"):
+            numbers = [int(word) for word in line.split()[1:5]]
+            layers.setdefault(layer, []).append(Rect(*(number * scale for number in numbers)))
+        elif line.startswith("rlabel "):
+            words = line.split()
+            labels[words[-1]] = (words[1], int(words[2]) * scale, int(words[3]) * scale)
+        elif line.startswith("string FIXED_BBOX"):
+            numbers = [int(word) for word in line.split()[2:6]]
+            bbox = Rect(*(number * scale for number in numbers))
+    if scale is None or bbox is None or not layers:
+        raise TekalError("the generated device view could not be read (no magscale, FIXED_BBOX or geometry)")
+    return layers, labels, bbox
+
+
+def probe(gencell, parameters, cache):
+    """Generate one device with the kit's generator in Magic and read back its geometry."""
+    key = hashlib.sha1(f"{gencell} {parameters}".encode()).hexdigest()[:12]
+    folder = Path(cache) / key
+    found = sorted(folder.glob("*.mag")) if folder.is_dir() else []
+    views = [path for path in found if path.name != "probe.mag"]
+    if not views:
+        if shutil.which("magic") is None:
+            raise TekalError("magic is not on PATH")
+        folder.mkdir(parents=True, exist_ok=True)
+        script = folder / "probe.tcl"
+        script.write_text("\n".join([
+            "drc off",
+            "load probe -silent",
+            "box 0 0 0 0",
+            f"magic::gencell sg13g2::{gencell} device {parameters}",
+            "writeall force",
+            "quit -noprompt",
+            "",
+        ]))
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "probe.tcl"],
+                              cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+        (folder / "probe.log").write_text(done.stdout + done.stderr)
+        views = [path for path in sorted(folder.glob("*.mag")) if path.name != "probe.mag"]
+        if done.returncode != 0 or len(views) != 1:
+            raise TekalError(f"Magic could not generate {gencell} {parameters}; see {folder / 'probe.log'}")
+    layers, labels, bbox = parse_mag(views[0].read_text())
+    return DeviceView(gencell, parameters, bbox, layers, labels)
+
+
+@dataclass
+class Placed:
+    """A device instance whose fixed box has its lower-left corner at (x, y)."""
+
+    view: DeviceView
+    name: str
+    x: float
+    y: float
+
+    @property
+    def dx(self):
+        return self.x - self.view.bbox.x1
+
+    @property
+    def dy(self):
+        return self.y - self.view.bbox.y1
+
+    @property
+    def bbox(self):
+        return self.view.bbox.moved(self.dx, self.dy)
+
+    def terminal(self, name, layers):
+        return self.view.terminal(name, layers).moved(self.dx, self.dy)
+
+    def rects(self, layer):
+        return [rect.moved(self.dx, self.dy) for rect in self.view.rects(layer)]
+
+
+class Script:
+    """A Magic Tcl script that builds one cell and writes its GDS."""
+
+    def __init__(self, cell, title):
+        self.cell = cell
+        self.lines = [f"# {title}", f"# Written by `tekal layout {cell}`; rerun it rather than editing this file.", "",
+                      "drc off", f"load {cell} -silent"]
+        self.ports = []
+
+    def comment(self, text):
+        self.lines += ["", f"# {text}"]
+
+    def place(self, view, name, x, y):
+        x, y = snap(x), snap(y)
+        self.lines += [f"box {x:g} {y:g} {x:g} {y:g}", f"magic::gencell sg13g2::{view.gencell} {name} {view.parameters}"]
+        return Placed(view, name, x, y)
+
+    def paint(self, layer, rect):
+        self.lines += [f"box {rect.tcl()}", f"paint {layer}"]
+
+    def port(self, name, layer, rect):
+        self.ports.append(name)
+        self.lines += [f"box {rect.tcl()}", f"label {name} c {layer}", f"port make {len(self.ports)}"]
+
+    def finish(self, gds):
+        self.lines += ["", "# Write the GDS", "select top cell", f"gds write {gds}", "quit -noprompt", ""]
+        return "\n".join(self.lines)

@@ -1,0 +1,75 @@
+# Transmission-gate layout
+
+from tekal.layout.magic import Rect, Script, probe
+
+GAP = 2.0
+STRAP = 0.3
+CLEAR = 0.6
+
+
+def mos_parameters(width, length):
+    return f"w {width:g} l {length:g} nf 1 guard 1"
+
+
+def build(sizes, cache):
+    """Write the Tcl of the tgate cell at the input switch's size."""
+    role = sizes["input"]
+    nmos = probe("sg13_hv_nmos", mos_parameters(role["w_n_um"], role["l_n_um"]), cache)
+    pmos = probe("sg13_hv_pmos", mos_parameters(role["w_p_um"], role["l_p_um"]), cache)
+    script = Script("tgate", "Transmission-gate switch")
+
+    # Place both devices, centres level
+    script.comment("Place the NMOS and the PMOS")
+    mn = script.place(nmos, "mn", 0.0, -nmos.bbox.height / 2)
+    mp = script.place(pmos, "mp", mn.bbox.x2 + GAP, -pmos.bbox.height / 2)
+
+    metal2 = ["via1", "metal2"]
+    ring_n = mn.terminal("B", ["hvpsubdiffcont", "metal1"])
+    ring_p = mp.terminal("B", ["hvnsubdiffcont", "metal1"])
+    bottom = min(ring_n.y1, ring_p.y1) - CLEAR
+    top = max(ring_n.y2, ring_p.y2) + CLEAR
+
+    # Join the drains on Metal3 below the devices (port A)
+    script.comment("Join the drains on Metal3 below the devices")
+    drain_n, drain_p = mn.terminal("D", metal2), mp.terminal("D", metal2)
+    for drain in (drain_n, drain_p):
+        script.paint("via2", Rect(drain.x1, drain.y1, drain.x2, drain.y1 + 0.4))
+        script.paint("metal3", Rect(drain.x1 - 0.05, bottom, drain.x2 + 0.05, drain.y1 + 0.45))
+    strap_a = Rect(drain_n.x1 - 0.05, bottom - STRAP, drain_p.x2 + 0.05, bottom)
+    script.paint("metal3", strap_a)
+
+    # Join the sources on Metal3 (port B)
+    script.comment("Join the sources on Metal3")
+    source_n, source_p = mn.terminal("S", metal2), mp.terminal("S", metal2)
+    middle = 0.0
+    for source in (source_n, source_p):
+        script.paint("via2", Rect(source.x1, middle - 0.2, source.x2, middle + 0.2))
+    strap_b = Rect(source_n.x1 - 0.05, middle - 0.25, source_p.x2 + 0.05, middle + 0.25)
+    script.paint("metal3", strap_b)
+
+    # Bring the gates up above the rings (ports CLK and CLKB)
+    script.comment("Bring the gates up above the rings")
+    gates = {}
+    for device, port in ((mn, "CLK"), (mp, "CLKB")):
+        contacts = sorted((rect for rect in device.rects("via1") if rect.contains(device.bbox.cx, rect.cy)
+                           and abs(rect.cy - device.bbox.cy) > 0.1), key=lambda rect: rect.cy)
+        upper, lower = device.view.merged(["via1", "metal2"], contacts[-1].moved(-device.dx, -device.dy)).moved(device.dx, device.dy), contacts[0]
+        gates[port] = Rect(upper.x1, upper.y1, upper.x2, top + STRAP)
+        script.paint("metal2", gates[port])
+
+        # Grow the lower gate contact past the Metal2 minimum area
+        script.paint("metal2", Rect(upper.x1, lower.y1 - 0.45, upper.x2, lower.y2))
+
+    # Label the supply rings on Metal1
+    script.comment("Label the ports on metal")
+    tap_n = mn.view.terminal("B", ["hvpsubdiffcont"]).moved(mn.dx, mn.dy)
+    tap_p = mp.view.terminal("B", ["hvnsubdiffcont"]).moved(mp.dx, mp.dy)
+    script.paint("metal1", tap_n)
+    script.paint("metal1", tap_p)
+    script.port("A", "metal3", strap_a)
+    script.port("B", "metal3", strap_b)
+    for port, gate in gates.items():
+        script.port(port, "metal2", Rect(gate.x1, top, gate.x2, top + STRAP))
+    script.port("VDD", "metal1", tap_p)
+    script.port("VSS", "metal1", tap_n)
+    return script

@@ -1,0 +1,39 @@
+# Specification files
+
+import tomllib
+from pathlib import Path
+
+from tekal.errors import TekalError
+
+LIMITS = Path("signoff/modulator.limits.toml")
+
+
+def read_toml(path):
+    """Read a TOML file, failing with a clear message when it is missing or not TOML."""
+    path = Path(path)
+    if not path.is_file():
+        raise TekalError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TekalError(f"{path}: not a TOML file ({error})") from None
+
+
+def limits(path=LIMITS):
+    return read_toml(path)
+
+
+def row(limits_data, name):
+    """The locked specification row of that name."""
+    for entry in limits_data.get("spec", []):
+        if entry.get("name") == name:
+            return entry
+    raise TekalError(f"the locked limits have no row '{name}'")
+
+
+def corner(limits_data, name):
+    """The locked corner of that name."""
+    for entry in limits_data.get("corner", []):
+        if entry.get("name") == name:
+            return entry
+    raise TekalError(f"the locked limits have no corner '{name}'")
