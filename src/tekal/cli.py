@@ -10,11 +10,16 @@ LAYOUT_CELLS = ("tgate", "capunit", "caparray")
 
 
 def _size(args):
-    if args.cell != "switch":
-        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch' is")
-    from tekal.sizing import switch
+    if args.cell == "capunit":
+        from tekal.sizing import capunit
 
-    switch.main(Path(args.spec), Path(args.out) if args.out else None)
+        capunit.main(Path(args.spec), Path(args.out) if args.out else None)
+    elif args.cell == "switch":
+        from tekal.sizing import switch
+
+        switch.main(Path(args.spec), Path(args.out) if args.out else None)
+    else:
+        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch' and 'capunit' are")
 
 
 def _layout(args):
@@ -44,9 +49,9 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     size = commands.add_parser("size", help="size a cell from the specification")
-    size.add_argument("cell", choices=["switch", "ota", "preamp", "latch", "bandgap"])
+    size.add_argument("cell", choices=["switch", "capunit", "ota", "preamp", "latch", "bandgap"])
     size.add_argument("--spec", default="spec/modulator.toml")
-    size.add_argument("--out", default=None, help="output file (default design/tgate.toml)")
+    size.add_argument("--out", default=None, help="output file (default design/<cell>.toml)")
     size.set_defaults(run=_size)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl script of a cell")

@@ -1,5 +1,6 @@
 # Transmission-gate layout
 
+from tekal.errors import TekalError
 from tekal.layout.magic import Rect, Script, probe
 
 GAP = 2.0
@@ -11,11 +12,21 @@ def mos_parameters(width, length):
     return f"w {width:g} l {length:g} nf 1 guard 1"
 
 
+def dimension(table, key, least, most):
+    """A device dimension in microns, checked against the generator's range."""
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= most:
+        raise TekalError(f"{key} = {value!r} is not a number from {least} to {most} um")
+    return float(value)
+
+
 def build(sizes, cache):
     """Write the Tcl of the tgate cell at the input switch's size."""
     role = sizes["input"]
-    nmos = probe("sg13_hv_nmos", mos_parameters(role["w_n_um"], role["l_n_um"]), cache)
-    pmos = probe("sg13_hv_pmos", mos_parameters(role["w_p_um"], role["l_p_um"]), cache)
+    w_n, l_n = dimension(role, "w_n_um", 0.15, 50.0), dimension(role, "l_n_um", 0.45, 10.0)
+    w_p, l_p = dimension(role, "w_p_um", 0.15, 50.0), dimension(role, "l_p_um", 0.4, 10.0)
+    nmos = probe("sg13_hv_nmos", mos_parameters(w_n, l_n), cache)
+    pmos = probe("sg13_hv_pmos", mos_parameters(w_p, l_p), cache)
     script = Script("tgate", "Transmission-gate switch")
 
     # Place both devices, centres level

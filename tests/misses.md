@@ -1,0 +1,6 @@
+# Listed misses
+
+Each test case below fails for a known reason and stays in the suite as a strict xfail until it passes.
+
+| Test | Reason |
+|---|---|
