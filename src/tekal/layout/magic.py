@@ -115,7 +115,8 @@ class DeviceView:
 
 def parse_mag(text):
     """Read the rectangles, labels and fixed box of a Magic .mag file."""
-    scale = None
+    # A view without magscale is in lambda, 0.01 um on this kit
+    scale = 0.01
     layers, labels, bbox = {}, {}, None
     layer = None
     for line in text.splitlines():
@@ -132,8 +133,8 @@ def parse_mag(text):
         elif line.startswith("string FIXED_BBOX"):
             numbers = [int(word) for word in line.split()[2:6]]
             bbox = Rect(*(number * scale for number in numbers))
-    if scale is None or bbox is None or not layers:
-        raise TekalError("the generated device view could not be read (no magscale, FIXED_BBOX or geometry)")
+    if bbox is None or not layers:
+        raise TekalError("the generated device view could not be read (no FIXED_BBOX or no geometry)")
     return layers, labels, bbox
 
 
