@@ -41,7 +41,7 @@ signoff: netlists benches gds
 	signoff run signoff/modulator.toml
 	signoff run signoff/bandgap.toml
 
-test: $(STAMP) netlists benches
+test: $(STAMP)
 	$(VENV)/bin/pytest
 
 characterise: netlists benches gds

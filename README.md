@@ -1,0 +1,39 @@
+# Tekal
+
+Tekal sizes, lays out and signs off switched-capacitor delta-sigma blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a fully differential first-order modulator, built after the worked design in the thesis "Concept and design of a high-voltage delta-sigma ADC in a 0.35 um BCD process for automotive applications". This release holds the transmission-gate switch (`tgate`), the capacitor unit (`capunit`) and the integrator's capacitor array (`caparray`), drawn and signed off.
+
+## Getting started
+
+Two commands cover the project. Each creates `.venv` and installs the package on first use.
+
+```
+make signoff    # build every schematic, bench and layout, then run signoff on every configuration
+make test       # run the tests
+```
+
+The user guide is `docs/guide.md`, the datasheet is `docs/datasheet.md`, and `docs/design-review.md` tracks the findings of the plan's review.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows at every corner |
+| ngspice 45 | benches, run by `signoff` and by the tests |
+| Magic 8.3 | device generators and GDS, from the Tcl that `tekal layout` writes |
+| netgen, KLayout | LVS and DRC inside `signoff` |
+| Python 3.11 | the `tekal` package (numpy, scipy, jinja2, spicelib, pytest) |
+
+The kit must be in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs and runs both commands.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names every row, cell, bench and fault that is not built or not met yet. CI prints that list and `tests/misses.md`.
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `tekal size switch` | `design/tgate.toml`, the switch sizes and predicted peak on-resistance |
+| `tekal size capunit` | `design/capunit.toml`, the 50 fF unit |
+| `tekal netlist CELL...` (`make netlists`) | `cells/CELL.spice` from `cells/CELL.spice.j2` and the sizes |
+| `tekal bench NAME...` (`make benches`) | `build/benches/NAME.sp` from `benches/NAME.sp.j2` |
+| `tekal layout CELL` (`make gds`) | `build/layout/CELL.tcl`, which Magic turns into `build/gds/CELL.gds` |
+| `make characterise` | the switch bench at every locked corner with `signoff sim`, into `build/characterise/` |

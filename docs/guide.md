@@ -1,0 +1,38 @@
+# User guide
+
+Tekal takes a cell from the specification to a signed-off layout in five steps: size it, render its schematic, draw it, check it, and characterise it. Every step reads plain files and writes plain files, so you can look at each result before going on, and `signoff` does all the judging.
+
+## From specification to sizes
+
+The design inputs are in `spec/modulator.toml` (sampling rate, OSR, input range, capacitor unit, switch sizing rule). The limits are the specification's and sit in the locked `signoff/modulator.limits.toml`, which the project copies unchanged and never edits. `tekal size` reads its targets from these two files and writes `design/<cell>.toml`, which records the sizes and the figures it predicts.
+
+```
+tekal size capunit    # design/capunit.toml
+tekal size switch     # design/tgate.toml
+```
+
+The capacitor unit is a square cap_cmim of 50 fF. Its side comes from the kit's area and fringe capacitance, read from the kit's model files at the typical corner.
+
+The transmission gates are sized at the slow corner (ss, 2.7 V, 125 C), where their on-resistance is highest. The settling row allows 45 ns for the integrator output to settle to 2^-16 of its final value, that is ln(2^16) = 11.1 time constants (thesis, eq. 2.74). The switches in a charging path may take `tau_share` of that time constant, and the OTA keeps the rest. `tekal size switch` widens each gate, with the PMOS at `p_to_n` times the NMOS width, until the series on-resistance at its peak across the input range, times the capacitor it charges, meets that share. The peak comes from a long-channel model whose slow-corner parameters are given in `spec/modulator.toml`. The `switch` bench checks the prediction against ngspice, and a test holds the two within 30 %.
+
+## Schematics and benches
+
+`make netlists` renders `cells/<cell>.spice` from the template `cells/<cell>.spice.j2` and the sizes, so a schematic never disagrees with `design/`. Edit the template or rerun `tekal size`, never the rendered file. `make benches` renders the bench decks into `build/benches/`.
+
+## Layout
+
+`tekal layout <cell>` writes `build/layout/<cell>.tcl`, a Magic script that calls the kit's device generators, paints the wiring and labels every port on metal in the top cell. To place wires exactly, the writer first generates each device once in Magic and reads its geometry back. `make gds` runs the scripts and writes `build/gds/<cell>.gds`. A missing or garbled sizes file, or a kit other than ihp-sg13g2, stops the command with a message and no script.
+
+| Cell | Devices | Wiring |
+|---|---|---|
+| `tgate` | one sg13_hv_nmos and one sg13_hv_pmos, each in its own guard ring | drains joined on Metal3 below the devices, sources on Metal3 across the middle, gates brought up on Metal2 |
+| `capunit` | one 50 fF cap_cmim | top plate on TopMetal1, bottom plate on Metal5 |
+| `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides |
+
+## Sign-off
+
+`make signoff` builds everything and runs `signoff run` on `signoff/modulator.toml` and `signoff/bandgap.toml`. While you work on a layout, `signoff run signoff/modulator.toml --only drawn` runs DRC, LVS and extraction in seconds. Only a last line of `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, and each such row says why it is open. When nothing fails under a row any more, remove it, because signoff fails a row that covers nothing.
+
+## Characterisation
+
+Benches that no specification row uses run from `make characterise`, which calls `signoff sim` at every locked corner and writes a CSV and a Markdown table into `build/characterise/`. The datasheet takes its figures from there and names the run.
