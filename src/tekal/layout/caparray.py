@@ -1,0 +1,161 @@
+# Integrator capacitor array layout
+
+from tekal.layout.capunit import unit_parameters
+from tekal.layout.magic import Rect, Script, probe
+
+# One side's 4 x 4 block, bottom row first (R = C_ref, I = C_in, T = C_int)
+PATTERN = ("RTTT", "TIRT", "TRIT", "TTTR")
+ROLES = {"R": "CREF", "I": "CIN", "T": "CINT"}
+COUNTS = {"CIN": 2, "CREF": 4, "CINT": 10}
+SIDES = ("P", "N")
+ROWS, COLUMNS = 6, 10
+PORTS = [f"{role}{side}_{plate}" for side in SIDES for role in ("CIN", "CREF", "CINT") for plate in "TB"] + ["VSS"]
+
+CHANNEL = 5.0
+ROW_GAP = 0.38
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.25
+CUT = 0.2
+TOP_CUT = 0.62
+ENCLOSURE = 0.1
+OVERLAP = 0.5
+STUB = 0.6
+STUB_RISE = 1.6
+BUS_GAP = 1.0
+BUS_PITCH = 0.8
+BUS_WIDTH = 0.4
+BUS_OVERHANG = 0.3
+
+# Keep the first track 1.7 um into its channel, so that its 1.64 um TopMetal1
+# landing stays the TopMetal1 space (1.64 um) away from the left neighbour's top plate.
+TRACK_FIRST = 1.7
+TOP_WIDTH = 1.64
+TOP_INSET = 0.7
+BRIDGE_TOP = 2.0
+BRIDGE_BOTTOM = 3.0
+
+
+def floorplan():
+    """Map (row, column) of the whole array to (side, role), with side None for a dummy."""
+    plan = {}
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            plan[row, column] = (None, "DUM")
+    for row, line in enumerate(PATTERN):
+        for index, letter in enumerate(line):
+            role = ROLES[letter]
+            plan[row + 1, index + 1] = ("P", role)
+            plan[row + 1, 2 * len(line) - index] = ("N", role)
+    return plan
+
+
+def origin(row, column, size):
+    """The lower-left corner of a unit's fixed box; every column but the first has a channel on its left."""
+    return column * (size + CHANNEL), row * (size + ROW_GAP)
+
+
+def cut(x, y, side=CUT):
+    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def build(sizes, cache):
+    """Write the Tcl of the caparray cell: both sides' C_in, C_ref and C_int in a dummy ring."""
+    view = probe("cap_cmim", unit_parameters(sizes["unit"]), cache)
+    size = view.bbox.width
+    script = Script("caparray", "Integrator capacitor array")
+    plan = floorplan()
+
+    # Place the units
+    script.comment("Place the units, dummies included")
+    units = {}
+    for (row, column), (side, role) in sorted(plan.items()):
+        x, y = origin(row, column, size)
+        name = f"d_{row}_{column}" if side is None else f"c_{role.lower()}{side.lower()}_{row}_{column}"
+        units[row, column] = script.place(view, name, x, y)
+
+    def plates(row, column):
+        unit = units[row, column]
+        return unit.terminal("C1", ["mimcapcontact"]), unit.terminal("C2", ["metal5"])
+
+    # Assign tracks in each active column's channel
+    tracks = {}
+    for column in range(1, COLUMNS - 1):
+        nets = set()
+        for row in range(ROWS):
+            side, role = plan[row, column]
+            if side is not None:
+                nets |= {f"{role}{side}_T", f"{role}{side}_B"}
+        left = units[0, column].bbox.x1 - CHANNEL
+        for index, net in enumerate(sorted(nets, key=PORTS.index)):
+            tracks[column, net] = left + TRACK_FIRST + index * TRACK_PITCH
+
+    # Bring each active unit's plates into its channel
+    script.comment("Bring the plates out on stubs and drop them to Metal4")
+    reach = {}
+    for (row, column), (side, role) in sorted(plan.items()):
+        if side is None:
+            continue
+        top, plate = plates(row, column)
+        top_net, bottom_net = f"{role}{side}_T", f"{role}{side}_B"
+        top_x, bottom_x = tracks[column, top_net], tracks[column, bottom_net]
+
+        # Drop the top plate through TopVia1, then Via4 just below it
+        drop_y = top.y2 - TOP_INSET - TOP_WIDTH / 2
+        via_y = drop_y - TOP_CUT / 2 - CUT / 2 - 0.2
+        script.paint("metal6", Rect(top_x - TOP_WIDTH / 2, drop_y - TOP_WIDTH / 2, top.x1 + OVERLAP, drop_y + TOP_WIDTH / 2))
+        script.paint("metal5", Rect(top_x - TOP_CUT / 2, via_y - CUT / 2 - ENCLOSURE, top_x + TOP_CUT / 2, drop_y + TOP_CUT / 2))
+        script.paint("via5", cut(top_x, drop_y, TOP_CUT))
+        script.paint("via4", cut(top_x, via_y))
+        reach[column, top_net] = max(reach.get((column, top_net), via_y), via_y)
+
+        # Drop the bottom plate through Via4
+        stub_y = plate.y1 + STUB_RISE + STUB / 2
+        script.paint("metal5", Rect(bottom_x - CUT / 2 - ENCLOSURE, stub_y - STUB / 2, plate.x1 + OVERLAP, stub_y + STUB / 2))
+        script.paint("via4", cut(bottom_x, stub_y))
+        reach[column, bottom_net] = max(reach.get((column, bottom_net), stub_y), stub_y)
+
+    # Run the tracks down to one Metal3 bus per net
+    script.comment("Run the Metal4 tracks down to the Metal3 buses")
+    floor = min(unit.bbox.y1 for unit in units.values())
+    buses = {}
+    for index, net in enumerate(PORTS[:-1]):
+        centre = floor - BUS_GAP - BUS_WIDTH / 2 - index * BUS_PITCH
+        xs = [x for (column, name), x in tracks.items() if name == net]
+        buses[net] = Rect(min(xs) - BUS_OVERHANG, centre - BUS_WIDTH / 2, max(xs) + BUS_OVERHANG, centre + BUS_WIDTH / 2)
+    for (column, net), x in sorted(tracks.items()):
+        bus = buses[net]
+        script.paint("metal4", Rect(x - TRACK_WIDTH / 2, bus.y1, x + TRACK_WIDTH / 2, reach[column, net] + CUT / 2 + ENCLOSURE))
+        script.paint("via3", cut(x, bus.cy))
+    for net, bus in buses.items():
+        script.paint("metal3", bus)
+
+    # Bridge the dummy ring on Metal5 and TopMetal1
+    script.comment("Bridge the dummy ring plates on Metal5 and TopMetal1")
+    pairs = [((row, column), (row, column + 1)) for row in (0, ROWS - 1) for column in range(COLUMNS - 1)]
+    pairs += [((row, column), (row + 1, column)) for column in (0, COLUMNS - 1) for row in range(ROWS - 1)]
+    for first, second in pairs:
+        (top_a, plate_a), (top_b, plate_b) = plates(*first), plates(*second)
+        if first[0] == second[0]:
+            script.paint("metal5", Rect(plate_a.x2 - OVERLAP, plate_a.cy - BRIDGE_BOTTOM / 2,
+                                        plate_b.x1 + OVERLAP, plate_a.cy + BRIDGE_BOTTOM / 2))
+            script.paint("metal6", Rect(top_a.x2 - OVERLAP, top_a.cy - BRIDGE_TOP / 2,
+                                        top_b.x1 + OVERLAP, top_a.cy + BRIDGE_TOP / 2))
+        else:
+            script.paint("metal5", Rect(plate_a.cx - BRIDGE_BOTTOM / 2, plate_a.y2 - OVERLAP,
+                                        plate_a.cx + BRIDGE_BOTTOM / 2, plate_b.y1 + OVERLAP))
+            script.paint("metal6", Rect(top_a.cx - BRIDGE_TOP / 2, top_a.y2 - OVERLAP,
+                                        top_a.cx + BRIDGE_TOP / 2, top_b.y1 + OVERLAP))
+
+    # Join the ring's two plates in the top-left gap
+    script.comment("Join the ring's plates with a TopVia1")
+    (top_a, plate_a), (top_b, plate_b) = plates(ROWS - 1, 0), plates(ROWS - 1, 1)
+    join_x, join_y = (plate_a.x2 + plate_b.x1) / 2, plate_a.cy
+    script.paint("via5", cut(join_x, join_y, TOP_CUT))
+    ring = Rect(plate_a.x2, join_y + TOP_CUT, plate_b.x1, join_y + BRIDGE_BOTTOM / 2)
+
+    # Label the ports
+    script.comment("Label the ports on metal")
+    for net in PORTS[:-1]:
+        script.port(net, "metal3", buses[net])
+    script.port("VSS", "metal5", ring)
+    return script
