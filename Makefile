@@ -3,7 +3,8 @@
 PYTHON ?= python3.11
 VENV := .venv
 STAMP := $(VENV)/.installed
-TEKAL := $(VENV)/bin/tekal
+# Run the sources of this tree, also in a copy whose venv points elsewhere
+TEKAL := PYTHONPATH=src $(VENV)/bin/python -m tekal.cli
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 

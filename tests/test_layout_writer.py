@@ -39,7 +39,7 @@ def test_tgate_script_is_written(tmp_path, capsys):
 @pytest.mark.parametrize("case, text, message", [
     ("missing", None, "no such file"),
     ("not TOML", "[input\nw_n_um = = 2", "not a TOML file"),
-    ("key missing", "[input]\nw_n_um = 2.0\n", "sizes missing or garbled"),
+    ("key missing", "[input]\nw_n_um = 2.0\n", "l_n_um = None"),
     ("text width", GOOD.replace("w_n_um = 2.0", 'w_n_um = "wide"'), "is not a number"),
     ("width just below the generator's minimum", GOOD.replace("w_n_um = 2.0", "w_n_um = 0.14"), "is not a number"),
     ("length just below the minimum", GOOD.replace("l_n_um = 0.45", "l_n_um = 0.44"), "is not a number"),
@@ -76,3 +76,23 @@ def test_mag_reader_scales():
     layers, labels, bbox = magic.parse_mag("magscale 1 2\n" + text)
     assert bbox.width == pytest.approx(1.0)
     assert labels["C2"] == ("metal5", 0.0, 0.0)
+
+
+@pytest.mark.parametrize("cell", ["capunit", "caparray"])
+@pytest.mark.parametrize("case, text, message", [
+    ("missing", None, "no such file"),
+    ("no unit table", "[units]\nw_um = 5.72\nl_um = 5.72\n", "no [unit] table"),
+    ("side just below the generator's minimum", "[unit]\nw_um = 1.99\nl_um = 5.72\n", "w_um = 1.99"),
+    ("side just above the generator's maximum", "[unit]\nw_um = 5.72\nl_um = 30.01\n", "l_um = 30.01"),
+])
+def test_bad_unit_fails_and_writes_nothing(tmp_path, capsys, cell, case, text, message):
+    print(f"{cell}: bad unit sizes: {case}")
+    design = tmp_path / "design"
+    design.mkdir()
+    if text is not None:
+        (design / "capunit.toml").write_text(text)
+    out = tmp_path / "layout"
+    status = cli.main(["layout", cell, "--design", str(design), "--out", str(out)])
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not (out / f"{cell}.tcl").exists()

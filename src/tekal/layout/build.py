@@ -21,8 +21,8 @@ def write_cell(cell, design, out, kit=KIT):
     out = Path(out)
     try:
         script = generator.build(sizes, out / "devices")
-    except (KeyError, TypeError, ValueError) as error:
-        raise TekalError(f"{Path(design) / (SIZES[cell] + '.toml')}: sizes missing or garbled ({error!r})") from None
+    except TekalError as error:
+        raise TekalError(f"{Path(design) / (SIZES[cell] + '.toml')}: {error}") from None
     text = script.finish(f"../gds/{cell}.gds")
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{cell}.tcl"

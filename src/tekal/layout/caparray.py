@@ -60,7 +60,7 @@ def cut(x, y, side=CUT):
 
 def build(sizes, cache):
     """Write the Tcl of the caparray cell: both sides' C_in, C_ref and C_int in a dummy ring."""
-    view = probe("cap_cmim", unit_parameters(sizes["unit"]), cache)
+    view = probe("cap_cmim", unit_parameters(sizes), cache)
     size = view.bbox.width
     script = Script("caparray", "Integrator capacitor array")
     plan = floorplan()

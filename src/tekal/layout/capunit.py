@@ -1,17 +1,18 @@
 # Unit capacitor layout
 
-from tekal.layout.magic import Rect, Script, probe
+from tekal.layout.magic import Rect, Script, dimension, probe, size_table
 
 TOP_PLATE = ["mimcapcontact"]
 
 
-def unit_parameters(unit):
-    return f"w {unit['w_um']:g} l {unit['l_um']:g}"
+def unit_parameters(sizes):
+    unit = size_table(sizes, "unit")
+    return f"w {dimension(unit, 'w_um', 2.0, 30.0):g} l {dimension(unit, 'l_um', 2.0, 30.0):g}"
 
 
 def build(sizes, cache):
     """Write the Tcl of the capunit cell, one MIM unit from design/capunit.toml."""
-    view = probe("cap_cmim", unit_parameters(sizes["unit"]), cache)
+    view = probe("cap_cmim", unit_parameters(sizes), cache)
     script = Script("capunit", "Unit MIM capacitor")
 
     # Place the unit at the origin

@@ -25,6 +25,22 @@ def magicrc():
     return path
 
 
+def size_table(sizes, name):
+    """One table of a sizes file, or a clear error."""
+    table = sizes.get(name)
+    if not isinstance(table, dict):
+        raise TekalError(f"the sizes have no [{name}] table")
+    return table
+
+
+def dimension(table, key, least, most):
+    """A device dimension in microns, checked against the generator's range."""
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= most:
+        raise TekalError(f"{key} = {value!r} is not a number from {least} to {most} um")
+    return float(value)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 

@@ -1,7 +1,6 @@
 # Transmission-gate layout
 
-from tekal.errors import TekalError
-from tekal.layout.magic import Rect, Script, probe
+from tekal.layout.magic import Rect, Script, dimension, probe, size_table
 
 GAP = 2.0
 STRAP = 0.3
@@ -12,17 +11,10 @@ def mos_parameters(width, length):
     return f"w {width:g} l {length:g} nf 1 guard 1"
 
 
-def dimension(table, key, least, most):
-    """A device dimension in microns, checked against the generator's range."""
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= most:
-        raise TekalError(f"{key} = {value!r} is not a number from {least} to {most} um")
-    return float(value)
-
 
 def build(sizes, cache):
     """Write the Tcl of the tgate cell at the input switch's size."""
-    role = sizes["input"]
+    role = size_table(sizes, "input")
     w_n, l_n = dimension(role, "w_n_um", 0.15, 50.0), dimension(role, "l_n_um", 0.45, 10.0)
     w_p, l_p = dimension(role, "w_p_um", 0.15, 50.0), dimension(role, "l_p_um", 0.4, 10.0)
     nmos = probe("sg13_hv_nmos", mos_parameters(w_n, l_n), cache)
