@@ -46,7 +46,7 @@ test: $(STAMP)
 	$(VENV)/bin/pytest
 
 characterise: netlists benches gds
-	$(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
 
 clean:
 	rm -rf build

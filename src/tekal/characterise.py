@@ -1,0 +1,138 @@
+# Bench characterisation across corners
+
+import argparse
+import csv
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from tekal import ngspice
+from tekal.errors import TekalError
+from tekal.spec import read_toml
+
+OUT = Path("build/characterise")
+MINUTES = 30
+
+
+def corners(config):
+    """The corners of a signoff configuration and of the files that it includes, in order."""
+    found, seen = [], set()
+
+    def visit(path):
+        path = Path(path)
+        if path.resolve() in seen:
+            return
+        seen.add(path.resolve())
+        data = read_toml(path)
+        included = data.get("include", [])
+        for other in [included] if isinstance(included, str) else included:
+            visit(other)
+        found.extend(data.get("corner", []))
+
+    visit(config)
+    names = [corner.get("name") for corner in found]
+    if not names:
+        raise TekalError(f"{config} and the files that it includes name no corner")
+    if len(set(names)) != len(names) or not all(isinstance(name, str) and name for name in names):
+        raise TekalError(f"{config}: the corner names are not unique names")
+    return found
+
+
+def run_corner(config, bench, corner, folder, schematic=False):
+    """(figures, seconds, fault) of one signoff sim run; fault is empty when the run printed its figures."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)] + ["--schematic"] * schematic
+    started = time.monotonic()
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        return {}, time.monotonic() - started, f"signoff had not finished after {MINUTES} minutes"
+    seconds = time.monotonic() - started
+    output = (done.stdout + done.stderr).strip().split("\n")
+
+    # Read the figures from the ngspice log that signoff keeps for the run
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
+    figures, fault = {}, ""
+    if len(logs) != 1:
+        fault = f"signoff left {len(logs)} run logs of {bench}, not one"
+    else:
+        try:
+            figures = ngspice.figures(logs[0].read_text(errors="replace"), str(logs[0]))
+        except TekalError as error:
+            fault = str(error)
+    if done.returncode != 0:
+        said = next((line for line in output if line.startswith((f"{bench} {corner}:", "SIGNOFF ERROR"))), output[-1])
+        fault = f"signoff sim exited with {done.returncode}: {said.strip()[:200]}"
+    return figures, seconds, fault
+
+
+def write_tables(out, bench, rows):
+    """Write <bench>.csv and <bench>.md with one row for each corner run so far."""
+    names = list(dict.fromkeys(name for row in rows for name in row["figures"]))
+    out.mkdir(parents=True, exist_ok=True)
+    csv_path, md_path = out / f"{bench}.csv", out / f"{bench}.md"
+    with open(csv_path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "process", "vdd_v", "temp_c", *names, "seconds", "status"])
+        for row in rows:
+            corner = row["corner"]
+            writer.writerow([corner["name"], corner.get("process", ""), corner.get("vdd", ""), corner.get("temp", ""),
+                             *(row["figures"].get(name, "") for name in names), f"{row['seconds']:.2f}", row["fault"] or "ok"])
+
+    lines = [f"# Bench {bench} across corners", "", "| Corner | " + " | ".join(names) + " | Seconds | Status |",
+             "|---" * (len(names) + 3) + "|"]
+    for row in rows:
+        values = [f"{row['figures'][name]:.5g}" if name in row["figures"] else "" for name in names]
+        status = "failed" if row["fault"] else "ok"
+        lines.append(f"| {row['corner']['name']} | " + " | ".join(values) + f" | {row['seconds']:.1f} | {status} |")
+    failed = [row for row in rows if row["fault"]]
+    if failed:
+        lines += ["", "Failed runs:", ""] + [f"- {row['corner']['name']}: {row['fault'].replace('|', '/')}" for row in failed]
+    md_path.write_text("\n".join(lines) + "\n")
+    return csv_path, md_path
+
+
+def characterise(config, bench, out=OUT, schematic=False):
+    """Run the bench at every corner, one at a time, and return the rows; a failed corner has a fault."""
+    if not shutil.which("signoff"):
+        raise TekalError("signoff is not on the PATH")
+    config, out = Path(config), Path(out)
+    every = corners(config)
+    print(f"characterise {bench}: {len(every)} corners from {config}")
+    rows = []
+    for index, corner in enumerate(every, 1):
+        folder = out / bench / corner["name"]
+        figures, seconds, fault = run_corner(config, bench, corner["name"], folder, schematic)
+        if not figures and not fault:
+            fault = "the run printed no figure"
+        rows.append({"corner": corner, "figures": figures, "seconds": seconds, "fault": fault})
+        shown = ", ".join(f"{name}={value:.5g}" for name, value in figures.items())
+        print(f"[{index}/{len(every)}] {corner['name']}: {seconds:.1f} s, " + (f"FAILED: {fault}" if fault else shown), flush=True)
+        write_tables(out, bench, rows)
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tekal.characterise", description="Run a bench at every corner of a signoff configuration.")
+    parser.add_argument("config")
+    parser.add_argument("bench")
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics even where a layout exists")
+    args = parser.parse_args(argv)
+    try:
+        rows = characterise(args.config, args.bench, Path(args.out), args.schematic)
+    except TekalError as error:
+        print(f"tekal: {error}", file=sys.stderr)
+        return 2
+    failed = [row["corner"]["name"] for row in rows if row["fault"]]
+    print(f"wrote {Path(args.out) / args.bench}.csv and .md")
+    if failed:
+        print(f"{len(failed)} of {len(rows)} corners failed: {', '.join(failed)}")
+        return 1
+    print(f"all {len(rows)} corners ran")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
