@@ -24,7 +24,7 @@ Chold s 0 {{ switch.capacitor_ff }}f
 * Sweep the input across the signal range
 dc vin 0 2.5 {{ step_v }}
 let ron = {{ drop_v }} / (-i(vdrop))
-wrdata ron.txt ron
+write ron.raw ron
 let ron_peak_ohm = vecmax(ron)
 * Mask the inputs off the peak, which needs a sweep from 0 V up
 let v_peak_v = vecmax((ron ge ron_peak_ohm) * v(a))

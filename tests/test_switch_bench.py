@@ -57,13 +57,13 @@ def test_bad_curves_fail(voltages, resistances, message):
 
 
 def test_garbled_curve_file_fails(tmp_path):
-    print("a wrdata file with a broken line must fail")
-    path = tmp_path / "ron.txt"
-    path.write_text(" 0.0 1200.0\n 0.005 12Warning\n")
-    with pytest.raises(TekalError, match="not two numbers"):
+    print("a raw file cut short, or one without the ron vector, must fail")
+    path = tmp_path / "ron.raw"
+    path.write_text("Title: switch\nDate: today\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\n")
+    with pytest.raises(TekalError, match="not an ngspice raw file"):
         read_curve(path)
     with pytest.raises(TekalError, match="no such file"):
-        read_curve(tmp_path / "absent.txt")
+        read_curve(tmp_path / "absent.raw")
 
 
 # Deck rendering
@@ -111,7 +111,7 @@ def test_picker_agrees_with_the_deck(tmp_path):
     print(found)
 
     # Pick the peak again from the swept curve
-    ron_peak, v_peak = peak(*read_curve(tmp_path / "run" / "ron.txt"))
+    ron_peak, v_peak = peak(*read_curve(tmp_path / "run" / "ron.raw"))
     print(f"picker: {ron_peak:.1f} ohm at {v_peak:.3f} V")
     assert ron_peak == pytest.approx(found["ron_peak_ohm"], rel=1e-6)
     assert v_peak == pytest.approx(found["v_peak_v"], abs=1e-6)

@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+from spicelib import RawRead
+
 from tekal.errors import TekalError
 
 
@@ -26,19 +28,14 @@ def peak(voltages, resistances):
 
 
 def read_curve(path):
-    """(voltages, resistances) from the two columns that ngspice's wrdata writes."""
+    """(voltages, resistances) from the raw file that the switch bench writes with 'write ron.raw ron'."""
     path = Path(path)
     if not path.is_file():
         raise TekalError(f"{path}: no such file")
-    voltages, resistances = [], []
-    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            voltage, resistance = map(float, words)
-        except ValueError:
-            raise TekalError(f"{path}, line {number}: {line.strip()[:60]!r} is not two numbers") from None
-        voltages.append(voltage)
-        resistances.append(resistance)
+    try:
+        raw = RawRead(str(path), verbose=False)
+        voltages = list(raw.get_trace("v(v-sweep)").get_wave())
+        resistances = list(raw.get_trace("ron").get_wave())
+    except Exception as error:
+        raise TekalError(f"{path}: not an ngspice raw file with the sweep and ron ({error})") from None
     return voltages, resistances
