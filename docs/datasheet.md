@@ -2,7 +2,7 @@
 
 The cells below are the first central cells of the first-order modulator. Each is drawn from the kit's device generators and signed off for DRC, LVS and extraction. The modulator's specification rows are judged once the integrator and comparator exist, so no row is met here yet.
 
-Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit 3685c0f.
+Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
 ## tgate
 
@@ -29,31 +29,31 @@ The on-resistance is measured with 10 mV across the switch while the input sweep
 
 | Corner | Peak R_on (ohm) | At (V) | R_on at 0 V (ohm) | R_on at 1.25 V (ohm) | R_on at 2.5 V (ohm) | Injected charge (fC) | Seconds |
 |---|---|---|---|---|---|---|---|
-| typical | 2564 | 2.04 | 902 | 1680 | 1853 | -1.29 | 1.9 |
-| tt_2v7_m40c | 2943 | 1.77 | 740 | 1636 | 1523 | -0.86 | 2.0 |
-| tt_2v7_125c | 3485 | 1.77 | 1349 | 2978 | 2041 | -0.75 | 1.9 |
-| tt_3v3_m40c | 1988 | 2.31 | 674 | 1026 | 1763 | -1.55 | 2.0 |
-| tt_3v3_125c | 2515 | 2.33 | 1174 | 1971 | 2336 | -1.68 | 2.1 |
-| ss_2v7_m40c | 3921 | 1.70 | 784 | 1995 | 1902 | -0.85 | 2.0 |
-| ss_2v7_125c | 4390 | 1.71 | 1443 | 3665 | 2502 | -0.75 | 2.0 |
-| ss_3v3_m40c | 2503 | 2.25 | 714 | 1118 | 2152 | -1.48 | 2.2 |
-| ss_3v3_125c | 3097 | 2.28 | 1251 | 2222 | 2810 | -1.61 | 2.2 |
-| ff_2v7_m40c | 2266 | 1.83 | 695 | 1364 | 1259 | -0.87 | 2.0 |
-| ff_2v7_125c | 2804 | 1.82 | 1253 | 2462 | 1722 | -0.74 | 2.2 |
-| ff_3v3_m40c | 1586 | 2.37 | 630 | 930 | 1472 | -1.61 | 2.1 |
-| ff_3v3_125c | 2059 | 2.37 | 1090 | 1730 | 1978 | -1.72 | 1.7 |
-| sf_2v7_m40c | 2857 | 1.73 | 762 | 1707 | 1376 | -0.73 | 2.0 |
-| sf_2v7_125c | 3398 | 1.71 | 1395 | 3046 | 1863 | -0.60 | 2.1 |
-| sf_3v3_m40c | 1880 | 2.27 | 693 | 1064 | 1603 | -1.48 | 2.1 |
-| sf_3v3_125c | 2393 | 2.27 | 1212 | 2022 | 2144 | -1.56 | 2.0 |
-| fs_2v7_m40c | 3027 | 1.81 | 717 | 1562 | 1689 | -0.99 | 2.0 |
-| fs_2v7_125c | 3578 | 1.82 | 1300 | 2895 | 2242 | -0.89 | 1.8 |
+| typical | 2564 | 2.04 | 902 | 1680 | 1853 | -1.29 | 1.4 |
+| tt_2v7_m40c | 2943 | 1.76 | 740 | 1636 | 1523 | -0.86 | 1.6 |
+| tt_2v7_125c | 3485 | 1.76 | 1349 | 2978 | 2041 | -0.75 | 1.9 |
+| tt_3v3_m40c | 1988 | 2.31 | 674 | 1026 | 1763 | -1.55 | 1.6 |
+| tt_3v3_125c | 2515 | 2.33 | 1174 | 1971 | 2336 | -1.68 | 1.4 |
+| ss_2v7_m40c | 3921 | 1.70 | 784 | 1995 | 1902 | -0.85 | 1.4 |
+| ss_2v7_125c | 4390 | 1.71 | 1443 | 3665 | 2502 | -0.74 | 1.4 |
+| ss_3v3_m40c | 2503 | 2.25 | 714 | 1118 | 2152 | -1.48 | 1.2 |
+| ss_3v3_125c | 3097 | 2.28 | 1251 | 2222 | 2810 | -1.61 | 1.4 |
+| ff_2v7_m40c | 2266 | 1.83 | 695 | 1364 | 1259 | -0.87 | 1.5 |
+| ff_2v7_125c | 2804 | 1.81 | 1253 | 2462 | 1722 | -0.74 | 1.6 |
+| ff_3v3_m40c | 1586 | 2.37 | 630 | 930 | 1472 | -1.61 | 1.2 |
+| ff_3v3_125c | 2059 | 2.37 | 1090 | 1730 | 1978 | -1.72 | 1.3 |
+| sf_2v7_m40c | 2857 | 1.73 | 762 | 1707 | 1376 | -0.73 | 1.4 |
+| sf_2v7_125c | 3398 | 1.71 | 1395 | 3046 | 1863 | -0.60 | 1.6 |
+| sf_3v3_m40c | 1880 | 2.27 | 693 | 1064 | 1603 | -1.48 | 1.6 |
+| sf_3v3_125c | 2393 | 2.27 | 1212 | 2022 | 2144 | -1.56 | 1.5 |
+| fs_2v7_m40c | 3027 | 1.80 | 717 | 1562 | 1689 | -0.99 | 1.9 |
+| fs_2v7_125c | 3578 | 1.81 | 1300 | 2895 | 2242 | -0.89 | 1.8 |
 | fs_3v3_m40c | 2106 | 2.35 | 651 | 985 | 1938 | -1.62 | 1.8 |
 | fs_3v3_125c | 2652 | 2.38 | 1131 | 1907 | 2544 | -1.79 | 2.0 |
 
 The highest peak, 4390 ohm, lies at ss_2v7_125c, the corner the sizing uses. At 2.7 V the peak sits between 1.70 V and 1.83 V, and at 3.3 V it moves to between 2.25 V and 2.38 V. The settle bench's weak-switch case will use the peak voltage of each corner.
 
-The switch bench took 1.7 s to 2.2 s per corner on one core, 42 s for all 21 corners. No specification row uses it, so it does not count against the sign-off run-time budget.
+The switch bench took 1.2 s to 2.0 s per corner, 32 s for all 21 corners. No specification row uses it, so it does not count against the sign-off run-time budget.
 
 | Sign-off figure | Value |
 |---|---|
