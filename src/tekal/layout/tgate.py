@@ -11,7 +11,6 @@ def mos_parameters(width, length):
     return f"w {width:g} l {length:g} nf 1 guard 1"
 
 
-
 def build(sizes, cache):
     """Write the Tcl of the tgate cell at the input switch's size."""
     role = size_table(sizes, "input")
@@ -54,19 +53,18 @@ def build(sizes, cache):
     script.comment("Bring the gates up above the rings")
     gates = {}
     for device, port in ((mn, "CLK"), (mp, "CLKB")):
-        contacts = sorted((rect for rect in device.rects("via1") if rect.contains(device.bbox.cx, rect.cy)
-                           and abs(rect.cy - device.bbox.cy) > 0.1), key=lambda rect: rect.cy)
-        upper, lower = device.view.merged(["via1", "metal2"], contacts[-1].moved(-device.dx, -device.dy)).moved(device.dx, device.dy), contacts[0]
+        upper = device.terminal("G", metal2)
+        lower = min((rect for rect in device.rects("via1") if rect.x1 <= upper.cx <= rect.x2), key=lambda rect: rect.cy)
         gates[port] = Rect(upper.x1, upper.y1, upper.x2, top + STRAP)
         script.paint("metal2", gates[port])
 
         # Grow the lower gate contact past the Metal2 minimum area
         script.paint("metal2", Rect(upper.x1, lower.y1 - 0.45, upper.x2, lower.y2))
 
-    # Label the supply rings on Metal1
+    # Label the ports, the supplies on Metal1 over the ring contacts
     script.comment("Label the ports on metal")
-    tap_n = mn.view.terminal("B", ["hvpsubdiffcont"]).moved(mn.dx, mn.dy)
-    tap_p = mp.view.terminal("B", ["hvnsubdiffcont"]).moved(mp.dx, mp.dy)
+    tap_n = mn.terminal("B", ["hvpsubdiffcont"])
+    tap_p = mp.terminal("B", ["hvnsubdiffcont"])
     script.paint("metal1", tap_n)
     script.paint("metal1", tap_p)
     script.port("A", "metal3", strap_a)

@@ -8,7 +8,7 @@ Each finding of the plan's review has a row here, with the test or run that cove
 |---|---|---|---|
 | R1 | Loop-gain and noise benches had no DC operating point | Not built yet. The integrator with its SUMP, SUMN and CMFB storage pins and the loopgain bench come with the OTA. | open, on `signoff/pending` (loop_gain, noise) |
 | R2 | The input range was given per pin | Not built yet. The settle bench and the behavioural model come later. | open, on `signoff/pending` (settling) |
-| R3 | Settling was judged only where the switches are strongest | Started. The switch bench prints the peak on-resistance and the input where it lies at all 21 corners (`make characterise`, in the datasheet). The highest peak is 4390 ohm at 1.71 V at ss_2v7_125c. The settle bench's weak-switch case is not built yet. | partly covered |
+| R3 | Settling was judged only where the switches are strongest | Started. The switch bench prints the peak on-resistance and the input where it lies at all 21 corners (`make characterise`, in the datasheet). The highest peak is 4390 ohm at 1.71 V at ss_2v7_125c (`make characterise` at commit be1f61a). The settle bench's weak-switch case is not built yet. | partly covered |
 | R4 | The wake-up test could not decide and could pass a stuck loop | Not built yet. The wakeup bench comes with the modulator. | open, on `signoff/pending` (wakeup) |
 | R5 | Wake-up ignored the charge on the CMFB sense capacitors | Not built yet. The CMFB sizing rule comes with `tekal size ota`. | open, on `signoff/pending` (wakeup) |
 | R6 | Comparator delay was taken at 82 times the smallest loop input | Not built yet. The comparator bench comes with the comparator. | open, on `signoff/pending` (delay) |

@@ -1,0 +1,13 @@
+# Test cases
+
+The files here are inputs that the project wrote for its own tests.
+
+| File | How it was made |
+|---|---|
+| `switch_ss_2v7_125c.out` | ngspice output of the switch bench on the tgate schematic at ss, 2.7 V, 125 C, run through `tekal.ngspice.run` (input switch 1.7/3.4 um) |
+| `switch_typical.out` | the same at tt, 3.0 V, 27 C |
+| `switch_split_number.out` | `switch_ss_2v7_125c.out` with an ngspice warning written into the middle of the ron_peak_ohm value |
+| `switch_truncated.out` | `switch_ss_2v7_125c.out` cut off after `q_inj_fc =` |
+| `switch_failed_measure.out` | `switch_ss_2v7_125c.out` with the error line that ngspice prints when a measure at 2.5 V falls outside the sweep |
+| `switch_unknown_subckt.out` | ngspice output of the switch bench run without the tgate schematic |
+| `switch_fit_no_figures.out` | ngspice output of `benches/switch_fit.sp`, which writes its curves to files and prints no figure |
