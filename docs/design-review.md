@@ -14,7 +14,7 @@ Each finding of the plan's review has a row here, with the test or run that cove
 | R6 | Comparator delay was taken at 82 times the smallest loop input | Not built yet. The comparator bench comes with the comparator. | open, on `signoff/pending` (delay) |
 | R7 | Wildcard pending rows hid schematic regressions | `signoff/pending` was read row by row against `build/signoff/*/report.json`. No specification row has a bench yet, so every spec row still covers both items. The rows of the drawn cells and of the planted C_ref fault were removed. | checked at this release |
 | R8 | The behavioural check against eq. 1.14 could not pass | Not built yet. | open, on `signoff/pending` (the sndr row is a stretch row) |
-| R9 | CI sign-off overran its time | The switch bench records 1.7 s to 2.2 s per corner in the datasheet. It is a characterisation bench, so it is outside the sign-off budget. No budgeted bench exists yet. | nothing over budget |
+| R9 | CI sign-off overran its time | The switch bench took 1.2 s to 2.0 s per corner (`make characterise` at commit be1f61a, in the datasheet). It is a characterisation bench, so it is outside the sign-off budget. No budgeted bench exists yet. | nothing over budget |
 | R10 | The current row left out the switch drivers | Not built yet. The supply bench comes with the modulator. | open, on `signoff/pending` (current) |
 
 ## Cases from the second review
