@@ -22,6 +22,13 @@ def _size(args):
         raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch' and 'capunit' are")
 
 
+def _budget(args):
+    from tekal import budget
+
+    options = {key: getattr(args, key) for key in budget.OPTIONS}
+    budget.main(Path(args.spec), Path(args.limits), options, Path(args.json) if args.json else None)
+
+
 def _layout(args):
     from tekal.layout import build
 
@@ -47,6 +54,22 @@ def _bench(args):
 def parser():
     top = argparse.ArgumentParser(prog="tekal", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
+
+    plan = commands.add_parser("budget", help="noise budget, references, minimum C_in and sizing targets")
+    plan.add_argument("--spec", default="spec/modulator.toml")
+    plan.add_argument("--limits", default="signoff/modulator.limits.toml", help="locked limits, for the corners")
+    plan.add_argument("--fs", metavar="HZ", help="sampling rate (spec fs_hz)")
+    plan.add_argument("--osr", metavar="N", help="oversampling ratio (spec osr)")
+    plan.add_argument("--fsr", metavar="LOW:HIGH", help="differential input range in volts (spec u_in_min_v, u_in_max_v)")
+    plan.add_argument("--dr", metavar="DB", help="dynamic range (spec dr_db, thesis 80 dB)")
+    plan.add_argument("--ucm", metavar="V", help="common mode U_cm (spec u_cm_v, thesis 1.25 V)")
+    plan.add_argument("--uref-top", metavar="V", help="top reference (spec u_ref_top_v, thesis 2.5 V)")
+    plan.add_argument("--temperature", metavar="K", help="temperature of the C_in bound (spec temperature_k, thesis 448.15 K)")
+    plan.add_argument("--reservation", metavar="FRACTION", help="quantization reservation (spec, thesis 0.14)")
+    plan.add_argument("--share", metavar="FRACTION", help="thermal and quantization share of the budget (spec, thesis 0.80)")
+    plan.add_argument("--order", metavar="N", help="modulator order of the SQNR (spec, thesis 1)")
+    plan.add_argument("--json", metavar="PATH", help="also write the table as JSON")
+    plan.set_defaults(run=_budget)
 
     size = commands.add_parser("size", help="size a cell from the specification")
     size.add_argument("cell", choices=["switch", "capunit", "ota", "preamp", "latch", "bandgap"])

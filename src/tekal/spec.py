@@ -1,5 +1,6 @@
 # Specification files
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -37,3 +38,23 @@ def corner(limits_data, name):
         if entry.get("name") == name:
             return entry
     raise TekalError(f"the locked limits have no corner '{name}'")
+
+
+def number(table, key, where, low=None, integer=False):
+    """A number from a spec table, failing clearly where it is missing or out of range."""
+    if key not in table:
+        raise TekalError(f"{where} has no key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int if integer else (int, float)):
+        raise TekalError(f"{where}: {key} = {value!r} is not {'an integer' if integer else 'a number'}")
+    if not math.isfinite(value) or low is not None and value <= low:
+        raise TekalError(f"{where}: {key} = {value!r} must be above {low}")
+    return value
+
+
+def table(data, path, *keys):
+    for key in keys:
+        data = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(data, dict):
+        raise TekalError(f"{path} has no table [{'.'.join(keys)}]")
+    return data

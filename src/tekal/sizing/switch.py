@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from tekal import ngspice, spec
+from tekal.spec import number, table
 from tekal.errors import TekalError
 from tekal.switchbench import peak
 
@@ -55,26 +56,6 @@ class Sized:
     v_peak_v: float
     tau_ns: float
     tau_allowed_ns: float
-
-
-def number(table, key, where, low=None, integer=False):
-    """A number from a spec table, failing clearly where it is missing or out of range."""
-    if key not in table:
-        raise TekalError(f"{where} has no key '{key}'")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, int if integer else (int, float)):
-        raise TekalError(f"{where}: {key} = {value!r} is not {'an integer' if integer else 'a number'}")
-    if not math.isfinite(value) or low is not None and value <= low:
-        raise TekalError(f"{where}: {key} = {value!r} must be above {low}")
-    return value
-
-
-def table(data, path, *keys):
-    for key in keys:
-        data = data.get(key) if isinstance(data, dict) else None
-    if not isinstance(data, dict):
-        raise TekalError(f"{path} has no table [{'.'.join(keys)}]")
-    return data
 
 
 def device(data, path, name):
