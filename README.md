@@ -11,7 +11,7 @@ make signoff    # build every schematic, bench and layout, then run signoff on e
 make test       # run the tests
 ```
 
-The user guide is `docs/guide.md`, the datasheet is `docs/datasheet.md`, and `docs/design-review.md` tracks the findings of the plan's review.
+The user guide is `docs/guide.md` with `docs/budget.md` for the noise budget, the datasheet is `docs/datasheet.md`, and `docs/design-review.md` tracks the findings of the plan's review.
 
 ## Tools the project needs
 
@@ -31,6 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 
 | Command | Writes |
 |---|---|
+| `tekal budget` | the noise budget, references, least C_in and sizing targets (stdout, `--json PATH`) |
 | `tekal size switch` | `design/tgate.toml`, the switch sizes and predicted peak on-resistance |
 | `tekal size capunit` | `design/capunit.toml`, the 50 fF unit |
 | `tekal netlist CELL...` (`make netlists`) | `cells/CELL.spice` from `cells/CELL.spice.j2` and the sizes |

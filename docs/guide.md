@@ -2,6 +2,10 @@
 
 Tekal takes a cell from the specification to a signed-off layout in five steps: size it, render its schematic, draw it, check it, and characterise it. Every step reads plain files and writes plain files, so you can look at each result before going on, and `signoff` does all the judging.
 
+## Noise budget
+
+`tekal budget` turns the converter's targets into the reference voltages, the capacitor ratios, the noise budget, the least input capacitor and the OTA and comparator targets, and reproduces the worked numbers of the thesis. The page `docs/budget.md` gives its inputs and results.
+
 ## From specification to sizes
 
 The design inputs are in `spec/modulator.toml` (sampling rate, OSR, input range, capacitor unit, switch sizing rule). The limits are the specification's and sit in the locked `signoff/modulator.limits.toml`, which the project copies unchanged and never edits. `tekal size` reads its targets from these two files and writes `design/<cell>.toml`, which records the sizes and the figures it predicts.
