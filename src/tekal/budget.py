@@ -230,45 +230,42 @@ def read_inputs(spec_path, limits_path, options):
     """Command-line options over the spec's values; the spec holds the thesis values."""
     data = spec.read_toml(spec_path)
     limits_data = spec.read_toml(limits_path)
-    converter = spec.table(data, spec_path, "converter")
-    noise = spec.table(data, spec_path, "budget")
-    swing = spec.table(data, spec_path, "swing")
-    capacitors = spec.table(data, spec_path, "capacitors")
-    comparator = spec.table(data, spec_path, "comparator")
-    where = str(spec_path)
+    tables = {name: spec.table(data, spec_path, name) for name in ("converter", "budget", "swing", "capacitors", "comparator")}
 
-    def pick(option, table, key, integer=False):
+    def given(name, key, integer=False, low=None):
+        return spec.number(tables[name], key, f"{spec_path} [{name}]", low=low, integer=integer)
+
+    def pick(option, name, key, integer=False):
         text = options.get(option)
         if text is not None:
             return _value(text, f"--{option.replace('_', '-')}", integer)
-        return spec.number(table, key, f"{where} [{key}]", integer=integer)
+        return given(name, key, integer)
 
     if options.get("fsr") is not None:
         u_min, u_max = parse_range(options["fsr"])
     else:
-        u_min = spec.number(converter, "u_in_min_v", where)
-        u_max = spec.number(converter, "u_in_max_v", where)
+        u_min, u_max = given("converter", "u_in_min_v"), given("converter", "u_in_max_v")
     vdd_min, hot = corner_extremes(limits_data)
     inputs = Inputs(
-        fs_hz=pick("fs", converter, "fs_hz"),
-        osr=pick("osr", converter, "osr", integer=True),
+        fs_hz=pick("fs", "converter", "fs_hz"),
+        osr=pick("osr", "converter", "osr", integer=True),
         u_in_min_v=u_min,
         u_in_max_v=u_max,
-        dr_db=pick("dr", noise, "dr_db"),
-        u_cm_v=pick("ucm", converter, "u_cm_v"),
-        u_ref_top_v=pick("uref_top", converter, "u_ref_top_v"),
-        temperature_k=pick("temperature", noise, "temperature_k"),
-        reservation=pick("reservation", noise, "quantization_reservation"),
-        share=pick("share", noise, "budget_share"),
-        order=pick("order", noise, "order", integer=True),
-        fs_max_hz=spec.number(converter, "fs_max_hz", where),
-        resolution_bits=spec.number(converter, "resolution_bits", where, integer=True),
-        noise_factor=spec.number(noise, "noise_factor", where),
-        c_in_ff=spec.number(capacitors, "unit_ff", where, low=0.0) * spec.number(capacitors, "c_in_units", where, low=0, integer=True),
-        u_dsat_n_v=spec.number(swing, "u_dsat_n_v", where, low=0.0),
-        u_dsat_p_v=spec.number(swing, "u_dsat_p_v", where, low=0.0),
-        u_reserve_v=spec.number(swing, "u_reserve_v", where),
-        comparator_min_v=spec.number(comparator, "min_input_mv", where, low=0.0) * 1e-3,
+        dr_db=pick("dr", "budget", "dr_db"),
+        u_cm_v=pick("ucm", "converter", "u_cm_v"),
+        u_ref_top_v=pick("uref_top", "converter", "u_ref_top_v"),
+        temperature_k=pick("temperature", "budget", "temperature_k"),
+        reservation=pick("reservation", "budget", "quantization_reservation"),
+        share=pick("share", "budget", "budget_share"),
+        order=pick("order", "budget", "order", integer=True),
+        fs_max_hz=given("converter", "fs_max_hz"),
+        resolution_bits=given("converter", "resolution_bits", integer=True),
+        noise_factor=given("budget", "noise_factor"),
+        c_in_ff=given("capacitors", "unit_ff", low=0.0) * given("capacitors", "c_in_units", low=0, integer=True),
+        u_dsat_n_v=given("swing", "u_dsat_n_v", low=0.0),
+        u_dsat_p_v=given("swing", "u_dsat_p_v", low=0.0),
+        u_reserve_v=given("swing", "u_reserve_v"),
+        comparator_min_v=given("comparator", "min_input_mv", low=0.0) * 1e-3,
         vdd_min_v=vdd_min,
         hot_k=hot,
     )
