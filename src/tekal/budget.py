@@ -64,6 +64,12 @@ def output_window(vdd, u_dsat_n, u_dsat_p, u_reserve):
     return vdd - 2 * u_dsat_p - u_reserve, 2 * u_dsat_n + u_reserve
 
 
+def output_step(inputs):
+    """Output window at the lowest supply and the largest step a side of U_cm that fits it."""
+    high, low = output_window(inputs.vdd_min_v, inputs.u_dsat_n_v, inputs.u_dsat_p_v, inputs.u_reserve_v)
+    return high, low, min(high - inputs.u_cm_v, inputs.u_cm_v - low)
+
+
 def integrator_ratio(u_min, u_max, step):
     """Least C_int/C_in for an output step of at most step a side (eq. 2.54, 2.62, 2.63)."""
     return (u_max - u_min) / step
@@ -221,9 +227,14 @@ def check(inputs):
     for good, message in rules:
         if not good:
             raise TekalError(message)
-    high, low = output_window(i.vdd_min_v, i.u_dsat_n_v, i.u_dsat_p_v, i.u_reserve_v)
-    if min(high - i.u_cm_v, i.u_cm_v - low) <= 0:
+    high, low, step = output_step(i)
+    if step <= 0:
         raise TekalError(f"U_cm = {i.u_cm_v:g} V leaves no output swing between {low:g} V and {high:g} V at {i.vdd_min_v:g} V")
+    signal = signal_rms(i.u_in_min_v, i.u_in_max_v)
+    share = (quantization_noise(signal, peak_sqnr_db(i.osr, i.order)) / total_noise(signal, i.dr_db)) ** 2
+    if share >= i.share:
+        raise TekalError(f"at OSR {i.osr} the quantization noise alone takes {100 * share:.3g} % of the budget, "
+                         f"not below the share {100 * i.share:g} %; raise --osr or --order, or lower --dr")
 
 
 def read_inputs(spec_path, limits_path, options):
@@ -292,8 +303,7 @@ def compute(inputs):
     add("u_ref_pn_v", "reference U_ref,pn", "", pn, "V", "eq. 2.39")
     add("u_ref_np_v", "reference U_ref,np", "", np_, "V", "eq. 2.40")
     add("u_ref_nn_v", "reference U_ref,nn", "", nn, "V", "eq. 2.41")
-    high, low = output_window(i.vdd_min_v, i.u_dsat_n_v, i.u_dsat_p_v, i.u_reserve_v)
-    step = min(high - i.u_cm_v, i.u_cm_v - low)
+    high, low, step = output_step(i)
     add("u_out_max_v", "highest OTA output", f"VDD {i.vdd_min_v:g} V", high, "V", "eq. 2.60")
     add("u_out_min_v", "lowest OTA output", f"VDD {i.vdd_min_v:g} V", low, "V", "eq. 2.61")
     add("step_max_v", "largest output step a side", f"U_cm {i.u_cm_v:g} V", step, "V", "eq. 2.62")
@@ -305,21 +315,18 @@ def compute(inputs):
     total = total_noise(signal, i.dr_db)
     add("signal_rms_v", "largest input, rms", "", signal, "V", "eq. 2.97")
     add("total_noise_uv", "total noise budget", f"DR {i.dr_db:g} dB", total * 1e6, "uV", "eq. 2.98")
+    quantization = {}
     for osr in dict.fromkeys((i.osr, THESIS_OSR)):
         sqnr = peak_sqnr_db(osr, i.order)
-        noise_q = quantization_noise(signal, sqnr)
+        noise_q = quantization[osr] = quantization_noise(signal, sqnr)
         add(f"sqnr_peak_db_osr{osr}", "peak SQNR", f"OSR {osr}, order {i.order}", sqnr, "dB", "eq. 2.99")
         add(f"quantization_noise_uv_osr{osr}", "quantization noise", f"OSR {osr}", noise_q * 1e6, "uV", "eq. 2.101")
         add(f"quantization_share_pct_osr{osr}", "quantization share", f"OSR {osr}", 100 * (noise_q / total) ** 2, "%", "eq. 2.102")
-    rounded = quantization_noise(signal, peak_sqnr_db(THESIS_OSR, i.order))
-    thesis_share = (round(rounded * 1e6) / round(total * 1e6)) ** 2
+    thesis_share = (round(quantization[THESIS_OSR] * 1e6) / round(total * 1e6)) ** 2
     add("quantization_share_pct_rounded", "quantization share", f"OSR {THESIS_OSR}, noise in whole uV", 100 * thesis_share, "%", "eq. 2.102")
     thermal = thermal_noise(total, i.share, i.reservation)
     add("thermal_noise_uv", "thermal share", f"share {i.share:g}, reservation {i.reservation:g}", thermal * 1e6, "uV", "eq. 2.106")
-    computed_share = (quantization_noise(signal, peak_sqnr_db(i.osr, i.order)) / total) ** 2
-    if computed_share >= i.share:
-        raise TekalError(f"at OSR {i.osr} the quantization noise alone takes {100 * computed_share:.3g} % of the budget, "
-                         f"not below the share {100 * i.share:g} %; raise --osr or --order, or lower --dr")
+    computed_share = (quantization[i.osr] / total) ** 2
     add("thermal_noise_computed_uv", "thermal share", f"share {i.share:g}, computed quantization share at OSR {i.osr}",
         thermal_noise(total, i.share, computed_share) * 1e6, "uV", "eq. 2.104")
     add("thermal_noise_rounded_uv", "thermal share", f"share {i.share:g}, quantization share in whole uV",
@@ -330,12 +337,12 @@ def compute(inputs):
     ota_part = ota_coefficient(i.noise_factor, ref_ratio, int_ratio)
     add("switch_noise_kt_c", "sampled noise at the input", f"n_f {i.noise_factor:g}", switch_part, "kT/C_in", "eq. 2.92")
     add("ota_noise_kt_c", "OTA noise at the output", f"n_f {i.noise_factor:g}, C_L 0", ota_part, "kT/C_in", "eq. 2.94")
-    for osr in dict.fromkeys((i.osr, THESIS_OSR)):
-        coefficient = inband_coefficient(osr, switch_part, ota_part)
+    coefficients = {osr: inband_coefficient(osr, switch_part, ota_part) for osr in (i.osr, THESIS_OSR)}
+    for osr, coefficient in coefficients.items():
         for temperature, label in {i.hot_k: "hottest locked corner", i.temperature_k: "--temperature"}.items():
             add(f"c_in_min_ff_osr{osr}_{temperature:.2f}k".replace(".", "p"), "minimum C_in", f"OSR {osr}, {temperature:.2f} K ({label})",
                 c_in_min_f(coefficient, temperature, thermal) * 1e15, "fF", "eq. 2.132")
-    coefficient = inband_coefficient(i.osr, switch_part, ota_part)
+    coefficient = coefficients[i.osr]
     add("inband_coefficient", "in-band noise", f"OSR {i.osr}", coefficient, "kT/C_in", "eq. 2.129")
     for temperature in dict.fromkeys((i.hot_k, i.temperature_k)):
         add(f"kt_c_noise_uv_{temperature:.2f}k".replace(".", "p"), "in-band kT/C noise of the chosen C_in",
