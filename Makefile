@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 CELLS := tgate capunit caparray
 BENCHES := switch
 
-.PHONY: all netlists benches layout gds signoff test characterise clean
+.PHONY: all netlists benches layout gds signoff test characterise gmid clean
 
 all: netlists benches gds
 
@@ -47,6 +47,9 @@ test: $(STAMP)
 
 characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
+
+gmid: $(STAMP)
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4
 
 clean:
 	rm -rf build
