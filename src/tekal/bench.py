@@ -16,8 +16,10 @@ def designs(design="design"):
     return {path.stem: read_toml(path) for path in sorted(Path(design).glob("*.toml"))}
 
 
-def render(name, out_dir, design="design", benches="benches"):
-    """Write <out_dir>/<name>.sp from benches/<name>.sp.j2 and the design tables, and return its path."""
+def render(name, out_dir, design="design", benches="benches", long=False):
+    """Write <out_dir>/<name>.sp from benches/<name>.sp.j2 and the design tables, and return its path.
+
+    With long=True the template sees long as true and may write the deck that tekal run completes."""
     template_path = Path(benches) / f"{name}.sp.j2"
     if not template_path.is_file():
         raise TekalError(f"{template_path}: no such bench template")
@@ -26,7 +28,7 @@ def render(name, out_dir, design="design", benches="benches"):
     values = designs(design)
     try:
         used = jinja2.meta.find_undeclared_variables(environment.parse(template_path.read_text()))
-        text = environment.get_template(template_path.name).render(**values)
+        text = environment.get_template(template_path.name).render(**values, long=long)
     except jinja2.UndefinedError as error:
         raise TekalError(f"{template_path}: {error.message}; run tekal size first") from None
     except jinja2.TemplateError as error:
