@@ -51,6 +51,13 @@ def _bench(args):
         print(f"wrote {path}")
 
 
+def _run(args):
+    from tekal import run
+
+    run.main(args.bench, args.corner, kit=args.kit, minutes=args.minutes, folder=args.folder, benches=args.benches,
+             cells=args.cells_dir, design=args.design, limits=args.limits)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tekal", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -94,6 +101,18 @@ def parser():
     bench.add_argument("benches", nargs="+")
     bench.add_argument("--out", default="build/benches")
     bench.set_defaults(run=_bench)
+
+    simulate = commands.add_parser("run", help="run a bench at a corner with the kit's models, for design work")
+    simulate.add_argument("bench")
+    simulate.add_argument("--corner", required=True, help="a locked corner name, or PROCESS:VDD:TEMP such as ss:2.7:125")
+    simulate.add_argument("--kit", default="ihp-sg13g2")
+    simulate.add_argument("--minutes", type=int, default=10, help="time limit of the run")
+    simulate.add_argument("--folder", default=None, help="empty run folder (default build/runs/BENCH-CORNER-N)")
+    simulate.add_argument("--benches", default="benches")
+    simulate.add_argument("--cells-dir", default="cells")
+    simulate.add_argument("--design", default="design")
+    simulate.add_argument("--limits", default="signoff/modulator.limits.toml", help="locked limits, for the corners")
+    simulate.set_defaults(run=_run)
     return top
 
 
