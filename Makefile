@@ -9,6 +9,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
 CELLS := tgate capunit caparray
+# Cells drawn so far are in CELLS; the others are schematics until their layouts exist
+SCHEMATICS := $(CELLS) ota cmfb integrator
 BENCHES := switch
 
 .PHONY: all netlists benches layout gds signoff test characterise gmid clean
@@ -22,7 +24,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 netlists: $(STAMP)
-	$(TEKAL) netlist $(CELLS)
+	$(TEKAL) netlist $(SCHEMATICS)
 
 benches: $(STAMP)
 	$(TEKAL) bench $(BENCHES)

@@ -18,8 +18,12 @@ def _size(args):
         from tekal.sizing import switch
 
         switch.main(Path(args.spec), Path(args.out) if args.out else None)
+    elif args.cell == "ota":
+        from tekal.sizing import ota
+
+        ota.main(Path(args.spec), Path(args.out) if args.out else None)
     else:
-        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch' and 'capunit' are")
+        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch', 'capunit' and 'ota' are")
 
 
 def _budget(args):
