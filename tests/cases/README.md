@@ -11,3 +11,5 @@ The files here are inputs that the project wrote for its own tests.
 | `switch_failed_measure.out` | `switch_ss_2v7_125c.out` with the error line that ngspice prints when a measure at 2.5 V falls outside the sweep |
 | `switch_unknown_subckt.out` | ngspice output of the switch bench run without the tgate schematic |
 | `switch_fit_no_figures.out` | ngspice output of `benches/switch_fit.sp`, which writes its curves to files and prints no figure |
+| `loopgain_single_pole.sp.j2` | deck template written by hand for the Tian probe (`benches/tian.j2`), an ideal fully differential single-pole amplifier with C_f, C_s and 1 TH DC paths, rendered by `tests/test_loopgain.py` with the amplifier values |
+| `loopgain_two_pole.sp.j2` | the same amplifier with a VCCS-resistor-capacitor input stage ahead of the output stage, which adds the second pole |
