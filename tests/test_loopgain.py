@@ -77,11 +77,11 @@ def test_single_pole_matches_hand(tmp_path):
 
 
 def test_two_pole_matches_hand(tmp_path):
-    v = TWO_POLE
-    t0 = v["stage_gm"] * v["stage_r"] * v["gm"] * v["r_o"] * feedback_factor(v["c_f"], v["c_s"])
-    poles = (pole_hz(v["r_o"], output_capacitance(v["c_f"], v["c_s"], v["c_l"])), pole_hz(v["stage_r"], v["stage_c"]))
+    values = TWO_POLE
+    t0 = values["stage_gm"] * values["stage_r"] * values["gm"] * values["r_o"] * feedback_factor(values["c_f"], values["c_s"])
+    poles = (pole_hz(values["r_o"], output_capacitance(values["c_f"], values["c_s"], values["c_l"])), pole_hz(values["stage_r"], values["stage_c"]))
     unity_hz, margin = crossing(t0, poles)
-    found = measure(deck("loopgain_two_pole.sp.j2", **v), tmp_path / "run")
+    found = measure(deck("loopgain_two_pole.sp.j2", **values), tmp_path / "run")
     print(f"two poles at {poles[0] / 1e3:.1f} kHz and {poles[1] / 1e6:.1f} MHz: "
           f"{found['dc_loop_gain_db']:.3f} dB vs {20 * math.log10(t0):.3f}, "
           f"{found['unity_gain_mhz']:.3f} MHz vs {unity_hz / 1e6:.3f}, {found['phase_margin_deg']:.2f} deg vs {margin:.2f}")
