@@ -78,8 +78,10 @@ def test_single_pole_matches_hand(tmp_path):
 
 def test_two_pole_matches_hand(tmp_path):
     values = TWO_POLE
-    t0 = values["stage_gm"] * values["stage_r"] * values["gm"] * values["r_o"] * feedback_factor(values["c_f"], values["c_s"])
-    poles = (pole_hz(values["r_o"], output_capacitance(values["c_f"], values["c_s"], values["c_l"])), pole_hz(values["stage_r"], values["stage_c"]))
+    k = feedback_factor(values["c_f"], values["c_s"])
+    t0 = values["stage_gm"] * values["stage_r"] * values["gm"] * values["r_o"] * k
+    c_o = output_capacitance(values["c_f"], values["c_s"], values["c_l"])
+    poles = (pole_hz(values["r_o"], c_o), pole_hz(values["stage_r"], values["stage_c"]))
     unity_hz, margin = crossing(t0, poles)
     found = measure(deck("loopgain_two_pole.sp.j2", **values), tmp_path / "run")
     print(f"two poles at {poles[0] / 1e3:.1f} kHz and {poles[1] / 1e6:.1f} MHz: "
@@ -136,10 +138,9 @@ def test_common_mode_injection_reads_no_loop(tmp_path):
 
 def test_gain_just_above_one_crosses(tmp_path):
     values = SINGLE_POLE | dict(r_o=9800)
-    k = feedback_factor(values["c_f_p"], values["c_s"])
-    t0 = values["gm"] * values["r_o"] * k
-    unity_hz, margin = crossing(t0, [pole_hz(values["r_o"], output_capacitance(values["c_f_p"], values["c_s"],
-                                                                              values["c_l"]))])
+    t0 = values["gm"] * values["r_o"] * feedback_factor(values["c_f_p"], values["c_s"])
+    c_o = output_capacitance(values["c_f_p"], values["c_s"], values["c_l"])
+    unity_hz, margin = crossing(t0, [pole_hz(values["r_o"], c_o)])
     found = measure(deck("loopgain_single_pole.sp.j2", **values), tmp_path / "run")
     print(f"T0 = {t0:.3f}: {found['dc_loop_gain_db']:.3f} dB vs {20 * math.log10(t0):.3f}, "
           f"{found['unity_gain_mhz']:.3f} MHz vs {unity_hz / 1e6:.3f}, {found['phase_margin_deg']:.2f} deg vs {margin:.2f}")
