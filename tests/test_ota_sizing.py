@@ -211,8 +211,6 @@ def test_switched_capacitor_below_a_quarter_fails(tmp_path):
     assert "C_S = 19.99 fF" in message
 
 
-@pytest.mark.xfail(strict=True, reason="the refresh rule is checked on the spec's C_S and C_C, not on the drawn "
-                                       "squares, which round C_S = 16 fF, C_C = 64 fF to a decay of 1.2494")
 def test_drawn_capacitors_keep_the_refresh_rule(tmp_path):
     print("C_S = 16 fF with C_C = 64 fF passes the rule, so the drawn pair must decay by 1.25 or more")
     spec_path = edited(tmp_path, ("c_c_ff = 80.0", "c_c_ff = 64.0"), ("c_s_ff = 40.0", "c_s_ff = 16.0"))
@@ -337,8 +335,6 @@ def test_output_swing_window(tmp_path, margin, passes):
         refused(tmp_path, spec_path, "does not cover 0.85 V to 1.65 V")
 
 
-@pytest.mark.xfail(strict=True, reason="the swing window is fixed at U_cm +- 0.4 V, so [swing] u_reserve_v is read "
-                                       "but unused and a wider integrator swing is never checked")
 def test_output_swing_follows_the_budget_window(tmp_path):
     print("u_reserve_v = 0.05 V with C_in/C_int = 3/10 swings 0.65 V to 1.85 V, which 0.70 V at the bottom misses")
     spec_path = edited(tmp_path, ("u_reserve_v = 0.25", "u_reserve_v = 0.05"), ("c_in_units = 2", "c_in_units = 3"),
@@ -348,8 +344,6 @@ def test_output_swing_follows_the_budget_window(tmp_path):
 
 # Slow-corner sizing
 
-@pytest.mark.xfail(strict=True, reason="currents() looks the input up by its own gm/ID at the slow corner, which "
-                                       "returns that same gm/ID, so the tail is never widened for the slow corner")
 def test_tail_is_sized_for_the_slow_corner(tmp_path):
     print("tau_share = 0.45 leaves the OTA 2.07 ns, which a 90 uA tail meets at ss, 125 C")
     spec_path = edited(tmp_path, ("tau_share = 0.25", "tau_share = 0.45"))
@@ -410,8 +404,6 @@ def test_on_grid(width, limit, expected):
     assert w_um >= width
 
 
-@pytest.mark.xfail(strict=True, reason="on_grid rounds each finger up to the grid after choosing the count, so a "
-                                       "finger_max_um off the 10 nm grid can be exceeded by up to 10 nm")
 def test_on_grid_with_an_off_grid_limit():
     print("on_grid(9.994, 9.995) must keep its finger at most 9.995 um")
     w_um, fingers = ota.on_grid(9.994, 9.995)

@@ -20,6 +20,8 @@ GAMMA = 2.0 / 3.0
 # Roles sized from their own gm/ID, and what each carries
 SIGNAL = {"input": NMOS, "tail": NMOS, "source": PMOS, "pcascode": PMOS, "ncascode": NMOS, "sink": NMOS}
 FIXED = {"pd_n": NMOS, "pd_p": PMOS, "inverter_n": NMOS, "inverter_p": PMOS}
+MIRRORS = ("bias_diode", "bias_nmirror", "p_diode", "bias_pmirror", "cm_diode")
+ROLES = (*SIGNAL, *MIRRORS, "nc_diode", "pc_diode", *FIXED)
 
 
 @dataclasses.dataclass
@@ -84,9 +86,11 @@ def read_spec(spec_path, limits_path=spec.LIMITS):
         model = table(data, spec_path, "switch", "model", name)
         here = f"{spec_path} [switch.model.{name}]"
         inputs[f"body_{name}"] = (number(model, "gamma_sqrt_v", here), _positive(model, "phi2_v", here))
-    swing = table(data, spec_path, "swing")
-    inputs["u_reserve_v"] = number(swing, "u_reserve_v", f"{spec_path} [swing]", low=0.0)
-    inputs["u_cm_v"] = _positive(table(data, spec_path, "converter"), "u_cm_v", f"{spec_path} [converter]")
+    converter = table(data, spec_path, "converter")
+    inputs["u_cm_v"] = _positive(converter, "u_cm_v", f"{spec_path} [converter]")
+    # Largest output step a side, from the whole input range (thesis eq. 2.54 and 2.62)
+    span = number(converter, "u_in_max_v", f"{spec_path} [converter]") - number(converter, "u_in_min_v", f"{spec_path} [converter]")
+    inputs["step_v"] = span * inputs["c_in_ff"] / inputs["c_int_ff"]
 
     # CMFB capacitors, with the refresh rule C_S >= C_C / 4
     cmfb = table(data, spec_path, "cmfb")
@@ -114,7 +118,7 @@ def read_overrides(overrides, spec_path):
         raise TekalError(f"{spec_path} [ota.override] is not a table")
     for role, values in overrides.items():
         here = f"{spec_path} [ota.override.{role}]"
-        if role not in SIGNAL and role not in FIXED and role not in ("nc_diode", "pc_diode"):
+        if role not in ROLES:
             raise TekalError(f"{here}: no such device role")
         if not isinstance(values, dict) or not isinstance(values.get("reason"), str) or not values["reason"].strip():
             raise TekalError(f"{here} needs w_um and a reason")
@@ -150,6 +154,7 @@ def body_shift(body, vsb):
 
 def on_grid(w_um, finger_max_um):
     """A width on the 10 nm grid of every finger, and the finger count that keeps fingers within the limit."""
+    finger_max_um = math.floor(finger_max_um / GRID_UM + 1e-9) * GRID_UM
     fingers = max(1, math.ceil(w_um / finger_max_um - 1e-9))
     finger = math.ceil(w_um / fingers / GRID_UM - 1e-9) * GRID_UM
     return round(finger * fingers, 2), fingers
@@ -157,10 +162,13 @@ def on_grid(w_um, finger_max_um):
 
 # Sizing
 
-def currents(inputs, c_o_ff, gm_needed_us, slow):
+def currents(inputs, c_o_ff, gm_needed_us, typical, slow):
     """Tail, folding and cascode currents: the slew current of thesis eq. 3.3 and 3.4, and the gm at the slow corner."""
     slew_ua = inputs["slew_v_per_us"] * c_o_ff * 1e-3
-    input_gm_id = slow[NMOS].at(inputs["devices"]["input"]["l_um"], inputs["devices"]["input"]["gm_id"])["gm_id_per_v"]
+    # The input pair keeps the density chosen at the sizing corner, so read its gm/ID there at the slow corner
+    role = inputs["devices"]["input"]
+    density = typical[NMOS].at(role["l_um"], role["gm_id"])["id_ua_per_um"]
+    input_gm_id = by_density(slow[NMOS], role["l_um"], density)["gm_id_per_v"]
     tail_ua = max(2 * slew_ua, 2 * gm_needed_us / input_gm_id)
     # Round the tail up to whole IBIAS units, so every mirror ratio is an integer
     tail_ua = math.ceil(tail_ua / inputs["ibias_ua"] - 1e-9) * inputs["ibias_ua"]
@@ -189,7 +197,7 @@ def size(inputs):
     for _ in range(20):
         beta, c_o_ff, _ = load(inputs, c_gate_ff)
         gm_needed_us = c_o_ff / (beta * tau_ota_ns)
-        flows = currents(inputs, c_o_ff, gm_needed_us, slow)
+        flows = currents(inputs, c_o_ff, gm_needed_us, typical, slow)
         devices = {}
         for role, kind in SIGNAL.items():
             point = typical[kind].at(roles[role]["l_um"], roles[role]["gm_id"])
@@ -238,7 +246,7 @@ def size(inputs):
     # Output swing at the lowest supply (thesis eq. 2.60 and 2.61)
     out_max_v = inputs["vdd_min_v"] - v_source_v - pcascode_point["vdsat_v"]
     out_min_v = v_sink_v + ncascode_point["vdsat_v"]
-    window = inputs["u_cm_v"] - 0.4, inputs["u_cm_v"] + 0.4
+    window = inputs["u_cm_v"] - inputs["step_v"], inputs["u_cm_v"] + inputs["step_v"]
     if out_min_v > window[0] or out_max_v < window[1]:
         raise TekalError(f"the output swing {out_min_v:.3f} V to {out_max_v:.3f} V at {inputs['vdd_min_v']:g} V "
                          f"does not cover {window[0]:.2f} V to {window[1]:.2f} V")
@@ -313,12 +321,21 @@ def cmfb(inputs):
     unit = spec.read_toml("design/capunit.toml").get("unit", {})
     area = _positive(unit, "area_ff_per_um2", "design/capunit.toml [unit]")
     fringe = number(unit, "fringe_ff_per_um", "design/capunit.toml [unit]", low=0.0)
-    sides = {}
-    for name, target in (("sense", inputs["c_c_ff"]), ("switched", inputs["c_s_ff"])):
-        side = (-4 * fringe + math.sqrt(16 * fringe**2 + 4 * area * target)) / (2 * area)
-        side = round(round(side / GRID_UM) * GRID_UM, 2)
-        sides[name] = {"w_um": side, "l_um": side, "target_ff": target,
-                       "predicted_ff": side * side * area + 4 * side * fringe}
+
+    def side(target, rounding):
+        exact = (-4 * fringe + math.sqrt(16 * fringe**2 + 4 * area * target)) / (2 * area)
+        return round(rounding(exact / GRID_UM - 1e-9) * GRID_UM, 2)
+
+    def drawn(side_um):
+        return side_um * side_um * area + 4 * side_um * fringe
+
+    # Round C_S up where the nearest grid step would take the drawn pair below C_S = C_C / 4
+    sense = side(inputs["c_c_ff"], round)
+    switched = side(inputs["c_s_ff"], round)
+    if drawn(switched) < drawn(sense) / 4:
+        switched = side(drawn(sense) / 4, math.ceil)
+    sides = {name: {"w_um": value, "l_um": value, "target_ff": target, "predicted_ff": drawn(value)}
+             for name, value, target in (("sense", sense, inputs["c_c_ff"]), ("switched", switched, inputs["c_s_ff"]))}
     decay = (sides["switched"]["predicted_ff"] + sides["sense"]["predicted_ff"]) / sides["sense"]["predicted_ff"]
     return sides, decay
 
