@@ -49,6 +49,7 @@ test: $(STAMP)
 
 characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml loopgain --schematic
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the first central cells of the first-order modulator. Each is drawn from the kit's device generators and signed off for DRC, LVS and extraction. The modulator's specification rows are judged once the integrator and comparator exist, so no row is met here yet.
+The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA, CMFB and integrator are schematics, and the loop-gain row is met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -103,3 +103,126 @@ Every unit brings its top plate out on TopMetal1 and its bottom plate on Metal5 
 | caparray.wiring_fF | 395 fF |
 
 The wiring capacitance is the figure that signoff's extraction reports for the whole cell. It is not split by net here. The dropped C_ref unit fault (`tests/faults/cref_unit_dropped.patch`) leaves one C_ref unit out of the layout script, and signoff's LVS of caparray catches it.
+
+## ota
+
+The integrator's amplifier is a folded cascode after thesis section 3.2. An NMOS input pair folds into PMOS current sources, wide-swing PMOS and NMOS cascodes lead to the outputs, and the NMOS current sinks under the outputs take the common-mode control voltage CMC. Every gate voltage is made from IBIAS by a bias branch of its own, so the cell needs no other reference. The cell is a schematic in this release. Its layout is not drawn yet.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input, OUTP - OUTN = A (INP - INN) |
+| OUTP, OUTN | output | differential output |
+| CMC | input | gate of the current sinks, driven by the CMFB |
+| VCMB | output | the sinks' bias voltage, the level the CMFB refreshes against |
+| IBIAS | input | 10 uA bias current into a diode-connected NMOS |
+| PD | input | power-down, active high |
+| VDD, VSS | supply | |
+
+`tekal size ota` sizes the cell from the gm/ID tables at tt and 27 C and predicts its figures there and at ss and 125 C. C_O is the load of eq. 2.124 in the integrating phase, with the CMFB sense capacitor, an estimate of 30 fF for the preamplifier's input and 40 fF of wiring. The slew current of eq. 3.3 sets the tail at twice SR x C_O, rounded up to whole IBIAS units, which gives 80 uA. The gm needed by the OTA's share of the settling time constant (0.75 x 3.757 ns) would need only 60 uA.
+
+| Role | Device | W / L (um) | Fingers | Current (uA) |
+|---|---|---|---|---|
+| input pair | sg13_hv_nmos | 26.4 / 1 | 3 | 40 |
+| tail | sg13_hv_nmos | 46.95 / 2 | 5 | 80 |
+| folding sources | sg13_hv_pmos | 36.52 / 1 | 4 | 80 |
+| PMOS cascodes | sg13_hv_pmos | 27.12 / 1 | 3 | 40 |
+| NMOS cascodes | sg13_hv_nmos | 14.86 / 1 | 2 | 40 |
+| current sinks | sg13_hv_nmos | 23.46 / 2 | 3 | 40 |
+| bias diode on IBIAS | sg13_hv_nmos | 5.87 / 2 | 1 | 10 |
+| bias branches | sg13_hv_nmos, sg13_hv_pmos | 2.29 to 2.94 / 1 or 2 | 1 | 5 each |
+| cascode bias diodes | sg13_hv_nmos, sg13_hv_pmos | 0.39 / 2, 0.9 / 2 | 1 | 5 each |
+| power-down switches and inverter | both | 1 or 2 / minimum | 1 | 0 |
+
+| Predicted figure | tt, 27 C | ss, 125 C |
+|---|---|---|
+| gm of the input pair | 400 uA/V | 322 uA/V |
+| DC gain | 76.7 dB | 72.6 dB |
+| Loop gain with beta = 0.55 | 71.5 dB | 67.4 dB |
+| C_O | 375 fF | 374 fF |
+| Gain-bandwidth product | 170 MHz | 137 MHz |
+| Settling time constant | 1.70 ns | 2.10 ns, against 2.82 ns allowed |
+| Slew rate | 107 V/us | 107 V/us, against 106.5 V/us |
+| Input-referred white noise | 12.2 nV/rtHz | 15.7 nV/rtHz |
+
+The predicted DC gain is below the thesis's A0 target of 6554 (76.3 dB, eq. 2.69) at the slow corner. The loop-gain row asks for 60 dB, and the loopgain bench below measures 63.9 dB at the worst corner.
+
+In power-down every NMOS bias gate is pulled to VSS and every PMOS bias gate to VDD, so no branch carries current, and the current from IBIAS flows to VSS. With the integrator parked, the VDD current in power-down is 3.7 pA at typical, 1.5 nA at ss_2v7_125c and 35 pA at ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06).
+
+## cmfb
+
+The switched-capacitor common-mode feedback follows thesis Fig. 3.7. The sense capacitors C_C sit from each output to CMC. In P2 the switched capacitors C_S are charged to VCM - VCMB, and in P1 they are placed across the sense capacitors, so the output common mode settles where C_C holds VCM - VCMB. Every switch is a `tgate`.
+
+| Port | Function |
+|---|---|
+| OUTP, OUTN | OTA outputs |
+| CMC | control node, the top plates of C_C |
+| VCM, VCMB | the common-mode reference and the sinks' bias |
+| P1, P1B, P2, P2B | phases and their complements |
+| VDD, VSS | supply |
+
+| Capacitor | Side (um) | Value |
+|---|---|---|
+| C_C, each side | 7.25 square | 80.0 fF |
+| C_S, each side | 5.11 square | 40.0 fF |
+
+With C_S = C_C/2, a common-mode error decays by (C_S + C_C)/C_C = 1.5 per clock, above the 1.25 that the refresh rule C_S >= C_C/4 guarantees. `tekal size ota` refuses a spec with C_S below C_C/4, and rounds the drawn C_S up where the grid would take the pair below that rule.
+
+## integrator
+
+The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The input switches are single `tgate` cells and the reference switches are two in parallel, 3 % wider than the reference switch of `design/tgate.toml`. The cell is a schematic in this release.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | U_in = INP - INN |
+| REFPP, REFPN, REFNP | input | 2.5 V, 1.5 V and 1.0 V references (REFNN is VSS) |
+| VCM | input | 1.25 V common mode |
+| OUTP, OUTN | output | OTA outputs |
+| INTP, INTN | analog | output-side plates of C_int, joined to OUTP and OUTN in the modulator |
+| SUMP, SUMN | analog | summing nodes; SUMP is the top plate of the C_int that INTP closes |
+| CMC | analog | CMFB control node |
+| VCMB | output | CMFB bias |
+| IBIAS | input | 10 uA bias |
+| PD | input | power-down of the OTA's bias, active high |
+| PARK, PARKB | input | parking switches: OUTP, OUTN, SUMP and SUMN to VCM, CMC to VCMB |
+| P1, P1B, P2, P2B | input | sampling and integrating phases with their complements |
+| S1, S1B | input | P2 with decision 1: REFPP on the P side, VSS on the N side |
+| S2, S2B | input | P2 with decision 0: REFPN on the P side, REFNP on the N side |
+| VDD, VSS | supply | |
+
+Release from power-down takes two steps. PD falls first while PARK stays high, so the bias starts, the CMFB refreshes, and CMC is held at VCMB, which charges each C_C to VCM - VCMB. With PD low and PARK high, CMC equals VCMB within 1 mV and the outputs stay within 6 mV of VCM at typical, ss_2v7_125c and ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06). PARK then falls, at least one clock later, and the integrator starts from the operating point of normal operation. The modulator will generate PARK from PD.
+
+### Loopgain bench across corners
+
+The bench holds P2 and S1, breaks the loop with a differential Tian probe between OUTP and OUTN and the C_int plates INTP and INTN, and reads the loop gain at 10 Hz. DC paths of 1000 TH run from each summing node to its C_int plate and from CMC to VCMB plus the distance of the output common mode from VCM, which is where the switched capacitors hold it. The architecture names 1 TH, but at 10 Hz that path's own loop still has a gain of about 6 with this OTA, which moved the 10 Hz reading from 69.5 dB to 75.3 dB in a trial run with voltage injection at typical. The bench fails unless the output common mode is within 50 mV of VCM and each summing node within 10 mV of the output common mode.
+
+The figures come from `python -m tekal.characterise signoff/modulator.toml loopgain --schematic`, the loopgain line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit f99da6c. `signoff run signoff/modulator.toml` at the same commit judged loop_gain/schematic met at all 21 corners.
+
+| Corner | Loop gain at 10 Hz (dB) | Phase at 10 Hz (deg) | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Supply (uA) | Seconds |
+|---|---|---|---|---|---|---|---|
+| typical | 69.50 | 0.0 | 98.7 | 81.4 | -2.9 | 188.1 | 1.7 |
+| tt_2v7_m40c | 66.72 | -0.0 | 108.2 | 81.6 | 0.3 | 186.9 | 1.8 |
+| tt_2v7_125c | 66.29 | 45.3 | 83.5 | 83.8 | -8.4 | 186.5 | 1.1 |
+| tt_3v3_m40c | 66.98 | 0.0 | 110.9 | 79.9 | 1.8 | 190.3 | 1.9 |
+| tt_3v3_125c | 67.16 | 45.7 | 83.9 | 81.8 | -6.9 | 189.0 | 1.1 |
+| ss_2v7_m40c | 66.54 | -0.0 | 100.7 | 84.4 | 2.1 | 186.7 | 1.8 |
+| ss_2v7_125c | 66.80 | 41.2 | 78.0 | 87.2 | -6.5 | 186.2 | 1.1 |
+| ss_3v3_m40c | 66.79 | -0.0 | 102.6 | 81.9 | 3.6 | 190.1 | 1.9 |
+| ss_3v3_125c | 68.04 | 39.2 | 78.0 | 84.1 | -5.1 | 188.7 | 1.3 |
+| ff_2v7_m40c | 66.88 | 0.0 | 117.2 | 78.9 | -1.4 | 187.2 | 1.4 |
+| ff_2v7_125c | 65.03 | 52.6 | 90.1 | 80.8 | -10.0 | 186.8 | 1.1 |
+| ff_3v3_m40c | 67.07 | 1.2 | 119.0 | 77.8 | 0.2 | 190.7 | 1.1 |
+| ff_3v3_125c | 63.92 | 61.2 | 90.8 | 79.4 | -8.5 | 189.3 | 1.0 |
+| sf_2v7_m40c | 66.71 | -0.1 | 106.9 | 81.8 | 0.2 | 186.5 | 1.8 |
+| sf_2v7_125c | 66.00 | 47.1 | 82.5 | 84.0 | -8.4 | 186.2 | 1.2 |
+| sf_3v3_m40c | 66.93 | 0.1 | 108.7 | 80.1 | 1.7 | 189.9 | 1.8 |
+| sf_3v3_125c | 66.25 | 50.8 | 82.7 | 81.9 | -7.0 | 188.6 | 1.1 |
+| fs_2v7_m40c | 66.74 | -0.0 | 109.5 | 81.3 | 0.4 | 187.3 | 2.4 |
+| fs_2v7_125c | 66.48 | 44.1 | 84.5 | 83.6 | -8.3 | 186.8 | 1.1 |
+| fs_3v3_m40c | 67.01 | 0.0 | 112.6 | 79.7 | 2.0 | 190.8 | 1.3 |
+| fs_3v3_125c | 67.66 | 42.5 | 85.2 | 81.6 | -6.8 | 189.4 | 1.2 |
+
+The worst loop gain is 63.92 dB at ff_3v3_125c, 3.9 dB above the 60 dB limit. The lowest phase margin is 77.8 degrees at ff_3v3_m40c and the lowest unity-gain frequency 78.0 MHz at ss_3v3_125c. The supply column includes the 10 uA from IBIAS.
+
+At 125 C the loop at 10 Hz leads by 39 to 61 degrees and reads below its mid-band value. At ff_3v3_125c it reads 70.25 dB at 1 kHz with a phase of -1.0 degrees against 63.92 dB at 10 Hz (`tekal run loopgain --corner ff_3v3_125c` on a bench copy read at 1 kHz). The 10 Hz figure did not move when the DC paths were made 100 times larger or smaller, so the low-frequency roll-off belongs to the circuit, probably the leakage of the off switches on the summing nodes. This was not examined further. The row reads 10 Hz, so the datasheet gives that figure.
+
+The loopgain bench took 1.0 s to 2.4 s per corner in `signoff sim`, 30.5 s for all 21 corners, against the 3 s per run of the run-time budget.

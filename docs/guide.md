@@ -13,15 +13,24 @@ The design inputs are in `spec/modulator.toml` (sampling rate, OSR, input range,
 ```
 tekal size capunit    # design/capunit.toml
 tekal size switch     # design/tgate.toml
+tekal size ota        # design/ota.toml and design/cmfb.toml
 ```
 
 The capacitor unit is a square cap_cmim of 50 fF. Its side comes from the kit's area and fringe capacitance, read from the kit's model files at the typical corner.
 
 The transmission gates are sized at the slow corner (ss, 2.7 V, 125 C), where their on-resistance is highest. The settling row allows 45 ns for the integrator output to settle to 2^-16 of its final value, that is ln(2^16) = 11.1 time constants (thesis, eq. 2.74). The switches in a charging path may take `tau_share` of that time constant, and the OTA keeps the rest. `tekal size switch` widens each gate, with the PMOS at `p_to_n` times the NMOS width, until the series on-resistance at its peak across the input range, times the capacitor it charges, meets that share. The peak comes from a long-channel model whose slow-corner parameters are given in `spec/modulator.toml`. The `switch` bench checks the prediction against ngspice, and a test holds the two within 30 %.
 
+The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid` sweeps both devices in ngspice at eight lengths from 0.4 or 0.45 um to 4 um, at tt, ss and ff and at -40 C, 27 C and 125 C, and writes `design/gmid/*.csv`. The tables are committed, so you only rerun `make gmid` when the kit changes.
+
+`tekal size ota` works from the budget's targets (`tekal budget`) and the `[ota]` and `[cmfb]` tables of the spec. You choose each signal device's length and gm/ID there. The command finds the load C_O of eq. 2.124 with the CMFB, preamplifier and wiring estimates, sets the tail current from the slew rate and the gm that the OTA's share of the settling time constant needs at the slow corner, and takes each width from the table's ID/W. Every mirror runs at the density of the device it copies. The cascode bias diodes are sized so that each current source keeps its saturation voltage plus `vds_margin_v`. The command refuses a spec whose output swing misses the window of eq. 2.60 and 2.61, whose predictions at ss and 125 C miss the settling time constant, slew rate or the locked loop-gain limit, or whose CMFB has C_S below C_C/4. A width you want to set by hand goes in `[ota.override.<role>]` with `w_um` and a `reason`, and the reason is written into `design/ota.toml`.
+
 ## Schematics and benches
 
 `make netlists` renders `cells/<cell>.spice` from the template `cells/<cell>.spice.j2` and the sizes, so a schematic never disagrees with `design/`. Edit the template or rerun `tekal size`, never the rendered file. `make benches` renders the bench decks into `build/benches/`.
+
+`tekal run <bench> --corner ss:2.7:125` renders the long form of a bench with the kit's models for that corner, runs ngspice through spicelib in a new folder under `build/runs/`, and prints every figure. The corner is a locked corner name, `typical`, or PROCESS:VDD:TEMP within the specification's supply and temperature ranges. The ss corners take the worst-case resistor, capacitor and HBT sections and the ff corners the best-case ones, as in signoff.
+
+The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. The noise bench will use the same paths and check.
 
 ## Layout
 

@@ -13,3 +13,4 @@ The files here are inputs that the project wrote for its own tests.
 | `switch_fit_no_figures.out` | ngspice output of `benches/switch_fit.sp`, which writes its curves to files and prints no figure |
 | `loopgain_single_pole.sp.j2` | deck template written by hand for the Tian probe (`benches/tian.j2`), an ideal fully differential single-pole amplifier with C_f, C_s and 1 TH DC paths, rendered by `tests/test_loopgain.py` with the amplifier values |
 | `loopgain_two_pole.sp.j2` | the same amplifier with a VCCS-resistor-capacitor input stage ahead of the output stage, which adds the second pole |
+| `opcheck.sp.j2` | deck template written for the operating-point check of `benches/integrator_dc.j2`, with ideal sources on OUTP, OUTN, SUMP, SUMN and VCM set by `tests/test_loopgain_bench.py` just inside and just past the limits |
