@@ -53,15 +53,20 @@ def run_errors(text):
     return [line.strip()[:160] for line in text.split("\n") if RUN_ERROR.search(line) and not FAILED_MEASURE.match(line)]
 
 
-def spiceinit():
-    """The kit's start-up file with ngspice held to one thread."""
+def kit_path(relative):
+    """A path inside the kit's ngspice folder, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise TekalError("PDK_ROOT is not set, so ngspice can't find the kit")
-    path = Path(root, KIT, "libs.tech/ngspice/.spiceinit")
-    if not path.is_file():
-        raise TekalError(f"{path}: no such file; is the {KIT} kit installed under PDK_ROOT?")
-    return path.read_text().rstrip("\n") + "\nset num_threads=1\n"
+    path = Path(root, KIT, "libs.tech/ngspice", relative)
+    if not path.exists():
+        raise TekalError(f"{path}: no such file or folder; is the {KIT} kit installed under PDK_ROOT?")
+    return path
+
+
+def spiceinit():
+    """The kit's start-up file with ngspice held to one thread."""
+    return kit_path(".spiceinit").read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 
 def standalone(deck, process, vdd, temp, cells=(), params=None):

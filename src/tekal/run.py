@@ -92,13 +92,7 @@ def models(kit="ihp-sg13g2"):
     """The folder of the kit's ngspice models."""
     if kit != ngspice.KIT:
         raise TekalError(f"tekal run knows the {ngspice.KIT} kit only, not {kit}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TekalError("PDK_ROOT is not set, so ngspice can't find the kit")
-    folder = Path(root, kit, "libs.tech/ngspice/models")
-    if not folder.is_dir():
-        raise TekalError(f"{folder}: no such folder; is the {kit} kit installed under PDK_ROOT?")
-    return folder
+    return ngspice.kit_path("models")
 
 
 def end_with_quit(deck):

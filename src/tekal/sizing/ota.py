@@ -1,6 +1,7 @@
 # Folded-cascode OTA and SC common-mode feedback sizing
 
 import dataclasses
+import json
 import math
 import os
 from pathlib import Path
@@ -364,7 +365,7 @@ def ota_text(inputs, design, command):
              f"supply_ua = {devices['source'].current_ua * 2 + inputs['branch_ua'] * 4:g}", "",
              "[bias]"]
     lines += [f"{key} = {value:.4g}" for key, value in bias.items()]
-    lines += ["", "[overrides]", f"notes = {list(design['notes'])!r}".replace("'", '"')]
+    lines += ["", "[overrides]", f"notes = {json.dumps(design['notes'])}"]
     for role, device in devices.items():
         lines += ["", f"[device.{role}]", f'kind = "{device.kind}"', f"w_um = {device.w_um:g}", f"l_um = {device.l_um:g}",
                   f"ng = {device.ng}"]
