@@ -43,6 +43,6 @@ print v(xdut.xota.fn) v(xdut.xota.fp) v(xdut.xota.nn) v(xdut.xota.np) v(xdut.xot
 print v(xdut.xota.vbp) v(xdut.xota.vbpc) v(xdut.xota.vbnc) v(vcmb)
 {%- endif %}
 
-{{ tian.control() }}
+{{ tian.control(negative=True) }}
 .endc
 .end

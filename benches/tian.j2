@@ -12,7 +12,7 @@ Vtiann tian_xn {{ load_n }} DC 0 AC 0
 Itiann 0 tian_xn DC 0 AC 0
 {%- endmacro %}
 
-{% macro control(f_start=1, f_stop=10e9, points_per_decade=20, f_dc=10) -%}
+{% macro control(f_start=1, f_stop=10e9, points_per_decade=20, f_dc=10, negative=False) -%}
 {%- set sweep = "ac dec %d %g %g" % (points_per_decade, f_start, f_stop) -%}
 {%- if not f_start <= f_dc < f_stop -%}
 * Refuse a reading point outside the sweep
@@ -55,6 +55,11 @@ let tian_turns = floor((tian_dc_phase + 180) / 360)
 let dc_loop_gain_db = tian_dc_db
 let dc_loop_phase_deg = tian_dc_phase - 360 * tian_turns
 print dc_loop_gain_db dc_loop_phase_deg
+{%- if negative %}
+if abs(dc_loop_phase_deg) > 90
+  echo Error: the loop is positive at {{ "%g" % f_dc }} Hz, its phase is more than 90 degrees from 0
+end
+{%- endif %}
 
 * Find the unity-gain frequency and phase margin
 if tian_dc_db <= 0

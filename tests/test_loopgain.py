@@ -117,6 +117,17 @@ def test_positive_feedback_reads_180_degrees(tmp_path):
     assert abs(wrapped(found["dc_loop_phase_deg"] - 180)) < 1
 
 
+@pytest.mark.parametrize("feedback", ["positive", "negative"])
+def test_loop_that_must_be_negative(tmp_path, feedback):
+    print(f"with the loop required to be negative, {feedback} feedback must {'fail' if feedback == 'positive' else 'pass'}")
+    text = deck("loopgain_single_pole.sp.j2", **(SINGLE_POLE | dict(feedback=feedback, negative=True)))
+    if feedback == "positive":
+        with pytest.raises(TekalError, match="loop is positive"):
+            measure(text, tmp_path / "run")
+    else:
+        assert abs(measure(text, tmp_path / "run")["dc_loop_phase_deg"]) < 1
+
+
 def test_common_mode_injection_reads_no_loop(tmp_path):
     text = deck("loopgain_single_pole.sp.j2", **SINGLE_POLE)
 

@@ -23,6 +23,6 @@ Ln sn fn 1e12
 {{ tian.probe("op", "fp", "on", "fn") }}
 
 .control
-{{ tian.control(f_stop=f_stop, f_dc=f_dc) }}
+{{ tian.control(f_stop=f_stop, f_dc=f_dc, negative=negative | default(false)) }}
 .endc
 .end
