@@ -193,7 +193,7 @@ Release from power-down takes two steps. PD falls first while PARK stays high, s
 
 ### Loopgain bench across corners
 
-The bench holds P2 and S1, breaks the loop with a differential Tian probe between OUTP and OUTN and the C_int plates INTP and INTN, and reads the loop gain at 10 Hz. DC paths of 1000 TH run from each summing node to its C_int plate and from CMC to VCMB plus the distance of the output common mode from VCM, which is where the switched capacitors hold it. The architecture names 1 TH, but at 10 Hz that path's own loop still has a gain of about 6 with this OTA, which moved the 10 Hz reading from 69.5 dB to 75.3 dB in a trial run with voltage injection at typical. The bench fails unless the output common mode is within 50 mV of VCM and each summing node within 10 mV of the output common mode.
+The bench holds P2 and S1, breaks the loop with a differential Tian probe between OUTP and OUTN and the C_int plates INTP and INTN, and reads the loop gain at 10 Hz. DC paths of 1000 TH run from each summing node to its C_int plate and from CMC to VCMB plus the distance of the output common mode from VCM, which is where the switched capacitors hold it. The architecture names 1 TH, but at 10 Hz that path's own loop still has a gain of about 6 with this OTA, which moved the 10 Hz reading from 69.5 dB to 75.3 dB in a trial run with voltage injection at typical. The bench fails unless the output common mode is within 50 mV of VCM and each summing node within 10 mV of the output common mode, and it fails when the loop's phase at 10 Hz is more than 90 degrees from 0, which a loop of the wrong sign would show.
 
 The figures come from `python -m tekal.characterise signoff/modulator.toml loopgain --schematic`, the loopgain line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit f99da6c. `signoff run signoff/modulator.toml` at the same commit judged loop_gain/schematic met at all 21 corners.
 
