@@ -39,8 +39,12 @@ let op_cmc_v = v(cmc)
 let op_supply_ua = -1e6 * i(vvdd)
 print op_cmc_v op_supply_ua
 {%- if long %}
-print v(xdut.xota.fn) v(xdut.xota.fp) v(xdut.xota.nn) v(xdut.xota.np) v(xdut.xota.tail)
-print v(xdut.xota.vbp) v(xdut.xota.vbpc) v(xdut.xota.vbnc) v(vcmb)
+* Inner nodes of the OTA, for design work
+{%- for node in ("fn", "fp", "nn", "np", "tail", "vbp", "vbpc", "vbnc") %}
+let op_{{ node }}_v = v(xdut.xota.{{ node }})
+{%- endfor %}
+let op_vcmb_v = v(vcmb)
+print op_fn_v op_fp_v op_nn_v op_np_v op_tail_v op_vbp_v op_vbpc_v op_vbnc_v op_vcmb_v
 {%- endif %}
 
 {{ tian.control(negative=True) }}
