@@ -16,6 +16,18 @@ def designs(design="design"):
     return {path.stem: read_toml(path) for path in sorted(Path(design).glob("*.toml"))}
 
 
+def fill(template_path, values):
+    """The text of a template in its own folder, filled with values; a missing value or a bad template fails."""
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                     loader=jinja2.FileSystemLoader(str(template_path.parent)))
+    try:
+        return environment.get_template(template_path.name).render(**values)
+    except jinja2.UndefinedError as error:
+        raise TekalError(f"{template_path}: {error.message}; run tekal size first") from None
+    except jinja2.TemplateError as error:
+        raise TekalError(f"{template_path}: {error}") from None
+
+
 def render(name, out_dir, design="design", benches="benches", long=False):
     """Write <out_dir>/<name>.sp from benches/<name>.sp.j2 and the design tables, and return its path.
 
@@ -23,16 +35,9 @@ def render(name, out_dir, design="design", benches="benches", long=False):
     template_path = Path(benches) / f"{name}.sp.j2"
     if not template_path.is_file():
         raise TekalError(f"{template_path}: no such bench template")
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader(str(benches)))
     values = designs(design)
-    try:
-        used = jinja2.meta.find_undeclared_variables(environment.parse(template_path.read_text()))
-        text = environment.get_template(template_path.name).render(**values, long=long)
-    except jinja2.UndefinedError as error:
-        raise TekalError(f"{template_path}: {error.message}; run tekal size first") from None
-    except jinja2.TemplateError as error:
-        raise TekalError(f"{template_path}: {error}") from None
+    text = fill(template_path, values | {"long": long})
+    used = jinja2.meta.find_undeclared_variables(jinja2.Environment().parse(template_path.read_text()))
 
     # Keep the title line first, as ngspice reads it as the title whatever it says.
     title, _, body = text.partition("\n")
