@@ -133,6 +133,8 @@ The integrator's amplifier is a folded cascode after thesis section 3.2. An NMOS
 | cascode bias diodes | sg13_hv_nmos, sg13_hv_pmos | 0.39 / 2, 0.9 / 2 | 1 | 5 each |
 | power-down switches and inverter | both | 1 or 2 / minimum | 1 | 0 |
 
+The predictions below are those that `tekal size ota --spec spec/modulator.toml` wrote into `design/ota.toml` at commit c11dfb4.
+
 | Predicted figure | tt, 27 C | ss, 125 C |
 |---|---|---|
 | gm of the input pair | 400 uA/V | 322 uA/V |
@@ -159,6 +161,8 @@ The switched-capacitor common-mode feedback follows thesis Fig. 3.7. The sense c
 | VCM, VCMB | the common-mode reference and the sinks' bias |
 | P1, P1B, P2, P2B | phases and their complements |
 | VDD, VSS | supply |
+
+The sizes are those of `design/cmfb.toml`, written by `tekal size ota` at commit c11dfb4.
 
 | Capacitor | Side (um) | Value |
 |---|---|---|
