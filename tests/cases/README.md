@@ -14,3 +14,5 @@ The files here are inputs that the project wrote for its own tests.
 | `loopgain_single_pole.sp.j2` | deck template written by hand for the Tian probe (`benches/tian.j2`), an ideal fully differential single-pole amplifier with C_f, C_s and 1 TH DC paths, rendered by `tests/test_loopgain.py` with the amplifier values |
 | `loopgain_two_pole.sp.j2` | the same amplifier with a VCCS-resistor-capacitor input stage ahead of the output stage, which adds the second pole |
 | `opcheck.sp.j2` | deck template written for the operating-point check of `benches/integrator_dc.j2`, with ideal sources on OUTP, OUTN, SUMP, SUMN and VCM set by `tests/test_loopgain_bench.py` just inside and just past the limits |
+| `trnoise_rc.sp.j2` | deck template written for `tests/test_trnoise_check.py`, a 10 kOhm, 100 fF RC low-pass whose kT/C from .noise is compared with 2048 held samples of a stepping source from `benches/stepping.j2` |
+| `trnoise_ota.sp.j2` | deck template written for the same test, the OTA schematic in its integrating-phase loop (300 fF input, 500 fF feedback, 30 fF load) with a stepping source in series with one gate, sized from the .noise result and the measured closed-loop gain |
