@@ -16,3 +16,15 @@ The files here are inputs that the project wrote for its own tests.
 | `opcheck.sp.j2` | deck template written for the operating-point check of `benches/integrator_dc.j2`, with ideal sources on OUTP, OUTN, SUMP, SUMN and VCM set by `tests/test_loopgain_bench.py` just inside and just past the limits |
 | `trnoise_rc.sp.j2` | deck template written for `tests/test_trnoise_check.py`, a 10 kOhm, 100 fF RC low-pass whose kT/C from .noise is compared with 2048 held samples of a stepping source from `benches/stepping.j2` |
 | `trnoise_ota.sp.j2` | deck template written for the same test, the OTA schematic in its integrating-phase loop (300 fF input, 500 fF feedback, 30 fF load) with a stepping source in series with one gate, sized from the .noise result and the measured closed-loop gain |
+| `settle_cases.py` | script written to make the `settle_*.inc` files from `settle_largest.txt` of `tekal run settle --corner tt:3.0:27` (largest_settle_ns = 21.37), run by hand as the first line of each file says |
+| `settle_replay.sp.j2` | deck template written for `tests/test_settle_measure.py`, which replays two `settle_*.inc` cases on node sets of their own through the measure and worst macros of `benches/settle.j2` |
+| `settle_recorded.inc` | `settle_cases.py` output, the recording as a subcircuit of PWL sources, thinned so that the differential output stays within 1 % of the 2^-16 band |
+| `settle_past.inc` | the same with the time after the 22 ns edge stretched so that the output settles in 45.05 ns |
+| `settle_inside.inc` | the same stretched to 44.95 ns |
+| `settle_close.inc` | the same stretched to 44.995 ns |
+| `settle_tail_past.inc` | the same stretched to 360.5 ns, past the last 40 ns of the 400 ns hold |
+| `settle_tail_inside.inc` | the same stretched to 359.5 ns |
+| `settle_ringing.inc` | `settle_cases.py` output, the recording with 25 MHz ringing of twice the band per side added after the edge, so that it never settles |
+| `settle_step_under.inc` | `settle_cases.py` output, the recording with both outputs scaled about their start to a step of 9.9 mV per side |
+| `settle_step_over.inc` | the same scaled to 10.1 mV per side |
+| `settle_flat.inc` | `settle_cases.py` output, the recording's clock with both outputs held at their start value |
