@@ -1,15 +1,26 @@
 {#- Integrator DC paths and operating-point check #}
 
-{% macro dc_paths() -%}
+{% macro dc_paths(int_p="intp", int_n="intn") -%}
 * DC paths for the capacitor-only nodes, on the load side of any loop break. 1 TH still leaves
 * the path's own loop a gain of about 6 at 10 Hz with this OTA, so 1000 TH is used.
-Lsump sump intp 1e15
-Lsumn sumn intn 1e15
+Lsump sump sump_path 1e15
+Rsumppath sump_path {{ int_p }} 1m
+Lsumn sumn sumn_path 1e15
+Rsumnpath sumn_path {{ int_n }} 1m
 * The control node returns to where the switched capacitors hold it, C_C charged to VCM - VCMB
 Bcmc cmc_dc 0 V = V(vcmb) + (V(outp) + V(outn)) / 2 - V(vcm)
-Lcmc cmc cmc_dc 1e15
+Lcmc cmc cmc_path 1e15
+Rcmcpath cmc_path cmc_dc 1m
 * Start Newton at the intended point, as the loops through the DC paths give it no guide
 .nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25
+{%- endmacro %}
+
+{% macro open_paths() -%}
+* Open the DC paths before a transient: an inductor would carry its operating-point current
+* into the summing node throughout, and the ideal source upsets the time steps
+alter rsumppath = 1e18
+alter rsumnpath = 1e18
+alter rcmcpath = 1e18
 {%- endmacro %}
 
 {% macro op_check(cm_limit_mv=50, sum_limit_mv=10) -%}

@@ -71,7 +71,7 @@ def test_bench_passes_at_typical(tmp_path, monkeypatch):
 
 
 def test_bench_without_dc_paths_fails(tmp_path, monkeypatch):
-    drop = ("Lsump", "Lsumn", "Lcmc", "Bcmc")
+    drop = ("Lsump", "Rsumppath", "Lsumn", "Rsumnpath", "Lcmc", "Rcmcpath", "Bcmc")
     print(f"the loopgain bench without {', '.join(drop)} must fail its operating-point check (R1)")
     monkeypatch.chdir(ROOT)
     with pytest.raises(TekalError, match="more than .* mV from") as caught:

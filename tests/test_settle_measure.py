@@ -91,8 +91,6 @@ def test_worst_picks_the_larger(tmp_path, first, second):
     assert found["t_settle_ns"] == pytest.approx(max(values), abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="meas stores final_v rounded to seven digits, 0.80123956 V as 0.8012396 V, "
-                                       "which is 0.35 % of the band and reads this case 0.013 ns late")
 def test_close_inside_the_limit_reads_inside(tmp_path):
     found = replay(tmp_path / "run", "close", "inside")
     print(f"stretched to 44.995 ns reads {found['close_settle_ns']:.4f} ns, limit {SPEC_NS} ns")
@@ -138,8 +136,6 @@ def test_flat_fails(tmp_path):
     print(f"outputs without a step fail: {str(caught.value)[:90]}")
 
 
-@pytest.mark.xfail(strict=True, reason="with no step the band is 0 V, the interpolation divides 0 by 0 and ngspice's "
-                                       "divide error comes before the macro's own step check")
 def test_flat_fails_naming_the_case(tmp_path):
     print("outputs without a step must fail with the flat case's step message first")
     with pytest.raises(TekalError, match="the flat case stepped by less than 10 mV"):
@@ -159,8 +155,6 @@ def test_garbled_case_file_fails(tmp_path, damage):
 
 # Worst of more than two
 
-@pytest.mark.xfail(strict=True, raises=TekalError,
-                   reason="worst() hands every case to ngspice's max, which takes exactly two arguments")
 def test_worst_of_three(tmp_path):
     print("t_settle_ns of inside, past and recorded must be the past case's reading")
     found = replay(tmp_path / "run", "inside", "past", "recorded")

@@ -28,7 +28,7 @@ def fill(template_path, values):
         raise TekalError(f"{template_path}: {error}") from None
 
 
-def render(name, out_dir, design="design", benches="benches", long=False):
+def render(name, out_dir, design="design", benches="benches", long=False, spec="spec/modulator.toml"):
     """Write <out_dir>/<name>.sp from benches/<name>.sp.j2 and the design tables, and return its path.
 
     With long=True the template sees long as true and may write the deck that tekal run completes."""
@@ -36,6 +36,9 @@ def render(name, out_dir, design="design", benches="benches", long=False):
     if not template_path.is_file():
         raise TekalError(f"{template_path}: no such bench template")
     values = designs(design)
+    # Give the templates the design inputs too, as spec
+    if Path(spec).is_file():
+        values["spec"] = read_toml(spec)
     text = fill(template_path, values | {"long": long})
     used = jinja2.meta.find_undeclared_variables(jinja2.Environment().parse(template_path.read_text()))
 
@@ -43,7 +46,8 @@ def render(name, out_dir, design="design", benches="benches", long=False):
     title, _, body = text.partition("\n")
     if not title.strip() or title.lstrip().startswith("."):
         raise TekalError(f"{template_path}: the first line must be the deck's title")
-    sources = ", ".join(f"{Path(design) / cell}.toml" for cell in values if cell in used) or "no design tables"
+    sources = ", ".join(str(spec) if cell == "spec" else f"{Path(design) / cell}.toml"
+                        for cell in values if cell in used) or "no design tables"
     out = Path(out_dir) / f"{name}.sp"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"{title}\n{HEADER.format(name=name, sources=sources)}{body}")

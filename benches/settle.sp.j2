@@ -1,0 +1,74 @@
+Tekal settle bench: integrator settling after the largest step and at the input switch's weakest point
+{%- import "settle.j2" as settle %}
+{%- set edge_ns = 22 %}
+{%- set hold_ns = 400 %}
+{%- set tail_ns = 40 %}
+* Input switch NMOS {{ tgate.input.w_n_um }}/{{ tgate.input.l_n_um }} um, PMOS {{ tgate.input.w_p_um }}/{{ tgate.input.l_p_um }} um;
+* OTA tail {{ ota.currents.tail_ua }} uA, predicted settling {{ ota.predicted.typical.settle_ns }} ns at {{ ota.predicted.typical.process }}.
+
+* Supply, references and bias
+Vvdd vdd 0 {vdd}
+Vvcm vcm 0 1.25
+Vrefpp refpp 0 2.5
+Vrefpn refpn 0 1.5
+Vrefnp refnp 0 1.0
+Ibias vdd ibias {{ ota.currents.ibias_ua }}u
+
+* Largest input, U_in = 2.5 V; the weak-switch case moves INP
+Vinp inp 0 2.5
+Vinn inn 0 0
+
+* Parked until 5 ns, sampling until 20 ns, then the integrating phase with REFPN and REFNP
+Vpd pd 0 0
+Vpark park 0 PWL(0 {vdd} 5n {vdd} 5.5n 0)
+Vparkb parkb 0 PWL(0 0 5n 0 5.5n {vdd})
+Vp1 p1 0 PWL(0 {vdd} {{ edge_ns - 2 }}n {vdd} {{ edge_ns - 1.5 }}n 0)
+Vp1b p1b 0 PWL(0 0 {{ edge_ns - 2 }}n 0 {{ edge_ns - 1.5 }}n {vdd})
+Vp2 p2 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
+Vp2b p2b 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
+Vs1 s1 0 0
+Vs1b s1b 0 {vdd}
+Vs2 s2 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
+Vs2b s2b 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
+
+* OTA outputs joined to C_int as in the modulator
+Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
++ p1 p1b p2 p2b s1 s1b s2 s2b vdd 0 integrator
+Cpreamp_p outp 0 {{ ota.load.c_preamp_ff }}f
+Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
+
+* The input switch alone, closed, for the on-resistance sweep
+Vsweep a 0 0
+Vdrop a b 0.01
+Xswitch a b vdd 0 vdd 0 tgate
+
+.options reltol=1e-6
+.control
+* Input where the input switch is weakest at this corner
+dc vsweep 0 2.5 0.005
+let ron = 0.01 / (-i(vdrop))
+let ron_peak_ohm = vecmax(ron)
+let v_weak_v = vecmax((ron ge ron_peak_ohm) * v(a))
+print ron_peak_ohm v_weak_v
+set weak_input = $&v_weak_v
+
+* Largest step
+tran 10p {{ edge_ns + hold_ns + 1 }}n 0 50p
+{{ settle.measure("largest", "outp", "outn", "p2", edge_ns, hold_ns, tail_ns) }}
+{%- if long %}
+set wr_singlescale
+set wr_vecnames
+wrdata settle_largest.txt v(outp) v(outn) v(p2)
+{%- endif %}
+
+* Input switch at its peak on-resistance
+alter vinp = $weak_input
+tran 10p {{ edge_ns + hold_ns + 1 }}n 0 50p
+{{ settle.measure("weak", "outp", "outn", "p2", edge_ns, hold_ns, tail_ns) }}
+{%- if long %}
+wrdata settle_weak.txt v(outp) v(outn) v(p2)
+{%- endif %}
+
+{{ settle.worst(["largest", "weak"]) }}
+.endc
+.end
