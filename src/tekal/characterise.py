@@ -59,6 +59,10 @@ def run_corner(config, bench, corner, folder, schematic=False):
     else:
         try:
             figures = ngspice.figures(logs[0].read_text(errors="replace"), str(logs[0]))
+            # Add what the bench's post script printed, which signoff keeps beside the run's log
+            post = logs[0].with_name("post.log")
+            if post.is_file():
+                figures |= ngspice.figures(post.read_text(errors="replace"), str(post))
         except TekalError as error:
             fault = str(error)
     if done.returncode != 0:

@@ -172,8 +172,29 @@ def simulate(deck_path, minutes):
                 os.environ[key] = value
 
 
+def post(bench_name, corner, folder, minutes, config="signoff/modulator.toml"):
+    """The figures of the bench's post script in its configuration, run as signoff runs it; none without one."""
+    entries = [entry for entry in read_toml(config).get("bench", []) if entry.get("name") == bench_name]
+    if not entries or "post" not in entries[0]:
+        return {}
+    environment = os.environ | {"SIGNOFF_DIR": str(folder.resolve()), "SIGNOFF_CORNER": corner["name"],
+                                "SIGNOFF_PROCESS": corner["process"], "SIGNOFF_VDD": f"{corner['vdd']:g}",
+                                "SIGNOFF_TEMP": f"{corner['temp']:g}", "OPENBLAS_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", entries[0]["post"]], capture_output=True, text=True,
+                              env=environment, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise TekalError(f"the post script of {bench_name} had not finished within --minutes {minutes}") from None
+    log = folder / "post.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        lines = (done.stdout + done.stderr).strip().split("\n")
+        raise TekalError(f"the post script of {bench_name} exited with {done.returncode}: {lines[-1][:160]}; see {log}")
+    return ngspice.figures(done.stdout, str(log))
+
+
 def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benches="benches", cells="cells",
-        design="design", limits="signoff/modulator.limits.toml", runs="build/runs"):
+        design="design", limits="signoff/modulator.limits.toml", runs="build/runs", config="signoff/modulator.toml"):
     """Render, complete and run a bench at a corner; return (corner, run folder, figures)."""
     model_folder = models(kit)
     if isinstance(minutes, bool) or not isinstance(minutes, int) or minutes < 1:
@@ -214,6 +235,7 @@ def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benc
         raise TekalError(f"ngspice ran at {', '.join(f'{value:g}' for value in sorted(temperatures))} C, not at the corner's "
                          f"{corner['temp']:g} C; take the bench's own .temp out; see {log}")
     found = ngspice.figures(text, str(log))
+    found |= post(bench_name, corner, folder, minutes, config)
     (folder / "figures.json").write_text(json.dumps({"bench": bench_name, "corner": corner, "figures": found}, indent=2) + "\n")
     return corner, folder, found
 

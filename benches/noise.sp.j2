@@ -1,0 +1,116 @@
+Tekal noise bench: in-band input-referred noise of the integrator, from .noise and a transient with stepping sources
+{%- import "integrator_dc.j2" as dc %}
+{%- import "stepping.j2" as stepping %}
+{%- set unit_ff = capunit.unit.target_ff %}
+{%- set c_in_ff = unit_ff * spec.capacitors.c_in_units %}
+{%- set c_ref_ff = unit_ff * spec.capacitors.c_ref_units %}
+{%- set c_int_ff = unit_ff * spec.capacitors.c_int_units %}
+{%- set gain = 2 * c_in_ff / c_int_ff %}
+{%- set ota_gain = (c_in_ff + c_ref_ff) / (2 * c_in_ff) %}
+{%- set band_hz = spec.converter.fs_hz / 2 / spec.converter.osr %}
+{%- set period_ns = 1e9 / spec.converter.fs_hz %}
+{%- set half_ns = period_ns / 2 %}
+{%- set gap_ns = 2 %}
+{%- set clocks = 256 %}
+{%- set scale = 16 %}
+* Clock {{ spec.converter.fs_hz / 1e6 }} MHz, OSR {{ spec.converter.osr }}; C_in {{ c_in_ff }} fF, C_ref {{ c_ref_ff }} fF, C_int {{ c_int_ff }} fF;
+* OTA tail {{ ota.currents.tail_ua }} uA, predicted output noise {{ ota.predicted.typical.noise_out_uvrms }} uV rms at {{ ota.predicted.typical.process }}.
+
+* Supply, references, mid-scale input and bias
+Vvdd vdd 0 {vdd}
+Vvcm vcm 0 1.25
+Vrefpp refpp 0 2.5
+Vrefpn refpn 0 1.5
+Vrefnp refnp 0 1.0
+Vinp inp_dc 0 1.5 ac 1
+Vinn inn_dc 0 0
+Ibias vdd ibias {{ ota.currents.ibias_ua }}u
+Vpd pd 0 0
+
+* Parking released for .noise; the transient starts parked for 5 ns, as it has no DC paths.
+* The last point holds pwl flat, as it extrapolates its last segment.
+Vparkon parkon 0 0
+Bpark park 0 V = V(parkon) * pwl(time, 0, {vdd}, 5n, {vdd}, 5.5n, 0, 1, 0)
+Bparkb parkb 0 V = {vdd} - V(park)
+
+* Integrating phase first, so the operating point and .noise see it held; the phases change in the gaps
+Vp2 p2 0 PULSE({vdd} 0 {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns - 1 }}n {{ period_ns }}n)
+Vp2b p2b 0 PULSE(0 {vdd} {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns - 1 }}n {{ period_ns }}n)
+Vp1 p1 0 PULSE(0 {vdd} {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
+Vp1b p1b 0 PULSE({vdd} 0 {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
+
+* Bench comparator, read late in the sampling phase: outp above outn selects REFPP and VSS (S1)
+Bcompare compare 0 V = {vdd} / 2 * (1 + tanh((V(outp) - V(outn)) / 1m))
+Vlatch latch 0 PULSE(0 {vdd} {{ period_ns - gap_ns - 6 }}n 0.1n 0.1n 4n {{ period_ns }}n)
+Slatch compare decision latch 0 latch
+.model latch sw vt={vdd / 2} ron=100 roff=1e16
+Cdecision decision 0 1p
+* Start with S1, as the loopgain bench holds it
+Rdecision decision vdd 1e12
+Bs1 s1 0 V = V(p2) * V(decision) / {vdd}
+Bs1b s1b 0 V = {vdd} - V(s1)
+Bs2 s2 0 V = V(p2) * (1 - V(decision) / {vdd})
+Bs2b s2b 0 V = {vdd} - V(s2)
+
+* Sampling noise at the input pins, stepping in each gap. In the sampling phase it stands for the
+* kT/C of C_in and C_ref, referred to the pins, and in the integrating phase for the .noise result,
+* which the control block writes into Vsigma2 before the transient. Both are scaled by {{ scale }}, so the
+* noise stands well clear of the loop's own small irregularities; the post script divides it out.
+{%- set sigma = scale ~ " * (V(p1) / {vdd} * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (c_in_ff + c_ref_ff) ~ "e-15) / "
+   ~ c_in_ff ~ "e-15 + V(p2) / {vdd} * V(sigma2))" %}
+Vsigma2 sigma2 0 0
+{{ stepping.source("noise_p", "inp", "inp_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
+{{ stepping.source("noise_n", "inn", "inn_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
+
+* OTA outputs joined to C_int as in the modulator, with the preamplifier's input as load
+Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
++ p1 p1b p2 p2b s1 s1b s2 s2b vdd 0 integrator
+Cpreamp_p outp 0 {{ ota.load.c_preamp_ff }}f
+Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
+
+* Differential voltage across C_int, the integrator's state
+Bstate state 0 V = V(outp) - V(sump) - V(outn) + V(sumn)
+
+{{ dc.dc_paths("outp", "outn") }}
+
+.control
+{{ dc.op_check() }}
+
+* State noise of the held integrating phase above the band, sampled when the phase ends
+noise v(state) vinp dec 10 {{ band_hz }} 100G
+setplot noise2
+let noise_state_uvrms = 1e6 * onoise_total
+set state_rms = $&onoise_total
+noise v(outp, outn) vinp dec 10 {{ band_hz }} 100G
+setplot noise4
+let noise_output_uvrms = 1e6 * onoise_total
+
+* OTA noise in the band, which the summing nodes carry within the loop gain; the clock does not divide it by the OSR
+noise v(sump, sumn) vinp dec 20 1 {{ band_hz }}
+setplot noise6
+let noise_ota_band_uvrms = 1e6 * onoise_total
+print noise2.noise_state_uvrms noise4.noise_output_uvrms noise_ota_band_uvrms
+
+* Transient, parked at the start, with the sampling noise and the integrating phase's noise referred to the pins
+let sigma2 = sqrt(2) * $state_rms / {{ gain }}
+alter vsigma2 = $&sigma2
+{{ dc.open_paths() }}
+alter vparkon = 1
+save v(state) v(decision) v(p1)
+tran 0.5n {{ clocks * period_ns }}n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata noise_samples.txt v(state) v(decision) v(p1)
+
+* Figures the post script reads with the samples
+let noise_state_uvrms = noise2.noise_state_uvrms
+let noise_output_uvrms = noise4.noise_output_uvrms
+let noise_ota_band_uvrms = noise6.noise_ota_band_uvrms
+let noise_gain = {{ gain }}
+let noise_ota_gain = {{ ota_gain }}
+let noise_reference_step_v = 2.0
+let noise_osr = {{ spec.converter.osr }}
+let noise_scale = {{ scale }}
+print noise_state_uvrms noise_output_uvrms noise_ota_band_uvrms noise_gain noise_ota_gain noise_reference_step_v noise_osr noise_scale > noise_analysis.txt
+.endc
+.end

@@ -1,0 +1,146 @@
+# Integrator in-band noise
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tekal import ngspice
+from tekal.errors import TekalError
+
+ANALYSIS = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_gain", "noise_ota_gain",
+            "noise_reference_step_v", "noise_osr", "noise_scale")
+VECTORS = ("v(state)", "v(decision)", "v(p1)")
+SKIPPED_CLOCKS = 8
+MIN_SAMPLES = 100
+MIN_EACH_DECISION = 10
+GAIN_TOLERANCE = 0.1
+
+
+def read_analysis(path):
+    """The .noise figures and constants that the bench printed into its analysis file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TekalError(f"{path}: no such file; the noise bench writes it after its transient")
+    found = ngspice.figures(path.read_text(errors="replace"), str(path))
+    missing = [name for name in ANALYSIS if name not in found]
+    if missing:
+        raise TekalError(f"{path}: {', '.join(missing)} missing")
+    return found
+
+
+def read_samples(path):
+    """Time and the bench's vectors from its wrdata file, one time column and a header of names."""
+    path = Path(path)
+    if not path.is_file():
+        raise TekalError(f"{path}: no such file; the noise bench writes it after its transient")
+    lines = path.read_text(errors="replace").split("\n")
+    header = lines[0].split()
+    if header[:1] != ["time"] or header[1:] != list(VECTORS):
+        raise TekalError(f"{path}: the header {' '.join(header)!r} is not 'time {' '.join(VECTORS)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise TekalError(f"{path}, line {number}: {len(fields)} columns, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TekalError(f"{path}, line {number}: {line.strip()[:80]!r} is not a row of numbers") from None
+    data = np.array(rows)
+    if len(rows) < 2 or not np.all(np.isfinite(data)):
+        raise TekalError(f"{path}: fewer than two rows, or a value that is not finite")
+    # Two points closer than the printed digits share a time, so only a fall is refused
+    if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
+        raise TekalError(f"{path}: the time column does not rise")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def sample(waveforms):
+    """The state and decision at each falling edge of the sampling phase, after the skipped clocks."""
+    time, clock = waveforms["time"], waveforms["v(p1)"]
+    half = clock.max() / 2
+    if half <= 0:
+        raise TekalError("the sampling phase never rises")
+
+    # Find each falling crossing and interpolate between its two points
+    above = clock > half
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (clock[falls] - half) / (clock[falls] - clock[falls + 1])
+    instants = time[falls] + fraction * (time[falls + 1] - time[falls])
+    instants = instants[SKIPPED_CLOCKS:]
+    if len(instants) < MIN_SAMPLES:
+        raise TekalError(f"{len(instants)} samples after the first {SKIPPED_CLOCKS} clocks, fewer than {MIN_SAMPLES}")
+    states = np.interp(instants, time, waveforms["v(state)"])
+    decisions = np.interp(instants, time, waveforms["v(decision)"]) > half
+    return states, decisions
+
+
+def per_sample(states, decisions):
+    """The residual variance of the state's steps and the step between the two decisions.
+
+    Each step is fitted as a constant, a step for the decision and a leak in proportion to the state,
+    so only the noise is left."""
+    steps = np.diff(states)
+    before, chosen = states[:-1], decisions[:-1]
+    counts = int(chosen.sum()), int((~chosen).sum())
+    if min(counts) < MIN_EACH_DECISION:
+        raise TekalError(f"the decisions were {counts[0]} high and {counts[1]} low; each needs {MIN_EACH_DECISION} "
+                         "to separate the reference steps from the noise")
+    basis = np.column_stack([np.ones_like(before), chosen.astype(float), before])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, steps, rcond=None)
+    if rank < basis.shape[1]:
+        raise TekalError("the state's steps can't be separated into the decision, the leak and the noise")
+    residual = steps - basis @ coefficients
+    return float(residual @ residual / (len(steps) - basis.shape[1])), float(abs(coefficients[1]))
+
+
+def inband(unshaped_v2, shaped_v2, osr):
+    """In-band noise of a first-order loop from the per-sample variances (thesis eq. 2.119 and 2.120)."""
+    x = math.pi / (2 * osr)
+    return unshaped_v2 / osr + 2 * shaped_v2 * (1 / osr - 2 * math.sin(x) * math.cos(x) / math.pi)
+
+
+def figures(folder):
+    """The noise bench's figures from the files in its run folder."""
+    folder = Path(folder)
+    analysis = read_analysis(folder / "noise_analysis.txt")
+    states, decisions = sample(read_samples(folder / "noise_samples.txt"))
+    variance, decision_step = per_sample(states, decisions)
+
+    # Refer the state to the input through the reference step, as C_ref = 2 C_in gives the input's gain
+    gain = decision_step / analysis["noise_reference_step_v"]
+    if abs(gain / analysis["noise_gain"] - 1) > GAIN_TOLERANCE:
+        raise TekalError(f"the transient's gain from the reference step is {gain:.4g}, not the capacitors' "
+                         f"{analysis['noise_gain']:.4g}")
+    unshaped = variance / (gain * analysis["noise_scale"]) ** 2
+    shaped = (analysis["noise_output_uvrms"] * 1e-6 / analysis["noise_gain"]) ** 2
+    thermal = math.sqrt(inband(unshaped, shaped, analysis["noise_osr"]))
+    flicker = analysis["noise_ota_gain"] * analysis["noise_ota_band_uvrms"] * 1e-6
+    return {"noise_samples": len(states), "noise_gain_measured": gain, "noise_sample_uvrms": 1e6 * math.sqrt(unshaped),
+            "vn_thermal_uvrms": 1e6 * thermal, "vn_flicker_uvrms": 1e6 * flicker,
+            "vn_inband_uvrms": 1e6 * math.hypot(thermal, flicker)}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("tekal.noise: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = figures(folder)
+    except TekalError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
