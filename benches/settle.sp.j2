@@ -1,5 +1,6 @@
 Tekal settle bench: integrator settling after the largest step and at the input switch's weakest point
 {%- import "settle.j2" as settle %}
+{%- import "ron.j2" as ron %}
 {%- set edge_ns = 22 %}
 {%- set hold_ns = 400 %}
 {%- set tail_ns = 40 %}
@@ -45,11 +46,7 @@ Xswitch a b vdd 0 vdd 0 tgate
 .options reltol=1e-6
 .control
 * Input where the input switch is weakest at this corner
-dc vsweep 0 2.5 0.005
-let ron = 0.01 / (-i(vdrop))
-let ron_peak_ohm = vecmax(ron)
-let v_weak_v = vecmax((ron ge ron_peak_ohm) * v(a))
-print ron_peak_ohm v_weak_v
+{{ ron.sweep("vsweep", "a", "vdrop", 0.01, 0.005, "v_weak_v") }}
 set weak_input = $&v_weak_v
 
 * Largest step

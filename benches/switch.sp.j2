@@ -1,4 +1,5 @@
 Tekal switch bench: on-resistance and charge injection of the tgate cell
+{%- import "ron.j2" as ron %}
 {%- set switch = tgate.input %}
 {%- set drop_v = 0.01 %}
 {%- set step_v = 0.005 %}
@@ -21,14 +22,8 @@ Xinj h s clk clkb vdd 0 tgate
 Chold s 0 {{ switch.capacitor_ff }}f
 
 .control
-* Sweep the input across the signal range
-dc vin 0 2.5 {{ step_v }}
-let ron = {{ drop_v }} / (-i(vdrop))
+{{ ron.sweep("vin", "a", "vdrop", drop_v, step_v) }}
 write ron.raw ron
-let ron_peak_ohm = vecmax(ron)
-* Mask the inputs off the peak, which needs a sweep from 0 V up
-let v_peak_v = vecmax((ron ge ron_peak_ohm) * v(a))
-print ron_peak_ohm v_peak_v
 
 * Pick fixed inputs by index, since the last point misses 2.5 V by a rounding error and meas at= fails there
 {%- for label, volts in (("0v0", 0.0), ("1v25", 1.25), ("2v5", 2.5)) %}
