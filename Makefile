@@ -50,6 +50,8 @@ test: $(STAMP)
 characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml loopgain --schematic
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml settle --schematic
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml noise --schematic
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

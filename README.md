@@ -40,4 +40,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `tekal bench NAME...` (`make benches`) | `build/benches/NAME.sp` from `benches/NAME.sp.j2` |
 | `tekal layout CELL` (`make gds`) | `build/layout/CELL.tcl`, which Magic turns into `build/gds/CELL.gds` |
 | `tekal run <bench> --corner ss:2.7:125` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/` |
-| `make characterise` | the switch and loopgain benches at every locked corner with `signoff sim`, into `build/characterise/` |
+| `make characterise` | the switch, loopgain, settle and noise benches at every locked corner with `signoff sim`, into `build/characterise/` |

@@ -30,7 +30,11 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 `tekal run <bench> --corner ss:2.7:125` renders the long form of a bench with the kit's models for that corner, runs ngspice through spicelib in a new folder under `build/runs/`, and prints every figure. The corner is a locked corner name, `typical`, or PROCESS:VDD:TEMP within the specification's supply and temperature ranges. The ss corners take the worst-case resistor, capacitor and HBT sections and the ff corners the best-case ones, as in signoff.
 
-The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. The noise bench will use the same paths and check.
+The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. Each path has a 1 mOhm resistor in series, which `open_paths` sets to 1e18 ohm before a transient, because an inductor would otherwise carry its operating-point current into the summing node for the whole run.
+
+The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 400 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 400 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end. Only this deck sets reltol=1e-6 and a 50 ps step.
+
+The noise bench runs .noise with the loopgain bench's DC paths and check, then a 256-clock transient at the converter's clock with a bench comparator closing the loop. Sources that step once per phase at INP and INN stand for the kT/C noise of the sampling phase and for the .noise result of the integrating phase. The bench writes its samples and its .noise figures into the run folder, and the post script `python -m tekal.noise` prints vn_inband_uvrms. `tekal run` runs a bench's post script too, as signoff does.
 
 ## Layout
 
