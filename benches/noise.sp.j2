@@ -56,9 +56,11 @@ Bs2b s2b 0 V = {vdd} - V(s2)
 * kT/C of C_in and C_ref, referred to the pins, and in the integrating phase for the .noise result,
 * which the control block writes into Vsigma2 before the transient. Both are scaled by {{ scale }}, so the
 * noise stands well clear of the loop's own small irregularities; the post script divides it out.
-{%- set sigma = scale ~ " * (V(p1) / {vdd} * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (c_in_ff + c_ref_ff) ~ "e-15) / "
-   ~ c_in_ff ~ "e-15 + V(p2) / {vdd} * V(sigma2))" %}
+{%- set sigma = scale ~ " * (V(select) * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (c_in_ff + c_ref_ff) ~ "e-15) / "
+   ~ c_in_ff ~ "e-15 + (1 - V(select)) * V(sigma2))" %}
 Vsigma2 sigma2 0 0
+* The select signal changes in the gaps just before the sources step, so it is steady while any switch opens
+Vselect select 0 PULSE(0 1 {{ half_ns - gap_ns / 2 - 0.35 }}n 0.1n 0.1n {{ half_ns - 0.2 }}n {{ period_ns }}n)
 {{ stepping.source("noise_p", "inp", "inp_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
 {{ stepping.source("noise_n", "inn", "inn_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
 
@@ -89,7 +91,9 @@ let noise_output_uvrms = 1e6 * onoise_total
 noise v(sump, sumn) vinp dec 20 1 {{ band_hz }}
 setplot noise6
 let noise_ota_band_uvrms = 1e6 * onoise_total
-print noise2.noise_state_uvrms noise4.noise_output_uvrms noise_ota_band_uvrms
+let noise_state_uvrms = noise2.noise_state_uvrms
+let noise_output_uvrms = noise4.noise_output_uvrms
+print noise_state_uvrms noise_output_uvrms noise_ota_band_uvrms
 
 * Transient, parked at the start, with the sampling noise and the integrating phase's noise referred to the pins
 let sigma2 = sqrt(2) * $state_rms / {{ gain }}
@@ -103,8 +107,8 @@ set wr_vecnames
 wrdata noise_samples.txt v(state) v(decision) v(p1)
 
 * Figures the post script reads with the samples
-let noise_state_uvrms = noise2.noise_state_uvrms
-let noise_output_uvrms = noise4.noise_output_uvrms
+let noise_state_uvrms = noise6.noise_state_uvrms
+let noise_output_uvrms = noise6.noise_output_uvrms
 let noise_ota_band_uvrms = noise6.noise_ota_band_uvrms
 let noise_gain = {{ gain }}
 let noise_ota_gain = {{ ota_gain }}

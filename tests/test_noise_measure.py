@@ -134,9 +134,6 @@ def test_halved_input_capacitor_moves_by_hand_ratio(ideal):
     assert agrees(measured, expected)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench scales its sources by V(p1) and V(p2), which "
-                   "ramp through the edges at which the switches open, so the sampled rms depends on the switches' "
-                   "threshold and is about half with ideal switches at VDD/2")
 def test_bench_sources_match_hand_value(ideal):
     found, hand, seconds = ideal("bench", sigma=bench_sigma(IDEAL["source_c_in_ff"], IDEAL["source_c_ref_ff"]))
     print(f"the bench's own source expression on the ideal integrator ({seconds:.1f} s): noise_sample_uvrms = "
@@ -145,12 +142,13 @@ def test_bench_sources_match_hand_value(ideal):
     assert agrees(found["noise_sample_uvrms"], hand)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench sets no seed, so ngspice-45 seeds trrandom "
-                   "from the clock and no two runs of the bench draw the same noise")
-def test_bench_fixes_the_seed():
-    options = [line for line in bench_text().split("\n") if re.match(r"(?i)\s*\.options?\b", line)]
-    print(f"the bench's option lines {options} must set a seed")
-    assert any(re.search(r"(?i)\bseed\s*=\s*\d+", line) for line in options)
+def test_tekal_run_fixes_the_seed():
+    # signoff puts .option seed=1 in the header of every run; tekal run must do the same
+    deck = run.compose("Title\nV1 a 0 1\n.end\n", {"process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt",
+                                                   "temp": 27.0, "vdd": 3.0}, Path("/models"))
+    options = [line for line in deck.split("\n") if re.match(r"(?i)\s*\.options?\b", line)]
+    print(f"tekal run's option lines {options} must set a seed")
+    assert any(re.search(r"(?i)\bseed\s*=\s*1\b", line) for line in options)
 
 
 def test_ideal_deck_writes_the_bench_scale(ideal):

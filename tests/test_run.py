@@ -118,7 +118,7 @@ def test_deck_loads_the_corner(corner, process, passive, diode):
     print(f"the deck at {corner} loads mos_{process}, {passive} passives and dio_{diode}")
     lines = compose(TINY, corner, [Path("cells/tgate.spice")]).split("\n")
     vdd, temp = corner.split(":")[1:]
-    assert lines[:12] == ["Tekal tiny bench",
+    assert lines[:13] == ["Tekal tiny bench",
                           f".lib /kit/models/cornerMOSlv.lib mos_{process}",
                           f".lib /kit/models/cornerMOShv.lib mos_{process}",
                           f".lib /kit/models/cornerRES.lib res_{passive}",
@@ -126,6 +126,7 @@ def test_deck_loads_the_corner(corner, process, passive, diode):
                           f".lib /kit/models/cornerHBT.lib hbt_{passive}",
                           f".lib /kit/models/cornerDIO.lib dio_{diode}",
                           ".include /kit/models/sg13g2_bondpad.lib",
+                          ".option seed=1",
                           f".temp {float(temp):g}",
                           f".param vdd={float(vdd):g}",
                           f".include {Path('cells/tgate.spice').resolve()}",

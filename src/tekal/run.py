@@ -119,6 +119,7 @@ def compose(deck, corner, folder, cells=()):
              f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
              f".lib {folder}/cornerDIO.lib dio_{corner['dio']}",
              f".include {folder}/sg13g2_bondpad.lib",
+             ".option seed=1",
              f".temp {corner['temp']:g}",
              f".param vdd={corner['vdd']:g}"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]

@@ -79,9 +79,9 @@ Bs2 s2 0 V = V(p2) * (1 - V(decision) / {vdd})
 * two are selected by a phase signal that also changes in the gaps, so the rms holds through each edge.
 * The signal changes a quarter nanosecond ahead of each step, as an edge at the step's instant stalls the time step.
 Vsigma2 sigma2 0 {{ sigma2_uv }}u
-Vnoisephase noisephase 0 PULSE(0 1 {{ half_ns - gap_ns / 2 - 0.25 }}n 0.1n 0.1n {{ half_ns - 0.1 }}n {{ period_ns }}n)
-{%- set held = scale ~ " * (V(noisephase) * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (source_c_in_ff + source_c_ref_ff)
-   ~ "e-15) / " ~ source_c_in_ff ~ "e-15 + (1 - V(noisephase)) * V(sigma2))" %}
+Vselect select 0 PULSE(0 1 {{ half_ns - gap_ns / 2 - 0.25 }}n 0.1n 0.1n {{ half_ns - 0.1 }}n {{ period_ns }}n)
+{%- set held = scale ~ " * (V(select) * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (source_c_in_ff + source_c_ref_ff)
+   ~ "e-15) / " ~ source_c_in_ff ~ "e-15 + (1 - V(select)) * V(sigma2))" %}
 {%- set sigma = sigma | default(held) %}
 {{ stepping.source("noise_p", "inp", "inp_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
 {{ stepping.source("noise_n", "inn", "inn_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
