@@ -230,3 +230,37 @@ The worst loop gain is 63.92 dB at ff_3v3_125c, 3.9 dB above the 60 dB limit. Th
 At 125 C the loop at 10 Hz leads by 39 to 61 degrees and reads below its mid-band value. At ff_3v3_125c it reads 70.25 dB at 1 kHz with a phase of -1.0 degrees against 63.92 dB at 10 Hz (`tekal run loopgain --corner ff_3v3_125c` on a bench copy read at 1 kHz). The 10 Hz figure did not move when the DC paths were made 100 times larger or smaller, so the low-frequency roll-off belongs to the circuit, probably the leakage of the off switches on the summing nodes. This was not examined further. The row reads 10 Hz, so the datasheet gives that figure.
 
 The loopgain bench took 1.0 s to 2.4 s per corner in `signoff sim`, 30.5 s for all 21 corners, against the 3 s per run of the run-time budget.
+
+### Settle bench across corners
+
+The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 400 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 400 ns after the edge. The deck alone sets reltol=1e-6 and a 50 ps step.
+
+The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic`, the settle line of `make characterise`, started at commit 1a0f09d. The deck changed afterwards only in comment lines.
+
+| Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.040 | 2564 | 0.4006 | 21.36 | 0.3087 | 20.15 | 21.36 | 20.1 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.36 | 0.2534 | 18.51 | 20.36 | 19.9 |
+| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.78 | 0.2533 | 24.88 | 26.78 | 19.4 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.37 | 18.92 | 20.7 |
+| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.22 | 0.3660 | 23.75 | 24.22 | 21.6 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.58 | 0.2402 | 21.54 | 23.58 | 24.8 |
+| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.22 | 0.2412 | 29.17 | 31.22 | 21.3 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.05 | 0.3499 | 20.31 | 21.05 | 24.3 |
+| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.83 | 27.42 | 28.7 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.66 | 0.2666 | 15.94 | 17.66 | 27.8 |
+| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.00 | 0.2635 | 21.20 | 23.00 | 25.5 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.73 | 0.3754 | 16.35 | 16.73 | 22.5 |
+| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.74 | 21.09 | 23.9 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.70 | 0.2454 | 18.79 | 20.70 | 25.5 |
+| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.11 | 0.2423 | 25.15 | 27.11 | 22.1 |
+| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.55 | 19.21 | 25.1 |
+| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.60 | 0.3550 | 24.00 | 24.60 | 25.4 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.01 | 0.2614 | 18.21 | 20.01 | 25.4 |
+| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.41 | 0.2634 | 24.58 | 26.41 | 24.9 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.59 | 0.3712 | 18.15 | 18.59 | 25.6 |
+| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.80 | 0.3761 | 23.46 | 23.80 | 25.6 |
+
+The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. With the input switches at the spec's minimum width (0.5/1.0 um) it turns round: at ss_2v7_125c the largest step settles in 38.57 ns and the weak-switch case in 44.04 ns (`tekal run settle --corner ss:2.7:125` on a copy of `design/` with those widths). The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
+
+The bench took 19.4 s to 28.7 s per corner in `signoff sim`, 500 s for all 21 corners, with other simulations sharing the machine. That is close to the 25 s per run of the run-time budget, which is meant for the extracted integrator, so the extracted netlist will need the levers of the budget.
