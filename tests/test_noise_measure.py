@@ -387,9 +387,9 @@ def test_main_without_a_folder_fails(monkeypatch, capsys):
     code = noise.main([])
     printed = capsys.readouterr()
     with capsys.disabled():
-        print(f"tekal.noise without a folder or SIGNOFF_DIR returned {code}: {printed.err.strip()!r}")
+        print(f"tekal.noise without a folder or SIGNOFF_DIR returned {code}: {printed.out.strip()!r}")
     assert code != 0
-    assert "give the run folder" in printed.err
+    assert printed.out.startswith("Error: ") and "give the run folder" in printed.out
 
 
 @pytest.mark.parametrize("good", [True, False])

@@ -51,9 +51,11 @@ def read_samples(path):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise TekalError(f"{path}, line {number}: {line.strip()[:80]!r} is not a row of numbers") from None
+    if len(rows) < 2:
+        raise TekalError(f"{path}: {len(rows)} rows of samples, fewer than two")
     data = np.array(rows)
-    if len(rows) < 2 or not np.all(np.isfinite(data)):
-        raise TekalError(f"{path}: fewer than two rows, or a value that is not finite")
+    if not np.all(np.isfinite(data)):
+        raise TekalError(f"{path}: a value that is not finite")
     # Two points closer than the printed digits share a time, so only a fall is refused
     if np.any(np.diff(data[:, 0]) < 0) or data[-1, 0] <= data[0, 0]:
         raise TekalError(f"{path}: the time column does not rise")
@@ -130,13 +132,13 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("tekal.noise: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        print("Error: give the run folder, or set SIGNOFF_DIR")
         return 2
     try:
         found = figures(folder)
     except TekalError as error:
         print(f"Error: {error}")
-        return 1
+        return 2
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
