@@ -16,13 +16,13 @@ Tekal noise bench: in-band input-referred noise of the integrator, from .noise a
 * Clock {{ spec.converter.fs_hz / 1e6 }} MHz, OSR {{ spec.converter.osr }}; C_in {{ c_in_ff }} fF, C_ref {{ c_ref_ff }} fF, C_int {{ c_int_ff }} fF;
 * OTA tail {{ ota.currents.tail_ua }} uA, predicted output noise {{ ota.predicted.typical.noise_out_uvrms }} uV rms at {{ ota.predicted.typical.process }}.
 
-* Supply, references, mid-scale input and bias
+* Supply, references, an input whose decisions never settle into a short cycle, and bias
 Vvdd vdd 0 {vdd}
 Vvcm vcm 0 1.25
 Vrefpp refpp 0 2.5
 Vrefpn refpn 0 1.5
 Vrefnp refnp 0 1.0
-Vinp inp_dc 0 1.5 ac 1
+Vinp inp_dc 0 1.37 ac 1
 Vinn inn_dc 0 0
 Ibias vdd ibias {{ ota.currents.ibias_ua }}u
 Vpd pd 0 0
@@ -39,8 +39,9 @@ Vp2b p2b 0 PULSE(0 {vdd} {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns -
 Vp1 p1 0 PULSE(0 {vdd} {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
 Vp1b p1b 0 PULSE({vdd} 0 {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
 
-* Bench comparator, read late in the sampling phase: outp above outn selects REFPP and VSS (S1)
-Bcompare compare 0 V = {vdd} / 2 * (1 + tanh((V(outp) - V(outn)) / 1m))
+* Bench comparator, read late in the sampling phase: outp above outn selects REFPP and VSS (S1).
+* It is steep, as a state within its linear range would half select both references.
+Bcompare compare 0 V = {vdd} / 2 * (1 + tanh((V(outp) - V(outn)) / 1u))
 Vlatch latch 0 PULSE(0 {vdd} {{ period_ns - gap_ns - 6 }}n 0.1n 0.1n 4n {{ period_ns }}n)
 Slatch compare decision latch 0 latch
 .model latch sw vt={vdd / 2} ron=100 roff=1e16

@@ -405,3 +405,48 @@ def test_module_as_a_command(tmp_path, good):
         assert done.returncode == 0 and lines[-1].startswith("vn_inband_uvrms = ")
     else:
         assert done.returncode != 0 and lines[-1].startswith("Error: ")
+
+
+# Short cycles
+
+@pytest.mark.parametrize("ratio, passes", [(5.01, True), (4.99, False)])
+def test_spread_just_either_side_of_the_limit(ratio, passes):
+    decisions = np.array([True, False] * 50)
+    # Each class holds +-1 mV about its own level, so the spread within a class is exactly 1 mV
+    states = np.where(decisions, 0.03, -0.37) + np.tile([1e-3, 1e-3, -1e-3, -1e-3], 25)
+    variance = (1e-3 / ratio) ** 2
+    print(f"a spread of {ratio} times the noise must {'pass' if passes else 'fail'} against {noise.MIN_SPREAD}")
+    if passes:
+        assert noise.check_spread(states, decisions, variance) == pytest.approx(1e-3)
+    else:
+        with pytest.raises(TekalError, match="short cycle"):
+            noise.check_spread(states, decisions, variance)
+
+
+def test_loop_in_a_fixed_cycle_fails():
+    print("a loop that alternates between two states with only noise on them must fail the fit")
+    generator = np.random.default_rng(3)
+    decisions = np.array([True, False] * 150)
+    states = np.where(decisions, 0.03, -0.37) + 1e-3 * generator.standard_normal(300)
+    with pytest.raises(TekalError, match="short cycle"):
+        noise.per_sample(states, decisions)
+
+
+@pytest.mark.parametrize("level, passes", [(0.099, True), (0.101, False), (0.899, False), (0.901, True)])
+def test_undecided_comparator_fails(tmp_path, level, passes):
+    states, chosen = loop(300, 1e-3)
+    folder = write_bench(tmp_path / "run", states, chosen)
+    samples = folder / "noise_samples.txt"
+    lines = samples.read_text().split("\n")
+    # Put one decision between the rails around the fall of P1 in clock 40
+    for row in range(1 + 4 * 40, 1 + 4 * 40 + 4):
+        fields = lines[row].split()
+        fields[2] = f"{3.0 * level:.9e}"
+        lines[row] = " ".join(fields)
+    samples.write_text("\n".join(lines))
+    print(f"a decision at {level:.1%} of the supply must {'pass' if passes else 'fail'}")
+    if passes:
+        noise.sample(noise.read_samples(samples))
+    else:
+        with pytest.raises(TekalError, match="between its decisions"):
+            noise.sample(noise.read_samples(samples))

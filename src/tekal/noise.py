@@ -17,6 +17,9 @@ SKIPPED_CLOCKS = 8
 MIN_SAMPLES = 100
 MIN_EACH_DECISION = 10
 GAIN_TOLERANCE = 0.1
+MIN_SPREAD = 5
+# Fractions of the supply between which a decision counts as not taken
+UNDECIDED = (0.1, 0.9)
 
 
 def read_analysis(path):
@@ -78,8 +81,12 @@ def sample(waveforms):
     if len(instants) < MIN_SAMPLES:
         raise TekalError(f"{len(instants)} samples after the first {SKIPPED_CLOCKS} clocks, fewer than {MIN_SAMPLES}")
     states = np.interp(instants, time, waveforms["v(state)"])
-    decisions = np.interp(instants, time, waveforms["v(decision)"]) > half
-    return states, decisions
+    levels = np.interp(instants, time, waveforms["v(decision)"]) / clock.max()
+    undecided = np.nonzero((levels > UNDECIDED[0]) & (levels < UNDECIDED[1]))[0]
+    if len(undecided):
+        raise TekalError(f"the bench comparator stood at {levels[undecided[0]]:.0%} of the supply at sample {undecided[0]}, "
+                         "between its decisions")
+    return states, levels > 0.5
 
 
 def per_sample(states, decisions):
@@ -98,7 +105,20 @@ def per_sample(states, decisions):
     if rank < basis.shape[1]:
         raise TekalError("the state's steps can't be separated into the decision, the leak and the noise")
     residual = steps - basis @ coefficients
-    return float(residual @ residual / (len(steps) - basis.shape[1])), float(abs(coefficients[1]))
+    variance = float(residual @ residual / (len(steps) - basis.shape[1]))
+
+    check_spread(before, chosen, variance)
+    return variance, float(abs(coefficients[1]))
+
+
+def check_spread(states, decisions, variance):
+    """Refuse states that repeat within the noise, as a loop in a short cycle visits the same few states
+    and the leak can't then be told from the reference step."""
+    spread = math.sqrt(np.mean([np.var(states[decisions == side]) for side in (True, False)]))
+    if spread < MIN_SPREAD * math.sqrt(variance):
+        raise TekalError(f"the states spread by {1e3 * spread:.3g} mV within each decision against {1e3 * math.sqrt(variance):.3g} mV "
+                         f"of noise, less than {MIN_SPREAD} times, so the loop ran a short cycle")
+    return spread
 
 
 def inband(unshaped_v2, shaped_v2, osr):
