@@ -1,10 +1,10 @@
-# tekal run: the bench's post script
+# tekal run: the bench's post script and the design inputs
 
 from pathlib import Path
 
 import pytest
 
-from tekal import run
+from tekal import bench, run
 from tekal.errors import TekalError
 
 CORNER = {"name": "typical", "process": "tt", "vdd": 3.0, "temp": 27.0}
@@ -51,3 +51,10 @@ def test_missing_configuration_fails(tmp_path):
     print("a configuration that is not there fails")
     with pytest.raises(TekalError):
         run.post("noise", CORNER, tmp_path, 1, tmp_path / "none.toml")
+
+
+def test_bench_without_the_design_inputs_fails(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    print("a bench that reads the design inputs must fail when the spec file is missing")
+    with pytest.raises(TekalError, match="no such file"):
+        bench.render("noise", tmp_path, design=root / "design", benches=root / "benches", spec=tmp_path / "none.toml")

@@ -36,11 +36,14 @@ def render(name, out_dir, design="design", benches="benches", long=False, spec="
     if not template_path.is_file():
         raise TekalError(f"{template_path}: no such bench template")
     values = designs(design)
-    # Give the templates the design inputs too, as spec
-    if Path(spec).is_file():
+    used = jinja2.meta.find_undeclared_variables(jinja2.Environment().parse(template_path.read_text()))
+
+    # Give the templates that ask for them the design inputs too, as spec
+    if "spec" in used:
+        if not Path(spec).is_file():
+            raise TekalError(f"{spec}: no such file; {template_path} reads the design inputs")
         values["spec"] = read_toml(spec)
     text = fill(template_path, values | {"long": long})
-    used = jinja2.meta.find_undeclared_variables(jinja2.Environment().parse(template_path.read_text()))
 
     # Keep the title line first, as ngspice reads it as the title whatever it says.
     title, _, body = text.partition("\n")
