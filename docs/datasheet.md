@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA, CMFB and integrator are schematics, and the loop-gain row is met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
+The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA, CMFB and integrator are schematics, and the loop-gain, settling and noise rows are met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -264,3 +264,41 @@ The figures come from `python -m tekal.characterise signoff/modulator.toml settl
 The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. With the input switches at the spec's minimum width (0.5/1.0 um) it turns round: at ss_2v7_125c the largest step settles in 38.57 ns and the weak-switch case in 44.04 ns (`tekal run settle --corner ss:2.7:125` on a copy of `design/` with those widths). The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
 
 The bench took 19.4 s to 28.7 s per corner in `signoff sim`, 500 s for all 21 corners, with other simulations sharing the machine. That is close to the 25 s per run of the run-time budget, which is meant for the extracted integrator, so the extracted netlist will need the levers of the budget.
+
+### Noise bench across corners
+
+The bench first holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.06 uV against 26.05 uV at typical).
+
+The bench then opens the DC paths and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns. It starts parked, and a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 it stands for the kT/C noise of C_in and C_ref, referred to the pins (kT (C_in + C_ref) / C_in^2 on each pin). In P2 it stands for the .noise state noise referred to the pins (2 x state noise^2 / g^2, with g = 2 C_in / C_int = 0.4). Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities, which reached about 270 uV rms in the state at typical without noise. The sources are trrandom sources, because trnoise does not repeat under a fixed seed.
+
+The post script `python -m tekal.noise` samples the state at each fall of P1, skips 8 clocks, and fits each step of the state as a constant, a step for the decision and a leak in proportion to the state. The residual variance, divided by the scale squared and by the gain that the reference step shows, is the per-sample input-referred variance. Eq. 2.119 of the thesis divides it by the OSR of 2560. Eq. 2.120 adds the output noise as a shaped term, which is negligible at this OSR. The OTA's in-band noise times (C_in + C_ref) / (2 C_in) = 1.5 is added without dividing by the OSR, as finding S3 of the design review asks. The script fails when the states repeat within the noise, when the bench comparator is caught between its decisions, or when the measured gain is more than 10 % from the capacitors' 0.4. `tests/test_noise_measure.py` checks the whole chain on an ideal integrator with known capacitors against the hand value of kT/C (306.9 uV against 305.6 uV per sample over 4096 clocks), and a source of twice the variance falls outside its 10 %.
+
+The figures come from `python -m tekal.characterise signoff/modulator.toml noise --schematic`, the noise line of `make characterise`, at commit a7ba72d.
+
+| Corner | Output CM - VCM (mV) | P2 state noise (uV) | OTA in band (uV) | Per sample, at the input (uV) | Measured gain | Thermal in band (uV) | OTA in band at the input (uV) | vn_inband_uvrms | Seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | -2.9 | 165.8 | 26.05 | 475.1 | 0.4023 | 9.39 | 39.08 | 40.19 | 116.3 |
+| tt_2v7_m40c | 0.3 | 147.1 | 22.45 | 428.9 | 0.4023 | 8.48 | 33.67 | 34.72 | 113.7 |
+| tt_2v7_125c | -8.4 | 200.4 | 31.34 | 570.8 | 0.4016 | 11.28 | 47.02 | 48.35 | 108.5 |
+| tt_3v3_m40c | 1.8 | 146.5 | 22.58 | 427.7 | 0.4043 | 8.45 | 33.88 | 34.91 | 119.6 |
+| tt_3v3_125c | -6.9 | 204.1 | 31.49 | 566.2 | 0.4031 | 11.19 | 47.23 | 48.54 | 107.1 |
+| ss_2v7_m40c | 2.1 | 136.6 | 23.35 | 398.5 | 0.4019 | 7.88 | 35.03 | 35.90 | 106.5 |
+| ss_2v7_125c | -6.5 | 185.5 | 32.62 | 535.8 | 0.4013 | 10.59 | 48.93 | 50.06 | 98.5 |
+| ss_3v3_m40c | 3.6 | 136.6 | 23.48 | 403.8 | 0.4030 | 7.98 | 35.23 | 36.12 | 113.3 |
+| ss_3v3_125c | -5.1 | 188.8 | 32.76 | 539.8 | 0.4018 | 10.67 | 49.14 | 50.29 | 106.7 |
+| ff_2v7_m40c | -1.4 | 159.1 | 21.55 | 452.8 | 0.4025 | 8.95 | 32.32 | 33.53 | 125.9 |
+| ff_2v7_125c | -10.0 | 218.1 | 30.08 | 608.6 | 0.4024 | 12.03 | 45.12 | 46.69 | 115.2 |
+| ff_3v3_m40c | 0.2 | 159.3 | 21.68 | 439.8 | 0.4054 | 8.69 | 32.52 | 33.66 | 107.3 |
+| ff_3v3_125c | -8.5 | 222.5 | 30.22 | 614.4 | 0.4042 | 12.14 | 45.33 | 46.93 | 106.0 |
+| sf_2v7_m40c | 0.2 | 147.6 | 22.74 | 422.4 | 0.4018 | 8.35 | 34.12 | 35.12 | 103.3 |
+| sf_2v7_125c | -8.4 | 201.4 | 31.76 | 570.9 | 0.4015 | 11.28 | 47.64 | 48.95 | 109.3 |
+| sf_3v3_m40c | 1.7 | 147.7 | 22.87 | 422.2 | 0.4040 | 8.34 | 34.31 | 35.31 | 109.6 |
+| sf_3v3_125c | -7.0 | 205.5 | 31.90 | 574.7 | 0.4026 | 11.36 | 47.84 | 49.17 | 101.1 |
+| fs_2v7_m40c | 0.4 | 146.5 | 22.15 | 425.5 | 0.4020 | 8.41 | 33.22 | 34.27 | 97.0 |
+| fs_2v7_125c | -8.3 | 199.4 | 30.92 | 566.8 | 0.4021 | 11.20 | 46.38 | 47.72 | 94.3 |
+| fs_3v3_m40c | 2.0 | 145.6 | 22.29 | 414.3 | 0.4043 | 8.19 | 33.43 | 34.42 | 100.2 |
+| fs_3v3_125c | -6.8 | 202.7 | 31.07 | 571.2 | 0.4033 | 11.29 | 46.60 | 47.95 | 101.2 |
+
+The worst in-band noise is 50.29 uV rms at ss_3v3_125c, against the 135 uV limit. The OTA's in-band noise dominates at every corner (32 to 49 uV at the input), and the sampled thermal part is 7.9 to 12.1 uV. At typical the per-sample figure of 475 uV agrees with the 484 uV that the sources stand for, sqrt((kT (C_in + C_ref) / C_in^2 + 2 x (165.8 uV / 0.4)^2) / 2), well within the statistical error of 247 samples (9 % in variance). The output common mode stood within 10 mV of VCM at every corner.
+
+The bench took 94 s to 126 s per corner in `signoff sim`, 2261 s for all 21 corners. That is about four times the 25 s per run of the run-time budget, already on the schematic. Most of it is the transient's roughly 72,000 time points at about 1.5 ms each for the integrator's 110 hv MOS devices.

@@ -6,23 +6,23 @@ Each finding of the plan's review has a row here, with the test or run that cove
 
 | # | Finding | Covered by | Result |
 |---|---|---|---|
-| R1 | Loop-gain and noise benches had no DC operating point | The integrator brings out SUMP, SUMN, CMC and the OTA outputs apart from INTP and INTN. The loopgain bench gives them DC paths and checks the operating point (`benches/integrator_dc.j2`). `tests/test_loopgain_bench.py` runs the bench without the DC paths and sees the check fail (the output common mode 542 mV from VCM), and checks the limits on ideal sources just inside and just past 50 mV and 10 mV. The bench printed its operating point at all 21 corners, at most 10.0 mV from VCM (`make characterise` at commit f99da6c, in the datasheet). The DC paths are 1000 TH instead of 1 TH, because at 1 TH their own loop still moved the 10 Hz reading by 6 dB. The noise bench is not built yet. | covered for loop_gain; open for noise, on `signoff/pending` |
-| R2 | The input range was given per pin | Not built yet. The settle bench and the behavioural model come later. | open, on `signoff/pending` (settling) |
-| R3 | Settling was judged only where the switches are strongest | Started. The switch bench prints the peak on-resistance and the input where it lies at all 21 corners (`make characterise`, in the datasheet). The highest peak is 4390 ohm at 1.71 V at ss_2v7_125c (`make characterise` at commit be1f61a). The settle bench's weak-switch case is not built yet. | partly covered |
+| R1 | Loop-gain and noise benches had no DC operating point | The integrator brings out SUMP, SUMN, CMC and the OTA outputs apart from INTP and INTN. The loopgain and noise benches give them DC paths and check the operating point (`benches/integrator_dc.j2`). `tests/test_loopgain_bench.py` runs the loopgain bench without the DC paths and sees the check fail (the output common mode 542 mV from VCM), and checks the limits on ideal sources just inside and just past 50 mV and 10 mV. The loopgain bench printed its operating point at all 21 corners, at most 10.0 mV from VCM (`make characterise` at commit f99da6c), and the noise bench printed the same range (`python -m tekal.characterise signoff/modulator.toml noise --schematic` at commit a7ba72d). The DC paths are 1000 TH instead of 1 TH, because at 1 TH their own loop still moved the 10 Hz reading by 6 dB. Each has a series resistor that the noise bench opens before its transient: an inductor otherwise carries its operating-point current into the summing node for the whole run. | covered for loop_gain and noise |
+| R2 | The input range was given per pin | The settle bench drives the largest step as U_in = 2.5 V (INP = 2.5 V, INN = 0 V) with the 1.5 V and 1.0 V references and prints the step per side. It read 0.4001 V to 0.4014 V at all 21 corners (`python -m tekal.characterise signoff/modulator.toml settle --schematic`, started at commit 1a0f09d, in the datasheet). The behavioural model that converts U_in = 0.5, 1.5 and 2.5 V is not built yet. | covered for the settle bench; open for the behavioural model |
+| R3 | Settling was judged only where the switches are strongest | The switch bench prints the peak on-resistance and the input where it lies at all 21 corners, the highest 4390 ohm at 1.71 V at ss_2v7_125c (`make characterise` at commit be1f61a). The settle bench finds that input itself with a DC sweep of a closed `tgate` (1.705 V and 4389 ohm at ss_2v7_125c) and runs its weak-switch case there. Both cases are printed at all 21 corners (the settle run named under R2). The weak-switch case settled in 15.94 ns to 29.17 ns, faster than the largest step at every corner, because its step is smaller. With the input switches at the minimum width of 0.5/1.0 um it became the slower case, 44.04 ns against 38.57 ns at ss_2v7_125c (`tekal run settle --corner ss:2.7:125` on a copy of `design/`). | covered on the schematic |
 | R4 | The wake-up test could not decide and could pass a stuck loop | Not built yet. The wakeup bench comes with the modulator. | open, on `signoff/pending` (wakeup) |
 | R5 | Wake-up ignored the charge on the CMFB sense capacitors | `tekal size ota` refuses C_S below C_C/4 and keeps the drawn pair within the rule (`tests/test_ota_sizing.py`, with 20 fF passing and 19.99 fF refused for C_C = 80 fF). The design uses C_S = C_C/2, a decay of 1.5 per clock. In the first release step PARK holds CMC at VCMB while the bias starts, so each C_C is charged to VCM - VCMB (`tests/test_integrator_powerdown.py`, within 1 mV at three corners). The wakeup bench comes with the modulator. | sizing rule covered; open, on `signoff/pending` (wakeup) |
 | R6 | Comparator delay was taken at 82 times the smallest loop input | Not built yet. The comparator bench comes with the comparator. | open, on `signoff/pending` (delay) |
 | R7 | Wildcard pending rows hid schematic regressions | `signoff/pending` was read row by row against `build/signoff/*/report.json` after `make signoff` at commit c11dfb4. The loop_gain row now covers only its layout item, since loop_gain/schematic is met at every corner, so a regression of the schematic fails CI. The other specification rows have no bench yet and still cover both items. | checked at this release |
 | R8 | The behavioural check against eq. 1.14 could not pass | Not built yet. | open, on `signoff/pending` (the sndr row is a stretch row) |
-| R9 | CI sign-off overran its time | The switch bench took 1.2 s to 2.0 s per corner (`make characterise` at commit be1f61a, in the datasheet). It is a characterisation bench, so it is outside the sign-off budget. The loopgain bench took 1.0 s to 2.4 s per corner on the schematic against its 3 s line (`make characterise` at commit f99da6c, in the datasheet). It is not yet timed on the extracted integrator. | nothing over budget |
+| R9 | CI sign-off overran its time | Seconds per corner in `signoff sim` on the schematic, with other simulations sharing the machine (the runs named in the datasheet): switch 1.2 s to 2.0 s (characterisation only), loopgain 1.0 s to 2.4 s against 3 s, settle 19.4 s to 28.7 s against 25 s, and noise 94 s to 126 s against 25 s. The budget's lines are meant for the extracted integrator, and the noise bench is about four times over its line already on the schematic: its 256 clocks at 0.5 ns take about 72,000 time points at about 1.5 ms each for the integrator's 110 hv MOS devices, where the plan assumed 0.67 ms for 49 devices. The solver options KLU, gear and bypass gave nothing, and driving the bench's latch from P1 instead of its own pulse saved about 10 % (104 s against 116 s at typical), so neither was kept. Clean-clone CI took 1610 s on two cores at commit 4ad0e5e, inside its 60 minutes. | over budget: the noise bench on the schematic; CI within 60 minutes |
 | R10 | The current row left out the switch drivers | Not built yet. The supply bench comes with the modulator. | open, on `signoff/pending` (current) |
 
 ## Cases from the second review
 
-These cases were found by reading the plan. None of the parts they concern is built yet, so each is written down as a rule for the bench or model that will carry it, and the row it concerns stays on `signoff/pending`.
+These cases were found by reading the plan. Each is written down as a rule for the bench or model that will carry it, and the row it concerns stays on `signoff/pending` until that part exists.
 
 | # | Case | Rule for the part | Status |
 |---|---|---|---|
 | S1 | The wakeup bench can pass a modulator whose bitstream is wrong, because clocks after the last complete 32-decision window have no window that can fail. With D and DB swapped, the mean of D at U_in = 1.37 V is 0.565 instead of 0.435, yet t_valid_us reads about 3.4 us. | Each window starts at its clock, and the run lasts at least 32 clocks past 5 us. The bench fails unless every clock from t_valid_us to 5 us starts a complete window that is correct. A recorded case with D and DB swapped must fail. | not built yet (wakeup) |
 | S2 | A bandgap that stays in its zero-current state can pass the startup and taps rows, because start-up is judged against each tap's own final value and the taps bench may converge to the conducting state as an operating point. | The startup transient starts with every node at 0 V and fails unless each tap's final value in that same run lies within its 1 % limits. | not built yet (bandgap) |
-| S3 | OTA flicker noise in the band is divided by the OSR when it is treated as white per sample, so the sndr row can pass a design that misses 80 dB. With 50 uV rms of flicker at the OTA input from 1 Hz to 2 kHz, 75 uV reaches the input (gain (C_in + C_ref)/(2 C_in) = 1.5), which alone limits a -1 dBFS tone to 78.5 dB. | The noise bench and the behavioural model integrate the OTA's flicker noise from 1 Hz to 2 kHz separately, refer it to the input without dividing by the OSR, and add it to the model as low-frequency noise. | not built yet (noise, sndr) |
+| S3 | OTA flicker noise in the band is divided by the OSR when it is treated as white per sample, so the sndr row can pass a design that misses 80 dB. With 50 uV rms of flicker at the OTA input from 1 Hz to 2 kHz, 75 uV reaches the input (gain (C_in + C_ref)/(2 C_in) = 1.5), which alone limits a -1 dBFS tone to 78.5 dB. | The noise bench and the behavioural model integrate the OTA's flicker noise from 1 Hz to 2 kHz separately, refer it to the input without dividing by the OSR, and add it to the model as low-frequency noise. | Built in the noise bench, which integrates the noise between the summing nodes from 1 Hz to 2 kHz as the OTA's in-band noise, refers it to the input with (C_in + C_ref)/(2 C_in) = 1.5 and adds it without dividing by the OSR (vn_flicker_uvrms, 32 to 49 uV at the input over the 21 corners, in the datasheet). `tests/test_noise_ota_band.py` checks that figure against the OTA alone (26.06 uV against 26.05 uV at typical). The behavioural model's part is not built yet (sndr). |
