@@ -57,7 +57,7 @@ Vvcm vcm 0 1.25
 Vrefpp refpp 0 2.5
 Vrefpn refpn 0 1.5
 Vrefnp refnp 0 1.0
-Vinp inp_dc 0 1.5
+Vinp inp_dc 0 1.37
 Vinn inn_dc 0 0
 
 * Phases of the bench, integrating phase first
@@ -65,7 +65,7 @@ Vp2 p2 0 PULSE({vdd} 0 {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns - 1
 Vp1 p1 0 PULSE(0 {vdd} {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
 
 * Bench comparator, read late in the sampling phase: outp above outn selects REFPP and VSS (S1)
-Bcompare compare 0 V = {vdd} / 2 * (1 + tanh((V(outp) - V(outn)) / 1m))
+Bcompare compare 0 V = {vdd} / 2 * (1 + tanh((V(outp) - V(outn)) / 1u))
 Vlatch latch 0 PULSE(0 {vdd} {{ period_ns - gap_ns - 6 }}n 0.1n 0.1n 4n {{ period_ns }}n)
 Slatch compare decision latch 0 latch
 .model latch sw vt={vdd / 2} ron=100 roff=1e16
