@@ -261,7 +261,7 @@ The figures come from `python -m tekal.characterise signoff/modulator.toml settl
 | fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.59 | 0.3712 | 18.15 | 18.59 | 25.6 |
 | fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.80 | 0.3761 | 23.46 | 23.80 | 25.6 |
 
-The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. With the input switches at the spec's minimum width (0.5/1.0 um) it turns round: at ss_2v7_125c the largest step settles in 38.57 ns and the weak-switch case in 44.04 ns (`tekal run settle --corner ss:2.7:125` on a copy of `design/` with those widths). The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
+The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. `signoff run signoff/modulator.toml` (`make signoff` at commit c65ef8c) judges settling/schematic with the drawn `tgate` and `caparray` extracted inside the integrator schematic, and read 17.03 ns to 31.76 ns, the worst again at ss_2v7_125c. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. With the input switches at the spec's minimum width (0.5/1.0 um) it turns round: at ss_2v7_125c the largest step settles in 38.57 ns and the weak-switch case in 44.04 ns (`tekal run settle --corner ss:2.7:125` on a copy of `design/` with those widths). The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
 
 The bench took 19.4 s to 28.7 s per corner in `signoff sim`, 500 s for all 21 corners, with other simulations sharing the machine. That is close to the 25 s per run of the run-time budget, which is meant for the extracted integrator, so the extracted netlist will need the levers of the budget.
 
@@ -299,6 +299,6 @@ The figures come from `python -m tekal.characterise signoff/modulator.toml noise
 | fs_3v3_m40c | 2.0 | 145.6 | 22.29 | 414.3 | 0.4043 | 8.19 | 33.43 | 34.42 | 100.2 |
 | fs_3v3_125c | -6.8 | 202.7 | 31.07 | 571.2 | 0.4033 | 11.29 | 46.60 | 47.95 | 101.2 |
 
-The worst in-band noise is 50.29 uV rms at ss_3v3_125c, against the 135 uV limit. The OTA's in-band noise dominates at every corner (32 to 49 uV at the input), and the sampled thermal part is 7.9 to 12.1 uV. At typical the per-sample figure of 475 uV agrees with the 484 uV that the sources stand for, sqrt((kT (C_in + C_ref) / C_in^2 + 2 x (165.8 uV / 0.4)^2) / 2), well within the statistical error of 247 samples (9 % in variance). The output common mode stood within 10 mV of VCM at every corner.
+The worst in-band noise is 50.29 uV rms at ss_3v3_125c, against the 135 uV limit. The same `make signoff` run at commit c65ef8c read 33.53 uV to 50.29 uV for noise/schematic, with the drawn `tgate` and `caparray` extracted inside the integrator schematic. The OTA's in-band noise dominates at every corner (32 to 49 uV at the input), and the sampled thermal part is 7.9 to 12.1 uV. At typical the per-sample figure of 475 uV agrees with the 484 uV that the sources stand for, sqrt((kT (C_in + C_ref) / C_in^2 + 2 x (165.8 uV / 0.4)^2) / 2), well within the statistical error of 247 samples (9 % in variance). The output common mode stood within 10 mV of VCM at every corner.
 
 The bench took 94 s to 126 s per corner in `signoff sim`, 2261 s for all 21 corners. That is about four times the 25 s per run of the run-time budget, already on the schematic. Most of it is the transient's roughly 72,000 time points at about 1.5 ms each for the integrator's 110 hv MOS devices.

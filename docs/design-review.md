@@ -12,7 +12,7 @@ Each finding of the plan's review has a row here, with the test or run that cove
 | R4 | The wake-up test could not decide and could pass a stuck loop | Not built yet. The wakeup bench comes with the modulator. | open, on `signoff/pending` (wakeup) |
 | R5 | Wake-up ignored the charge on the CMFB sense capacitors | `tekal size ota` refuses C_S below C_C/4 and keeps the drawn pair within the rule (`tests/test_ota_sizing.py`, with 20 fF passing and 19.99 fF refused for C_C = 80 fF). The design uses C_S = C_C/2, a decay of 1.5 per clock. In the first release step PARK holds CMC at VCMB while the bias starts, so each C_C is charged to VCM - VCMB (`tests/test_integrator_powerdown.py`, within 1 mV at three corners). The wakeup bench comes with the modulator. | sizing rule covered; open, on `signoff/pending` (wakeup) |
 | R6 | Comparator delay was taken at 82 times the smallest loop input | Not built yet. The comparator bench comes with the comparator. | open, on `signoff/pending` (delay) |
-| R7 | Wildcard pending rows hid schematic regressions | `signoff/pending` was read row by row against `build/signoff/*/report.json` after `make signoff` at commit c11dfb4. The loop_gain row now covers only its layout item, since loop_gain/schematic is met at every corner, so a regression of the schematic fails CI. The other specification rows have no bench yet and still cover both items. | checked at this release |
+| R7 | Wildcard pending rows hid schematic regressions | `signoff/pending` was read row by row against `build/signoff/*/report.json` after `make signoff` at commit c65ef8c. The settling, loop_gain and noise rows cover only their layout items, as settling/schematic, loop_gain/schematic and noise/schematic passed at every corner, so a regression of the schematic fails CI. The offset, delay, current, wakeup and tap rows fail only because their benches do not exist yet. | checked at this release |
 | R8 | The behavioural check against eq. 1.14 could not pass | Not built yet. | open, on `signoff/pending` (the sndr row is a stretch row) |
 | R9 | CI sign-off overran its time | Seconds per corner in `signoff sim` on the schematic, with other simulations sharing the machine (the runs named in the datasheet): switch 1.2 s to 2.0 s (characterisation only), loopgain 1.0 s to 2.4 s against 3 s, settle 19.4 s to 28.7 s against 25 s, and noise 94 s to 126 s against 25 s. The budget's lines are meant for the extracted integrator, and the noise bench is about four times over its line already on the schematic: its 256 clocks at 0.5 ns take about 72,000 time points at about 1.5 ms each for the integrator's 110 hv MOS devices, where the plan assumed 0.67 ms for 49 devices. The solver options KLU, gear and bypass gave nothing, and driving the bench's latch from P1 instead of its own pulse saved about 10 % (104 s against 116 s at typical), so neither was kept. Clean-clone CI took 1610 s on two cores at commit 4ad0e5e, inside its 60 minutes. | over budget: the noise bench on the schematic; CI within 60 minutes |
 | R10 | The current row left out the switch drivers | Not built yet. The supply bench comes with the modulator. | open, on `signoff/pending` (current) |
