@@ -269,7 +269,7 @@ The bench took 19.4 s to 28.7 s per corner in `signoff sim`, 500 s for all 21 co
 
 The bench first holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.06 uV against 26.05 uV at typical).
 
-The bench then opens the DC paths and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns. It starts parked, and a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 it stands for the kT/C noise of C_in and C_ref, referred to the pins (kT (C_in + C_ref) / C_in^2 on each pin). In P2 it stands for the .noise state noise referred to the pins (2 x state noise^2 / g^2, with g = 2 C_in / C_int = 0.4). Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities, which reached about 270 uV rms in the state at typical without noise. The sources are trrandom sources, because trnoise does not repeat under a fixed seed.
+The bench then opens the DC paths and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns. It starts parked, and a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 it stands for the kT/C noise of C_in and C_ref, referred to the pins (kT (C_in + C_ref) / C_in^2 on each pin). In P2 it stands for the .noise state noise referred to the pins (2 x state noise^2 / g^2, with g = 2 C_in / C_int = 0.4). Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities, which reached about 270 uV rms in the state without noise in a trial run at typical with U_in at mid-scale. The sources are trrandom sources, because trnoise does not repeat under a fixed seed.
 
 The post script `python -m tekal.noise` samples the state at each fall of P1, skips 8 clocks, and fits each step of the state as a constant, a step for the decision and a leak in proportion to the state. The residual variance, divided by the scale squared and by the gain that the reference step shows, is the per-sample input-referred variance. Eq. 2.119 of the thesis divides it by the OSR of 2560. Eq. 2.120 adds the output noise as a shaped term, which is negligible at this OSR. The OTA's in-band noise times (C_in + C_ref) / (2 C_in) = 1.5 is added without dividing by the OSR, as finding S3 of the design review asks. The script fails when the states repeat within the noise, when the bench comparator is caught between its decisions, or when the measured gain is more than 10 % from the capacitors' 0.4. `tests/test_noise_measure.py` checks the whole chain on an ideal integrator with known capacitors against the hand value of kT/C (306.9 uV against 305.6 uV per sample over 4096 clocks), and a source of twice the variance falls outside its 10 %.
 
