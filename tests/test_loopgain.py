@@ -5,7 +5,6 @@ import re
 import shutil
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from tekal import bench, ngspice
@@ -21,9 +20,7 @@ TWO_POLE = dict(gm=170e-6, r_o=20e6, c_f=500e-15, c_s=300e-15, c_l=200e-15,
 
 
 def deck(template, **values):
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader([str(BENCHES), str(CASES)]))
-    return environment.get_template(template).render(**values)
+    return bench.fill(CASES / template, values, search=[BENCHES])
 
 
 def measure(text, folder):

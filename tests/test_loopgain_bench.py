@@ -3,10 +3,9 @@
 import shutil
 from pathlib import Path
 
-import jinja2
 import pytest
 
-from tekal import ngspice, run
+from tekal import bench, ngspice, run
 from tekal.errors import TekalError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,9 +14,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def check_deck(cm_mv, sump_mv, sumn_mv):
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader([str(CASES), str(BENCHES)]))
-    return environment.get_template("opcheck.sp.j2").render(cm_mv=cm_mv, sump_mv=sump_mv, sumn_mv=sumn_mv)
+    return bench.fill(CASES / "opcheck.sp.j2", dict(cm_mv=cm_mv, sump_mv=sump_mv, sumn_mv=sumn_mv), search=[BENCHES])
 
 
 # Operating-point check on ideal sources

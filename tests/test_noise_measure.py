@@ -11,7 +11,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from tekal import ngspice, noise, run
+from tekal import bench, ngspice, noise, run
 from tekal.errors import TekalError
 from tekal.spec import read_toml
 
@@ -77,11 +77,9 @@ def ideal(tmp_path_factory):
         if name not in RUNS:
             corner = typical()
             spec = read_toml(ROOT / "spec" / "modulator.toml")["converter"]
-            environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                             loader=jinja2.FileSystemLoader([str(CASES), str(BENCHES)]))
             settings = IDEAL | dict(fs_hz=spec["fs_hz"], osr=spec["osr"], scale=bench_scale(), temp=corner["temp"],
                                     vdd=corner["vdd"]) | values
-            deck = environment.get_template("noise_ideal.sp.j2").render(**settings)
+            deck = bench.fill(CASES / "noise_ideal.sp.j2", settings, search=[BENCHES])
             folder = tmp_path_factory.mktemp(name) / "run"
             start = time.monotonic()
             log = ngspice.run(deck, folder)

@@ -4,7 +4,6 @@ import math
 import re
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from tekal import bench, ngspice, run
@@ -58,11 +57,9 @@ def checked(log, names, source):
 
 def ota_figures(folder, edit=None):
     """Figures of the OTA alone at typical, open loop at AC."""
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader([str(CASES), str(BENCHES)]))
     ibias_ua = read_toml(ROOT / "design" / "ota.toml")["currents"]["ibias_ua"]
-    text = environment.get_template("ota_input_noise.sp.j2").render(ibias_ua=ibias_ua, band_hz=band_hz(),
-                                                                     white_hz=WHITE_HZ)
+    text = bench.fill(CASES / "ota_input_noise.sp.j2", dict(ibias_ua=ibias_ua, band_hz=band_hz(), white_hz=WHITE_HZ),
+                      search=[BENCHES])
 
     # Apply a single edit to the rendered deck
     if edit:

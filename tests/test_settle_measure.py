@@ -2,10 +2,9 @@
 
 from pathlib import Path
 
-import jinja2
 import pytest
 
-from tekal import ngspice
+from tekal import bench, ngspice
 from tekal.errors import TekalError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,9 +23,7 @@ DAMAGE = {
 def replay(folder, *names, **paths):
     """Figures of one replay run of the named cases, each from settle_<case>.inc unless paths names another file."""
     cases = {case: Path(paths.get(case, CASES / f"settle_{case}.inc")) for case in names}
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader([str(CASES), str(BENCHES)]))
-    deck = environment.get_template("settle_replay.sp.j2").render(cases=cases)
+    deck = bench.fill(CASES / "settle_replay.sp.j2", {"cases": cases}, search=[BENCHES])
     return ngspice.figures(ngspice.run(deck, folder))
 
 

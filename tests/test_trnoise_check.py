@@ -3,10 +3,9 @@
 import math
 from pathlib import Path
 
-import jinja2
 import pytest
 
-from tekal import ngspice, run
+from tekal import bench, ngspice, run
 from tekal.errors import TekalError
 from tekal.spec import read_toml
 
@@ -29,9 +28,7 @@ def typical():
 
 
 def render(template, **values):
-    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader([str(CASES), str(BENCHES)]))
-    return environment.get_template(template).render(**values)
+    return bench.fill(CASES / template, values, search=[BENCHES])
 
 
 def sampled(circuit, folder, scale=1.0, edit=None):

@@ -16,10 +16,14 @@ def designs(design="design"):
     return {path.stem: read_toml(path) for path in sorted(Path(design).glob("*.toml"))}
 
 
-def fill(template_path, values):
-    """The text of a template in its own folder, filled with values; a missing value or a bad template fails."""
+def fill(template_path, values, search=()):
+    """The text of a template in its own folder, filled with values; a missing value or a bad template fails.
+
+    The templates it imports are looked up in its folder first and then in the search folders."""
+    template_path = Path(template_path)
+    folders = [str(template_path.parent), *map(str, search)]
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     loader=jinja2.FileSystemLoader(str(template_path.parent)))
+                                     loader=jinja2.FileSystemLoader(folders))
     try:
         return environment.get_template(template_path.name).render(**values)
     except jinja2.UndefinedError as error:
