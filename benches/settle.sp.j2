@@ -2,7 +2,7 @@ Tekal settle bench: integrator settling after the largest step and at the input 
 {%- import "settle.j2" as settle %}
 {%- import "ron.j2" as ron %}
 {%- set edge_ns = 22 %}
-{%- set hold_ns = 400 %}
+{%- set hold_ns = 150 %}
 {%- set tail_ns = 40 %}
 * Input switch NMOS {{ tgate.input.w_n_um }}/{{ tgate.input.l_n_um }} um, PMOS {{ tgate.input.w_p_um }}/{{ tgate.input.l_p_um }} um;
 * OTA tail {{ ota.currents.tail_ua }} uA, predicted settling {{ ota.predicted.typical.settle_ns }} ns at {{ ota.predicted.typical.process }}.
@@ -42,6 +42,10 @@ Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
 Vsweep a 0 0
 Vdrop a b 0.01
 Xswitch a b vdd 0 vdd 0 tgate
+
+* Start Newton at the parked values. Every node has a DC path in the parked sampling phase, but at
+* ss and -40 C the operating point from zero needs ngspice's transient fallback without this guide.
+.nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25
 
 .options reltol=1e-6
 .control
