@@ -24,8 +24,10 @@ GAIN_TOLERANCE = 0.02
 # 4096 clocks leave 4088 samples, so sqrt(2 / 4088) = 2.2 % on the variance and 1.1 % on the rms
 IDEAL = dict(c_in_ff=100, c_ref_ff=200, c_int_ff=500, source_c_in_ff=100, source_c_ref_ff=200, sigma2_uv=250,
              clocks=4096, max_step_ns=2, amplifier_gain=1e4)
-ANALYSIS = dict(noise_state_uvrms=100.0, noise_output_uvrms=20.0, noise_ota_band_uvrms=3.0, noise_gain=0.4,
-                noise_ota_gain=1.5, noise_reference_step_v=2.0, noise_osr=2560, noise_scale=16)
+ANALYSIS = dict(noise_state_uvrms=100.0, noise_output_uvrms=20.0, noise_ota_band_uvrms=3.0, noise_c_int_ff=500.0,
+                noise_c_in_ff=100.0, noise_c_ref_ff=200.0, noise_temp_k=300.15, noise_osr=2560, noise_transient=1,
+                noise_reference_step_v=2.0, noise_scale=16)
+CAPACITOR_GAIN = 0.4
 PERIOD_S = 97.65625e-9
 HEADER = "time v(state) v(decision) v(p1)"
 
@@ -46,14 +48,13 @@ def bench_scale():
     return float(found[0])
 
 
-def bench_sigma(source_c_in_ff, source_c_ref_ff):
-    """The bench's own expression for the rms of its noise sources, rendered for the given capacitors."""
+def bench_sigma():
+    """The bench's own expression for the rms of its noise sources, which read Vsigma1 and Vsigma2."""
     found = re.findall(r"\{%-?\s*set sigma = .*?%\}", bench_text(), re.S)
     if len(found) != 1:
         raise TekalError(f"benches/noise.sp.j2 sets sigma {len(found)} times, not once")
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined)
-    return environment.from_string(found[0] + "{{ sigma }}").render(scale=bench_scale(), c_in_ff=source_c_in_ff,
-                                                                       c_ref_ff=source_c_ref_ff)
+    return environment.from_string(found[0] + "{{ sigma }}").render(scale=bench_scale())
 
 
 def hand_uvrms(source_c_in_ff, source_c_ref_ff, sigma2_uv, temp):
@@ -97,19 +98,26 @@ def ideal(tmp_path_factory):
 
 def test_ideal_matches_hand_value(ideal):
     found, hand, seconds = ideal("nominal")
-    print(f"ideal integrator, {IDEAL['clocks']} clocks in {seconds:.1f} s: noise_sample_uvrms = "
-          f"{found['noise_sample_uvrms']:.2f} against the hand value {hand:.2f} (ratio "
-          f"{found['noise_sample_uvrms'] / hand:.4f}, 1 +- {TOLERANCE}) from {found['noise_samples']} samples")
+    print(f"ideal integrator, {IDEAL['clocks']} clocks in {seconds:.1f} s: noise_sample_transient_uvrms = "
+          f"{found['noise_sample_transient_uvrms']:.2f} against the hand value {hand:.2f} (ratio "
+          f"{found['noise_sample_transient_uvrms'] / hand:.4f}, 1 +- {TOLERANCE}) from {found['noise_samples']} samples")
     assert found["noise_samples"] == IDEAL["clocks"] - noise.SKIPPED_CLOCKS
-    assert agrees(found["noise_sample_uvrms"], hand)
+    assert agrees(found["noise_sample_transient_uvrms"], hand)
+
+
+def test_ideal_small_signal_figure_is_the_hand_value(ideal):
+    # The ideal deck reports its own capacitors and state noise, so the small-signal sum must be the hand value
+    found, hand, _ = ideal("nominal")
+    print(f"small-signal noise_sample_uvrms = {found['noise_sample_uvrms']:.3f} against the hand value {hand:.3f}")
+    assert found["noise_sample_uvrms"] == pytest.approx(hand, rel=1e-6)
 
 
 def test_ideal_gain_is_the_capacitors(ideal):
     found, _, _ = ideal("nominal")
     capacitors = 2 * IDEAL["c_in_ff"] / IDEAL["c_int_ff"]
-    print(f"noise_gain_measured = {found['noise_gain_measured']:.5f} against 2 C_in / C_int = {capacitors} "
+    print(f"noise_gain_transient = {found['noise_gain_transient']:.5f} against 2 C_in / C_int = {capacitors} "
           f"+- {GAIN_TOLERANCE:.0%}")
-    assert found["noise_gain_measured"] == pytest.approx(capacitors, rel=GAIN_TOLERANCE)
+    assert found["noise_gain_transient"] == pytest.approx(capacitors, rel=GAIN_TOLERANCE)
 
 
 @pytest.mark.parametrize("variance_factor", [2.0, 0.5])
@@ -117,27 +125,27 @@ def test_hand_value_wrong_by_two_is_seen(ideal, variance_factor):
     found, hand, _ = ideal("nominal")
     wrong = hand * math.sqrt(variance_factor)
     print(f"a hand value with {variance_factor:g} times the variance, {wrong:.2f} uV, must miss "
-          f"noise_sample_uvrms = {found['noise_sample_uvrms']:.2f} by more than {TOLERANCE:.0%}")
-    assert not agrees(found["noise_sample_uvrms"], wrong)
+          f"noise_sample_transient_uvrms = {found['noise_sample_transient_uvrms']:.2f} by more than {TOLERANCE:.0%}")
+    assert not agrees(found["noise_sample_transient_uvrms"], wrong)
 
 
 def test_halved_input_capacitor_moves_by_hand_ratio(ideal):
     nominal, nominal_hand, _ = ideal("nominal")
     halved, halved_hand, seconds = ideal("halved", source_c_in_ff=IDEAL["source_c_in_ff"] / 2)
-    measured = halved["noise_sample_uvrms"] / nominal["noise_sample_uvrms"]
+    measured = halved["noise_sample_transient_uvrms"] / nominal["noise_sample_transient_uvrms"]
     expected = halved_hand / nominal_hand
-    print(f"C_in halved in the sources only ({seconds:.1f} s): {halved['noise_sample_uvrms']:.2f} against the hand "
+    print(f"C_in halved in the sources only ({seconds:.1f} s): {halved['noise_sample_transient_uvrms']:.2f} against the hand "
           f"value {halved_hand:.2f}; ratio to the nominal run {measured:.4f} against the hand ratio {expected:.4f}")
-    assert agrees(halved["noise_sample_uvrms"], halved_hand)
+    assert agrees(halved["noise_sample_transient_uvrms"], halved_hand)
     assert agrees(measured, expected)
 
 
 def test_bench_sources_match_hand_value(ideal):
-    found, hand, seconds = ideal("bench", sigma=bench_sigma(IDEAL["source_c_in_ff"], IDEAL["source_c_ref_ff"]))
-    print(f"the bench's own source expression on the ideal integrator ({seconds:.1f} s): noise_sample_uvrms = "
-          f"{found['noise_sample_uvrms']:.2f} against the hand value {hand:.2f} (ratio "
-          f"{found['noise_sample_uvrms'] / hand:.4f}, 1 +- {TOLERANCE})")
-    assert agrees(found["noise_sample_uvrms"], hand)
+    found, hand, seconds = ideal("bench", sigma=bench_sigma())
+    print(f"the bench's own source expression on the ideal integrator ({seconds:.1f} s): noise_sample_transient_uvrms = "
+          f"{found['noise_sample_transient_uvrms']:.2f} against the hand value {hand:.2f} (ratio "
+          f"{found['noise_sample_transient_uvrms'] / hand:.4f}, 1 +- {TOLERANCE})")
+    assert agrees(found["noise_sample_transient_uvrms"], hand)
 
 
 def test_tekal_run_fixes_the_seed():
@@ -235,35 +243,87 @@ def test_figures_refer_the_noise_to_the_input(tmp_path):
     sigma = 3e-3
     folder = write_bench(tmp_path / "run", *loop(2048, sigma, leak=-0.01))
     found = noise.figures(folder)
-    gain, scale, osr = ANALYSIS["noise_gain"], ANALYSIS["noise_scale"], ANALYSIS["noise_osr"]
-    unshaped = (sigma / (gain * scale)) ** 2
+    gain, scale, osr = CAPACITOR_GAIN, ANALYSIS["noise_scale"], ANALYSIS["noise_osr"]
+
+    # Small-signal figures by hand: kT (C_in + C_ref) / (2 C_in^2) and the state noise over the loop's gain
+    sampled = BOLTZMANN * ANALYSIS["noise_temp_k"] * 300e-15 / (100e-15) ** 2 / 2
+    integrating = (ANALYSIS["noise_state_uvrms"] * 1e-6 / gain) ** 2
     shaped = (ANALYSIS["noise_output_uvrms"] * 1e-6 / gain) ** 2
-    thermal = math.sqrt(unshaped / osr + 2 * shaped * (1 / osr - math.sin(math.pi / osr) / math.pi))
-    flicker = ANALYSIS["noise_ota_gain"] * ANALYSIS["noise_ota_band_uvrms"] * 1e-6
+    thermal = math.sqrt((sampled + integrating) / osr + 2 * shaped * (1 / osr - math.sin(math.pi / osr) / math.pi))
+    flicker = 1.5 * ANALYSIS["noise_ota_band_uvrms"] * 1e-6
+    transient = sigma / (gain * scale)
     error = math.sqrt(1 / (2 * 2039))
-    print(f"noise_sample_uvrms = {found['noise_sample_uvrms']:.3f} against {1e6 * math.sqrt(unshaped):.3f}, "
+    print(f"noise_sample_uvrms = {found['noise_sample_uvrms']:.3f} against {1e6 * math.sqrt(sampled + integrating):.3f}, "
           f"vn_thermal_uvrms = {found['vn_thermal_uvrms']:.4f} against {1e6 * thermal:.4f}, "
           f"vn_flicker_uvrms = {found['vn_flicker_uvrms']:.3f} against {1e6 * flicker:.3f}, "
-          f"vn_inband_uvrms = {found['vn_inband_uvrms']:.4f}")
-    assert found["noise_samples"] == 2048 - noise.SKIPPED_CLOCKS
-    assert found["noise_sample_uvrms"] == pytest.approx(1e6 * math.sqrt(unshaped), rel=3 * error)
-    assert found["vn_thermal_uvrms"] == pytest.approx(1e6 * thermal, rel=3 * error)
+          f"vn_inband_uvrms = {found['vn_inband_uvrms']:.4f}; noise_sample_transient_uvrms = "
+          f"{found['noise_sample_transient_uvrms']:.3f} against {1e6 * transient:.3f}")
+    assert found["noise_gain_capacitors"] == pytest.approx(gain, rel=1e-12)
+    assert found["noise_sampled_uvrms"] == pytest.approx(1e6 * math.sqrt(sampled), rel=1e-9)
+    assert found["noise_sample_uvrms"] == pytest.approx(1e6 * math.sqrt(sampled + integrating), rel=1e-9)
+    assert found["vn_thermal_uvrms"] == pytest.approx(1e6 * thermal, rel=1e-9)
     assert found["vn_flicker_uvrms"] == pytest.approx(1e6 * flicker, rel=1e-9)
     assert found["vn_inband_uvrms"] == pytest.approx(math.hypot(found["vn_thermal_uvrms"], found["vn_flicker_uvrms"]))
+    assert found["noise_samples"] == 2048 - noise.SKIPPED_CLOCKS
+    assert found["noise_sample_transient_uvrms"] == pytest.approx(1e6 * transient, rel=3 * error)
+
+
+def test_short_form_needs_no_samples(tmp_path):
+    folder = write_bench(tmp_path / "run", *loop(300, 1e-3), analysis=ANALYSIS | {"noise_transient": 0})
+    (folder / "noise_samples.txt").unlink()
+    found = noise.figures(folder)
+    print(f"the short form without a samples file gives {sorted(found)}")
+    assert "vn_inband_uvrms" in found and "noise_sample_transient_uvrms" not in found
+
+
+# Sampled term against a hand calculation
+
+# kT (C_in + C_ref) / C_in^2 with C_in = 100 fF, C_ref = 200 fF and 398.15 K:
+# 1.380649e-23 * 398.15 * 300e-15 / (100e-15)^2 = 1.649115e-7 V^2 on each side. The differential input
+# sees half, 8.245575e-8 V^2 (287.15 uV rms), and OSR 2560 leaves 3.220928e-11 V^2 (5.675 uV rms) in the band.
+HAND_SIDE_V2 = 1.649115e-7
+HAND_INBAND_V2 = 3.220928e-11
+
+
+def test_sampled_term_matches_hand_value():
+    per_sample = noise.sampled_variance(100.0, 200.0, 398.15)
+    inband = noise.inband(per_sample, 0.0, 2560)
+    print(f"sampled term {per_sample:.6e} V^2 per sample against {HAND_SIDE_V2 / 2:.6e}, "
+          f"{inband:.6e} V^2 in the band against {HAND_INBAND_V2:.6e} ({1e6 * math.sqrt(inband):.3f} uV rms)")
+    assert per_sample == pytest.approx(HAND_SIDE_V2 / 2, rel=1e-5)
+    assert inband == pytest.approx(HAND_INBAND_V2, rel=1e-5)
+
+
+@pytest.mark.parametrize("c_in_ff, c_ref_ff", [(200.0, 200.0), (50.0, 200.0), (100.0, 400.0), (100.0, 100.0)])
+def test_sampled_term_shows_a_factor_of_two(c_in_ff, c_ref_ff):
+    inband = noise.inband(noise.sampled_variance(c_in_ff, c_ref_ff, 398.15), 0.0, 2560)
+    print(f"C_in {c_in_ff:g} fF, C_ref {c_ref_ff:g} fF give {inband:.4e} V^2 against the hand value "
+          f"{HAND_INBAND_V2:.4e} for 100 and 200 fF, ratio {inband / HAND_INBAND_V2:.3f}")
+    assert abs(inband / HAND_INBAND_V2 - 1) > 0.25
+
+
+def test_sampled_term_reaches_the_figures(tmp_path):
+    analysis = ANALYSIS | {"noise_temp_k": 398.15, "noise_state_uvrms": 1e-6, "noise_output_uvrms": 1e-6,
+                           "noise_ota_band_uvrms": 1e-6, "noise_transient": 0}
+    folder = write_bench(tmp_path / "run", *loop(300, 1e-3), analysis=analysis)
+    found = noise.figures(folder)
+    print(f"with the amplifier's noise at 1 pV, vn_thermal_uvrms = {found['vn_thermal_uvrms']:.4f} against "
+          f"{1e6 * math.sqrt(HAND_INBAND_V2):.4f} for the sampled term alone at OSR 2560")
+    assert found["vn_thermal_uvrms"] == pytest.approx(1e6 * math.sqrt(HAND_INBAND_V2), rel=1e-5)
 
 
 # Gain limit
 
 @pytest.mark.parametrize("ratio, inside", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_gain_at_the_limit(tmp_path, ratio, inside):
-    step = ANALYSIS["noise_gain"] * ANALYSIS["noise_reference_step_v"] * ratio
+    step = CAPACITOR_GAIN * ANALYSIS["noise_reference_step_v"] * ratio
     folder = write_bench(tmp_path / "run", *loop(512, 1e-4, step=step))
     print(f"a reference step of {step:.5f} V, {ratio} times the capacitors' gain, must "
           f"{'pass' if inside else 'fail'} against +- {noise.GAIN_TOLERANCE:.0%}")
     if inside:
         found = noise.figures(folder)
-        print(f"noise_gain_measured = {found['noise_gain_measured']:.5f}")
-        assert found["noise_gain_measured"] == pytest.approx(ANALYSIS["noise_gain"] * ratio, rel=1e-4)
+        print(f"noise_gain_transient = {found['noise_gain_transient']:.5f}")
+        assert found["noise_gain_transient"] == pytest.approx(CAPACITOR_GAIN * ratio, rel=1e-4)
     else:
         with pytest.raises(TekalError, match="gain from the reference step is .*, not the capacitors' 0.4"):
             noise.figures(folder)
@@ -330,8 +390,17 @@ DAMAGE = {
                    "the time column does not rise"),
     "sampling phase flat": (lambda folder: (folder / "noise_samples.txt").write_text(
         HEADER + "\n" + "".join(f"{index * 1e-9:e} 0.1 3.0 0.0\n" for index in range(200))), "never rises"),
-    "garbled analysis number": (lambda folder: garble_analysis(folder, "noise_gain", lambda line: line + ".5"),
-                                "noise_gain = .* is not 'name = number'"),
+    "garbled analysis number": (lambda folder: garble_analysis(folder, "noise_c_in_ff", lambda line: line + ".5"),
+                                "line 5: 'noise_c_in_ff = .* is not 'name = number'"),
+    "analysis number overflows": (lambda folder: garble_analysis(folder, "noise_c_ref_ff",
+                                                                 lambda line: "noise_c_ref_ff = 1e999"),
+                                  "line 6: noise_c_ref_ff is not a finite number"),
+    "analysis number nan": (lambda folder: garble_analysis(folder, "noise_state_uvrms",
+                                                           lambda line: "noise_state_uvrms = nan"),
+                            "line 1: 'noise_state_uvrms = nan' is not 'name = number'"),
+    "transient flag not 0 or 1": (lambda folder: garble_analysis(folder, "noise_transient",
+                                                                 lambda line: "noise_transient = 2"),
+                                  "line 9: noise_transient = 2 is neither 0 nor 1"),
     "analysis number not finite": (lambda folder: garble_analysis(folder, "noise_osr", lambda line: "noise_osr = inf"),
                                    "noise_osr = inf' is not 'name = number'|noise_osr is not a finite number"),
 }
@@ -346,6 +415,16 @@ def test_damaged_files_fail(tmp_path, damage):
     with pytest.raises(TekalError, match=message) as caught:
         noise.figures(folder)
     print(f"failed as expected: {str(caught.value)[:100]}")
+
+
+@pytest.mark.parametrize("name", noise.POSITIVE)
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_analysis_value_not_positive_fails(tmp_path, name, value):
+    folder = write_bench(tmp_path / "run", *loop(300, 1e-3), analysis=ANALYSIS | {name: value})
+    line = list(ANALYSIS).index(name) + 1
+    print(f"an analysis file with {name} = {value:g} must fail naming line {line}")
+    with pytest.raises(TekalError, match=f"noise_analysis.txt, line {line}: {name} = {value:g} is not positive"):
+        noise.figures(folder)
 
 
 @pytest.mark.parametrize("name", list(ANALYSIS))
@@ -400,7 +479,7 @@ def test_module_as_a_command(tmp_path, good):
     lines = done.stdout.strip().split("\n")
     print(f"python -m tekal.noise on a {'good' if good else 'garbled'} folder: exit {done.returncode}, {lines[-1]!r}")
     if good:
-        assert done.returncode == 0 and lines[-1].startswith("vn_inband_uvrms = ")
+        assert done.returncode == 0 and any(line.startswith("vn_inband_uvrms = ") for line in lines)
     else:
         assert done.returncode != 0 and lines[-1].startswith("Error: ")
 

@@ -15,7 +15,7 @@ BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 TOLERANCE = 0.10
 WHITE_HZ = 1_000_000
-TRANSIENT = "* Transient, parked"
+CUT = "* Capacitances of the held integrating phase"
 DECADES = ("density_1hz_nv", "density_10hz_nv", "density_100hz_nv", "density_1khz_nv")
 OTA_FIGURES = ("op_out_cm_v", "open_loop_gain", "noise_ota_input_uvrms", "white_density_nv", *DECADES)
 BENCH_FIGURES = ("op_out_cm_v", "noise_ota_band_uvrms", "white_density_nv", *DECADES)
@@ -72,20 +72,19 @@ def ota_figures(folder, edit=None):
 
 
 def noise_part(text):
-    """The noise bench's deck up to its transient, with the densities added."""
-    cuts = [match.start() for match in re.finditer(rf"(?m)^{re.escape(TRANSIENT)}", text)]
+    """The noise bench's deck up to its capacitance runs, with the densities added."""
+    cuts = [match.start() for match in re.finditer(rf"(?m)^{re.escape(CUT)}", text)]
     if len(cuts) != 1:
-        raise TekalError(f"the noise bench holds {len(cuts)} lines starting {TRANSIENT!r}, not one")
+        raise TekalError(f"the noise bench holds {len(cuts)} lines starting {CUT!r}, not one")
     head = text[:cuts[0]]
     runs = len(re.findall(r"(?m)^noise\s", head))
     if runs != 3:
-        raise TekalError(f"the noise bench runs .noise {runs} times before its transient, not 3")
+        raise TekalError(f"the noise bench runs .noise {runs} times before its capacitance runs, not 3")
     return head + BENCH_DENSITIES
 
 
 def bench_figures(folder):
     """Figures of the noise bench's .noise part at typical."""
-    # The transient is left out to keep the test short
     path = bench.render("noise", folder / "bench", design=ROOT / "design", benches=BENCHES,
                         spec=ROOT / "spec" / "modulator.toml")
     deck = run.compose(noise_part(path.read_text()), typical(), run.models(), sorted((ROOT / "cells").glob("*.spice")))
@@ -143,18 +142,18 @@ def test_garbled_figure_fails(ota_uvrms, bench_uvrms):
 # Decks and runs that can't give both figures
 
 @pytest.mark.parametrize("marks", [0, 2])
-def test_bench_cut_needs_one_transient(marks):
-    print(f"a noise bench with {marks} lines starting {TRANSIENT!r} must fail")
+def test_bench_cut_needs_one_mark(marks):
+    print(f"a noise bench with {marks} lines starting {CUT!r} must fail")
     noise = "noise v(a) v1 dec 1 1 10\n" * 3
-    text = f"title\n.control\n{noise}" + f"{TRANSIENT} here\ntran 1n 1u\n" * marks + ".endc\n"
+    text = f"title\n.control\n{noise}" + f"{CUT} here\nac lin 1 1k 1k\n" * marks + ".endc\n"
     with pytest.raises(TekalError, match=f"holds {marks} lines"):
         noise_part(text)
 
 
 @pytest.mark.parametrize("runs", [2, 4])
 def test_bench_cut_needs_three_noise_runs(runs):
-    print(f"a noise bench with {runs} .noise runs before its transient must fail, as the plot names assume 3")
-    text = "title\n.control\n" + "noise v(a) v1 dec 1 1 10\n" * runs + f"{TRANSIENT} here\ntran 1n 1u\n.endc\n"
+    print(f"a noise bench with {runs} .noise runs before its capacitance runs must fail, as the plot names assume 3")
+    text = "title\n.control\n" + "noise v(a) v1 dec 1 1 10\n" * runs + f"{CUT} here\nac lin 1 1k 1k\n.endc\n"
     with pytest.raises(TekalError, match=f"runs .noise {runs} times"):
         noise_part(text)
 

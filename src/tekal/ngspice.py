@@ -40,11 +40,11 @@ def figures(text, source="the ngspice log"):
         value = FIGURE.fullmatch(rest)
         if not value:
             raise TekalError(f"{source}, line {number}: {line.strip()[:80]!r} is not 'name = number'")
+        if not math.isfinite(float(value[1])):
+            raise TekalError(f"{source}, line {number}: {name} is not a finite number")
         found[name.lower()] = float(value[1])
     if not found:
         raise TekalError(f"{source} holds no line 'name = number'")
-    if bad := [name for name, value in found.items() if not math.isfinite(value)]:
-        raise TekalError(f"{source}: {', '.join(bad)} is not a finite number")
     return found
 
 

@@ -10,8 +10,11 @@ import numpy as np
 from tekal import ngspice
 from tekal.errors import TekalError
 
-ANALYSIS = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_gain", "noise_ota_gain",
-            "noise_reference_step_v", "noise_osr", "noise_scale")
+BOLTZMANN = 1.380649e-23
+ANALYSIS = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_c_int_ff", "noise_c_in_ff",
+            "noise_c_ref_ff", "noise_temp_k", "noise_osr", "noise_transient", "noise_reference_step_v", "noise_scale")
+POSITIVE = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_c_int_ff", "noise_c_in_ff",
+            "noise_c_ref_ff", "noise_temp_k", "noise_osr", "noise_reference_step_v", "noise_scale")
 VECTORS = ("v(state)", "v(decision)", "v(p1)")
 SKIPPED_CLOCKS = 8
 MIN_SAMPLES = 100
@@ -23,14 +26,27 @@ UNDECIDED = (0.1, 0.9)
 
 
 def read_analysis(path):
-    """The .noise figures and constants that the bench printed into its analysis file."""
+    """The small-signal figures and constants that the bench printed into its analysis file."""
     path = Path(path)
     if not path.is_file():
-        raise TekalError(f"{path}: no such file; the noise bench writes it after its transient")
-    found = ngspice.figures(path.read_text(errors="replace"), str(path))
+        raise TekalError(f"{path}: no such file; the noise bench writes it after its small-signal runs")
+    text = path.read_text(errors="replace")
+    found = ngspice.figures(text, str(path))
     missing = [name for name in ANALYSIS if name not in found]
     if missing:
         raise TekalError(f"{path}: {', '.join(missing)} missing")
+
+    # Name the line of a value that the figures can't use
+    def line_of(name):
+        return next(number for number, line in enumerate(text.split("\n"), 1)
+                    if line.strip().lower().startswith(f"{name} ="))
+
+    for name in POSITIVE:
+        if found[name] <= 0:
+            raise TekalError(f"{path}, line {line_of(name)}: {name} = {found[name]:g} is not positive")
+    if found["noise_transient"] not in (0, 1):
+        raise TekalError(f"{path}, line {line_of('noise_transient')}: noise_transient = {found['noise_transient']:g} "
+                         "is neither 0 nor 1")
     return found
 
 
@@ -38,7 +54,7 @@ def read_samples(path):
     """Time and the bench's vectors from its wrdata file, one time column and a header of names."""
     path = Path(path)
     if not path.is_file():
-        raise TekalError(f"{path}: no such file; the noise bench writes it after its transient")
+        raise TekalError(f"{path}: no such file; the noise bench's long form writes it after its transient")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split()
     if header[:1] != ["time"] or header[1:] != list(VECTORS):
@@ -127,25 +143,67 @@ def inband(unshaped_v2, shaped_v2, osr):
     return unshaped_v2 / osr + 2 * shaped_v2 * (1 / osr - 2 * math.sin(x) * math.cos(x) / math.pi)
 
 
-def figures(folder):
-    """The noise bench's figures from the files in its run folder."""
-    folder = Path(folder)
-    analysis = read_analysis(folder / "noise_analysis.txt")
-    states, decisions = sample(read_samples(folder / "noise_samples.txt"))
+def loop_gain(c_in_ff, c_int_ff):
+    """Differential state step per volt of U_in in one clock, 2 C_in / C_int."""
+    return 2 * c_in_ff / c_int_ff
+
+
+def sampled_variance(c_in_ff, c_ref_ff, temp_k):
+    """Input-referred variance of the sampling phase's kT/C, per sample.
+
+    Each side freezes a charge of variance kT (C_in + C_ref), which C_in refers to the input as
+    kT (C_in + C_ref) / C_in^2. The two sides are independent and U_in moves each by C_in U_in, so the
+    differential input sees half of that."""
+    per_side = BOLTZMANN * temp_k * (c_in_ff + c_ref_ff) * 1e-15 / (c_in_ff * 1e-15) ** 2
+    return per_side / 2
+
+
+def flicker_gain(c_in_ff, c_ref_ff):
+    """Gain from the OTA's differential input noise to U_in, (C_in + C_ref) / (2 C_in) (rule S3)."""
+    return (c_in_ff + c_ref_ff) / (2 * c_in_ff)
+
+
+def small_signal(analysis):
+    """The noise figures from the .noise runs and the measured capacitances alone."""
+    c_in, c_ref, c_int = analysis["noise_c_in_ff"], analysis["noise_c_ref_ff"], analysis["noise_c_int_ff"]
+    gain = loop_gain(c_in, c_int)
+    sampled = sampled_variance(c_in, c_ref, analysis["noise_temp_k"])
+    integrating = (analysis["noise_state_uvrms"] * 1e-6 / gain) ** 2
+    unshaped = sampled + integrating
+    shaped = (analysis["noise_output_uvrms"] * 1e-6 / gain) ** 2
+
+    # Unshaped and shaped terms by eq. 2.119 and 2.120; the OTA's in-band noise is added whole (rule S3)
+    thermal = math.sqrt(inband(unshaped, shaped, analysis["noise_osr"]))
+    flicker = flicker_gain(c_in, c_ref) * analysis["noise_ota_band_uvrms"] * 1e-6
+    return {"noise_gain_capacitors": gain, "noise_sampled_uvrms": 1e6 * math.sqrt(sampled),
+            "noise_integrating_uvrms": 1e6 * math.sqrt(integrating), "noise_sample_uvrms": 1e6 * math.sqrt(unshaped),
+            "vn_thermal_uvrms": 1e6 * thermal, "vn_flicker_uvrms": 1e6 * flicker,
+            "vn_inband_uvrms": 1e6 * math.hypot(thermal, flicker)}
+
+
+def transient(analysis, folder):
+    """The per-sample noise from the long form's transient, for comparison with the small-signal figure."""
+    states, decisions = sample(read_samples(Path(folder) / "noise_samples.txt"))
     variance, decision_step = per_sample(states, decisions)
 
     # Refer the state to the input through the reference step, as C_ref = 2 C_in gives the input's gain
     gain = decision_step / analysis["noise_reference_step_v"]
-    if abs(gain / analysis["noise_gain"] - 1) > GAIN_TOLERANCE:
+    capacitors = loop_gain(analysis["noise_c_in_ff"], analysis["noise_c_int_ff"])
+    if abs(gain / capacitors - 1) > GAIN_TOLERANCE:
         raise TekalError(f"the transient's gain from the reference step is {gain:.4g}, not the capacitors' "
-                         f"{analysis['noise_gain']:.4g}")
+                         f"{capacitors:.4g}")
     unshaped = variance / (gain * analysis["noise_scale"]) ** 2
-    shaped = (analysis["noise_output_uvrms"] * 1e-6 / analysis["noise_gain"]) ** 2
-    thermal = math.sqrt(inband(unshaped, shaped, analysis["noise_osr"]))
-    flicker = analysis["noise_ota_gain"] * analysis["noise_ota_band_uvrms"] * 1e-6
-    return {"noise_samples": len(states), "noise_gain_measured": gain, "noise_sample_uvrms": 1e6 * math.sqrt(unshaped),
-            "vn_thermal_uvrms": 1e6 * thermal, "vn_flicker_uvrms": 1e6 * flicker,
-            "vn_inband_uvrms": 1e6 * math.hypot(thermal, flicker)}
+    return {"noise_samples": len(states), "noise_gain_transient": gain,
+            "noise_sample_transient_uvrms": 1e6 * math.sqrt(unshaped)}
+
+
+def figures(folder):
+    """The noise bench's figures from the files in its run folder; the transient's too in the long form."""
+    analysis = read_analysis(Path(folder) / "noise_analysis.txt")
+    found = small_signal(analysis)
+    if analysis["noise_transient"] == 1:
+        found |= transient(analysis, folder)
+    return found
 
 
 def main(argv=None):

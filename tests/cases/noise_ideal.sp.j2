@@ -78,10 +78,10 @@ Bs2 s2 0 V = V(p2) * (1 - V(decision) / {vdd})
 * in the integrating phase, both scaled as in the bench. Unless the test gives its own expression, the
 * two are selected by a phase signal that also changes in the gaps, so the rms holds through each edge.
 * The signal changes a quarter nanosecond ahead of each step, as an edge at the step's instant stalls the time step.
+Bsigma1 sigma1 0 V = sqrt(1.380649e-23 * (temper + 273.15) * {{ source_c_in_ff + source_c_ref_ff }}e-15) / {{ source_c_in_ff }}e-15
 Vsigma2 sigma2 0 {{ sigma2_uv }}u
 Vselect select 0 PULSE(0 1 {{ half_ns - gap_ns / 2 - 0.25 }}n 0.1n 0.1n {{ half_ns - 0.1 }}n {{ period_ns }}n)
-{%- set held = scale ~ " * (V(select) * sqrt(1.380649e-23 * (temper + 273.15) * " ~ (source_c_in_ff + source_c_ref_ff)
-   ~ "e-15) / " ~ source_c_in_ff ~ "e-15 + (1 - V(select)) * V(sigma2))" %}
+{%- set held = scale ~ " * (V(select) * V(sigma1) + (1 - V(select)) * V(sigma2))" %}
 {%- set sigma = sigma | default(held) %}
 {{ stepping.source("noise_p", "inp", "inp_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
 {{ stepping.source("noise_n", "inn", "inn_dc", sigma, half_ns, half_ns - gap_ns / 2) }}
@@ -98,15 +98,19 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_samples.txt v(state) v(decision) v(p1)
 
-* Figures of a noiseless amplifier, with the state noise that sigma2 stands for
+* Figures of a noiseless amplifier, with the state noise that sigma2 stands for. The analysis file
+* takes no zero, so the amplifier's own noise is given as a negligible 1 nV.
 let noise_state_uvrms = {{ sigma2_uv * gain }} / sqrt(2)
-let noise_output_uvrms = 0
-let noise_ota_band_uvrms = 0
-let noise_gain = {{ gain }}
-let noise_ota_gain = {{ (c_in_ff + c_ref_ff) / (2 * c_in_ff) }}
-let noise_reference_step_v = 2.0
+let noise_output_uvrms = 1e-3
+let noise_ota_band_uvrms = 1e-3
+let noise_c_int_ff = {{ c_int_ff }}
+let noise_c_in_ff = {{ c_in_ff }}
+let noise_c_ref_ff = {{ c_ref_ff }}
+let noise_temp_k = {{ temp + 273.15 }}
 let noise_osr = {{ osr }}
+let noise_transient = 1
+let noise_reference_step_v = 2.0
 let noise_scale = {{ scale }}
-print noise_state_uvrms noise_output_uvrms noise_ota_band_uvrms noise_gain noise_ota_gain noise_reference_step_v noise_osr noise_scale > noise_analysis.txt
+print noise_state_uvrms noise_output_uvrms noise_ota_band_uvrms noise_c_int_ff noise_c_in_ff noise_c_ref_ff noise_temp_k noise_osr noise_transient noise_reference_step_v noise_scale > noise_analysis.txt
 .endc
 .end
