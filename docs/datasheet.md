@@ -233,72 +233,107 @@ The loopgain bench took 1.0 s to 2.4 s per corner in `signoff sim`, 30.5 s for a
 
 ### Settle bench across corners
 
-The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 400 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 400 ns after the edge. The deck alone sets reltol=1e-6 and a 50 ps step.
+The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 150 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 150 ns after the edge. The deck alone sets reltol=1e-6 and a 50 ps step.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic`, the settle line of `make characterise`, started at commit 1a0f09d. The deck changed afterwards only in comment lines.
+The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slowest, `signoff sim signoff/modulator.toml settle --corner ss_2v7_125c` on copies of commit 961ad53 read t_settle_ns as follows, with the seconds of each run while five others shared the machine:
+
+| Hold (ns) | Largest step (ps) | reltol | t_settle_ns | Seconds |
+|---|---|---|---|---|
+| 400 | 50 | 1e-6 | 31.756 | 20.5 |
+| 200 | 50 | 1e-6 | 31.760 | 12.4 |
+| 150 | 50 | 1e-6 | 31.760 | 10.2 |
+| 120 | 50 | 1e-6 | 31.761 | 9.5 |
+| 100 | 50 | 1e-6 | 31.761 | 8.3 |
+| 400 | 100 | 1e-6 | 31.755 | 12.2 |
+| 400 | 50 | 1e-5 | 31.758 | 19.7 |
+| 150 | 100 | 1e-6 | 31.758 | 6.8 |
+| 150 | 50 | 1e-5 | 31.761 | 9.6 |
+
+Every shorter hold and coarser setting moved the figure by at most 0.005 ns, far inside 0.2 ns. The deck keeps the 50 ps step and reltol=1e-6 and holds for 150 ns, so that a case of up to 110 ns still gives a figure before the 40 ns tail check stops the run, as the minimum-width fault's 67 ns needs.
+
+The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic`, the settle line of `make characterise`, at commit 48e3779.
 
 | Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.040 | 2564 | 0.4006 | 21.36 | 0.3087 | 20.15 | 21.36 | 20.1 |
-| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.36 | 0.2534 | 18.51 | 20.36 | 19.9 |
-| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.78 | 0.2533 | 24.88 | 26.78 | 19.4 |
-| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.37 | 18.92 | 20.7 |
-| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.22 | 0.3660 | 23.75 | 24.22 | 21.6 |
-| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.58 | 0.2402 | 21.54 | 23.58 | 24.8 |
-| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.22 | 0.2412 | 29.17 | 31.22 | 21.3 |
-| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.05 | 0.3499 | 20.31 | 21.05 | 24.3 |
-| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.83 | 27.42 | 28.7 |
-| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.66 | 0.2666 | 15.94 | 17.66 | 27.8 |
-| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.00 | 0.2635 | 21.20 | 23.00 | 25.5 |
-| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.73 | 0.3754 | 16.35 | 16.73 | 22.5 |
-| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.74 | 21.09 | 23.9 |
-| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.70 | 0.2454 | 18.79 | 20.70 | 25.5 |
-| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.11 | 0.2423 | 25.15 | 27.11 | 22.1 |
-| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.55 | 19.21 | 25.1 |
-| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.60 | 0.3550 | 24.00 | 24.60 | 25.4 |
-| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.01 | 0.2614 | 18.21 | 20.01 | 25.4 |
-| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.41 | 0.2634 | 24.58 | 26.41 | 24.9 |
-| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.59 | 0.3712 | 18.15 | 18.59 | 25.6 |
-| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.80 | 0.3761 | 23.46 | 23.80 | 25.6 |
+| typical | 2.040 | 2564 | 0.4006 | 21.36 | 0.3087 | 20.15 | 21.36 | 9.3 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.36 | 0.2534 | 18.51 | 20.36 | 9.6 |
+| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.78 | 0.2533 | 24.88 | 26.78 | 9.7 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.37 | 18.92 | 10.2 |
+| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.23 | 0.3660 | 23.76 | 24.23 | 9.4 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.58 | 0.2402 | 21.54 | 23.58 | 10.0 |
+| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.22 | 0.2412 | 29.17 | 31.22 | 9.2 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.05 | 0.3499 | 20.31 | 21.05 | 10.0 |
+| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.83 | 27.42 | 9.3 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.66 | 0.2666 | 15.94 | 17.66 | 9.4 |
+| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.00 | 0.2635 | 21.20 | 23.00 | 9.2 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.73 | 0.3754 | 16.35 | 16.73 | 9.8 |
+| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.75 | 21.09 | 10.1 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.70 | 0.2454 | 18.79 | 20.70 | 10.5 |
+| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.11 | 0.2423 | 25.15 | 27.11 | 10.4 |
+| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.55 | 19.21 | 11.8 |
+| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.61 | 0.3550 | 24.01 | 24.61 | 10.7 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.01 | 0.2614 | 18.21 | 20.01 | 12.1 |
+| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.41 | 0.2634 | 24.58 | 26.41 | 9.4 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.59 | 0.3712 | 18.15 | 18.59 | 10.0 |
+| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.81 | 0.3761 | 23.46 | 23.81 | 9.6 |
 
-The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. `signoff run signoff/modulator.toml` (`make signoff` at commit c65ef8c) judges settling/schematic with the drawn `tgate` and `caparray` extracted inside the integrator schematic, and read 17.03 ns to 31.76 ns, the worst again at ss_2v7_125c. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. With the input switches at the spec's minimum width (0.5/1.0 um) it turns round: at ss_2v7_125c the largest step settles in 38.57 ns and the weak-switch case in 44.04 ns (`tekal run settle --corner ss:2.7:125` on a copy of `design/` with those widths). The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
+The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. The bench took 9.2 s to 12.1 s per corner, 210 s for all 21 corners, against the 25 s per run of the run-time budget. The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
 
-The bench took 19.4 s to 28.7 s per corner in `signoff sim`, 500 s for all 21 corners, with other simulations sharing the machine. That is close to the 25 s per run of the run-time budget, which is meant for the extracted integrator, so the extracted netlist will need the levers of the budget.
+With only the four input switches at the kit's minimum width, 0.30/0.30 um, the weak-switch case becomes the slower one and misses the limit. At ss_2v7_125c the largest step settled in 45.25 ns and the weak-switch case in 66.94 ns, where the narrow switch peaks at 44.4 kOhm at 1.77 V (`signoff sim signoff/modulator.toml settle --corner ss_2v7_125c --schematic` on a copy at commit 367ef9f). This is the `input_switch_min_width` fault, which is planted once the input switches have a cell of their own.
+
+At ss and -40 C the operating point from zero needed ngspice's transient fallback, which signoff notes as a node that may float. Every node has a DC path in the parked sampling phase, and a `.nodeset` of OUTP, OUTN, SUMP and SUMN at VCM removed the fallback at ss_2v7_m40c and ss_3v3_m40c without moving t_settle_ns by more than 0.002 ns.
 
 ### Noise bench across corners
 
-The bench first holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.06 uV against 26.05 uV at typical).
+The bench holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.05 uV against 26.05 uV at typical).
 
-The bench then opens the DC paths and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns. It starts parked, and a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 it stands for the kT/C noise of C_in and C_ref, referred to the pins (kT (C_in + C_ref) / C_in^2 on each pin). In P2 it stands for the .noise state noise referred to the pins (2 x state noise^2 / g^2, with g = 2 C_in / C_int = 0.4). Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities, which reached about 270 uV rms in the state without noise in a trial run at typical with U_in at mid-scale. The sources are trrandom sources, because trnoise does not repeat under a fixed seed.
+Three AC runs at 10 kHz in the same held phase then measure the capacitors on the netlist that the bench is given. Opposite currents of 1 nA into SUMP and SUMN give C_int from the state they leave. The input pins driven 1 V each way give the mean C_in over C_int, and REFPP, which S1 joins to the P side's reference capacitor, gives that C_ref over C_int. The summing nodes stay at virtual ground, so a parasitic on them or on a driven plate takes no part of the charge that is counted.
 
-The post script `python -m tekal.noise` samples the state at each fall of P1, skips 8 clocks, and fits each step of the state as a constant, a step for the decision and a leak in proportion to the state. The residual variance, divided by the scale squared and by the gain that the reference step shows, is the per-sample input-referred variance. Eq. 2.119 of the thesis divides it by the OSR of 2560. Eq. 2.120 adds the output noise as a shaped term, which is negligible at this OSR. The OTA's in-band noise times (C_in + C_ref) / (2 C_in) = 1.5 is added without dividing by the OSR, as finding S3 of the design review asks. The script fails when the states repeat within the noise, when the bench comparator is caught between its decisions, or when the measured gain is more than 10 % from the capacitors' 0.4. `tests/test_noise_measure.py` checks the whole chain on an ideal integrator with known capacitors against the hand value of kT/C (306.9 uV against 305.6 uV per sample over 4096 clocks), and a source of twice the variance falls outside its 10 %.
+The post script `python -m tekal.noise` adds two per-sample terms at the input. The sampling phase leaves a charge of variance kT (C_in + C_ref) on each side, which is kT (C_in + C_ref) / (2 C_in^2) at the differential input. The integrating phase's state noise is divided by the loop's gain per clock, g = 2 C_in / C_int. Eq. 2.119 of the thesis divides the sum by the OSR of 2560, and eq. 2.120 adds the output noise over g as a shaped term, which is negligible at this OSR. The OTA's in-band noise times (C_in + C_ref) / (2 C_in) = 1.5 is added without dividing by the OSR, as finding S3 of the design review asks. `tests/test_noise_measure.py` checks the sampled term against a hand calculation (3.2209e-11 V^2 in the band for 100 fF, 200 fF and 398.15 K at OSR 2560), and a factor of 2 in either capacitor moves it by more than 25 %.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml noise --schematic`, the noise line of `make characterise`, at commit a7ba72d.
+The figures come from `python -m tekal.characterise signoff/modulator.toml noise --schematic`, the noise line of `make characterise`, at commit 48e3779.
 
-| Corner | Output CM - VCM (mV) | P2 state noise (uV) | OTA in band (uV) | Per sample, at the input (uV) | Measured gain | Thermal in band (uV) | OTA in band at the input (uV) | vn_inband_uvrms | Seconds |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | -2.9 | 165.8 | 26.05 | 475.1 | 0.4023 | 9.39 | 39.08 | 40.19 | 116.3 |
-| tt_2v7_m40c | 0.3 | 147.1 | 22.45 | 428.9 | 0.4023 | 8.48 | 33.67 | 34.72 | 113.7 |
-| tt_2v7_125c | -8.4 | 200.4 | 31.34 | 570.8 | 0.4016 | 11.28 | 47.02 | 48.35 | 108.5 |
-| tt_3v3_m40c | 1.8 | 146.5 | 22.58 | 427.7 | 0.4043 | 8.45 | 33.88 | 34.91 | 119.6 |
-| tt_3v3_125c | -6.9 | 204.1 | 31.49 | 566.2 | 0.4031 | 11.19 | 47.23 | 48.54 | 107.1 |
-| ss_2v7_m40c | 2.1 | 136.6 | 23.35 | 398.5 | 0.4019 | 7.88 | 35.03 | 35.90 | 106.5 |
-| ss_2v7_125c | -6.5 | 185.5 | 32.62 | 535.8 | 0.4013 | 10.59 | 48.93 | 50.06 | 98.5 |
-| ss_3v3_m40c | 3.6 | 136.6 | 23.48 | 403.8 | 0.4030 | 7.98 | 35.23 | 36.12 | 113.3 |
-| ss_3v3_125c | -5.1 | 188.8 | 32.76 | 539.8 | 0.4018 | 10.67 | 49.14 | 50.29 | 106.7 |
-| ff_2v7_m40c | -1.4 | 159.1 | 21.55 | 452.8 | 0.4025 | 8.95 | 32.32 | 33.53 | 125.9 |
-| ff_2v7_125c | -10.0 | 218.1 | 30.08 | 608.6 | 0.4024 | 12.03 | 45.12 | 46.69 | 115.2 |
-| ff_3v3_m40c | 0.2 | 159.3 | 21.68 | 439.8 | 0.4054 | 8.69 | 32.52 | 33.66 | 107.3 |
-| ff_3v3_125c | -8.5 | 222.5 | 30.22 | 614.4 | 0.4042 | 12.14 | 45.33 | 46.93 | 106.0 |
-| sf_2v7_m40c | 0.2 | 147.6 | 22.74 | 422.4 | 0.4018 | 8.35 | 34.12 | 35.12 | 103.3 |
-| sf_2v7_125c | -8.4 | 201.4 | 31.76 | 570.9 | 0.4015 | 11.28 | 47.64 | 48.95 | 109.3 |
-| sf_3v3_m40c | 1.7 | 147.7 | 22.87 | 422.2 | 0.4040 | 8.34 | 34.31 | 35.31 | 109.6 |
-| sf_3v3_125c | -7.0 | 205.5 | 31.90 | 574.7 | 0.4026 | 11.36 | 47.84 | 49.17 | 101.1 |
-| fs_2v7_m40c | 0.4 | 146.5 | 22.15 | 425.5 | 0.4020 | 8.41 | 33.22 | 34.27 | 97.0 |
-| fs_2v7_125c | -8.3 | 199.4 | 30.92 | 566.8 | 0.4021 | 11.20 | 46.38 | 47.72 | 94.3 |
-| fs_3v3_m40c | 2.0 | 145.6 | 22.29 | 414.3 | 0.4043 | 8.19 | 33.43 | 34.42 | 100.2 |
-| fs_3v3_125c | -6.8 | 202.7 | 31.07 | 571.2 | 0.4033 | 11.29 | 46.60 | 47.95 | 101.2 |
+| Corner | Output CM - VCM (mV) | C_int (fF) | C_in (fF) | C_ref (fF) | P2 state noise (uV) | OTA in band (uV) | Sampled, per sample (uV) | Integrating, per sample (uV) | Thermal in band (uV) | OTA in band at the input (uV) | vn_inband_uvrms | Seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | -2.9 | 500.0 | 99.99 | 199.97 | 165.8 | 26.05 | 249.3 | 414.5 | 9.56 | 39.08 | 40.23 | 2.0 |
+| tt_2v7_m40c | 0.3 | 499.9 | 99.96 | 199.93 | 147.1 | 22.45 | 219.8 | 367.7 | 8.47 | 33.67 | 34.72 | 2.9 |
+| tt_2v7_125c | -8.4 | 500.2 | 100.02 | 200.04 | 200.4 | 31.34 | 287.1 | 501.0 | 11.41 | 47.02 | 48.38 | 1.3 |
+| tt_3v3_m40c | 1.8 | 499.9 | 99.96 | 199.85 | 146.5 | 22.58 | 219.8 | 366.2 | 8.44 | 33.87 | 34.90 | 2.9 |
+| tt_3v3_125c | -6.9 | 500.2 | 100.02 | 200.05 | 204.1 | 31.49 | 287.1 | 510.4 | 11.57 | 47.23 | 48.63 | 1.2 |
+| ss_2v7_m40c | 2.1 | 549.0 | 109.78 | 219.55 | 136.6 | 23.35 | 209.7 | 341.6 | 7.92 | 35.03 | 35.91 | 3.0 |
+| ss_2v7_125c | -6.5 | 549.3 | 109.84 | 219.68 | 185.5 | 32.62 | 274.0 | 463.8 | 10.65 | 48.93 | 50.07 | 1.2 |
+| ss_3v3_m40c | 3.6 | 549.0 | 109.78 | 219.54 | 136.6 | 23.48 | 209.7 | 341.6 | 7.92 | 35.23 | 36.11 | 2.9 |
+| ss_3v3_125c | -5.1 | 549.3 | 109.84 | 219.68 | 188.8 | 32.76 | 274.0 | 472.1 | 10.79 | 49.14 | 50.31 | 1.2 |
+| ff_2v7_m40c | -1.4 | 450.8 | 90.15 | 180.30 | 159.1 | 21.55 | 231.4 | 397.9 | 9.10 | 32.32 | 33.57 | 1.7 |
+| ff_2v7_125c | -10.0 | 451.1 | 90.20 | 180.41 | 218.1 | 30.08 | 302.3 | 545.4 | 12.33 | 45.12 | 46.77 | 1.1 |
+| ff_3v3_m40c | 0.2 | 450.8 | 90.15 | 180.30 | 159.3 | 21.68 | 231.4 | 398.4 | 9.11 | 32.52 | 33.77 | 1.3 |
+| ff_3v3_125c | -8.5 | 451.1 | 90.20 | 180.41 | 222.5 | 30.22 | 302.3 | 556.3 | 12.51 | 45.33 | 47.02 | 1.1 |
+| sf_2v7_m40c | 0.2 | 499.9 | 99.96 | 199.92 | 147.6 | 22.74 | 219.8 | 369.0 | 8.49 | 34.12 | 35.16 | 2.6 |
+| sf_2v7_125c | -8.4 | 500.2 | 100.02 | 200.04 | 201.4 | 31.76 | 287.1 | 503.5 | 11.46 | 47.64 | 48.99 | 1.4 |
+| sf_3v3_m40c | 1.7 | 499.9 | 99.96 | 199.86 | 147.7 | 22.87 | 219.8 | 369.4 | 8.49 | 34.30 | 35.34 | 2.7 |
+| sf_3v3_125c | -7.0 | 500.2 | 100.02 | 200.05 | 205.5 | 31.90 | 287.1 | 513.8 | 11.63 | 47.84 | 49.24 | 1.3 |
+| fs_2v7_m40c | 0.4 | 499.9 | 99.96 | 199.93 | 146.5 | 22.15 | 219.8 | 366.3 | 8.44 | 33.22 | 34.28 | 3.1 |
+| fs_2v7_125c | -8.3 | 500.2 | 100.02 | 200.05 | 199.4 | 30.92 | 287.1 | 498.6 | 11.37 | 46.38 | 47.76 | 1.1 |
+| fs_3v3_m40c | 2.0 | 499.9 | 99.96 | 199.93 | 145.6 | 22.29 | 219.8 | 364.0 | 8.40 | 33.43 | 34.47 | 1.3 |
+| fs_3v3_125c | -6.8 | 500.2 | 100.02 | 200.04 | 202.7 | 31.07 | 287.1 | 506.8 | 11.51 | 46.60 | 48.00 | 1.1 |
 
-The worst in-band noise is 50.29 uV rms at ss_3v3_125c, against the 135 uV limit. The same `make signoff` run at commit c65ef8c read 33.53 uV to 50.29 uV for noise/schematic, with the drawn `tgate` and `caparray` extracted inside the integrator schematic. The OTA's in-band noise dominates at every corner (32 to 49 uV at the input), and the sampled thermal part is 7.9 to 12.1 uV. At typical the per-sample figure of 475 uV agrees with the 484 uV that the sources stand for, sqrt((kT (C_in + C_ref) / C_in^2 + 2 x (165.8 uV / 0.4)^2) / 2), well within the statistical error of 247 samples (9 % in variance). The output common mode stood within 10 mV of VCM at every corner.
+The worst in-band noise is 50.31 uV rms at ss_3v3_125c, against the 135 uV limit. The OTA's in-band noise dominates at every corner (32.3 to 49.1 uV at the input), and the thermal part is 7.9 to 12.5 uV. The capacitors read their drawn values within 0.05 % at the typical capacitor corner and 10 % above or below them at the ss and ff corners, which take the kit's worst- and best-case MIM sections. The output common mode stood within 10 mV of VCM at every corner. The bench took 1.1 s to 3.2 s per corner, 38.5 s for all 21, against the 25 s per run of the run-time budget.
 
-The bench took 94 s to 126 s per corner in `signoff sim`, 2261 s for all 21 corners. That is about four times the 25 s per run of the run-time budget, already on the schematic. Most of it is the transient's roughly 72,000 time points at about 1.5 ms each for the integrator's 110 hv MOS devices.
+#### Second simulation
+
+The long form, which `tekal run noise` renders, adds the former transient after the small-signal runs. It opens the DC paths, starts parked, and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns while a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 its rms is sqrt(kT (C_in + C_ref)) / C_in, and in P2 it is sqrt(2) times the state noise over g, each from the measured capacitors. Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities. The sources are trrandom sources, because trnoise does not repeat under a fixed seed. The post script samples the state at each fall of P1, skips 8 clocks, and fits each step as a constant, a step for the decision and a leak in proportion to the state. The residual variance, divided by the scale squared and by the gain that the reference step shows, is the per-sample input-referred variance that the transient shows.
+
+`tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. `tekal run noise --corner typical` at commit 367ef9f read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965, in 92 s. At ss_2v7_125c it read 538.66 uV against 529.26 uV (ratio 0.965). A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
+
+## Run time
+
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 48e3779, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic with the drawn `tgate` and `caparray` inside, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant.
+
+| Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
+|---|---|---|---|---|---|
+| settle | 21 | 9.2 (fs_2v7_125c) | 15.8 (tt_3v3_m40c) | 223 | 25 |
+| loopgain | 21 | 0.4 (ff_2v7_125c) | 1.3 (fs_2v7_m40c) | 15 | 3 |
+| noise | 21 | 0.7 (ss_2v7_125c) | 2.7 (fs_2v7_m40c) | 28 | 25 |
+
+In the same run the modulator's spec group took 134 s and DRC 19 s, pytest took 167 s for 481 tests, and the whole of `bash .ci/run` took 328 s wall against its 60 minutes. At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
+

@@ -32,9 +32,9 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. Each path has a 1 mOhm resistor in series, which `open_paths` sets to 1e18 ohm before a transient, because an inductor would otherwise carry its operating-point current into the summing node for the whole run.
 
-The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 400 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 400 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end. Only this deck sets reltol=1e-6 and a 50 ps step.
+The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6 and a 50 ps step. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
 
-The noise bench runs .noise with the loopgain bench's DC paths and check, then a 256-clock transient at the converter's clock with a bench comparator closing the loop. Sources that step once per phase at INP and INN stand for the kT/C noise of the sampling phase and for the .noise result of the integrating phase. The bench writes its samples and its .noise figures into the run folder, and the post script `python -m tekal.noise` prints vn_inband_uvrms. `tekal run` runs a bench's post script too, as signoff does.
+The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `docs/design-review.md`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
 ## Layout
 

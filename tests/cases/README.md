@@ -29,4 +29,4 @@ The files here are inputs that the project wrote for its own tests.
 | `settle_step_under.inc` | `settle_cases.py` output, the recording with both outputs scaled about their start to a step of 9.9 mV per side |
 | `settle_step_over.inc` | the same scaled to 10.1 mV per side |
 | `settle_flat.inc` | `settle_cases.py` output, the recording's clock with both outputs held at their start value |
-| `noise_ideal.sp.j2` | deck template written for `tests/test_noise_measure.py`, the noise bench's transient on an ideal integrator (`sw` switches, C_in 100 fF, C_ref 200 fF and C_int 500 fF per side, a VCVS of gain 1e4 per side) with the bench's phases, comparator and stepping sources, whose per-sample noise is compared with the hand value |
+| `noise_ideal.sp.j2` | deck template written for `tests/test_noise_measure.py`, the noise bench's transient on an ideal integrator (`sw` switches, C_in 100 fF, C_ref 200 fF and C_int 500 fF per side, a VCVS of gain 1e4 per side) with the bench's phases, comparator and stepping sources, whose per-sample noise is compared with the hand value; its analysis file gives its own capacitors and state noise, so the post script's small-signal sum must equal that hand value |
