@@ -13,8 +13,7 @@ from tekal.errors import TekalError
 BOLTZMANN = 1.380649e-23
 ANALYSIS = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_c_int_ff", "noise_c_in_ff",
             "noise_c_ref_ff", "noise_temp_k", "noise_osr", "noise_transient", "noise_reference_step_v", "noise_scale")
-POSITIVE = ("noise_state_uvrms", "noise_output_uvrms", "noise_ota_band_uvrms", "noise_c_int_ff", "noise_c_in_ff",
-            "noise_c_ref_ff", "noise_temp_k", "noise_osr", "noise_reference_step_v", "noise_scale")
+POSITIVE = tuple(name for name in ANALYSIS if name != "noise_transient")
 VECTORS = ("v(state)", "v(decision)", "v(p1)")
 SKIPPED_CLOCKS = 8
 MIN_SAMPLES = 100

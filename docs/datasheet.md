@@ -285,7 +285,7 @@ At ss and -40 C the operating point from zero needed ngspice's transient fallbac
 
 ### Noise bench across corners
 
-The bench holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.05 uV against 26.05 uV at typical).
+The bench holds P2 with S1, as the loopgain bench does, with the same DC paths and operating-point check, and runs three noise analyses. The noise of the state, the differential voltage across C_int, integrated from 2 kHz to 100 GHz, is what each integrating phase leaves on C_int when it ends. The noise of the outputs over the same range stands for the noise at the comparator's input, which the loop shapes. The noise between the summing nodes from 1 Hz to 2 kHz is the OTA's own in-band noise, mostly flicker, which the loop carries to the summing nodes within its gain. `tests/test_noise_ota_band.py` checks this last figure against the OTA alone with its input-referred noise (26.06 uV against 26.05 uV at typical, in `bash .ci/run` at commit 7339960).
 
 Three AC runs at 10 kHz in the same held phase then measure the capacitors on the netlist that the bench is given. Opposite currents of 1 nA into SUMP and SUMN give C_int from the state they leave. The input pins driven 1 V each way give the mean C_in over C_int, and REFPP, which S1 joins to the P side's reference capacitor, gives that C_ref over C_int. The summing nodes stay at virtual ground, so a parasitic on them or on a driven plate takes no part of the charge that is counted.
 
@@ -323,7 +323,7 @@ The worst in-band noise is 50.31 uV rms at ss_3v3_125c, against the 135 uV limit
 
 The long form, which `tekal run noise` renders, adds the former transient after the small-signal runs. It opens the DC paths, starts parked, and runs 256 clocks at 10.24 MHz with a step of at most 0.5 ns while a bench comparator closes the loop. U_in is 1.37 V (INP = 1.37 V, INN = 0 V), because at mid-scale the loop can fall into a fixed two-state cycle, and the fit below can't then separate its terms. A source at each input pin takes a new Gaussian value in every gap between the phases. In P1 its rms is sqrt(kT (C_in + C_ref)) / C_in, and in P2 it is sqrt(2) times the state noise over g, each from the measured capacitors. Both are scaled by 16 so that the noise stands well clear of the loop's own small irregularities. The sources are trrandom sources, because trnoise does not repeat under a fixed seed. The post script samples the state at each fall of P1, skips 8 clocks, and fits each step as a constant, a step for the decision and a leak in proportion to the state. The residual variance, divided by the scale squared and by the gain that the reference step shows, is the per-sample input-referred variance that the transient shows.
 
-`tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. `tekal run noise --corner typical` at commit 367ef9f read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965, in 92 s. At ss_2v7_125c it read 538.66 uV against 529.26 uV (ratio 0.965). A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
+`tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. In `bash .ci/run` at commit 7339960 the test read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965. `tekal run noise --corner ss_2v7_125c`, run on the bench of commit 367ef9f before one print line was added, read 538.66 uV against 529.26 uV (ratio 0.965) in 89 s. A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
 
 ## Run time
 
