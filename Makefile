@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tgate capunit caparray
 # Cells drawn so far are in CELLS; the others are schematics until their layouts exist
-SCHEMATICS := $(CELLS) ota cmfb integrator
+SCHEMATICS := $(CELLS) ota cmfb integrator preamp latch comparator
 BENCHES := switch loopgain settle noise
 
 .PHONY: all netlists benches layout gds signoff test characterise gmid clean
