@@ -295,6 +295,7 @@ def predict(inputs, devices, data, temp_c):
         "gbw_mhz": gbw_hz * 1e-6,
         "loop_unity_mhz": beta * gbw_hz * 1e-6,
         "tau_ns": tau_ns,
+        "r_closed_ohm": 1 / (beta * gm["input"]),
         "settle_ns": tau_ns * SETTLING_CONSTANTS,
         "slew_v_per_us": slew,
         "noise_nv_per_rthz": math.sqrt(density) * 1e9,
