@@ -18,12 +18,16 @@ TRACK_GAP = 0.5
 TRACK_END = 0.3
 STUB = 0.3
 LINK = 0.3
+PAD = 0.4
+PATCH_AREA = 0.16
 LINK_OFFSET = 0.4
 MARGIN = 0.9
 CLEAR = 0.7
 RING_GAP = 0.6
 STEP = 0.05
 RAIL = 0.6
+PLATE_GAP = 0.3
+NECK = 0.28
 
 
 @dataclass
@@ -37,9 +41,10 @@ class Pin:
 
 @dataclass
 class Channel:
-    """Horizontal Metal3 tracks between two device rows, with the pins that land on them."""
+    """Horizontal tracks between two device rows, with the pins that land on them."""
 
     name: str
+    layer: str
     downward: bool = False
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
@@ -47,7 +52,7 @@ class Channel:
 
     def add(self, net, kind, device=None, terminal="", x=None):
         if x is None:
-            x = device.strip(terminal).cx
+            x = device.terminal(terminal).cx
         self.pins.append(Pin(net, x, kind, device, terminal))
 
     def span(self, net):
@@ -72,14 +77,11 @@ class Channel:
     def height(self):
         return 2 * MARGIN + (self.count - 1) * PITCH
 
-    def centre(self, net, edge):
-        """The y of a net's track, counted from the channel's device-side edge."""
-        offset = MARGIN + self.tracks[net] * PITCH
-        return edge - offset if self.downward else edge + offset
-
     def rect(self, net, edge):
+        """A net's track, counted from the channel's device-side edge."""
         low, high = self.span(net)
-        y = self.centre(net, edge)
+        offset = MARGIN + self.tracks[net] * PITCH
+        y = edge - offset if self.downward else edge + offset
         return Rect(low, y - TRACK / 2, high, y + TRACK / 2)
 
 
@@ -106,9 +108,13 @@ def expect(role, kind, wanted):
         raise TekalError(f"device.{role}: kind = {kind!r}, but the preamp draws it as {wanted}")
 
 
-def parameters(width, length, gate_top):
-    top, bottom = (1, 0) if gate_top else (0, 1)
-    return f"w {width:g} l {length:g} nf 1 guard 1 topc {top} botc {bottom}"
+def single(role, fingers):
+    if fingers != 1:
+        raise TekalError(f"device.{role}: ng = {fingers} cannot be drawn; the preamp draws it as one finger")
+
+
+def parameters(width, length):
+    return f"w {width:g} l {length:g} nf 1 guard 1"
 
 
 class Device:
@@ -125,12 +131,28 @@ class Device:
     def place(self, script):
         self.placed = script.place(self.placed.view, self.placed.name, self.placed.x, self.placed.y)
 
-    def strip(self, name):
+    def local(self, layers, seed):
+        view, placed = self.placed.view, self.placed
+        return view.merged(layers, seed.moved(-placed.dx, -placed.dy)).moved(placed.dx, placed.dy)
+
+    def terminal(self, name):
+        """The Metal2 strip of a drain or source, or the Metal2 patch of a gate contact (G top, GB bottom)."""
+        if name in ("G", "GB"):
+            middle = self.bbox.cx
+            cuts = [rect for rect in self.placed.rects("via1") if rect.x1 < middle < rect.x2]
+            pick = max if name == "G" else min
+            return self.local(["via1", "metal2"], pick(cuts, key=lambda rect: rect.cy))
         return self.placed.terminal(name, ["via1", "metal2"])
 
     def contact(self, name):
-        layer = "polycont" if name == "G" else self.diffusion
-        return self.placed.terminal(name, [layer])
+        """The Metal1 over a diffusion contact, or over a gate contact (G top, GB bottom)."""
+        if name in ("G", "GB"):
+            middle = self.bbox.cx
+            cuts = [rect for rect in self.placed.rects("polycont") if rect.x1 < middle < rect.x2]
+            pick = max if name == "G" else min
+            seed = pick(cuts, key=lambda rect: rect.cy)
+            return self.local(["metal1", "polycont"], seed)
+        return self.local(["metal1", self.diffusion], self.placed.terminal(name, [self.diffusion]))
 
     def ring(self, side):
         rects = self.placed.rects(self.tap)
@@ -141,48 +163,92 @@ class Device:
 
 def strap(script, device, name):
     """Tie a diffusion terminal to the ring on its own side, on Metal1."""
-    contact = device.contact(name)
-    side = "left" if contact.cx < device.bbox.cx else "right"
-    ring = device.ring(side)
-    if side == "left":
-        script.paint("metal1", Rect(ring.x1, contact.y1, contact.x2, contact.y2))
+    metal = device.contact(name)
+    if metal.cx < device.bbox.cx:
+        script.paint("metal1", Rect(device.ring("left").x1, metal.y1, metal.x2, metal.y2))
     else:
-        script.paint("metal1", Rect(contact.x1, contact.y1, ring.x2, contact.y2))
+        script.paint("metal1", Rect(metal.x1, metal.y1, device.ring("right").x2, metal.y2))
 
 
 def strap_gate(script, device):
-    """Tie the gate contact to the ring strip beside it, on Metal1."""
-    gate = device.contact("G")
-    if gate.cy > device.bbox.cy:
-        ring = device.ring("top")
-        script.paint("metal1", Rect(gate.x1, gate.y1, gate.x2, ring.y2))
+    """Tie the top gate contact to the top ring strip, on Metal1."""
+    metal = device.contact("G")
+    script.paint("metal1", Rect(metal.x1, metal.y1, metal.x2, device.ring("top").y2))
+
+
+def diode(script, device, gate):
+    """Join the drain to one gate contact on Metal1."""
+    drain, metal = device.contact("D"), device.contact(gate)
+    script.paint("metal1", Rect(drain.x1, min(drain.y1, metal.y1), drain.x2, max(drain.y2, metal.y2)))
+    script.paint("metal1", Rect(min(drain.x1, metal.x1), metal.y1, max(drain.x2, metal.x2), metal.y2))
+
+
+def grow_patch(script, device, name):
+    """Lengthen an unused gate patch outwards to the Metal2 minimum area."""
+    patch = device.terminal(name)
+    if patch.width * patch.height >= PATCH_AREA:
+        return
+    extra = PATCH_AREA / patch.width - patch.height
+    if name == "G":
+        script.paint("metal2", Rect(patch.x1, patch.y1, patch.x2, patch.y2 + extra))
     else:
-        ring = device.ring("bottom")
-        script.paint("metal1", Rect(gate.x1, ring.y1, gate.x2, gate.y2))
+        script.paint("metal2", Rect(patch.x1, patch.y1 - extra, patch.x2, patch.y2))
 
 
-def diode(script, device):
-    """Join the drain to the gate on Metal1."""
-    drain, gate = device.contact("D"), device.contact("G")
-    edge = 0.07
-    if gate.cy > drain.cy:
-        script.paint("metal1", Rect(drain.x1 - edge, drain.y1, drain.x2 + edge, gate.y2))
-    else:
-        script.paint("metal1", Rect(drain.x1 - edge, gate.y1, drain.x2 + edge, drain.y2))
-    script.paint("metal1", Rect(drain.x1 - edge, gate.y1, gate.x2, gate.y2))
+def neck(script, ring, plate):
+    """Join a ring strip to a supply plate with a Metal1 neck.
+
+    The neck stays under 0.3 um wide, so that the plate's wide Metal1 keeps the
+    0.22 um M1.e space from the gate contacts that run beside the ring strip.
+    """
+    low, high = min(ring.y1, plate.y1), max(ring.y2, plate.y2)
+    script.paint("metal1", Rect(ring.cx - NECK / 2, low, ring.cx + NECK / 2, high))
 
 
-def single(role, fingers):
-    if fingers != 1:
-        raise TekalError(f"device.{role}: ng = {fingers} cannot be drawn; the preamp draws it as one finger")
-
-
-def cut(x, y):
-    return Rect(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+def cut(x, y, side=CUT):
+    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
 def clear_of(xs, others, distance=CLEAR):
     return all(abs(x - other) >= distance for x in xs for other in others)
+
+
+def middle_of(members):
+    return (members[0][1].bbox.x1 + members[-1][1].bbox.x2) / 2
+
+
+def offset(unit, kind, name):
+    """A terminal's x measured from the left edge of the device's fixed box."""
+    return Device(Placed(unit, "probe", 0.0, 0.0), kind).terminal(name).cx
+
+
+def route(script, channel, edge, tracks):
+    """Draw a channel's tracks and bring every pin onto its track."""
+    for net in channel.tracks:
+        tracks[channel.name, net] = channel.rect(net, edge)
+        script.paint(channel.layer, tracks[channel.name, net])
+    for pin in channel.pins:
+        if pin.kind == "link":
+            continue
+        track = tracks[channel.name, pin.net]
+        strip = pin.device.terminal(pin.terminal)
+        reach = (strip.cy, track.y2) if track.cy > strip.cy else (track.y1, strip.cy)
+        if pin.kind == "metal2":
+            width = min(STUB, strip.width)
+            script.paint("metal2", Rect(pin.x - width / 2, reach[0], pin.x + width / 2, reach[1]))
+            script.paint("via2", cut(pin.x, track.cy))
+            continue
+
+        # Leave the strip through Via2 and run down or up on Metal3
+        script.paint("via2", cut(pin.x, strip.cy))
+        low, high = reach
+        if track.cy > strip.cy:
+            low -= CUT / 2 + 0.05
+        else:
+            high += CUT / 2 + 0.05
+        script.paint("metal3", Rect(pin.x - STUB / 2, low, pin.x + STUB / 2, high))
+        if channel.layer == "metal4":
+            script.paint("via3", cut(pin.x, track.cy))
 
 
 def build(sizes, cache):
@@ -205,13 +271,13 @@ def build(sizes, cache):
         single(role, fingers)
         singles[role] = (kind, width, length)
 
-    # Generate the device views, gates towards the channels
-    def view(kind, width, length, gate_top):
-        return kind, probe(kind, parameters(width, length, gate_top), cache)
+    # Generate the device views
+    def view(kind, width, length):
+        return kind, probe(kind, parameters(width, length), cache)
 
-    unit_views = [view(kind, width, length, True) for kind, width, length, units in pairs]
-    load_views = [view(*size, True) for size in loads]
-    single_views = {role: view(*size, False) for role, size in singles.items()}
+    unit_views = [view(kind, width, length) for kind, width, length, units in pairs]
+    load_views = [view(*size) for size in loads]
+    single_views = {role: view(*size) for role, size in singles.items()}
 
     # Lay out the input row, A B B A with a dummy at each end
     columns = []
@@ -224,74 +290,69 @@ def build(sizes, cache):
             members.append((letter, Device(Placed(unit, name, x, 0.0), kind)))
             x += unit.bbox.width
         columns.append(members)
+        x += RING_GAP
 
     # Collect the input row's pins
-    lower, upper, bottom = Channel("tail"), Channel("load"), Channel("bias", downward=True)
+    lower = Channel("tail", "metal4")
+    upper = Channel("load", "metal3")
+    bottom = Channel("bias", "metal3", downward=True)
     links = {}
     for stage, members in enumerate(columns, start=1):
         plus, minus = INPUTS[stage - 1]
         out_p, out_n = OUTPUTS[stage - 1]
         for letter, device in members:
             if letter != "D":
-                lower.add(out_n if letter == "A" else out_p, "up", device, "D")
-                lower.add(f"T{stage}", "up", device, "S")
-                upper.add(plus if letter == "A" else minus, "down", device, "G")
+                lower.add(out_n if letter == "A" else out_p, "metal3", device, "D")
+                lower.add(f"T{stage}", "metal3", device, "S")
+                upper.add(plus if letter == "A" else minus, "metal2", device, "G")
         dummy = members[-1][1].bbox
         links[out_n] = dummy.cx - LINK_OFFSET
         links[out_p] = dummy.cx + LINK_OFFSET
     for net, link in links.items():
         lower.add(net, "link", x=link)
         upper.add(net, "link", x=link)
-    strips = [pin.x for pin in lower.pins if pin.kind == "up"]
-    gates = [pin.x for pin in upper.pins if pin.kind == "down"]
+    strips = [pin.x for pin in lower.pins if pin.kind != "link"]
+    gates = [pin.x for pin in upper.pins if pin.kind != "link"]
 
     # Lay out the bias mirror and the tails, each tail's drain clear of the input row's strips
     tails = []
-    taken = 0.0
+    start = 0.0
     roles = [("bias", "mb"), ("pd_n", "md")] + [("tail", f"t{stage}") for stage in range(1, STAGES + 1)]
     for role, name in roles:
         kind, unit = single_views[role]
-        start = taken
         if role == "tail":
-            members = columns[len(tails) - 2]
-            middle = (members[0][1].bbox.x1 + members[-1][1].bbox.x2) / 2
-            start = max(middle - unit.bbox.width / 2, taken + RING_GAP)
-            drain = unit.terminal("D", ["via1", "metal2"]).cx - unit.bbox.x1
+            start = max(start, middle_of(columns[len(tails) - 2]) - unit.bbox.width / 2)
+            drain = offset(unit, kind, "D")
             while not clear_of([start + drain], strips):
                 start += STEP
         tails.append((role, Device(Placed(unit, name, start, -unit.bbox.height), kind)))
-        taken = start + unit.bbox.width
+        start += unit.bbox.width + RING_GAP
 
     # Collect the tail row's pins
     bias, power_down = tails[0][1], tails[1][1]
-    bottom.add("IBIAS", "up", bias, "G")
+    bottom.add("IBIAS", "metal2", bias, "GB")
     bottom.add("IBIAS", "metal3", power_down, "D")
-    bottom.add("PD", "up", power_down, "G")
+    bottom.add("PD", "metal2", power_down, "GB")
     for stage, (role, device) in enumerate(tails[2:], start=1):
-        lower.add(f"T{stage}", "down", device, "D")
-        bottom.add("IBIAS", "up", device, "G")
+        lower.add(f"T{stage}", "metal3", device, "D")
+        bottom.add("IBIAS", "metal2", device, "GB")
 
-    # Lay out the loads, each pair over the stage its outputs drive, drains clear of the gate strips
+    # Lay out the loads, each pair over the stage its outputs drive, gates clear of the input gates
     load_devices = []
-    taken = None
+    start = None
     for stage, (kind, unit) in enumerate(load_views, start=1):
         out_p, out_n = OUTPUTS[stage - 1]
-        if stage < STAGES:
-            members = columns[stage]
-            start = (members[0][1].bbox.x1 + members[-1][1].bbox.x2) / 2 - unit.bbox.width
-        else:
-            start = columns[-1][-1][1].bbox.x2 - unit.bbox.width
-        if taken is not None:
-            start = max(start, taken + RING_GAP)
-        drain = unit.terminal("D", ["via1", "metal2"]).cx - unit.bbox.x1
-        while not clear_of([start + drain, start + unit.bbox.width + drain], gates):
+        anchor = middle_of(columns[stage]) if stage < STAGES else columns[-1][-1][1].bbox.x2
+        anchor -= unit.bbox.width
+        start = anchor if start is None else max(anchor, start + RING_GAP)
+        gate = offset(unit, kind, "GB")
+        while not clear_of([start + gate, start + unit.bbox.width + gate], gates):
             start += STEP
         for letter, net in (("a", out_n), ("b", out_p)):
             device = Device(Placed(unit, f"l{stage}{letter}", start, 0.0), kind)
             load_devices.append((net, device))
-            upper.add(net, "up", device, "D")
+            upper.add(net, "metal2", device, "GB")
             start += unit.bbox.width
-        taken = start
 
     # Assign the tracks
     lower.assign([f"T{stage}" for stage in range(1, STAGES + 1)] + [net for pair in OUTPUTS for net in pair])
@@ -300,16 +361,14 @@ def build(sizes, cache):
 
     # Stack the rows around the channels
     lower_edge = 0.0
-    row_n = lower_edge + lower.height()
     for members in columns:
         for letter, device in members:
-            device.placed.y = row_n
+            device.placed.y = lower_edge + lower.height()
     upper_edge = max(device.bbox.y2 for members in columns for letter, device in members)
     ceiling = upper_edge + upper.height() + max(device.bbox.height for net, device in load_devices)
     for net, device in load_devices:
         device.placed.y = ceiling - device.bbox.height
     bottom_edge = min(device.bbox.y1 for role, device in tails)
-    edges = {"tail": lower_edge, "load": upper_edge, "bias": bottom_edge}
 
     script = Script("preamp", "Four-stage diode-loaded preamplifier")
 
@@ -333,69 +392,62 @@ def build(sizes, cache):
                 strap(script, device, "D")
                 strap(script, device, "S")
                 strap_gate(script, device)
+            grow_patch(script, device, "GB")
     script.comment("Tie the sources to the rings and close the diodes")
     for role, device in tails:
         strap(script, device, "S")
+        grow_patch(script, device, "G")
         if role == "bias":
-            diode(script, device)
+            diode(script, device, "GB")
     for net, device in load_devices:
         strap(script, device, "S")
-        diode(script, device)
+        grow_patch(script, device, "G")
+        diode(script, device, "GB")
 
     # Draw the channels
     tracks = {}
-    for channel in (lower, upper, bottom):
+    for channel, edge in ((lower, lower_edge), (upper, upper_edge), (bottom, bottom_edge)):
         script.comment(f"Route the {channel.name} channel")
-        edge = edges[channel.name]
-        for net in channel.tracks:
-            tracks[channel.name, net] = channel.rect(net, edge)
-            script.paint("metal3", tracks[channel.name, net])
-        for pin in channel.pins:
-            track = tracks[channel.name, pin.net]
-            if pin.kind == "link":
-                continue
-            strip = pin.device.strip(pin.terminal)
-            if pin.kind == "metal3":
-                script.paint("via2", cut(strip.cx, strip.cy))
-                script.paint("metal3", Rect(strip.x1, track.y1, strip.x2, strip.cy + CUT / 2 + 0.05))
-                continue
-            width = min(STUB, strip.width)
-            if track.cy > strip.cy:
-                stub = Rect(pin.x - width / 2, strip.cy, pin.x + width / 2, track.y2)
-            else:
-                stub = Rect(pin.x - width / 2, track.y1, pin.x + width / 2, strip.cy)
-            script.paint("metal2", stub)
-            script.paint("via2", cut(pin.x, track.cy))
+        route(script, channel, edge, tracks)
 
-    # Carry each stage's outputs up to the next stage on Metal4
-    script.comment("Carry the stage outputs up on Metal4")
+    # Carry each stage's outputs up to the next stage on Metal5
+    script.comment("Carry the stage outputs up on Metal5")
     for net, link in links.items():
         low, high = tracks["tail", net], tracks["load", net]
-        script.paint("via3", cut(link, low.cy))
+        script.paint("via4", cut(link, low.cy))
+        script.paint("via4", cut(link, high.cy))
+        script.paint("metal4", cut(link, high.cy, PAD))
         script.paint("via3", cut(link, high.cy))
-        script.paint("metal4", Rect(link - LINK / 2, low.y1, link + LINK / 2, high.y2))
+        script.paint("metal5", Rect(link - LINK / 2, low.y1, link + LINK / 2, high.y2))
 
     # Join the substrate rings across the tail channel and the n-well rings above the loads
     script.comment("Join the VSS rings across the tail channel")
     above = [device for members in columns for letter, device in members]
     below = [device for role, device in tails]
     plate = Rect(min(device.ring("left").x1 for device in above + below),
-                 max(device.ring("top").y1 for device in below),
+                 max(device.ring("top").y2 for device in below) + PLATE_GAP,
                  max(device.ring("right").x2 for device in above + below),
-                 min(device.ring("bottom").y2 for device in above))
+                 min(device.ring("bottom").y1 for device in above) - PLATE_GAP)
     script.paint("metal1", plate)
+    for members in columns:
+        for letter, device in members:
+            if letter == "D":
+                neck(script, device.ring("bottom"), plate)
+    for device in below:
+        neck(script, device.ring("top"), plate)
     script.comment("Join the VDD rings above the loads")
     ringed = [device for net, device in load_devices]
-    rail = Rect(min(device.ring("left").x1 for device in ringed), max(device.ring("top").y1 for device in ringed),
-                max(device.ring("right").x2 for device in ringed), max(device.ring("top").y2 for device in ringed) + RAIL)
+    base = max(device.ring("top").y2 for device in ringed) + PLATE_GAP
+    rail = Rect(min(device.ring("left").x1 for device in ringed), base,
+                max(device.ring("right").x2 for device in ringed), base + RAIL)
     script.paint("metal1", rail)
+    for device in ringed:
+        neck(script, device.ring("top"), rail)
 
     # Label the ports
     script.comment("Label the ports on metal")
-    script.port("INP", "metal3", tracks["load", "INP"])
-    script.port("INN", "metal3", tracks["load", "INN"])
-    script.port("OUTP", "metal3", tracks["load", "OUTP"])
-    script.port("OUTN", "metal3", tracks["load", "OUTN"])
+    for port in PORTS[:4]:
+        script.port(port, "metal3", tracks["load", port])
     script.port("IBIAS", "metal3", tracks["bias", "IBIAS"])
     script.port("PD", "metal3", tracks["bias", "PD"])
     script.port("VDD", "metal1", rail)
