@@ -1,0 +1,105 @@
+# Preamplifier layout writer
+
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tekal import cli
+from tekal.layout import preamp
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = (ROOT / "design" / "preamp.toml").read_text()
+
+
+def run_layout(tmp_path, text, kit="ihp-sg13g2"):
+    design = tmp_path / "design"
+    design.mkdir()
+    if text is not None:
+        (design / "preamp.toml").write_text(text)
+    out = tmp_path / "layout"
+    status = cli.main(["layout", "preamp", "--design", str(design), "--out", str(out), "--kit", kit])
+    return status, out
+
+
+def expected_devices(sizes):
+    """Count the gencell calls that each size should give: units and dummies, loads, tail and bias."""
+    devices = sizes["device"]
+    counts = {}
+    for stage in range(1, 5):
+        table = devices[f"in{stage}"]
+        units = max(2, table["ng"] + table["ng"] % 2)
+        call = f"{table['kind']} w {table['w_um'] / units:g} l {table['l_um']:g}"
+        counts[call] = counts.get(call, 0) + 2 * units + 2
+        table = devices[f"load{stage}"]
+        call = f"{table['kind']} w {table['w_um']:g} l {table['l_um']:g}"
+        counts[call] = counts.get(call, 0) + 2
+    for role, number in (("tail", 4), ("bias", 1), ("pd_n", 1)):
+        table = devices[role]
+        call = f"{table['kind']} w {table['w_um']:g} l {table['l_um']:g}"
+        counts[call] = counts.get(call, 0) + number
+    return counts
+
+
+def drawn_devices(text):
+    counts = {}
+    for kind, width, length in re.findall(r"magic::gencell sg13g2::(\w+) \w+ w (\S+) l (\S+)", text):
+        call = f"{kind} w {width} l {length}"
+        counts[call] = counts.get(call, 0) + 1
+    return counts
+
+
+def test_preamp_script_is_written(tmp_path):
+    print("writing the preamp script from design/preamp.toml")
+    status, out = run_layout(tmp_path, GOOD)
+    assert status == 0
+    text = (out / "preamp.tcl").read_text()
+    labels = re.findall(r"label (\w+) c \w+\nport make (\d+)", text)
+    print(f"ports: {' '.join(name for name, index in labels)}")
+    assert [name for name, index in labels] == ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PD", "VDD", "VSS"]
+    assert [int(index) for name, index in labels] == list(range(1, 9))
+    template = (ROOT / "cells" / "preamp.spice.j2").read_text()
+    assert re.search(r"^\.subckt preamp (.*)$", template, re.MULTILINE)[1].split() == preamp.PORTS
+    expected = expected_devices(tomllib.loads(GOOD))
+    print(f"devices: {expected}")
+    assert drawn_devices(text) == expected
+    assert "gds write ../gds/preamp.gds" in text
+
+
+def test_size_change_redraws(tmp_path):
+    print("a wider third stage must give wider units")
+    text = GOOD.replace("[device.in3]\nkind = \"sg13_hv_nmos\"\nw_um = 4\n", "[device.in3]\nkind = \"sg13_hv_nmos\"\nw_um = 6\n")
+    assert text != GOOD
+    status, out = run_layout(tmp_path, text)
+    assert status == 0
+    drawn = drawn_devices((out / "preamp.tcl").read_text())
+    assert drawn == expected_devices(tomllib.loads(text))
+    assert drawn["sg13_hv_nmos w 3 l 1"] == 6
+
+
+@pytest.mark.parametrize("case, text, message", [
+    ("missing", None, "no such file"),
+    ("not TOML", "[device.in1\nw_um = = 10", "not a TOML file"),
+    ("no tail table", GOOD.replace("[device.tail]", "[device.tails]"), "no [device.tail] table"),
+    ("text width", GOOD.replace("w_um = 10", 'w_um = "wide"'), "is not a number"),
+    ("length below the minimum", GOOD.replace("l_um = 0.45", "l_um = 0.44"), "l_um = 0.44"),
+    ("load drawn as NMOS", GOOD.replace('kind = "sg13_hv_pmos"', 'kind = "sg13_hv_nmos"', 1), "draws it as sg13_hv_pmos"),
+    ("fingers not whole", GOOD.replace("ng = 2", "ng = 1.5"), "ng = 1.5"),
+])
+def test_bad_sizes_fail_and_write_nothing(tmp_path, capsys, case, text, message):
+    print(f"bad sizes: {case}")
+    if text is not None:
+        assert text != GOOD
+    status, out = run_layout(tmp_path, text)
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not (out / "preamp.tcl").exists()
+
+
+def test_wrong_kit_fails_and_writes_nothing(tmp_path, capsys):
+    print("kit nokit must be refused")
+    status, out = run_layout(tmp_path, GOOD, kit="nokit")
+    assert status == 2
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+    assert not out.exists()
