@@ -13,7 +13,7 @@ KINDS = {"sg13_hv_nmos": ("hvndiffc", "hvpsubdiffcont"), "sg13_hv_pmos": ("hvpdi
 
 CUT = 0.2
 TRACK = 0.3
-PITCH = 0.7
+PITCH = 0.6
 TRACK_GAP = 0.5
 TRACK_END = 0.3
 STUB = 0.3
@@ -21,7 +21,7 @@ LINK = 0.3
 PAD = 0.4
 PATCH_AREA = 0.16
 LINK_OFFSET = 0.4
-MARGIN = 0.9
+MARGIN = 0.6
 CLEAR = 0.7
 RING_GAP = 0.6
 STEP = 0.05
@@ -357,6 +357,8 @@ def build(sizes, cache):
     # Assign the tracks
     lower.assign([f"T{stage}" for stage in range(1, STAGES + 1)] + [net for pair in OUTPUTS for net in pair])
     upper.assign([net for pair in INPUTS + OUTPUTS[-1:] for net in pair])
+    # Keep IBIAS on the track nearest the tail row, because the power-down drain
+    # reaches it on Metal3 and would short any Metal3 track it crossed
     bottom.assign(["IBIAS", "PD"])
 
     # Stack the rows around the channels

@@ -45,6 +45,7 @@ The noise bench holds the integrating phase with the loopgain bench's DC paths a
 | `tgate` | one sg13_hv_nmos and one sg13_hv_pmos, each in its own guard ring | drains joined on Metal3 below the devices, sources on Metal3 across the middle, gates brought up on Metal2 |
 | `capunit` | one 50 fF cap_cmim | top plate on TopMetal1, bottom plate on Metal5 |
 | `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides |
+| `preamp` | each stage's input pair as A B B A units of equal width with a dummy at each end, tails and bias mirror below, diode loads above, every device in its own guard ring | input gates and loads on Metal3 above the pairs, drains and sources on Metal4 below them, each stage's outputs carried up to the next stage on Metal5 |
 
 ## Sign-off
 
