@@ -52,6 +52,10 @@ Xdut inp inn clk d db ibias pd vdd 0 comparator
 Cd d 0 {{ latch.targets.load_ff }}f
 Cdb db 0 {{ latch.targets.load_ff }}f
 
+* Start every transient with the last decision 0. The output latch is bistable, and an operating point left to
+* itself can settle at its metastable point, which made repeated trials at one level decide differently.
+.ic v(d)=0 v(db)={vdd}
+
 .control
 * Staircase: one decision a step, which must flip exactly once
 tran {{ coarse_step }} {{ "%.4f" % (stair_steps * period_ns) }}n 0 {{ coarse_step }}
@@ -127,10 +131,10 @@ print offset_mv offset_bracket_uv
 set trip = $&trip
 
 * Delay {{ beyond_uv }} uV beyond the trip point: the first period decides 0, the second 1 and the third 0
-alter vlevel dc = $trip
 alterparam edge = {{ "%.4f" % period_ns }}n
 alterparam beyond = {{ beyond_uv }}u
 reset
+alter vlevel dc = $trip
 tran {{ fine_step }} {{ "%.4f" % (2 * period_ns + window_ns + settle_ns) }}n 0 {{ fine_step }}
 {%- for case, cycle, d_edge, db_edge in (("rise", 1, "rise", "fall"), ("fall", 2, "fall", "rise")) %}
 {%- set start = "%.4f" % (cycle * period_ns) %}
@@ -142,22 +146,25 @@ let delay_fall_ns = 1e9 * max(delay_fall_d, delay_fall_db)
 let delay_ns = max(delay_rise_ns, delay_fall_ns)
 print delay_rise_ns delay_fall_ns delay_ns
 
-* Kickback: the largest move of either input pin, and of the first stage's outputs, after the latch fires
+* Kickback: the largest move of either input pin after the latch fires, from its value at the edge
 let fire = {{ "%.4f" % (period_ns + window_ns) }}e-9
+let fire_index = vecmax((time le fire) * vector(length(time)))
 let after = (time ge fire) * (time le fire + {{ "%.4f" % high_ns }}e-9)
-meas tran inp_before find v(inp) at={{ "%.4f" % (period_ns + window_ns) }}n
-meas tran inn_before find v(inn) at={{ "%.4f" % (period_ns + window_ns) }}n
-meas tran a1p_before find v(xdut.xpre.a1p) at={{ "%.4f" % (period_ns + window_ns) }}n
-meas tran a1n_before find v(xdut.xpre.a1n) at={{ "%.4f" % (period_ns + window_ns) }}n
-let kick_p = after * (v(inp) - inp_before)
-let kick_n = after * (v(inn) - inn_before)
-let kick_a1p = after * (v(xdut.xpre.a1p) - a1p_before)
-let kick_a1n = after * (v(xdut.xpre.a1n) - a1n_before)
+let kick_p = after * (v(inp) - v(inp)[fire_index])
+let kick_n = after * (v(inn) - v(inn)[fire_index])
 let kickback_mv = 1e3 * max(vecmax(abs(kick_p)), vecmax(abs(kick_n)))
-let kick_inp_peak_mv = 1e3 * (vecmax(kick_p) + vecmin(kick_p))
-let kick_a1n_peak_mv = 1e3 * (vecmax(kick_a1n) + vecmin(kick_a1n))
-let kick_stage1_mv = 1e3 * max(vecmax(abs(kick_a1p)), vecmax(abs(kick_a1n)))
-print kickback_mv kick_inp_peak_mv kick_a1n_peak_mv kick_stage1_mv
+print kickback_mv
+{%- if long %}
+
+* The first stage's gate-drain and gate-source nodes at the moment of the largest move of INP, for the
+* charge-sharing check in the tests
+let kick_index = vecmax((abs(kick_p) ge vecmax(abs(kick_p))) * vector(length(time)))
+let kick_inp_uv = 1e6 * kick_p[kick_index]
+let kick_drain_uv = 1e6 * (v(xdut.xpre.a1n)[kick_index] - v(xdut.xpre.a1n)[fire_index])
+let kick_tail_uv = 1e6 * (v(xdut.xpre.t1)[kick_index] - v(xdut.xpre.t1)[fire_index])
+let kick_time_ns = 1e9 * (time[kick_index] - fire)
+print kick_inp_uv kick_drain_uv kick_tail_uv kick_time_ns
+{%- endif %}
 
 * Supply current over the second period, IBIAS included
 meas tran i_vdd avg i(vvdd) from={{ "%.4f" % period_ns }}n to={{ "%.4f" % (2 * period_ns) }}n

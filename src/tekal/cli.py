@@ -59,7 +59,7 @@ def _run(args):
     from tekal import run
 
     run.main(args.bench, args.corner, kit=args.kit, minutes=args.minutes, folder=args.folder, benches=args.benches,
-             cells=args.cells_dir, design=args.design, limits=args.limits)
+             cells=args.cells_dir, design=args.design, limits=args.limits, seed=args.seed)
 
 
 def parser():
@@ -116,6 +116,7 @@ def parser():
     simulate.add_argument("--cells-dir", default="cells")
     simulate.add_argument("--design", default="design")
     simulate.add_argument("--limits", default="signoff/modulator.limits.toml", help="locked limits, for the corners")
+    simulate.add_argument("--seed", type=int, default=0, help="mismatch sample with this seed, at a tt corner (0: none)")
     simulate.set_defaults(run=_run)
     return top
 

@@ -108,18 +108,21 @@ def end_with_quit(deck):
     return "\n".join(lines[:ends[-1]] + ["quit"] + lines[ends[-1]:])
 
 
-def compose(deck, corner, folder, cells=()):
-    """The rendered deck with the kit's models, temperature, supply and cells after its title line."""
+def compose(deck, corner, folder, cells=(), seed=0):
+    """The rendered deck with the kit's models, temperature, supply and cells after its title line.
+
+    A seed above 0 takes the kit's mismatch sections, as signoff does for its samples at the typical corner."""
     title, _, body = deck.partition("\n")
+    mismatch = "_mismatch" if seed else ""
     lines = [title,
-             f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {folder}/cornerMOShv.lib mos_{corner['process']}",
-             f".lib {folder}/cornerRES.lib res_{corner['res']}",
-             f".lib {folder}/cornerCAP.lib cap_{corner['cap']}",
-             f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}",
+             f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}{mismatch}",
+             f".lib {folder}/cornerMOShv.lib mos_{corner['process']}{mismatch}",
+             f".lib {folder}/cornerRES.lib res_{corner['res']}{mismatch}",
+             f".lib {folder}/cornerCAP.lib cap_{corner['cap']}{mismatch}",
+             f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}{mismatch}",
              f".lib {folder}/cornerDIO.lib dio_{corner['dio']}",
              f".include {folder}/sg13g2_bondpad.lib",
-             ".option seed=1",
+             f".option seed={seed or 1}",
              f".temp {corner['temp']:g}",
              f".param vdd={corner['vdd']:g}"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
@@ -129,7 +132,7 @@ def compose(deck, corner, folder, cells=()):
     return end_with_quit("\n".join(lines) + "\n" + body)
 
 
-def claim(bench_name, corner, folder=None, runs="build/runs"):
+def claim(bench_name, corner, folder=None, runs="build/runs", seed=0):
     """A fresh, empty run folder, created here."""
     if folder is not None:
         folder = Path(folder)
@@ -139,7 +142,7 @@ def claim(bench_name, corner, folder=None, runs="build/runs"):
         return folder
     Path(runs).mkdir(parents=True, exist_ok=True)
     for number in range(1, 10000):
-        folder = Path(runs, f"{bench_name}-{corner['name']}-{number}")
+        folder = Path(runs, f"{bench_name}-{corner['name']}{f'-seed{seed}' if seed else ''}-{number}")
         # Claim by mkdir alone, so that two runs started together never share a folder
         try:
             folder.mkdir()
@@ -195,12 +198,19 @@ def post(bench_name, corner, folder, minutes, config="signoff/modulator.toml"):
 
 
 def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benches="benches", cells="cells",
-        design="design", limits="signoff/modulator.limits.toml", runs="build/runs", config="signoff/modulator.toml"):
+        design="design", limits="signoff/modulator.limits.toml", runs="build/runs", config="signoff/modulator.toml",
+        seed=0):
     """Render, complete and run a bench at a corner; return (corner, run folder, figures)."""
     model_folder = models(kit)
     if isinstance(minutes, bool) or not isinstance(minutes, int) or minutes < 1:
         raise TekalError(f"--minutes {minutes!r} must be a whole number of minutes, 1 or more")
     corner = parse_corner(corner_text, read_toml(limits))
+
+    # Mismatch samples, at the typical corner only, as the locked rows take them
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise TekalError(f"--seed {seed!r} must be a whole number, 0 for no mismatch")
+    if seed and (corner["process"], corner["res"], corner["cap"], corner["hbt"]) != ("tt", "typ", "typ", "typ"):
+        raise TekalError(f"--seed runs at a tt corner with typical passives only, not at {corner['name']}")
 
     # Render the long form
     with tempfile.TemporaryDirectory() as scratch:
@@ -208,11 +218,11 @@ def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benc
     title, _, body = rendered.partition("\n")
     header, _, body = body.partition("\n")
     header = header.replace("`make benches`", f"`tekal run {bench_name} --corner {corner_text}`")
-    deck = compose(f"{title}\n{body}", corner, model_folder, sorted(Path(cells).glob("*.spice")))
+    deck = compose(f"{title}\n{body}", corner, model_folder, sorted(Path(cells).glob("*.spice")), seed)
     deck = deck.replace("\n", f"\n{header}\n", 1)
 
     # Run in a folder of its own
-    folder = claim(bench_name, corner, folder, runs)
+    folder = claim(bench_name, corner, folder, runs, seed)
     (folder / ".spiceinit").write_text(ngspice.spiceinit())
     deck_path = folder / f"{bench_name}.sp"
     deck_path.write_text(deck)
@@ -237,7 +247,8 @@ def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benc
                          f"{corner['temp']:g} C; take the bench's own .temp out; see {log}")
     found = ngspice.figures(text, str(log))
     found |= post(bench_name, corner, folder, minutes, config)
-    (folder / "figures.json").write_text(json.dumps({"bench": bench_name, "corner": corner, "figures": found}, indent=2) + "\n")
+    (folder / "figures.json").write_text(json.dumps({"bench": bench_name, "corner": corner, "seed": seed, "figures": found},
+                                                    indent=2) + "\n")
     return corner, folder, found
 
 
