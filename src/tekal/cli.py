@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tekal.errors import TekalError
 
-LAYOUT_CELLS = ("tgate", "capunit", "caparray")
+LAYOUT_CELLS = ("tgate", "capunit", "caparray", "latch")
 
 
 def _size(args):

@@ -7,7 +7,7 @@ from tekal.errors import TekalError
 from tekal.layout.magic import KIT
 from tekal.spec import read_toml
 
-SIZES = {"tgate": "tgate", "capunit": "capunit", "caparray": "capunit"}
+SIZES = {"tgate": "tgate", "capunit": "capunit", "caparray": "capunit", "latch": "latch"}
 
 
 def write_cell(cell, design, out, kit=KIT):
