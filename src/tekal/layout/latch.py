@@ -68,6 +68,7 @@ METAL1_AREA = 0.095
 METAL1_SPACE = 0.18
 METAL2_AREA = 0.144
 METAL2_SPACE = 0.22
+VIA_END = 0.05
 TAPS = {"N": "hvpsubdiffcont", "P": "hvnsubdiffcont"}
 CONTACTS = {"N": "hvndiffc", "P": "hvpdiffc"}
 
@@ -122,24 +123,58 @@ def units_of(sizes):
     return units
 
 
-def parameters(unit, letter, last):
+def parameters(unit, letter, last, bare=()):
     supply = SUPPLY[letter]
     words = [f"w {unit.width:g} l {unit.length:g} nf 1 guard 1"]
     if not last:
         words.append("grc 0")
-    if unit.source == supply:
+    if unit.source == supply or "S" in bare:
         words.append("viasrc 0")
-    if unit.drain == supply:
+    if unit.drain == supply or "D" in bare:
         words.append("viadrn 0")
     if unit.gate == supply:
         words.append("viagate 0")
     return " ".join(words)
 
 
+def view_pads(view, layers):
+    """The gate contact boxes of a device view, bottom first."""
+    return sorted((view.merged(layers, rect) for rect in view.rects("polycont")), key=lambda pad: pad.y1)
+
+
 def gate_pads(device, layers):
-    """The gate contact boxes of a device, bottom first."""
-    pads = [device.view.merged(layers, rect) for rect in device.view.rects("polycont")]
-    return [pad.moved(device.dx, device.dy) for pad in sorted(pads, key=lambda pad: pad.y1)]
+    return [pad.moved(device.dx, device.dy) for pad in view_pads(device.view, layers)]
+
+
+def distance(first, second):
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0.0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def crowded(view, unit, letter):
+    """Terminals whose generated Via1 strip sits closer to a gate contact than the Metal2 space."""
+    pads = view_pads(view, ["via1", "metal2"])
+    found = set()
+    for terminal, net in (("D", unit.drain), ("S", unit.source)):
+        if net != SUPPLY[letter]:
+            strip = view.terminal(terminal, ["via1", "metal2"])
+            if min(distance(strip, pad) for pad in pads) < METAL2_SPACE:
+                found.add(terminal)
+    return found
+
+
+def landing(view, terminal, letter):
+    """The Metal1 strip of a bare terminal and the Via1 drawn for it, out of reach of the gate contacts."""
+    strip = view.terminal(terminal, [CONTACTS[letter], "metal1"])
+    pads = view_pads(view, ["via1", "metal2"])
+    if strip.cx > view.bbox.cx:
+        x1 = max(pad.x2 for pad in pads) + METAL2_SPACE
+        via = Rect(x1, strip.cy - VIA / 2, x1 + VIA, strip.cy + VIA / 2)
+    else:
+        x2 = min(pad.x1 for pad in pads) - METAL2_SPACE
+        via = Rect(x2 - VIA, strip.cy - VIA / 2, x2, strip.cy + VIA / 2)
+    return strip, via
 
 
 def ring_column(device, layer, x):
@@ -197,14 +232,18 @@ def build(sizes, cache):
     units = units_of(sizes)
     script = Script("latch", "Dynamic latched comparator with output latch")
 
-    # Probe each unit's device view
-    views = {}
+    # Probe each unit's device view, and again without the Via1 strips that crowd a gate contact
+    views, bare = {}, {}
     for row, letter, side, names in ROWS:
         for name in names:
             unit = units[name]
             if unit.kind != KINDS[letter]:
                 raise TekalError(f"{unit.device}: kind {unit.kind} cannot sit in the {KINDS[letter]} row")
-            views[name] = probe(unit.kind, parameters(unit, letter, name == names[-1]), cache)
+            last = name == names[-1]
+            views[name] = probe(unit.kind, parameters(unit, letter, last), cache)
+            bare[name] = crowded(views[name], unit, letter)
+            if bare[name]:
+                views[name] = probe(unit.kind, parameters(unit, letter, last, bare[name]), cache)
 
     # Abut the rings along each row, the centre unit's left edge on x = 0
     columns = {}
@@ -231,9 +270,13 @@ def build(sizes, cache):
                 box = view.terminal("G", ["via1", "metal2"])
                 gates.setdefault(unit.gate, []).append(centre_x(name, box))
             for terminal, net in (("D", unit.drain), ("S", unit.source)):
-                if net != supply:
+                if net == supply:
+                    continue
+                if terminal in bare[name]:
+                    box = landing(view, terminal, letter)[1]
+                else:
                     box = view.terminal(terminal, ["via1", "metal2"])
-                    bodies.setdefault(net, []).append(centre_x(name, box))
+                bodies.setdefault(net, []).append(centre_x(name, box))
         regions[f"G{row}"] = Region(f"G{row}", gates)
         regions[f"B{row}"] = Region(f"B{row}", bodies)
 
@@ -317,6 +360,19 @@ def build(sizes, cache):
             for terminal, net in (("D", unit.drain), ("S", unit.source)):
                 if net == supply:
                     continue
+                if terminal in bare[name]:
+                    strip, via = (rect.moved(device.dx, device.dy) for rect in landing(device.view, terminal, letter))
+                    cover = strip.union(via.grown(VIA_END, 0.0))
+                    need = snap(METAL1_AREA / cover.height - cover.width + 0.01)
+                    if need > 0:
+                        cover = (Rect(cover.x1, cover.y1, cover.x2 + need, cover.y2) if strip.cx > box.cx
+                                 else Rect(cover.x1 - need, cover.y1, cover.x2, cover.y2))
+                    left, right = ring_column(device, tap, box.x1), ring_column(device, tap, box.x2)
+                    if cover.x1 < left.x2 + METAL1_SPACE or cover.x2 > right.x1 - METAL1_SPACE:
+                        raise TekalError(f"{unit.device}: no room for the Via1 of its {terminal} contact")
+                    script.paint("metal1", cover)
+                    script.paint("via1", via)
+                    continue
                 strip = device.terminal(terminal, [contact, "via1", "metal1"])
                 if strip.width * strip.height >= METAL1_AREA:
                     continue
@@ -359,15 +415,19 @@ def build(sizes, cache):
             for terminal, net in (("D", unit.drain), ("S", unit.source)):
                 if net == supply:
                     continue
-                strip = device.terminal(terminal, ["via1", "metal2"])
-                outward = 1 if strip.cx > device.bbox.cx else -1
-                gap = min(abs(strip.x1 - pad.x2) if outward > 0 else abs(pad.x1 - strip.x2) for pad in pads)
-                step = snap(max(0.0, METAL2_SPACE - gap)) * outward
+                if terminal in bare[name]:
+                    strip = landing(device.view, terminal, letter)[1].moved(device.dx, device.dy)
+                    step = 0.0
+                else:
+                    strip = device.terminal(terminal, ["via1", "metal2"])
+                    outward = 1 if strip.cx > device.bbox.cx else -1
+                    gap = min(abs(strip.x1 - pad.x2) if outward > 0 else abs(pad.x1 - strip.x2) for pad in pads)
+                    step = snap(max(0.0, METAL2_SPACE - gap)) * outward
                 track = body_region.track_y(net)
                 if upward:
-                    script.paint("metal2", Rect(strip.x1 + step, track - CAP, strip.x2 + step, strip.y2))
+                    script.paint("metal2", Rect(strip.x1 + step, track - CAP, strip.x2 + step, strip.y2 + VIA_END))
                 else:
-                    script.paint("metal2", Rect(strip.x1 + step, strip.y1, strip.x2 + step, track + CAP))
+                    script.paint("metal2", Rect(strip.x1 + step, strip.y1 - VIA_END, strip.x2 + step, track + CAP))
                 x = strip.cx + step
                 script.paint("via2", Rect(x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
 
