@@ -63,7 +63,7 @@ CAP = 0.15
 PAD = 0.35
 MARGIN = 0.3
 LINK_PITCH = 0.6
-ROW_GAP = 2.0
+WELL_GAP = 1.6
 METAL1_AREA = 0.095
 METAL1_SPACE = 0.18
 METAL2_AREA = 0.144
@@ -297,12 +297,12 @@ def build(sizes, cache):
         region.tracks, region.count = pack(spans(region.points, {net: x for net, x in links.items()
                                                                  if net in region.points}))
 
-    # Stack the rows and their regions bottom to top, with a gap where the n-well begins
+    # Stack the rows and their regions bottom to top, keeping the n-well clear of the NMOS ring
     order = []
     for row, letter, side, names in ROWS:
         gate, body = regions[f"G{row}"], regions[f"B{row}"]
         if letter == "P":
-            order.append(ROW_GAP)
+            order.append(max(0.0, WELL_GAP - order[-1].height - gate.height))
         order += [gate, row, body] if side == "down" else [body, row, gate]
     y, bands = 0.0, {}
     for item in order:
