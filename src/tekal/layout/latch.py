@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from tekal.errors import TekalError
-from tekal.layout.magic import Rect, Script, dimension, probe, size_table, snap
+from tekal.layout.magic import DeviceView, Rect, Script, dimension, probe, size_table, snap
 
 PORTS = ["INP", "INN", "CLK", "D", "DB", "PD", "VDD", "VSS"]
 KINDS = {"N": "sg13_hv_nmos", "P": "sg13_hv_pmos"}
@@ -123,11 +123,11 @@ def units_of(sizes):
     return units
 
 
-def parameters(unit, letter, last, bare=()):
+def parameters(unit, letter, last, mirrored, bare=()):
     supply = SUPPLY[letter]
     words = [f"w {unit.width:g} l {unit.length:g} nf 1 guard 1"]
     if not last:
-        words.append("grc 0")
+        words.append("glc 0" if mirrored else "grc 0")
     if unit.source == supply or "S" in bare:
         words.append("viasrc 0")
     if unit.drain == supply or "D" in bare:
@@ -135,6 +135,18 @@ def parameters(unit, letter, last, bare=()):
     if unit.gate == supply:
         words.append("viagate 0")
     return " ".join(words)
+
+
+def mirror(view):
+    """The view flipped left to right about its centre, as Magic's sideways leaves it."""
+    twice = view.bbox.x1 + view.bbox.x2
+
+    def flip(rect):
+        return Rect(twice - rect.x2, rect.y1, twice - rect.x1, rect.y2)
+
+    layers = {layer: [flip(rect) for rect in rects] for layer, rects in view.layers.items()}
+    labels = {name: (layer, twice - x, y) for name, (layer, x, y) in view.labels.items()}
+    return DeviceView(view.gencell, view.parameters, flip(view.bbox), layers, labels)
 
 
 def view_pads(view, layers):
@@ -233,17 +245,19 @@ def build(sizes, cache):
     script = Script("latch", "Dynamic latched comparator with output latch")
 
     # Probe each unit's device view, and again without the Via1 strips that crowd a gate contact
-    views, bare = {}, {}
+    views, bare, flipped = {}, {}, {}
     for row, letter, side, names in ROWS:
         for name in names:
             unit = units[name]
             if unit.kind != KINDS[letter]:
                 raise TekalError(f"{unit.device}: kind {unit.kind} cannot sit in the {KINDS[letter]} row")
             last = name == names[-1]
-            views[name] = probe(unit.kind, parameters(unit, letter, last), cache)
-            bare[name] = crowded(views[name], unit, letter)
+            flipped[name] = names.index(name) >= names.index(CENTRE[row])
+            view = probe(unit.kind, parameters(unit, letter, last, flipped[name]), cache)
+            bare[name] = crowded(view, unit, letter)
             if bare[name]:
-                views[name] = probe(unit.kind, parameters(unit, letter, last, bare[name]), cache)
+                view = probe(unit.kind, parameters(unit, letter, last, flipped[name], bare[name]), cache)
+            views[name] = mirror(view) if flipped[name] else view
 
     # Abut the rings along each row, the centre unit's left edge on x = 0
     columns = {}
@@ -325,7 +339,10 @@ def build(sizes, cache):
         for name in names:
             view = views[name]
             y = bottom if side == "down" else top - view.bbox.height
-            placed[name] = script.place(view, name.lower().replace(".", "_"), columns[name], y)
+            instance = name.lower().replace(".", "_")
+            placed[name] = script.place(view, instance, columns[name], y)
+            if flipped[name]:
+                script.lines += [f"select cell {instance}", "sideways"]
 
     # Tie supply terminals to the rings on Metal1
     script.comment("Tie supply terminals to the rings")
@@ -336,12 +353,14 @@ def build(sizes, cache):
             unit, device = units[name], placed[name]
             box = device.bbox
             rows = [rect for rect in device.rects(tap) if rect.width > rect.height]
-            if unit.source == supply:
-                strip = device.terminal("S", [contact, "metal1"])
-                script.paint("metal1", Rect(strip.x2, strip.y1, ring_column(device, tap, box.x2).x1, strip.y2))
-            if unit.drain == supply:
-                strip = device.terminal("D", [contact, "metal1"])
-                script.paint("metal1", Rect(ring_column(device, tap, box.x1).x2, strip.y1, strip.x1, strip.y2))
+            for terminal, net in (("D", unit.drain), ("S", unit.source)):
+                if net != supply:
+                    continue
+                strip = device.terminal(terminal, [contact, "metal1"])
+                if strip.cx > box.cx:
+                    script.paint("metal1", Rect(strip.x2, strip.y1, ring_column(device, tap, box.x2).x1, strip.y2))
+                else:
+                    script.paint("metal1", Rect(ring_column(device, tap, box.x1).x2, strip.y1, strip.x1, strip.y2))
             if unit.gate == supply:
                 lower, upper = gate_pads(device, ["polycont", "metal1"])
                 ring = min((rect for rect in rows if rect.y1 > upper.y2), key=lambda rect: rect.y1)
