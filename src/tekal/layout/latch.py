@@ -53,6 +53,9 @@ ROWS = (
     ("P", "P", "down", ["XK2", "XV2", "XH1", "XR1", "XR3", "XM5", "XM6", "XR4", "XR2", "XH2", "XV4", "XK4", "XI2"]),
 )
 
+# Nets on the OP side and their mirror images on the ON side
+PAIRS = (("INP", "INN"), ("XP", "XN"), ("OP", "ON"), ("SP", "SN"))
+
 # Units whose shared ring edge sits on the axis x = 0
 CENTRE = {"N0": "XT.2", "N1": "XM2.2", "P": "XM6"}
 
@@ -217,12 +220,48 @@ class Region:
 
 
 def spans(points, links):
-    """The x extent of each net's track, its points and its link widened by the pad."""
+    """The x extent of each net's track, its points and its link widened by the pad.
+
+    The two nets of a mirrored pair get the union of their extents and its mirror image,
+    so that their tracks are equally long."""
     result = {}
     for net, xs in points.items():
         xs = list(xs) + ([links[net]] if net in links else [])
         result[net] = (min(xs) - PAD, max(xs) + PAD)
+    for first, second in PAIRS:
+        if first in result and second in result:
+            (a1, a2), (b1, b2) = result[first], result[second]
+            result[first] = (min(a1, -b2), max(a2, -b1))
+            result[second] = (-result[first][1], -result[first][0])
     return result
+
+
+def slots(wanted):
+    """Place one Metal4 link per net on a pitch grid about x = 0, the pairs on mirrored slots."""
+    taken, links = set(), {}
+
+    def index(x):
+        return round(x / LINK_PITCH - 0.5)
+
+    def nearest(x, both):
+        start = index(x)
+        for distance in range(200):
+            for candidate in (start - distance, start + distance):
+                if candidate not in taken and (not both or -candidate - 1 not in taken):
+                    return candidate
+        raise TekalError("no free slot for a Metal4 link")
+
+    for first, second in PAIRS:
+        if first in wanted and second in wanted:
+            chosen = nearest((wanted[first] - wanted[second]) / 2, True)
+            taken |= {chosen, -chosen - 1}
+            links[first], links[second] = (chosen + 0.5) * LINK_PITCH, (-chosen - 0.5) * LINK_PITCH
+    for net, x in sorted(wanted.items(), key=lambda item: (abs(item[1]), item[0])):
+        if net not in links:
+            chosen = nearest(x, False)
+            taken.add(chosen)
+            links[net] = (chosen + 0.5) * LINK_PITCH
+    return {net: snap(x) for net, x in links.items()}
 
 
 def pack(extents):
@@ -301,10 +340,7 @@ def build(sizes, cache):
             presence.setdefault(net, []).extend(xs)
     wanted = {net: sum(xs) / len(xs) for net, xs in presence.items()
               if sum(net in region.points for region in regions.values()) > 1}
-    links, last = {}, None
-    for net, x in sorted(wanted.items(), key=lambda item: (item[1], item[0])):
-        x = x if last is None else max(x, last + LINK_PITCH)
-        links[net] = last = snap(x)
+    links = slots(wanted)
 
     # Pack the tracks of each region
     for region in regions.values():
