@@ -88,7 +88,6 @@ class Unit:
     drain: str
     gate: str
     source: str
-    dummy: bool = False
 
 
 def units_of(sizes):
@@ -122,7 +121,7 @@ def units_of(sizes):
     model = units["XM1.1"]
     for index in (1, 2):
         name = f"DUM.{index}"
-        units[name] = Unit(name, "DUM", model.kind, model.width, model.length, "VSS", "VSS", "VSS", dummy=True)
+        units[name] = Unit(name, "DUM", model.kind, model.width, model.length, "VSS", "VSS", "VSS")
     return units
 
 
