@@ -10,6 +10,8 @@ LAYOUT_CELLS = ("tgate", "capunit", "caparray")
 
 
 def _size(args):
+    if args.kit != "ihp-sg13g2" and args.cell not in ("preamp", "latch"):
+        raise TekalError(f"tekal size {args.cell} takes no --kit; it works from the spec and the gm/ID tables")
     if args.cell == "capunit":
         from tekal.sizing import capunit
 
@@ -22,8 +24,16 @@ def _size(args):
         from tekal.sizing import ota
 
         ota.main(Path(args.spec), Path(args.out) if args.out else None)
+    elif args.cell == "preamp":
+        from tekal.sizing import preamp
+
+        preamp.main(Path(args.spec), Path(args.out) if args.out else None, Path(args.limits), kit=args.kit)
+    elif args.cell == "latch":
+        from tekal.sizing import latch
+
+        latch.main(Path(args.spec), Path(args.out) if args.out else None, Path(args.limits), kit=args.kit)
     else:
-        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch', 'capunit' and 'ota' are")
+        raise TekalError(f"tekal size {args.cell} is not built yet; only 'switch', 'capunit', 'ota', 'preamp' and 'latch' are")
 
 
 def _budget(args):
@@ -86,6 +96,8 @@ def parser():
     size.add_argument("cell", choices=["switch", "capunit", "ota", "preamp", "latch", "bandgap"])
     size.add_argument("--spec", default="spec/modulator.toml")
     size.add_argument("--out", default=None, help="output file (default design/<cell>.toml)")
+    size.add_argument("--limits", default="signoff/modulator.limits.toml", help="locked limits, for preamp and latch")
+    size.add_argument("--kit", default="ihp-sg13g2", help="kit of the models and mismatch data, for preamp and latch")
     size.set_defaults(run=_size)
 
     layout = commands.add_parser("layout", help="write the Magic Tcl script of a cell")
