@@ -2,6 +2,7 @@
 
 import json
 import math
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -172,6 +173,9 @@ def delays(inputs, devices, input_v, runs=RUNS):
             raise TekalError(f"the latch did not decide {name} with {input_v * 1e3:g} mV within the clock phase at "
                              f"{corner['name']}; see {folder}")
         found[name] = max(moved_d[0], moved_db[0]) - edge
+
+    # Keep the folder only when the run failed
+    shutil.rmtree(folder)
     return found
 
 
