@@ -273,14 +273,14 @@ def without_ota_table():
 
 @pytest.mark.parametrize("label, swaps, extra, words", [
     ("no [ota] table", [(without_ota_table(), "")], "", "has no table [ota]"),
-    ("no ibias_ua", [("ibias_ua = 10.0\n", "")], "", "has no key 'ibias_ua'"),
+    ("no ibias_ua", [("ibias_ua = 10.0\n# Current of each bias branch", "# Current of each bias branch")], "", "has no key 'ibias_ua'"),
     ("a text for c_preamp_ff", [("c_preamp_ff = 30.0", 'c_preamp_ff = "30 fF"')], "", "is not a number"),
     ("a negative input length", [("[ota.device.input]\nl_um = 1.0", "[ota.device.input]\nl_um = -1.0")], "",
      "[ota.device.input]: l_um = -1.0 must be above 0"),
     ("no tail device", [("[ota.device.tail]\nl_um = 2.0\ngm_id = 7.0\n", "")], "", "has no table [tail]"),
-    ("process nokit", [('process = "tt"', 'process = "nokit"')], "", "process = 'nokit' is not one of tt, ss, ff"),
+    ("process nokit", [('[ota]\nprocess = "tt"', '[ota]\nprocess = "nokit"')], "", "process = 'nokit' is not one of tt, ss, ff"),
     ("slow process nokit", [('slow_process = "ss"', 'slow_process = "nokit"')], "", "slow_process = 'nokit' is not one of"),
-    ("a temperature without tables", [("\ntemperature_c = 27", "\ntemperature_c = 85")], "", "85 C has no gm/ID tables"),
+    ("a temperature without tables", [("temperature_c = 27\nslow_process", "temperature_c = 85\nslow_process")], "", "85 C has no gm/ID tables"),
     ("an input gm/ID beyond the table", [("[ota.device.input]\nl_um = 1.0\ngm_id = 10.0",
                                           "[ota.device.input]\nl_um = 1.0\ngm_id = 40.0")], "", "gm/ID = 40.0 /V is outside"),
     ("an override without a reason", [], "\n[ota.override.input]\nw_um = 30.0\n", "needs w_um and a reason"),
