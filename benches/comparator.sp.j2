@@ -1,4 +1,5 @@
 Tekal comparator bench: offset, delay and kickback of the preamplifier and latch
+{%- import "comparator.j2" as measure %}
 {%- set period_ns = 1e9 / spec.converter.fs_max_hz %}
 {%- set window_ns = preamp.targets.window_ns %}
 {%- set high_ns = period_ns / 2 %}
@@ -136,15 +137,7 @@ alterparam beyond = {{ beyond_uv }}u
 reset
 alter vlevel dc = $trip
 tran {{ fine_step }} {{ "%.4f" % (2 * period_ns + window_ns + settle_ns) }}n 0 {{ fine_step }}
-{%- for case, cycle, d_edge, db_edge in (("rise", 1, "rise", "fall"), ("fall", 2, "fall", "rise")) %}
-{%- set start = "%.4f" % (cycle * period_ns) %}
-meas tran delay_{{ case }}_d trig v(clk) val=$half td={{ start }}n rise=1 targ v(d) val=$half td={{ start }}n {{ d_edge }}=1
-meas tran delay_{{ case }}_db trig v(clk) val=$half td={{ start }}n rise=1 targ v(db) val=$half td={{ start }}n {{ db_edge }}=1
-{%- endfor %}
-let delay_rise_ns = 1e9 * max(delay_rise_d, delay_rise_db)
-let delay_fall_ns = 1e9 * max(delay_fall_d, delay_fall_db)
-let delay_ns = max(delay_rise_ns, delay_fall_ns)
-print delay_rise_ns delay_fall_ns delay_ns
+{{ measure.delay("clk", "d", "db", "$half", period_ns) }}
 
 * Kickback: the largest move of either input pin after the latch fires, from its value at the edge
 let fire = {{ "%.4f" % (period_ns + window_ns) }}e-9

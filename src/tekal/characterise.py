@@ -52,7 +52,8 @@ def run_corner(config, bench, corner, folder, schematic=False):
     output = (done.stdout + done.stderr).strip().split("\n")
 
     # Read the figures from the ngspice log that signoff keeps for the run
-    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
+    # Take the nominal run; a row with samples leaves their runs beside it, in folders named <corner>_sample_<n>
+    logs = sorted(Path(folder).glob(f"spec/{bench}/{corner}/run.log"))
     figures, fault = {}, ""
     if len(logs) != 1:
         fault = f"signoff left {len(logs)} run logs of {bench}, not one"
