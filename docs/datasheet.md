@@ -325,6 +325,123 @@ The long form, which `tekal run noise` renders, adds the former transient after 
 
 `tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. In `bash .ci/run` at commit 7339960 the test read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965. `tekal run noise --corner ss_2v7_125c`, run on the bench of commit 367ef9f before one print line was added, read 538.66 uV against 529.26 uV (ratio 0.965) in 89 s. A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
 
+## preamp
+
+The preamplifier is a chain of four NMOS differential pairs with PMOS diode loads after thesis section 3.3.1 (Fig. 3.8). A diode load sets each stage's output common mode without a common-mode loop, at the price of a low gain per stage, so four stages are needed for the gain of eq. 2.136. Every tail copies IBIAS 1:1 from one diode, so each pair carries 10 uA. Power-down pulls the mirror's gate to VSS, every tail turns off, and the outputs rise towards VDD less a PMOS threshold.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input, from the integrator's outputs |
+| OUTP, OUTN | output | amplified difference, to the latch |
+| IBIAS | input | 10 uA bias current into a diode-connected NMOS |
+| PD | input | power-down, active high |
+| VDD, VSS | supply | |
+
+The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The first pair's area comes from the offset row. With the kit's mismatch parameter of 7 mV um for sg13_hv_nmos it predicts 2.25 mV for the pair and 2.76 mV for the chain, against the share of 3.375 mV and the limit of 4.5 mV.
+
+| Role | Device | W / L (um) | Fingers |
+|---|---|---|---|
+| stage 1 pair | sg13_hv_nmos | 9.74 / 2 | 2 |
+| stage 1 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
+| stage 2 pair | sg13_hv_nmos | 4.13 / 2 | 1 |
+| stage 2 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
+| stage 3 pair | sg13_hv_nmos | 3.77 / 1 | 1 |
+| stage 3 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
+| stage 4 pair | sg13_hv_nmos | 3.77 / 1 | 1 |
+| stage 4 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
+| tails | sg13_hv_nmos | 2.02 / 2 | 1 |
+| bias diode | sg13_hv_nmos | 2.02 / 2 | 1 |
+| power-down | sg13_hv_nmos | 1 / 0.45 | 1 |
+
+| Prediction | tt, 27 C | ss, 125 C |
+|---|---|---|
+| gain | 208 | 246 |
+| fraction of a 100 uV step settled after 30 ns | 0.99992 | 0.99916 |
+| offset sigma, first pair and chain (mV) | 2.25, 2.79 | 2.25, 2.76 |
+| output common mode at 2.7 V (V) | 1.324 | 1.229 |
+
+The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
+
+## latch
+
+The latch is a dynamic comparator after thesis section 3.3.2 (Fig. 3.10), drawn as a clocked regenerative pair. While CLK is low, four PMOS switches precharge the regenerating nodes OP and ON and the input pair's drains XP and XN to VDD. When CLK rises, the tail turns on, the input pair discharges the nodes at rates set by INP and INN, and the cross-coupled NMOS and PMOS pairs regenerate the difference to full swing. Two inverters, skewed to switch early on a falling node, drive the output latch. There SP pulls DB low and SN pulls D low, against a weak cross-coupled inverter pair that holds the decision through the next reset. D is high when INP is above INN. Power-down cuts the tail through a series NMOS, holds OP and ON at VDD and pulls D low, so DB is high.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input, from the preamplifier |
+| CLK | input | latch clock, decision on its rising edge |
+| D, DB | output | decision and its complement, held until the next decision |
+| PD | input | power-down, active high; D low and DB high |
+| VDD, VSS | supply | |
+
+The sizes are those of `design/latch.toml`. `tekal size latch` predicts a delay of 1.258 ns at ss, 2.7 V and 125 C with 1 mV at the inputs around 1.229 V and 10 fF on each output, against its target of 1.5 ns.
+
+| Role | Device | W / L (um) |
+|---|---|---|
+| clocked tail | sg13_hv_nmos | 6 / 0.45 |
+| tail enable | sg13_hv_nmos | 8 / 0.45 |
+| input pair | sg13_hv_nmos | 3 / 0.45 |
+| regenerating NMOS pair | sg13_hv_nmos | 2 / 0.45 |
+| regenerating PMOS pair | sg13_hv_pmos | 1 / 0.4 |
+| reset switches | sg13_hv_pmos | 0.4 / 0.4 |
+| power-down hold | sg13_hv_pmos | 0.5 / 0.4 |
+| inverter NMOS | sg13_hv_nmos | 0.5 / 0.45 |
+| inverter PMOS | sg13_hv_pmos | 3 / 0.4 |
+| output set and power-down pull-down | sg13_hv_nmos | 3 / 0.45 |
+| keeper NMOS | sg13_hv_nmos | 0.5 / 0.45 |
+| keeper PMOS | sg13_hv_pmos | 2 / 0.4 |
+| power-down inverter NMOS | sg13_hv_nmos | 1 / 0.45 |
+| power-down inverter PMOS | sg13_hv_pmos | 2 / 0.4 |
+
+## comparator
+
+The comparator joins the preamplifier's outputs to the latch's inputs. It decides on every rising edge of CLK, 30 ns after its inputs step (the preamplifier's window), and holds D and DB until the next edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | the integrator's outputs |
+| CLK | input | latch clock, 12 MHz at most |
+| D, DB | output | decision, D high for INP above INN |
+| IBIAS | input | 10 uA bias current |
+| PD | input | power-down, active high; the preamplifier's bias off, the latch held in reset, D low |
+| VDD, VSS | supply | |
+
+### Comparator bench across corners
+
+The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the schematic's figures at each corner from `tekal run comparator --corner <corner>` at commit 2710468, four runs at a time on an eight-core machine. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
+
+| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | Kickback (uV) | Current (uA) | Power-down (nA) | Seconds |
+|---|---|---|---|---|---|---|
+| typical | 0.761 | 0.825 | 9.66 | 55.5 | 0.00235 | 7.9 |
+| tt_2v7_m40c | 0.727 | 0.804 | 9.19 | 53.4 | 6.08e-05 | 8.1 |
+| tt_2v7_125c | 1.215 | 1.313 | 9.08 | 54.5 | 0.714 | 7.1 |
+| tt_3v3_m40c | 0.567 | 0.611 | 12.21 | 56.7 | 0.000305 | 8.5 |
+| tt_3v3_125c | 0.880 | 0.954 | 10.60 | 57.6 | 0.808 | 7.1 |
+| ss_2v7_m40c | 0.860 | 0.964 | 9.34 | 52.2 | 3.5e-05 | 6.9 |
+| ss_2v7_125c | 1.424 | 1.554 | 9.76 | 52.9 | 0.259 | 7.1 |
+| ss_3v3_m40c | 0.651 | 0.697 | 10.70 | 55.9 | 5.57e-05 | 7.4 |
+| ss_3v3_125c | 0.990 | 1.066 | 8.97 | 56.7 | 0.288 | 7.3 |
+| ff_2v7_m40c | 0.643 | 0.692 | 10.16 | 54.5 | 0.00212 | 7.2 |
+| ff_2v7_125c | 1.055 | 1.141 | 9.18 | 55.6 | 2.34 | 6.7 |
+| ff_3v3_m40c | 0.508 | 0.549 | 14.34 | 57.6 | 0.00963 | 9.4 |
+| ff_3v3_125c | 0.797 | 0.874 | 12.34 | 58.5 | 2.68 | 7.1 |
+| sf_2v7_m40c | 0.743 | 0.812 | 8.49 | 53.6 | 0.000275 | 7.4 |
+| sf_2v7_125c | 1.223 | 1.320 | 8.33 | 54.6 | 0.976 | 7.3 |
+| sf_3v3_m40c | 0.571 | 0.621 | 11.46 | 56.9 | 0.00167 | 8.1 |
+| sf_3v3_125c | 0.885 | 0.964 | 9.80 | 57.8 | 1.1 | 8.8 |
+| fs_2v7_m40c | 0.718 | 0.796 | 9.96 | 53.3 | 3.74e-05 | 7.2 |
+| fs_2v7_125c | 1.209 | 1.309 | 9.87 | 54.3 | 0.717 | 7.0 |
+| fs_3v3_m40c | 0.566 | 0.607 | 13.21 | 56.5 | 6.4e-05 | 7.7 |
+| fs_3v3_125c | 0.882 | 0.951 | 11.33 | 57.4 | 0.816 | 7.9 |
+
+The worst delay on the schematic is 1.554 ns at ss_2v7_125c, against the 2 ns limit. Without mismatch the trip point lies 4.9 uV from zero at every corner, which is half the bisection's last bracket. The kickback is a common-mode move of about 10 uV that decays with the 1.9 ns time constant of the source resistance and the load.
+
+The delay run's step of at most 0.05 ns was chosen in a trial at typical on the working deck between commits f4cb3f4 and 3c5941b, where the rising decision read 0.745 ns with 0.1 ns, 0.783 ns with 0.05 ns and 0.792 ns with 0.02 ns. The staircase and the bisection use 0.5 ns, since they only read the decision.
+
+Over seeds 1 to 10 at typical on the schematic the bisection and the DC sweep of the preamplifier agree within 0.108 mV (seed 3, 7.642 against 7.534 mV), and the offsets range from -5.60 to +7.64 mV (`tests/test_comparator_offset.py` at commit 2710468). Over the 40 seeds of `signoff sim signoff/modulator.toml comparator --corner typical --schematic` at commit 6e935da the offset sigma is 3.04 mV with a mean of -0.32 mV, against the 4.5 mV limit and the 2.79 mV that `tekal size preamp` predicts, and the two methods agree within 0.279 mV on every seed.
+
+The kickback was compared with a hand calculation on seed 1 at typical. When the latch fires, the first stage's drain moves by +242 uV and its tail node by +77 uV, and INP moves by +9.62 uV 0.69 ns after the edge. The charge through the first pair's gate-drain overlap (2.89 fF) and its gate-source capacitance (59.4 fF, mostly channel), shared with the 343.6 fF load and reduced by what the 5611 ohm source drains in 0.69 ns, gives +11.2 uV, so the simulation reads 0.86 of the hand value. The gate-drain path alone would give only 1.7 uV, because the tail node, which follows the common-mode kick, couples through the much larger gate-source capacitance.
+
 ## Run time
 
 The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 48e3779, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic with the drawn `tgate` and `caparray` inside, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant.
