@@ -77,13 +77,13 @@ let stair_flips = stair_flips + ((stair_{{ step }} gt $half) ne (stair_{{ step -
 {%- endfor %}
 print stair_ones stair_flips
 if stair_flips ne 1
-  echo Error: the staircase decisions flipped stair_flips times instead of once
+  echo Error: the staircase decisions flipped $&stair_flips times instead of once
 end
-if stair_ones > {{ stair_steps - 1 }}
-  echo Error: the staircase decided 1 at its lowest step, so the trip point lies below {{ stair_low_mv }} mV
+if stair_0 gt $half
+  echo Error: the staircase decided 1 at its lowest step, so the trip point lies below {{ stair_low_mv }} mV or the decision has the wrong sense
 end
-if stair_ones < 1
-  echo Error: the staircase never decided 1, so the trip point lies above {{ -stair_low_mv }} mV
+if stair_{{ stair_steps - 1 }} lt $half
+  echo Error: the staircase decided 0 at its highest step, so the trip point lies above {{ -stair_low_mv }} mV or the decision has the wrong sense
 end
 let stair_first = {{ stair_steps }} - stair_ones
 let offset_stair_mv = {{ stair_low_mv }} + {{ stair_mv }} * (stair_first - 0.5)

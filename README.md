@@ -1,6 +1,6 @@
 # Tekal
 
-Tekal sizes, lays out and signs off switched-capacitor delta-sigma blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a fully differential first-order modulator, built after the worked design in the thesis "Concept and design of a high-voltage delta-sigma ADC in a 0.35 um BCD process for automotive applications". This release holds the transmission-gate switch (`tgate`), the capacitor unit (`capunit`) and the integrator's capacitor array (`caparray`), drawn and signed off, and the folded-cascode OTA, its common-mode feedback and the integrator as schematics, whose loop gain is met at every corner.
+Tekal sizes, lays out and signs off switched-capacitor delta-sigma blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a fully differential first-order modulator, built after the worked design in the thesis "Concept and design of a high-voltage delta-sigma ADC in a 0.35 um BCD process for automotive applications". This release holds the transmission-gate switch (`tgate`), the capacitor unit (`capunit`) and the integrator's capacitor array (`caparray`), drawn and signed off, and the folded-cascode OTA, its common-mode feedback and the integrator as schematics, whose loop gain is met at every corner, and the comparator (`preamp`, `latch` and `comparator`), drawn, with its offset, delay and kickback bench.
 
 ## Getting started
 
@@ -35,9 +35,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `tekal size switch` | `design/tgate.toml`, the switch sizes and predicted peak on-resistance |
 | `tekal size capunit` | `design/capunit.toml`, the 50 fF unit |
 | `tekal size ota` | `design/ota.toml` and `design/cmfb.toml`, the OTA and CMFB sizes and predicted figures |
+| `tekal size preamp` | `design/preamp.toml`, the preamplifier's sizes with its predicted gain, settling and offset |
+| `tekal size latch` | `design/latch.toml`, the latch's sizes and the delay of one ngspice run at ss, 2.7 V, 125 C |
 | `make gmid` | `design/gmid/*.csv`, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos |
 | `tekal netlist CELL...` (`make netlists`) | `cells/CELL.spice` from `cells/CELL.spice.j2` and the sizes |
 | `tekal bench NAME...` (`make benches`) | `build/benches/NAME.sp` from `benches/NAME.sp.j2` |
 | `tekal layout CELL` (`make gds`) | `build/layout/CELL.tcl`, which Magic turns into `build/gds/CELL.gds` |
-| `tekal run <bench> --corner ss:2.7:125` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/` |
+| `tekal run <bench> --corner ss:2.7:125 [--seed N]` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/`; a seed takes the kit's mismatch at a tt corner |
 | `make characterise` | the switch, loopgain, settle and noise benches at every locked corner with `signoff sim`, into `build/characterise/` |
