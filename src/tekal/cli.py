@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tekal.errors import TekalError
 
-LAYOUT_CELLS = ("tgate", "capunit", "caparray", "preamp", "latch")
+LAYOUT_CELLS = ("tgate", "capunit", "caparray", "preamp", "latch", "comparator")
 
 
 def _size(args):

@@ -220,6 +220,9 @@ class Script:
         self.lines = [f"# {title}", f"# Written by `tekal layout {cell}`; rerun it rather than editing this file.", "",
                       "drc off", f"load {cell} -silent"]
         self.ports = []
+        self.devices = []
+        self.shapes = {}
+        self.labels = {}
 
     def comment(self, text):
         self.lines += ["", f"# {text}"]
@@ -227,14 +230,46 @@ class Script:
     def place(self, view, name, x, y):
         x, y = snap(x), snap(y)
         self.lines += [f"box {x:g} {y:g} {x:g} {y:g}", f"magic::gencell sg13g2::{view.gencell} {name} {view.parameters}"]
-        return Placed(view, name, x, y)
+        placed = Placed(view, name, x, y)
+        self.devices.append(placed)
+        return placed
 
     def paint(self, layer, rect):
+        self.shapes.setdefault(layer, []).append(rect)
         self.lines += [f"box {rect.tcl()}", f"paint {layer}"]
 
     def port(self, name, layer, rect):
         self.ports.append(name)
+        self.labels[name] = (layer, rect)
         self.lines += [f"box {rect.tcl()}", f"label {name} c {layer}", f"port make {len(self.ports)}"]
+
+    def bbox(self):
+        """The union of the placed devices' fixed boxes and the painted shapes."""
+        boxes = [device.bbox for device in self.devices] + [rect for rects in self.shapes.values() for rect in rects]
+        if not boxes:
+            raise TekalError(f"{self.cell}: nothing is drawn")
+        found = boxes[0]
+        for box in boxes[1:]:
+            found = found.union(box)
+        return found
+
+    def include(self, other):
+        """Build another script's cell in this session, then return to this cell."""
+        body = [line for line in other.lines[2:] if line != "drc off"]
+        self.lines += ["", f"# Build the {other.cell} cell"] + body
+
+        # The kit names a device cell by a 30-bit hash of its parameters, and a later
+        # device whose hash collides would be drawn into the same cell. Prefix the
+        # children with the cell's name, so that the next cell's devices start afresh.
+        self.lines += ["", f"# Give the {other.cell} devices cell names of their own",
+                       f"foreach child [cellname list children {other.cell}] {{",
+                       f"    cellname rename $child {other.cell}_$child",
+                       "}", "", f"load {self.cell} -silent"]
+
+    def instance(self, cell, name, x, y):
+        """Place a cell built in this session with its origin at (x, y)."""
+        x, y = snap(x), snap(y)
+        self.lines += [f"box {x:g} {y:g} {x:g} {y:g}", f"getcell {cell} child 0 0", f"identify {name}"]
 
     def finish(self, gds):
         self.lines += ["", "# Write the GDS", "select top cell", f"gds write {gds}", "quit -noprompt", ""]
