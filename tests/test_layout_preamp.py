@@ -69,7 +69,7 @@ def test_preamp_script_is_written(tmp_path):
 
 def test_size_change_redraws(tmp_path):
     print("a wider third stage must give wider units")
-    text = GOOD.replace("[device.in3]\nkind = \"sg13_hv_nmos\"\nw_um = 4\n", "[device.in3]\nkind = \"sg13_hv_nmos\"\nw_um = 6\n")
+    text = re.sub(r"(\[device\.in3\]\nkind = \"sg13_hv_nmos\"\nw_um = )[0-9.]+\n", r"\g<1>6\n", GOOD)
     assert text != GOOD
     status, out = run_layout(tmp_path, text)
     assert status == 0
@@ -82,7 +82,7 @@ def test_size_change_redraws(tmp_path):
     ("missing", None, "no such file"),
     ("not TOML", "[device.in1\nw_um = = 10", "not a TOML file"),
     ("no tail table", GOOD.replace("[device.tail]", "[device.tails]"), "no [device.tail] table"),
-    ("text width", GOOD.replace("w_um = 10", 'w_um = "wide"'), "is not a number"),
+    ("text width", re.sub(r"w_um = [0-9.]+", 'w_um = "wide"', GOOD, count=1), "is not a number"),
     ("length below the minimum", GOOD.replace("l_um = 0.45", "l_um = 0.44"), "l_um = 0.44"),
     ("load drawn as NMOS", GOOD.replace('kind = "sg13_hv_pmos"', 'kind = "sg13_hv_nmos"', 1), "draws it as sg13_hv_pmos"),
     ("fingers not whole", GOOD.replace("ng = 2", "ng = 1.5"), "ng = 1.5"),
