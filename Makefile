@@ -11,6 +11,7 @@ export PDK := ihp-sg13g2
 CELLS := tgate capunit caparray preamp latch comparator
 # Cells drawn so far are in CELLS; the others are schematics until their layouts exist
 SCHEMATICS := $(CELLS) ota cmfb integrator
+BENCHES := switch loopgain settle noise comparator
 
 .PHONY: all netlists benches layout gds signoff test characterise gmid clean
 
