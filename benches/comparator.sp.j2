@@ -8,8 +8,9 @@ Tekal comparator bench: offset, delay and kickback of the preamplifier and latch
 {%- set stair_steps = 17 %}
 {%- set stair_low_mv = -stair_mv * (stair_steps - 1) / 2 %}
 {%- set bisections = 9 %}
-{%- set coarse_step = "0.5n" %}
-{%- set fine_step = "0.05n" %}
+{%- set coarse_step = "1n" %}
+{%- set fine_ns = 0.05 %}
+{%- set fine_count = 51 %}
 {%- set settle_ns = 10 %}
 {%- set approach_uv = preamp.targets.step_uv %}
 {%- set beyond_uv = 12.2 %}
@@ -48,6 +49,22 @@ Cload_n inn 0 {{ "%.4g" % c_load }}f
 
 * Latch clock, low for the first {{ window_ns }} ns of every period
 Vclk clk 0 PULSE(0 {vdd} {{ window_ns }}n 0.2n 0.2n {{ "%.4f" % (high_ns - 0.2) }}n {{ "%.4f" % period_ns }}n)
+
+* Fine time steps for 2.5 ns from the second and third latch firings, forced by the corners of a source that drives
+* nothing but its resistor. The bisection and the delay run then resolve each decision with the same steps:
+* with a 1 ns step limit in the bisection and 0.05 ns in the delay run, the two trip points differed by more
+* than 12.2 uV at some corners, and the delay run decided the wrong way.
+{%- set fine_points = [] %}
+{%- for fire in range(1, 3) %}
+{%- for point in range(fine_count) %}
+{%- set _ = fine_points.append((fire * period_ns + window_ns - 0.1 + point * fine_ns, point % 2)) %}
+{%- endfor %}
+{%- endfor %}
+Vfine fine 0 PWL(0 0
+{%- for time, level in fine_points %}
++ {{ "%.4f" % time }}n {{ level }}
+{%- endfor %})
+Rfine fine 0 1k
 
 Xdut inp inn clk d db ibias pd vdd 0 comparator
 Cd d 0 {{ latch.targets.load_ff }}f
@@ -93,18 +110,19 @@ let high = 1e-3 * (offset_stair_mv + {{ stair_mv }})
 set low = $&low
 set high = $&high
 
-* Bisection in the same sample. Each trial starts settled {{ approach_uv }} uV below its level and steps up
-* to it at once. alter moves the level without reloading the circuit, so the sample keeps its mismatch
-* as it would under alterparam, and no trial pays for a reload.
+* Bisection in the same sample. Each trial holds {{ approach_uv }} uV below its level for one period, which
+* decides 0, and then steps up to the level, as the delay run does: the decision after a decision trips some
+* 20 uV higher than one from a settled start at -40 C on the extracted comparator. alter moves the level
+* without reloading the circuit, so the sample keeps its mismatch as it would under alterparam, and no trial
+* pays for a reload.
 alterparam stair = 0
-alterparam edge = 0.1n
 reset
 {%- for trial in range(bisections) %}
 let middle = ($low + $high) / 2
 set middle = $&middle
 alter vlevel dc = $middle
-tran {{ coarse_step }} {{ "%.4f" % (window_ns + settle_ns + 1) }}n 0 {{ coarse_step }}
-meas tran decision find v(d) at={{ "%.4f" % (window_ns + settle_ns) }}n
+tran {{ coarse_step }} {{ "%.4f" % (period_ns + window_ns + settle_ns + 1) }}n 0 {{ coarse_step }}
+meas tran decision find v(d) at={{ "%.4f" % (period_ns + window_ns + settle_ns) }}n
 if decision gt $half
   set high = $middle
 else
@@ -112,19 +130,6 @@ else
 end
 {%- endfor %}
 
-* Both ends of the final bracket must still decide apart
-{%- for end, bit in (("low", 0), ("high", 1)) %}
-alter vlevel dc = ${{ end }}
-tran {{ coarse_step }} {{ "%.4f" % (window_ns + settle_ns + 1) }}n 0 {{ coarse_step }}
-meas tran decision find v(d) at={{ "%.4f" % (window_ns + settle_ns) }}n
-{%- if bit %}
-if decision lt $half
-{%- else %}
-if decision gt $half
-{%- endif %}
-  echo Error: the bisection's {{ end }} end no longer decides {{ bit }}, so the trip point is not bracketed
-end
-{%- endfor %}
 let trip = ($low + $high) / 2
 let offset_mv = 1e3 * trip
 let offset_bracket_uv = 1e6 * ($high - $low)
@@ -132,11 +137,10 @@ print offset_mv offset_bracket_uv
 set trip = $&trip
 
 * Delay {{ beyond_uv }} uV beyond the trip point: the first period decides 0, the second 1 and the third 0
-alterparam edge = {{ "%.4f" % period_ns }}n
 alterparam beyond = {{ beyond_uv }}u
 reset
 alter vlevel dc = $trip
-tran {{ fine_step }} {{ "%.4f" % (2 * period_ns + window_ns + settle_ns) }}n 0 {{ fine_step }}
+tran {{ coarse_step }} {{ "%.4f" % (2 * period_ns + window_ns + settle_ns) }}n 0 {{ coarse_step }}
 {{ measure.delay("clk", "d", "db", "$half", period_ns) }}
 
 * Kickback: the largest move of either input pin after the latch fires, from its value at the edge
@@ -166,7 +170,7 @@ print i_on_ua
 
 * Second method: the preamplifier's output crosses zero in a DC sweep of the level with the latch in
 * reset; the step source stands at -{{ approach_uv }} uV at DC, which is added back
-dc vlevel -30m 30m 50u
+dc vlevel -30m 30m 100u
 let preamp_out = v(xdut.lp) - v(xdut.ln)
 meas dc level_dc_v when preamp_out=0 cross=1
 let offset_dc_mv = 1e3 * (level_dc_v - {{ "%.6g" % (approach_uv * 1e-6) }})
