@@ -408,7 +408,41 @@ The comparator joins the preamplifier's outputs to the latch's inputs. It decide
 
 ### Comparator bench across corners
 
-The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the schematic's figures at each corner from `tekal run comparator --corner <corner>` at commit 2710468, four runs at a time on an eight-core machine. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
+The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the extracted comparator's figures from `make signoff` at commit 6f09b07 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine while pytest ran beside it). The seconds are taken from each run's folder. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
+
+| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | Kickback (uV) | Current (uA) | Power-down (nA) | Seconds |
+|---|---|---|---|---|---|---|
+| typical | 1.330 | 1.095 | 8.00 | 60.6 | 0.0019 | 12.5 |
+| tt_2v7_m40c | 1.255 | 1.121 | 7.25 | 57.3 | 0.00005 | 12.4 |
+| tt_2v7_125c | 1.968 | 1.862 | 6.56 | 58.1 | 0.72 | 12.1 |
+| tt_3v3_m40c | 0.951 | 0.820 | 11.58 | 61.9 | 0.0001 | 11.7 |
+| tt_3v3_125c | 1.494 | 1.239 | 9.16 | 63.5 | 0.80 | 11.8 |
+| ss_2v7_m40c | 1.525 | 1.384 | 6.71 | 55.9 | 0.00004 | 12.3 |
+| ss_2v7_125c | 2.370 | 2.343 | 6.47 | 56.4 | 0.26 | 12.1 |
+| ss_3v3_m40c | 1.094 | 0.939 | 9.68 | 60.7 | 0.00006 | 12.2 |
+| ss_3v3_125c | 1.720 | 1.433 | 7.37 | 62.5 | 0.29 | 11.2 |
+| ff_2v7_m40c | 1.095 | 0.934 | 8.42 | 58.8 | 0.0007 | 12.6 |
+| ff_2v7_125c | 1.704 | 1.529 | 6.99 | 59.7 | 2.37 | 12.0 |
+| ff_3v3_m40c | 0.866 | 0.712 | 13.39 | 63.5 | 0.0030 | 12.3 |
+| ff_3v3_125c | 1.317 | 1.080 | 11.01 | 64.5 | 2.66 | 13.9 |
+| sf_2v7_m40c | 1.261 | 1.149 | 6.76 | 57.5 | 0.0001 | 13.0 |
+| sf_2v7_125c | 2.090 | 1.808 | 6.08 | 59.2 | 0.97 | 12.8 |
+| sf_3v3_m40c | 0.976 | 0.828 | 10.88 | 62.6 | 0.0006 | 12.6 |
+| sf_3v3_125c | 1.423 | 1.256 | 8.52 | 63.0 | 1.07 | 12.5 |
+| fs_2v7_m40c | 1.287 | 1.064 | 7.75 | 57.3 | 0.00004 | 14.8 |
+| fs_2v7_125c | 2.043 | 1.814 | 7.06 | 58.4 | 0.75 | 12.2 |
+| fs_3v3_m40c | 0.988 | 0.804 | 12.29 | 62.0 | 0.00006 | 12.1 |
+| fs_3v3_125c | 1.511 | 1.234 | 9.82 | 63.3 | 0.84 | 14.8 |
+
+The delay row is not met. The extracted comparator reads 2.370 ns at ss_2v7_125c, 2.090 ns at sf_2v7_125c and 2.043 ns at fs_2v7_125c against the 2 ns limit, and the row stays on `signoff/pending` with these figures. On the schematic the same corner read 1.554 ns (the table below), so the layout's wiring adds about half. The comparator carries 257 fF of extracted wiring and the latch 114 fF, with 18.3 fF on OP and 16.5 fF on ON. One attempt widened the latch's tail, input, regenerating, inverter and output devices, which `tekal size latch` predicted at 1.255 ns on the schematic, unchanged, since the devices' own capacitance grows with them. Its extraction had not finished after 12 minutes and the attempt was stopped, so its extracted delay is not known. The next steps are a latch layout with shorter OP, ON, SP and SN wires, and a bench load for D and DB taken from the modulator's reference logic once it is drawn.
+
+Over the 40 seeds at typical the offset sigma is 2.96 mV with a mean of -0.04 mV on the extracted comparator, against the 4.5 mV limit (the same run), and the bisection and the DC sweep agree within 0.305 mV on every seed.
+
+Each bisection trial holds 100 uV below its level for one period, which decides 0, and then steps up to it, as the delay run does. An earlier form started each trial settled, and at tt_2v7_m40c on the extracted comparator the delay run then decided 0 with the input 12.2 uV above the trip point; it decided 1 with 30 uV. Both the bisection and the delay run also take steps of at most 0.05 ns for 2.5 ns from the second and third latch clock edges, forced by the corners of a source that drives only its resistor, and 1 ns elsewhere. With 1 ns in the bisection and 0.05 ns throughout the delay run, the two trip points differed by more than 12.2 uV at tt_3v3_m40c. With the forced steps, tt_2v7_m40c read 1.255 ns against 1.286 ns with 0.02 ns throughout.
+
+The comparator bench takes 11.2 s to 14.8 s a run in this run, against 8 s in the budget, 736 s for its 61 runs against 480 s. The runs shared the machine with pytest, so the two-core CI run gives the figures to compare. The bench is over its line, and bringing it back is left to the next issue on the comparator.
+
+The schematic's figures below come from `tekal run comparator --corner <corner>` at commit 2710468, before the bisection's trials decided once first and before the forced steps.
 
 | Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | Kickback (uV) | Current (uA) | Power-down (nA) | Seconds |
 |---|---|---|---|---|---|---|

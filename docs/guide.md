@@ -57,6 +57,7 @@ The comparator bench drives the comparator's inputs around the OTA output common
 | `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides |
 | `preamp` | each stage's input pair as A B B A units of equal width with a dummy at each end, tails and bias mirror below, diode loads above, every device in its own guard ring | input gates and loads on Metal3 above the pairs, drains and sources on Metal4 below them, each stage's outputs carried up to the next stage on Metal5 |
 | `latch` | the input pair as A B B A units with a dummy at each end in the middle NMOS row, the tail, enable, power-down and output-latch devices in the bottom row, every PMOS in the top row, every device in its own guard ring with shared edges | the OP and ON halves mirrored about the centre line, gate wires in a channel for each row, drains and sources on Metal3 bands joined by Metal4 links |
+| `comparator` | the preamp and latch built in the same Magic session, their device cells renamed apart, the latch centred over the preamp's last stage | OUTP and OUTN rise to the latch's inputs on mirrored Metal5 wires, PD, VDD and VSS joined between the two cells |
 
 ## Sign-off
 
