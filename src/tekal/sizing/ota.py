@@ -112,14 +112,15 @@ def read_spec(spec_path, limits_path=spec.LIMITS):
     return inputs
 
 
-def read_overrides(overrides, spec_path):
-    """Hand overrides by role: a width with the reason for it."""
+def read_overrides(overrides, spec_path, cell="ota", roles=None):
+    """Hand overrides by role of a cell's [<cell>.override] table: a width with the reason for it."""
+    roles = ROLES if roles is None else roles
     found = {}
     if not isinstance(overrides, dict):
-        raise TekalError(f"{spec_path} [ota.override] is not a table")
+        raise TekalError(f"{spec_path} [{cell}.override] is not a table")
     for role, values in overrides.items():
-        here = f"{spec_path} [ota.override.{role}]"
-        if role not in ROLES:
+        here = f"{spec_path} [{cell}.override.{role}]"
+        if role not in roles:
             raise TekalError(f"{here}: no such device role")
         if not isinstance(values, dict) or not isinstance(values.get("reason"), str) or not values["reason"].strip():
             raise TekalError(f"{here} needs w_um and a reason")

@@ -11,7 +11,7 @@ from scipy.linalg import expm
 
 from tekal import budget, ngspice, spec
 from tekal.errors import TekalError
-from tekal.sizing.ota import NMOS, PMOS, GRID_UM, Device, by_density, tables, write
+from tekal.sizing.ota import NMOS, PMOS, GRID_UM, Device, by_density, read_overrides, tables, write
 from tekal.spec import number, table
 
 PREAMP_DESIGN = Path("design/preamp.toml")
@@ -112,7 +112,7 @@ def read_spec(spec_path, limits_path=spec.LIMITS, kit=ngspice.KIT):
     if (tail["l_um"], tail["gm_id"]) != (bias["l_um"], bias["gm_id"]):
         raise TekalError(f"{spec_path} [preamp.device.tail] and [preamp.device.bias] must have the same l_um and gm_id, "
                          f"so the tails copy IBIAS by their width ratio")
-    inputs["overrides"] = read_overrides(preamp.get("override", {}), spec_path)
+    inputs["overrides"] = read_overrides(preamp.get("override", {}), spec_path, "preamp", ROLES)
 
     # Gain of the budget, the locked offset limit and the kit's mismatch
     inputs["gain_min"] = budget.targets(spec_path, limits_path)["preamp_gain"]
@@ -123,21 +123,6 @@ def read_spec(spec_path, limits_path=spec.LIMITS, kit=ngspice.KIT):
     inputs["offset_limit_mv"] = number(offset, "max", f"{limits_path} offset row", low=0.0)
     inputs["mismatch_file"], inputs["mismatch"] = read_mismatch(kit)
     return inputs
-
-
-def read_overrides(overrides, spec_path):
-    """Hand overrides by role: a width with the reason for it."""
-    found = {}
-    if not isinstance(overrides, dict):
-        raise TekalError(f"{spec_path} [preamp.override] is not a table")
-    for role, values in overrides.items():
-        here = f"{spec_path} [preamp.override.{role}]"
-        if role not in ROLES:
-            raise TekalError(f"{here}: no such device role")
-        if not isinstance(values, dict) or not isinstance(values.get("reason"), str) or not values["reason"].strip():
-            raise TekalError(f"{here} needs w_um and a reason")
-        found[role] = {"w_um": _positive(values, "w_um", here), "reason": values["reason"].strip()}
-    return found
 
 
 def fingers_on_grid(w_um, finger_max_um, least):
