@@ -42,7 +42,7 @@ The settle bench first sweeps a closed `tgate` to find the input where the input
 
 The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `docs/design-review.md`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
-The comparator bench drives the comparator's inputs around the OTA output common mode (1.25 V) through the integrator's output impedance, the OTA's closed-loop output resistance and its load without the preamplifier, both taken from the slow-corner prediction in `design/ota.toml`. The latch clock runs at the fastest clock of the spec (12 MHz) and rises `window_ns` (30 ns) after each input step, at the end of the preamplifier's window. A staircase of 2.5 mV steps from -20 mV to +20 mV finds the trip point coarsely, and the run fails unless the decisions flip exactly once inside it. A bisection in the same sample then narrows the trip point to less than 10 uV. Each trial starts settled 100 uV below its level and steps up to it at once, the step that `tekal size preamp` sizes for, and both ends of the final bracket are run again and must still decide apart. offset_mv is the middle of the bracket. The delay run holds the trip point less 100 uV for one period, then steps 12.2 uV above the trip point and then 12.2 uV below it. delay_ns is the larger of the two delays from the clock at 50 % to the later of D and DB at 50 %, and a period whose outputs never cross fails the run. `benches/comparator.j2` holds this measurement, and `tests/test_comparator_delay.py` runs it on drawn waveforms with known delays. kickback_mv is the largest move of either input pin within half a period after the latch fires. A DC sweep with the latch in reset then reads offset_dc_mv where the preamplifier's differential output crosses zero, as the second method, and an operating point with PD high prints the supply current in power-down and checks that D is held low. Every transient starts with the last decision 0 (`.ic` on D and DB), because the output latch is bistable and an operating point left to itself can land on its metastable point.
+The comparator bench drives the comparator's inputs around the OTA output common mode (1.25 V) through the integrator's output impedance, the OTA's closed-loop output resistance and its load without the preamplifier, both taken from the slow-corner prediction in `design/ota.toml`. The latch clock runs at the fastest clock of the spec (12 MHz) and rises `window_ns` (30 ns) after each input step, at the end of the preamplifier's window. A staircase of 2.5 mV steps from -20 mV to +20 mV finds the trip point coarsely, and the run fails unless the decisions flip exactly once inside it. A bisection in the same sample then narrows the trip point to less than 10 uV. Each trial holds 100 uV below its level for one period, which decides 0, and then steps up to the level, the step that `tekal size preamp` sizes for, so that the trip point is found with the same history as the delay run. offset_mv is the middle of the bracket. The bisection and the delay run take steps of at most 0.05 ns for 2.5 ns from the second and third clock edges and 1 ns elsewhere. The delay run holds the trip point less 100 uV for one period, then steps 12.2 uV above the trip point and then 12.2 uV below it. delay_ns is the larger of the two delays from the clock at 50 % to the later of D and DB at 50 %, and a period whose outputs never cross fails the run. `benches/comparator.j2` holds this measurement, and `tests/test_comparator_delay.py` runs it on drawn waveforms with known delays. kickback_mv is the largest move of either input pin within half a period after the latch fires. A DC sweep with the latch in reset then reads offset_dc_mv where the preamplifier's differential output crosses zero, as the second method, and an operating point with PD high prints the supply current in power-down and checks that D is held low. Every transient starts with the last decision 0 (`.ic` on D and DB), because the output latch is bistable and an operating point left to itself can land on its metastable point.
 
 `tekal run <bench> --corner typical --seed N` takes the kit's mismatch sections with seed N, as signoff does for the samples of a row with `samples`. `tests/test_comparator_offset.py` runs the comparator bench for seeds 1 to 10 this way.
 
