@@ -8,7 +8,7 @@ from tekal import ngspice, run
 from tekal.spec import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("tgate", "caparray", "ota", "cmfb", "integrator")]
+CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("tgate", "tgate_ref", "tgate_cm", "caparray", "ota", "cmfb", "integrator")]
 DECK = """Integrator power-down, with the C_int plates joined to the OTA outputs as in the modulator
 Vvdd vdd 0 {{vdd}}
 Vvcm vcm 0 1.25

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tekal.errors import TekalError
 
-LAYOUT_CELLS = ("tgate", "capunit", "caparray", "preamp", "latch", "comparator")
+LAYOUT_CELLS = ("tgate", "tgate_ref", "tgate_cm", "capunit", "caparray", "preamp", "latch", "comparator")
 
 
 def _size(args):
@@ -46,7 +46,7 @@ def _budget(args):
 def _layout(args):
     from tekal.layout import build
 
-    build.write_cell(args.cell, Path(args.design), Path(args.out), kit=args.kit)
+    build.write_cell(args.cell, Path(args.design), Path(args.out), kit=args.kit, tap=not args.no_tap)
 
 
 def _netlist(args):
@@ -105,6 +105,7 @@ def parser():
     layout.add_argument("--design", default="design")
     layout.add_argument("--out", default="build/layout")
     layout.add_argument("--kit", default="ihp-sg13g2")
+    layout.add_argument("--no-tap", action="store_true", help="leave out the cell's own substrate tap (<cell>_notap.tcl)")
     layout.set_defaults(run=_layout)
 
     net = commands.add_parser("netlist", help="render cell schematics from templates and sizes")

@@ -129,8 +129,11 @@ class DeviceView:
         return self.merged(layers, seeds[0])
 
 
-def parse_mag(text):
-    """Read the rectangles, labels and fixed box of a Magic .mag file."""
+def parse_mag(text, fixed=True):
+    """Read the rectangles, labels and fixed box of a Magic .mag file.
+
+    The kit's generators give a device without its guard ring no FIXED_BBOX, so with
+    fixed=False such a view takes the box around its geometry instead."""
     # A view without magscale is in lambda, 0.01 um on this kit
     scale = 0.01
     layers, labels, bbox = {}, {}, None
@@ -149,8 +152,15 @@ def parse_mag(text):
         elif line.startswith("string FIXED_BBOX"):
             numbers = [int(word) for word in line.split()[2:6]]
             bbox = Rect(*(number * scale for number in numbers))
-    if bbox is None or not layers:
-        raise TekalError("the generated device view could not be read (no FIXED_BBOX or no geometry)")
+    if not layers:
+        raise TekalError("the generated device view could not be read (no geometry)")
+    if bbox is None and fixed:
+        raise TekalError("the generated device view could not be read (no FIXED_BBOX)")
+    if bbox is None:
+        rects = [rect for layer, found in layers.items() if layer != "comment" for rect in found]
+        bbox = rects[0]
+        for rect in rects[1:]:
+            bbox = bbox.union(rect)
     return layers, labels, bbox
 
 
@@ -180,7 +190,7 @@ def probe(gencell, parameters, cache):
         views = [path for path in sorted(folder.glob("*.mag")) if path.name != "probe.mag"]
         if done.returncode != 0 or len(views) != 1:
             raise TekalError(f"Magic could not generate {gencell} {parameters}; see {folder / 'probe.log'}")
-    layers, labels, bbox = parse_mag(views[0].read_text())
+    layers, labels, bbox = parse_mag(views[0].read_text(), fixed=" guard 0" not in f" {parameters}")
     return DeviceView(gencell, parameters, bbox, layers, labels)
 
 

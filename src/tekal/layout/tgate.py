@@ -1,24 +1,36 @@
 # Transmission-gate layout
 
+from tekal.errors import TekalError
 from tekal.layout.magic import Rect, Script, dimension, probe, size_table
 
 GAP = 2.0
 STRAP = 0.3
 CLEAR = 0.6
+ROLES = {"tgate": "input", "tgate_ref": "reference", "tgate_cm": "common"}
+TITLES = {"tgate": "Transmission-gate switch at the input switch's size",
+          "tgate_ref": "Transmission-gate switch at the reference switch's size",
+          "tgate_cm": "Transmission-gate switch for the nodes near the common mode"}
 
 
-def mos_parameters(width, length):
-    return f"w {width:g} l {length:g} nf 1 guard 1"
+def mos_parameters(width, length, guard=True):
+    return f"w {width:g} l {length:g} nf 1 guard {int(guard)}"
 
 
-def build(sizes, cache):
-    """Write the Tcl of the tgate cell at the input switch's size."""
-    role = size_table(sizes, "input")
-    w_n, l_n = dimension(role, "w_n_um", 0.15, 50.0), dimension(role, "l_n_um", 0.45, 10.0)
-    w_p, l_p = dimension(role, "w_p_um", 0.15, 50.0), dimension(role, "l_p_um", 0.4, 10.0)
-    nmos = probe("sg13_hv_nmos", mos_parameters(w_n, l_n), cache)
+def cell_name(cell, tap=True):
+    """The drawn cell's name; the variant without a substrate tap gets its own."""
+    return cell if tap else f"{cell}_notap"
+
+
+def build(sizes, cache, cell="tgate", tap=True):
+    """Write the Tcl of one switch cell; tap=False leaves out the NMOS's substrate tap ring."""
+    if cell not in ROLES:
+        raise TekalError(f"no switch cell '{cell}'; the switch cells are {', '.join(ROLES)}")
+    role = size_table(sizes, ROLES[cell])
+    w_n, l_n = dimension(role, "w_n_um", 0.3, 50.0), dimension(role, "l_n_um", 0.45, 10.0)
+    w_p, l_p = dimension(role, "w_p_um", 0.3, 50.0), dimension(role, "l_p_um", 0.4, 10.0)
+    nmos = probe("sg13_hv_nmos", mos_parameters(w_n, l_n, guard=tap), cache)
     pmos = probe("sg13_hv_pmos", mos_parameters(w_p, l_p), cache)
-    script = Script("tgate", "Transmission-gate switch")
+    script = Script(cell_name(cell, tap), TITLES[cell])
 
     # Place both devices, centres level
     script.comment("Place the NMOS and the PMOS")
@@ -26,8 +38,8 @@ def build(sizes, cache):
     mp = script.place(pmos, "mp", mn.bbox.x2 + GAP, -pmos.bbox.height / 2)
 
     metal2 = ["via1", "metal2"]
-    ring_n = mn.terminal("B", ["hvpsubdiffcont", "metal1"])
     ring_p = mp.terminal("B", ["hvnsubdiffcont", "metal1"])
+    ring_n = mn.terminal("B", ["hvpsubdiffcont", "metal1"]) if tap else mn.bbox
     bottom = min(ring_n.y1, ring_p.y1) - CLEAR
     top = max(ring_n.y2, ring_p.y2) + CLEAR
 
@@ -63,14 +75,17 @@ def build(sizes, cache):
 
     # Label the ports, the supplies on Metal1 over the ring contacts
     script.comment("Label the ports on metal")
-    tap_n = mn.terminal("B", ["hvpsubdiffcont"])
     tap_p = mp.terminal("B", ["hvnsubdiffcont"])
-    script.paint("metal1", tap_n)
     script.paint("metal1", tap_p)
     script.port("A", "metal3", strap_a)
     script.port("B", "metal3", strap_b)
     for port, gate in gates.items():
         script.port(port, "metal2", Rect(gate.x1, top, gate.x2, top + STRAP))
     script.port("VDD", "metal1", tap_p)
-    script.port("VSS", "metal1", tap_n)
+
+    # Without its tap the NMOS body is the substrate, which the ring of the cell above ties to VSS
+    if tap:
+        tap_n = mn.terminal("B", ["hvpsubdiffcont"])
+        script.paint("metal1", tap_n)
+        script.port("VSS", "metal1", tap_n)
     return script
