@@ -12,8 +12,9 @@ CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch comparator
 # Cells drawn so far are in CELLS; the others are schematics until their layouts exist
 SCHEMATICS := $(CELLS) ota cmfb integrator
 BENCHES := switch loopgain settle noise comparator
+comma := ,
 
-.PHONY: all netlists benches layout gds signoff test characterise gmid clean
+.PHONY: all netlists benches layout gds signoff test characterise parts gmid clean
 
 all: netlists benches gds
 
@@ -52,6 +53,14 @@ characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml loopgain --schematic
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml settle --schematic
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml noise --schematic
+
+# The integrator's schematic with every drawn part extracted inside it, at every corner
+PARTS := tgate,tgate_ref,tgate_cm,caparray
+parts: netlists benches gds
+	signoff extract signoff/modulator.toml $(subst $(comma), ,$(PARTS))
+	for bench in settle loopgain noise; do \
+	  PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml $$bench --extracted $(PARTS) --jobs 2 --out build/characterise-parts || exit 1; \
+	done
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

@@ -1,6 +1,7 @@
 # Bench characterisation across corners
 
 import argparse
+import concurrent.futures
 import csv
 import shutil
 import subprocess
@@ -72,6 +73,18 @@ def run_corner(config, bench, corner, folder, schematic=False):
     return figures, seconds, fault
 
 
+def run_extracted(config, bench, corner, folder, extracted):
+    """(figures, seconds, fault) of one tekal run of the short form with the named cells extracted."""
+    from tekal import run
+
+    started = time.monotonic()
+    try:
+        found = run.run(bench, corner, minutes=MINUTES, folder=folder, config=str(config), short=True, extracted=extracted)[2]
+        return found, time.monotonic() - started, ""
+    except TekalError as error:
+        return {}, time.monotonic() - started, str(error)
+
+
 def write_tables(out, bench, rows):
     """Write <bench>.csv and <bench>.md with one row for each corner run so far."""
     names = list(dict.fromkeys(name for row in rows for name in row["figures"]))
@@ -98,23 +111,42 @@ def write_tables(out, bench, rows):
     return csv_path, md_path
 
 
-def characterise(config, bench, out=OUT, schematic=False):
-    """Run the bench at every corner, one at a time, and return the rows; a failed corner has a fault."""
+def characterise(config, bench, out=OUT, schematic=False, extracted=(), jobs=1):
+    """Run the bench at every corner and return the rows in corner order; a failed corner has a fault.
+
+    With extracted, tekal run takes those cells' extracted netlists inside the schematic of the
+    bench's cell, which signoff sim can't do, and jobs runs that many corners at once."""
     if not shutil.which("signoff"):
         raise TekalError("signoff is not on the PATH")
     config, out = Path(config), Path(out)
     every = corners(config)
-    print(f"characterise {bench}: {len(every)} corners from {config}")
-    rows = []
-    for index, corner in enumerate(every, 1):
-        folder = out / bench / corner["name"]
-        figures, seconds, fault = run_corner(config, bench, corner["name"], folder, schematic)
-        if not figures and not fault:
-            fault = "the run printed no figure"
-        rows.append({"corner": corner, "figures": figures, "seconds": seconds, "fault": fault})
-        shown = ", ".join(f"{name}={value:.5g}" for name, value in figures.items())
-        print(f"[{index}/{len(every)}] {corner['name']}: {seconds:.1f} s, " + (f"FAILED: {fault}" if fault else shown), flush=True)
-        write_tables(out, bench, rows)
+    print(f"characterise {bench}: {len(every)} corners from {config}"
+          + (f", with {', '.join(extracted)} extracted" if extracted else ""))
+
+    # Claim each corner's folder afresh, as every run takes an empty one
+    folders = [out / bench / corner["name"] for corner in every]
+    for folder in folders:
+        if folder.exists():
+            shutil.rmtree(folder)
+
+    def one(index):
+        corner = every[index]
+        if extracted:
+            return run_extracted(config, bench, corner["name"], folders[index], list(extracted))
+        return run_corner(config, bench, corner["name"], folders[index], schematic)
+
+    rows = [None] * len(every)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(one, index): index for index in range(len(every))}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            index = futures[future]
+            figures, seconds, fault = future.result()
+            if not figures and not fault:
+                fault = "the run printed no figure"
+            rows[index] = {"corner": every[index], "figures": figures, "seconds": seconds, "fault": fault}
+            shown = ", ".join(f"{name}={value:.5g}" for name, value in figures.items())
+            print(f"[{done}/{len(every)}] {every[index]['name']}: {seconds:.1f} s, " + (f"FAILED: {fault}" if fault else shown), flush=True)
+            write_tables(out, bench, [row for row in rows if row])
     return rows
 
 
@@ -124,9 +156,15 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics even where a layout exists")
+    parser.add_argument("--extracted", metavar="CELL,CELL", default="",
+                        help="run the short form with tekal run, these cells extracted inside the bench cell's schematic")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
     args = parser.parse_args(argv)
+    extracted = [name for name in args.extracted.split(",") if name]
+    if extracted and args.schematic:
+        parser.error("--extracted and --schematic exclude each other")
     try:
-        rows = characterise(args.config, args.bench, Path(args.out), args.schematic)
+        rows = characterise(args.config, args.bench, Path(args.out), args.schematic, extracted, args.jobs)
     except TekalError as error:
         print(f"tekal: {error}", file=sys.stderr)
         return 2

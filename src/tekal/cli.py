@@ -69,7 +69,8 @@ def _run(args):
     from tekal import run
 
     run.main(args.bench, args.corner, kit=args.kit, minutes=args.minutes, folder=args.folder, benches=args.benches,
-             cells=args.cells_dir, design=args.design, limits=args.limits, seed=args.seed)
+             cells=args.cells_dir, design=args.design, limits=args.limits, seed=args.seed, short=args.short,
+             extracted=[name for name in args.extracted.split(",") if name] if args.extracted else ())
 
 
 def parser():
@@ -130,6 +131,9 @@ def parser():
     simulate.add_argument("--design", default="design")
     simulate.add_argument("--limits", default="signoff/modulator.limits.toml", help="locked limits, for the corners")
     simulate.add_argument("--seed", type=int, default=0, help="mismatch sample with this seed, at a tt corner (0: none)")
+    simulate.add_argument("--short", action="store_true", help="run the short form that signoff runs")
+    simulate.add_argument("--extracted", metavar="CELL,CELL", default="",
+                          help="take these cells from build/extracted/CELL.spice (signoff extract) in place of their schematics")
     simulate.set_defaults(run=_run)
     return top
 

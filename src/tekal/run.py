@@ -197,11 +197,26 @@ def post(bench_name, corner, folder, minutes, config="signoff/modulator.toml"):
     return ngspice.figures(done.stdout, str(log))
 
 
+def extracted_cells(names, folder="build/extracted"):
+    """The extracted netlists of the named cells, which must all exist, as signoff extract writes them."""
+    paths = []
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file() or not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", path.read_text(errors="replace")):
+            raise TekalError(f"{path}: no extracted netlist of {name}; run `signoff extract signoff/modulator.toml {name}`")
+        paths.append(path)
+    return paths
+
+
 def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benches="benches", cells="cells",
         design="design", limits="signoff/modulator.limits.toml", runs="build/runs", config="signoff/modulator.toml",
-        seed=0):
-    """Render, complete and run a bench at a corner; return (corner, run folder, figures)."""
+        seed=0, short=False, extracted=(), extracted_folder="build/extracted"):
+    """Render, complete and run a bench at a corner; return (corner, run folder, figures).
+
+    short=True runs the form that signoff runs. Each cell named in extracted takes its extracted
+    netlist in place of its schematic, since ngspice keeps the first definition of a subcircuit."""
     model_folder = models(kit)
+    included = extracted_cells(extracted, extracted_folder) + sorted(Path(cells).glob("*.spice"))
     if isinstance(minutes, bool) or not isinstance(minutes, int) or minutes < 1:
         raise TekalError(f"--minutes {minutes!r} must be a whole number of minutes, 1 or more")
     corner = parse_corner(corner_text, read_toml(limits))
@@ -214,11 +229,11 @@ def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benc
 
     # Render the long form
     with tempfile.TemporaryDirectory() as scratch:
-        rendered = bench.render(bench_name, scratch, design=design, benches=benches, long=True).read_text()
+        rendered = bench.render(bench_name, scratch, design=design, benches=benches, long=not short).read_text()
     title, _, body = rendered.partition("\n")
     header, _, body = body.partition("\n")
     header = header.replace("`make benches`", f"`tekal run {bench_name} --corner {corner_text}`")
-    deck = compose(f"{title}\n{body}", corner, model_folder, sorted(Path(cells).glob("*.spice")), seed)
+    deck = compose(f"{title}\n{body}", corner, model_folder, included, seed)
     deck = deck.replace("\n", f"\n{header}\n", 1)
 
     # Run in a folder of its own
@@ -247,7 +262,8 @@ def run(bench_name, corner_text, kit="ihp-sg13g2", minutes=10, folder=None, benc
                          f"{corner['temp']:g} C; take the bench's own .temp out; see {log}")
     found = ngspice.figures(text, str(log))
     found |= post(bench_name, corner, folder, minutes, config)
-    (folder / "figures.json").write_text(json.dumps({"bench": bench_name, "corner": corner, "seed": seed, "figures": found},
+    (folder / "figures.json").write_text(json.dumps({"bench": bench_name, "corner": corner, "seed": seed, "short": short,
+                                                     "extracted": list(extracted), "figures": found},
                                                     indent=2) + "\n")
     return corner, folder, found
 
