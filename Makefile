@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS) ota cmfb integrator
 BENCHES := switch loopgain settle noise comparator
 comma := ,
 
-.PHONY: all netlists benches layout gds signoff test characterise parts gmid clean
+.PHONY: all netlists benches layout gds signoff test characterise parts pictures gmid clean
 
 all: netlists benches gds
 
@@ -61,6 +61,11 @@ parts: netlists benches gds
 	for bench in settle loopgain noise; do \
 	  PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml $$bench --extracted $(PARTS) --jobs 2 --out build/characterise-parts || exit 1; \
 	done
+
+# Layout pictures for the datasheet, drawn by KLayout's Python module
+PICTURED := tgate tgate_ref tgate_cm ota cmfb
+pictures: gds
+	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png || exit 1; done
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

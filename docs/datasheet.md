@@ -6,7 +6,15 @@ Unless a table says otherwise, figures come from the extracted netlists. The sig
 
 ## tgate
 
-The transmission gate is the switch of every charging path. The cell is drawn at the input switch's size. The reference switch size is in `design/tgate.toml`, but no cell is drawn at that size yet.
+The transmission gate is the switch of every charging path. Three cells share one schematic and one layout generator and differ only in size, so that each group of the integrator's switches takes its size from its own table of `design/tgate.toml`.
+
+| Cell | Table | Used for |
+|---|---|---|
+| `tgate` | [input] | the four crossed input switches SIP1, SIP2, SIN1 and SIN2 |
+| `tgate_ref` | [reference] | the reference switches and the switches of C_ref's summing-side plates |
+| `tgate_cm` | [common] | the summing-side plate switches of C_in, the CMFB's eight switches and the parking switches |
+
+The [common] table is sized by the input rule (two switches in series with C_in), so `tgate_cm` has the input switch's size. It is a cell of its own so that [input] sets only the four input switches, which the minimum-width fault narrows. The ports below are those of every switch cell.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,10 +24,13 @@ The transmission gate is the switch of every charging path. The cell is drawn at
 | VDD | supply | PMOS n-well ring |
 | VSS | supply | NMOS substrate ring |
 
-| Device | W / L (um) |
-|---|---|
-| sg13_hv_nmos | 1.7 / 0.45 |
-| sg13_hv_pmos | 3.4 / 0.4 |
+| Cell | sg13_hv_nmos W / L (um) | sg13_hv_pmos W / L (um) | Peak R_on predicted at ss_2v7_125c (ohm) |
+|---|---|---|---|
+| `tgate` | 1.7 / 0.45 | 3.4 / 0.4 | 4834 at 1.75 V |
+| `tgate_ref` | 3.3 / 0.45 | 6.6 / 0.4 | 2490 at 1.75 V |
+| `tgate_cm` | 1.7 / 0.45 | 3.4 / 0.4 | 4834 at 1.75 V |
+
+Each cell is drawn with its NMOS in a substrate-tap ring tied to VSS and its PMOS in an n-well ring tied to VDD, which are the cell's only supply ties. `tekal layout <cell> --no-tap` writes the variant `<cell>_notap` without the NMOS's tap ring, for use inside the integrator, whose guard ring is then the only substrate tie. The PMOS keeps its n-well tie in both variants. The variants without a tap are not signed off on their own, because their NMOS body has no tie there. The generator refuses a width under 0.30 um, the kit's minimum.
 
 `tekal size switch` chose these sizes so that two switches in series with C_in = 100 fF give a time constant within a quarter of 45 ns / ln(2^16) = 4.06 ns, at ss, 2.7 V and 125 C. The long-channel model predicts a peak of 4834 ohm at 1.75 V there, 10 % above the bench's 4390 ohm at 1.71 V. With the bench's figure, the time constant is 2 x 4390 ohm x 100 fF = 0.88 ns against the 1.01 ns allowed.
 
