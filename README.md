@@ -43,3 +43,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `tekal layout CELL` (`make gds`) | `build/layout/CELL.tcl`, which Magic turns into `build/gds/CELL.gds` |
 | `tekal run <bench> --corner ss:2.7:125 [--seed N]` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/`; a seed takes the kit's mismatch at a tt corner |
 | `make characterise` | the switch, loopgain, settle and noise benches at every locked corner with `signoff sim`, into `build/characterise/` |
+| `python -m tekal.pexcaps NETLIST OUTP:OUTN...` | the wiring capacitance of each net of a pair in an extracted netlist, their asymmetry in percent and the pairs beyond the 5 % goal (stdout) |
