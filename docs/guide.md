@@ -52,7 +52,7 @@ The comparator bench drives the comparator's inputs around the OTA output common
 
 | Cell | Devices | Wiring |
 |---|---|---|
-| `tgate` | one sg13_hv_nmos and one sg13_hv_pmos, each in its own guard ring | drains joined on Metal3 below the devices, sources on Metal3 across the middle, gates brought up on Metal2 |
+| `tgate`, `tgate_ref`, `tgate_cm` | one sg13_hv_nmos and one sg13_hv_pmos, each in its own guard ring; with `--no-tap` the NMOS has none | drains joined on Metal3 below the devices, sources on Metal3 across the middle, gates brought up on Metal2 |
 | `capunit` | one 50 fF cap_cmim | top plate on TopMetal1, bottom plate on Metal5 |
 | `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides |
 | `preamp` | each stage's input pair as A B B A units of equal width with a dummy at each end, tails and bias mirror below, diode loads above, every device in its own guard ring | input gates and loads on Metal3 above the pairs, drains and sources on Metal4 below them, each stage's outputs carried up to the next stage on Metal5 |
@@ -66,3 +66,7 @@ The comparator bench drives the comparator's inputs around the OTA output common
 ## Characterisation
 
 Benches that no specification row uses run from `make characterise`, which calls `signoff sim` at every locked corner and writes a CSV and a Markdown table into `build/characterise/`. The datasheet takes its figures from there and names the run.
+
+While the integrator is a schematic, signoff simulates it with the schematics of its parts, even those already drawn. `make parts` shows what the drawn parts' parasitics cost. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
+
+`make pictures` draws the layouts in `docs/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
