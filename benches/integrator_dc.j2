@@ -11,8 +11,10 @@ Rsumnpath sumn_path {{ int_n }} 1m
 Bcmc cmc_dc 0 V = V(vcmb) + (V(outp) + V(outn)) / 2 - V(vcm)
 Lcmc cmc cmc_path 1e15
 Rcmcpath cmc_path cmc_dc 1m
-* Start Newton at the intended point, as the loops through the DC paths give it no guide
-.nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25
+* Start Newton at the intended point, as the loops through the DC paths give it no guide.
+* CMC sits near VCMB, 0.79 V to 0.90 V over the corners; without it ss_3v3_m40c fell to the
+* transient fallback, which left the outputs at 1.83 V
+.nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25 v(cmc)=0.87
 {%- endmacro %}
 
 {% macro open_paths() -%}
