@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tekal.errors import TekalError
 
-LAYOUT_CELLS = ("tgate", "capunit", "caparray", "preamp", "latch", "comparator")
+LAYOUT_CELLS = ("tgate", "capunit", "caparray", "preamp", "latch", "ota", "comparator")
 
 
 def _size(args):

@@ -8,7 +8,7 @@ from tekal.layout.magic import KIT
 from tekal.spec import read_toml
 
 SIZES = {"tgate": "tgate", "capunit": "capunit", "caparray": "capunit", "preamp": "preamp", "latch": "latch",
-         "comparator": ("preamp", "latch")}
+         "ota": "ota", "comparator": ("preamp", "latch")}
 
 
 def write_cell(cell, design, out, kit=KIT):

@@ -129,8 +129,11 @@ class DeviceView:
         return self.merged(layers, seeds[0])
 
 
-def parse_mag(text):
-    """Read the rectangles, labels and fixed box of a Magic .mag file."""
+def parse_mag(text, fixed=True):
+    """Read the rectangles, labels and fixed box of a Magic .mag file.
+
+    A device drawn without its guard ring has no fixed box, and Magic places it by the
+    bounding box of its geometry, which is what fixed=False reads instead."""
     # A view without magscale is in lambda, 0.01 um on this kit
     scale = 0.01
     layers, labels, bbox = {}, {}, None
@@ -149,12 +152,16 @@ def parse_mag(text):
         elif line.startswith("string FIXED_BBOX"):
             numbers = [int(word) for word in line.split()[2:6]]
             bbox = Rect(*(number * scale for number in numbers))
+    if bbox is None and not fixed and layers:
+        rects = [rect for rects in layers.values() for rect in rects]
+        bbox = Rect(min(rect.x1 for rect in rects), min(rect.y1 for rect in rects),
+                    max(rect.x2 for rect in rects), max(rect.y2 for rect in rects))
     if bbox is None or not layers:
         raise TekalError("the generated device view could not be read (no FIXED_BBOX or no geometry)")
     return layers, labels, bbox
 
 
-def probe(gencell, parameters, cache):
+def probe(gencell, parameters, cache, fixed=True):
     """Generate one device with the kit's generator in Magic and read back its geometry."""
     key = hashlib.sha1(f"{gencell} {parameters}".encode()).hexdigest()[:12]
     folder = Path(cache) / key
@@ -180,7 +187,7 @@ def probe(gencell, parameters, cache):
         views = [path for path in sorted(folder.glob("*.mag")) if path.name != "probe.mag"]
         if done.returncode != 0 or len(views) != 1:
             raise TekalError(f"Magic could not generate {gencell} {parameters}; see {folder / 'probe.log'}")
-    layers, labels, bbox = parse_mag(views[0].read_text())
+    layers, labels, bbox = parse_mag(views[0].read_text(), fixed)
     return DeviceView(gencell, parameters, bbox, layers, labels)
 
 
