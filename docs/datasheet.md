@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA, CMFB and integrator are schematics, and the loop-gain, settling and noise rows are met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
+The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA is drawn and signed off in the same way. The CMFB and integrator are schematics, and the loop-gain, settling and noise rows are met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -106,7 +106,7 @@ The wiring capacitance is the figure that signoff's extraction reports for the w
 
 ## ota
 
-The integrator's amplifier is a folded cascode after thesis section 3.2. An NMOS input pair folds into PMOS current sources, wide-swing PMOS and NMOS cascodes lead to the outputs, and the NMOS current sinks under the outputs take the common-mode control voltage CMC. Every gate voltage is made from IBIAS by a bias branch of its own, so the cell needs no other reference. The cell is a schematic in this release. Its layout is not drawn yet.
+The integrator's amplifier is a folded cascode after thesis section 3.2. An NMOS input pair folds into PMOS current sources, wide-swing PMOS and NMOS cascodes lead to the outputs, and the NMOS current sinks under the outputs take the common-mode control voltage CMC. Every gate voltage is made from IBIAS by a bias branch of its own, so the cell needs no other reference.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -147,6 +147,23 @@ The predictions below are those that `tekal size ota --spec spec/modulator.toml`
 | Input-referred white noise | 12.2 nV/rtHz | 15.7 nV/rtHz |
 
 The predicted DC gain is below the thesis's A0 target of 6554 (76.3 dB, eq. 2.69) at the slow corner. The loop-gain row asks for 60 dB, and the loopgain bench below measures 63.9 dB at the worst corner.
+
+The layout places the N-side devices (XM1, XM3, XM5, XM7, XM9) left of a centre line and the P-side devices as their mirror image. The input pair is interleaved about the line with a common centroid, and every matched row ends in a dummy on each side. The NMOS rows sit inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD. Because both input devices have units on both sides of the line, FN and FP cross once on Metal4 at the centre of the input row's channel, and every other part of their wiring is mirrored.
+
+The OTA's sign-off figures come from `signoff run signoff/modulator.toml --only drawn` at commit 0cb5ec0. The second table gives the extracted wiring capacitance of each mirrored pair, summed over every capacitor on the net, from `signoff extract signoff/modulator.toml ota` at the same commit.
+
+| Sign-off figure | Value |
+|---|---|
+| ota.area_um2 | 2469 um2 |
+| ota.wiring_fF | 265 fF |
+
+| Net pair | N side (fF) | P side (fF) | Difference |
+|---|---|---|---|
+| OUTN, OUTP | 12.54 | 12.53 | 0.1 % |
+| FN, FP | 26.88 | 26.67 | 0.8 % |
+| NN, NP | 9.43 | 9.52 | 0.9 % |
+
+`signoff run signoff/modulator.toml --only drawn` takes about 8 s for all seven drawn cells, of which the OTA's extraction and LVS take under a second.
 
 In power-down every NMOS bias gate is pulled to VSS and every PMOS bias gate to VDD, so no branch carries current, and the current from IBIAS flows to VSS. With the integrator parked, the VDD current in power-down is 3.7 pA at typical, 1.5 nA at ss_2v7_125c and 35 pA at ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06).
 
