@@ -8,11 +8,11 @@ from tekal.layout.magic import KIT
 from tekal.spec import read_toml
 
 SIZES = {"tgate": "tgate", "tgate_ref": "tgate", "tgate_cm": "tgate", "capunit": "capunit", "caparray": "capunit", "preamp": "preamp", "latch": "latch",
-         "comparator": ("preamp", "latch")}
+         "ota": "ota", "comparator": ("preamp", "latch")}
 # Cells that share one generator
 GENERATORS = {"tgate_ref": "tgate", "tgate_cm": "tgate"}
 # Generators that can leave out the cell's own substrate tap
-TAPLESS = {"tgate", "tgate_ref", "tgate_cm"}
+TAPLESS = {"tgate", "tgate_ref", "tgate_cm", "ota"}
 
 
 def write_cell(cell, design, out, kit=KIT, tap=True):

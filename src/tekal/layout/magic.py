@@ -164,7 +164,7 @@ def parse_mag(text, fixed=True):
     return layers, labels, bbox
 
 
-def probe(gencell, parameters, cache):
+def probe(gencell, parameters, cache, fixed=True):
     """Generate one device with the kit's generator in Magic and read back its geometry."""
     key = hashlib.sha1(f"{gencell} {parameters}".encode()).hexdigest()[:12]
     folder = Path(cache) / key
@@ -190,7 +190,7 @@ def probe(gencell, parameters, cache):
         views = [path for path in sorted(folder.glob("*.mag")) if path.name != "probe.mag"]
         if done.returncode != 0 or len(views) != 1:
             raise TekalError(f"Magic could not generate {gencell} {parameters}; see {folder / 'probe.log'}")
-    layers, labels, bbox = parse_mag(views[0].read_text(), fixed=" guard 0" not in f" {parameters}")
+    layers, labels, bbox = parse_mag(views[0].read_text(), fixed and " guard 0" not in f" {parameters}")
     return DeviceView(gencell, parameters, bbox, layers, labels)
 
 
