@@ -203,7 +203,7 @@ With C_S = C_C/2, a common-mode error decays by (C_S + C_C)/C_C = 1.5 per clock,
 
 ## integrator
 
-The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The input switches are single `tgate` cells and the reference switches are two in parallel, 3 % wider than the reference switch of `design/tgate.toml`. The cell is a schematic in this release.
+The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is a schematic in this release. Its OTA, CMFB, switch cells and capacitor array are drawn, and the tables below give the integrator's figures both with the parts' schematics and with their extracted netlists inside it.
 
 | Port | Direction | Function |
 |---|---|---|
