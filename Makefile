@@ -8,9 +8,9 @@ TEKAL := PYTHONPATH=src $(VENV)/bin/python -m tekal.cli
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch comparator
+CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch comparator cmfb
 # Cells drawn so far are in CELLS; the others are schematics until their layouts exist
-SCHEMATICS := $(CELLS) ota cmfb integrator
+SCHEMATICS := $(CELLS) ota integrator
 BENCHES := switch loopgain settle noise comparator
 
 .PHONY: all netlists benches layout gds signoff test characterise gmid clean

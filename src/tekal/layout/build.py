@@ -9,10 +9,11 @@ from tekal.spec import read_toml
 
 SIZES = {"tgate": "tgate", "tgate_ref": "tgate", "tgate_cm": "tgate", "capunit": "capunit", "caparray": "capunit", "preamp": "preamp", "latch": "latch",
          "comparator": ("preamp", "latch")}
+SIZES["cmfb"] = ("cmfb", "tgate")
 # Cells that share one generator
 GENERATORS = {"tgate_ref": "tgate", "tgate_cm": "tgate"}
 # Generators that can leave out the cell's own substrate tap
-TAPLESS = {"tgate", "tgate_ref", "tgate_cm"}
+TAPLESS = {"tgate", "tgate_ref", "tgate_cm", "cmfb"}
 
 
 def write_cell(cell, design, out, kit=KIT, tap=True):

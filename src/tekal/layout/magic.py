@@ -264,17 +264,29 @@ class Script:
         return found
 
     def include(self, other):
-        """Build another script's cell in this session, then return to this cell."""
+        """Build another script's cell in this session, then return to this cell.
+
+        A cell that the session holds already, from an earlier include or from inside
+        another included cell, is not built again and keeps its name."""
         body = [line for line in other.lines[2:] if line != "drc off"]
-        self.lines += ["", f"# Build the {other.cell} cell"] + body
+        while body and not body[0]:
+            body.pop(0)
 
         # The kit names a device cell by a 30-bit hash of its parameters, and a later
         # device whose hash collides would be drawn into the same cell. Prefix the
         # children with the cell's name, so that the next cell's devices start afresh.
-        self.lines += ["", f"# Give the {other.cell} devices cell names of their own",
-                       f"foreach child [cellname list children {other.cell}] {{",
-                       f"    cellname rename $child {other.cell}_$child",
-                       "}", "", f"load {self.cell} -silent"]
+        # Cells that an include built are left alone, so that later instances find them.
+        body += ["", f"# Give the {other.cell} devices cell names of their own",
+                 f"foreach child [cellname list children {other.cell}] {{",
+                 "    if {![info exists tekal_included] || [lsearch -exact $tekal_included $child] < 0} {",
+                 f"        cellname rename $child {other.cell}_$child",
+                 "    }",
+                 "}",
+                 f"lappend tekal_included {other.cell}"]
+        self.lines += ["", f"# Build the {other.cell} cell unless this session has it",
+                       f"if {{[lsearch -exact [cellname list allcells] {other.cell}] < 0}} {{"]
+        self.lines += [f"    {line}" if line else line for line in body]
+        self.lines += ["}", "", f"load {self.cell} -silent"]
 
     def instance(self, cell, name, x, y):
         """Place a cell built in this session with its origin at (x, y)."""
