@@ -152,7 +152,7 @@ In power-down every NMOS bias gate is pulled to VSS and every PMOS bias gate to 
 
 ## cmfb
 
-The switched-capacitor common-mode feedback follows thesis Fig. 3.7. The sense capacitors C_C sit from each output to CMC. In P2 the switched capacitors C_S are charged to VCM - VCMB, and in P1 they are placed across the sense capacitors, so the output common mode settles where C_C holds VCM - VCMB. Every switch is a `tgate`.
+The switched-capacitor common-mode feedback follows thesis Fig. 3.7. The sense capacitors C_C sit from each output to CMC. In P2 the switched capacitors C_S are charged to VCM - VCMB, and in P1 they are placed across the sense capacitors, so the output common mode settles where C_C holds VCM - VCMB. Every switch is a `tgate_cm`.
 
 | Port | Function |
 |---|---|
@@ -170,6 +170,19 @@ The sizes are those of `design/cmfb.toml`, written by `tekal size ota` at commit
 | C_S, each side | 5.11 square | 40.0 fF |
 
 With C_S = C_C/2, a common-mode error decays by (C_S + C_C)/C_C = 1.5 per clock, above the 1.25 that the refresh rule C_S >= C_C/4 guarantees. `tekal size ota` refuses a spec with C_S below C_C/4, and rounds the drawn C_S up where the grid would take the pair below that rule.
+
+### Layout
+
+The eight switches stand in one row with the phase buses and VDD above them and VSS below. The capacitors sit under a channel of Metal3 tracks, the sense pair on either side of the axis and the switched pair outside them. The P half is the mirror image of the N half, so OUTP and OUTN carry the same wiring. The top plates of C_C are joined on TopMetal1 across the axis, where CMC drops to its track. `tekal layout cmfb --no-tap` draws `cmfb_notap`, whose switches have no substrate tap and which has no VSS port, for use inside a cell whose guard ring ties the substrate.
+
+| Sign-off figure | Value |
+|---|---|
+| cmfb.area_um2 | 1586 um2 (62.0 um x 25.6 um) |
+| cmfb.wiring_fF | 111.6 fF |
+| Extracted capacitance on OUTP | 6.50 fF |
+| Extracted capacitance on OUTN | 6.50 fF |
+
+The figures are from commit 3ec3c76. The capacitance on each output is the sum of the extracted wiring capacitors on that net, MIM capacitors excluded.
 
 ## integrator
 
