@@ -55,7 +55,7 @@ characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml noise --schematic
 
 # The integrator's schematic with every drawn part extracted inside it, at every corner
-PARTS := tgate,tgate_ref,tgate_cm,caparray
+PARTS := ota,cmfb,tgate,tgate_ref,tgate_cm,caparray
 parts: netlists benches gds
 	signoff extract signoff/modulator.toml $(subst $(comma), ,$(PARTS))
 	for bench in settle loopgain noise; do \
