@@ -12,9 +12,12 @@ Bcmc cmc_dc 0 V = V(vcmb) + (V(outp) + V(outn)) / 2 - V(vcm)
 Lcmc cmc cmc_path 1e15
 Rcmcpath cmc_path cmc_dc 1m
 * Start Newton at the intended point, as the loops through the DC paths give it no guide.
-* CMC sits near VCMB, 0.79 V to 0.90 V over the corners; without it ss_3v3_m40c fell to the
-* transient fallback, which left the outputs at 1.83 V
+* CMC sits near VCMB (0.79 V to 0.90 V over the corners), the folding nodes 0.35 V to 0.48 V
+* below VDD and the cascodes' sources at 0.26 V to 0.44 V. With the outputs and summing nodes
+* alone, ss_3v3_m40c on the schematic and fs_3v3_m40c with the extracted parts fell to the
+* transient fallback, which left the outputs near 1.84 V
 .nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25 v(cmc)=0.87
+.nodeset v(xdut.xota.fn)={vdd-0.4} v(xdut.xota.fp)={vdd-0.4} v(xdut.xota.nn)=0.35 v(xdut.xota.np)=0.35
 {%- endmacro %}
 
 {% macro open_paths() -%}
