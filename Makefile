@@ -65,7 +65,7 @@ parts: netlists benches gds
 # Layout pictures for the datasheet, drawn by KLayout's Python module
 PICTURED := tgate tgate_ref tgate_cm ota cmfb
 pictures: gds
-	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png || exit 1; done
+	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png --width 400 || exit 1; done
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

@@ -183,3 +183,11 @@ def test_bad_unit_fails_and_writes_nothing(tmp_path, capsys, cell, case, text, m
     assert status == 2
     assert message in capsys.readouterr().err
     assert not (out / f"{cell}.tcl").exists()
+
+
+def test_devices_are_generated_into_the_shared_cache(tmp_path, device_cache):
+    print("with TEKAL_DEVICE_CACHE set, the generated devices go there and not beside the script")
+    status, out = run_layout(tmp_path, GOOD)
+    assert status == 0
+    assert not (out / "devices").exists()
+    assert any(device_cache.glob("*/probe.tcl"))

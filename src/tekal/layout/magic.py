@@ -165,7 +165,11 @@ def parse_mag(text, fixed=True):
 
 
 def probe(gencell, parameters, cache, fixed=True):
-    """Generate one device with the kit's generator in Magic and read back its geometry."""
+    """Generate one device with the kit's generator in Magic and read back its geometry.
+
+    TEKAL_DEVICE_CACHE, where set, names a folder that replaces cache, so that runs can share
+    the generated devices; a device's folder is named by a hash of its call."""
+    cache = os.environ.get("TEKAL_DEVICE_CACHE") or cache
     key = hashlib.sha1(f"{gencell} {parameters}".encode()).hexdigest()[:12]
     folder = Path(cache) / key
     found = sorted(folder.glob("*.mag")) if folder.is_dir() else []

@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the first central cells of the first-order modulator. The switch and capacitor cells are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The OTA is drawn and signed off in the same way. The CMFB and integrator are schematics, and the loop-gain, settling and noise rows are met on the integrator schematic at every corner. The other specification rows are judged once their benches exist.
+The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The integrator is a schematic, and the loop-gain, settling and noise rows are met on its schematic at every corner, both with the schematics of its parts and with their extracted netlists inside it. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -68,10 +68,14 @@ The highest peak, 4390 ohm, lies at ss_2v7_125c, the corner the sizing uses. At 
 
 The switch bench took 1.2 s to 2.0 s per corner, 32 s for all 21 corners. No specification row uses it, so it does not count against the sign-off run-time budget.
 
-| Sign-off figure | Value |
-|---|---|
-| tgate.area_um2 | 44.7 um2 |
-| tgate.wiring_fF | 5.2 fF |
+| Sign-off figure | `tgate` | `tgate_ref` | `tgate_cm` |
+|---|---|---|---|
+| area_um2 | 44.7 um2 | 66.6 um2 | 44.7 um2 |
+| wiring_fF | 5.2 fF | 8.1 fF | 5.2 fF |
+
+The figures come from `signoff run signoff/modulator.toml --only drawn` at commit 15dbb5d. The pictures below show `tgate` and `tgate_ref` (`tgate_cm` is drawn exactly as `tgate`), drawn by `make pictures` from the same build.
+
+![tgate layout](images/tgate.png) ![tgate_ref layout](images/tgate_ref.png)
 
 ## capunit
 
@@ -161,22 +165,26 @@ The predictions below are those that `tekal size ota --spec spec/modulator.toml`
 
 The predicted DC gain is below the thesis's A0 target of 6554 (76.3 dB, eq. 2.69) at the slow corner. The loop-gain row asks for 60 dB, and the loopgain bench below measures 63.9 dB at the worst corner.
 
-The layout places the N-side devices (XM1, XM3, XM5, XM7, XM9) left of a centre line and the P-side devices as their mirror image. The input pair is interleaved about the line with a common centroid, and every matched row ends in a dummy on each side. The NMOS rows sit inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD. Because both input devices have units on both sides of the line, FN and FP cross once on Metal4 at the centre of the input row's channel, and every other part of their wiring is mirrored.
+### Layout
 
-The OTA's sign-off figures come from `signoff run signoff/modulator.toml --only drawn` at commit 0cb5ec0. The second table gives the extracted wiring capacitance of each mirrored pair, summed over every capacitor on the net, from `signoff extract signoff/modulator.toml ota` at the same commit.
+The layout places the N-side devices (XM1, XM3, XM5, XM7, XM9) left of a centre line and the P-side devices as their mirror image. The input pair is four units a side in the common-centroid order A B B A B A A B with a dummy at each end. The sinks, the NMOS cascodes, the PMOS cascodes and the folding sources each sit in a row of their own with a dummy at each end. The NMOS rows sit inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD, and no device has a guard ring of its own. Because both input devices have units on both sides of the line, FN and FP cross once on Metal4 at the centre of the input row's channel, and every other part of their wiring is mirrored. `tekal layout ota --no-tap` draws `ota_notap`, which keeps the VSS rails on Metal1 but has no substrate taps, for use inside the integrator.
 
 | Sign-off figure | Value |
 |---|---|
-| ota.area_um2 | 2469 um2 |
+| ota.area_um2 | 2469 um2 (27.1 um x 91.2 um) |
 | ota.wiring_fF | 265 fF |
 
-| Net pair | N side (fF) | P side (fF) | Difference |
-|---|---|---|---|
-| OUTN, OUTP | 12.54 | 12.53 | 0.1 % |
-| FN, FP | 26.88 | 26.67 | 0.8 % |
-| NN, NP | 9.43 | 9.52 | 0.9 % |
+The table below gives the extracted wiring capacitance of each mirrored pair, the sum of every capacitor on the net in the extracted netlist (`python -m tekal.pexcaps build/extracted/ota.spice OUTP:OUTN FN:FP NN:NP`). The devices' own terminal capacitances are not included. The goal is that the larger lies within 105 % of the smaller, and every pair meets it.
 
-`signoff run signoff/modulator.toml --only drawn` takes about 8 s for all seven drawn cells, of which the OTA's extraction and LVS take under a second.
+| Pair | First (fF) | Second (fF) | Larger in % of the smaller |
+|---|---|---|---|
+| OUTP, OUTN | 12.53 | 12.54 | 100.08 % |
+| FN, FP | 26.88 | 26.66 | 100.79 % |
+| NN, NP | 9.43 | 9.52 | 100.96 % |
+
+The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d, and the picture from `make pictures` on the same build.
+
+![ota layout](images/ota.png)
 
 In power-down every NMOS bias gate is pulled to VSS and every PMOS bias gate to VDD, so no branch carries current, and the current from IBIAS flows to VSS. With the integrator parked, the VDD current in power-down is 3.7 pA at typical, 1.5 nA at ss_2v7_125c and 35 pA at ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06).
 
@@ -209,10 +217,16 @@ The eight switches stand in one row with the phase buses and VDD above them and 
 |---|---|
 | cmfb.area_um2 | 1586 um2 (62.0 um x 25.6 um) |
 | cmfb.wiring_fF | 111.6 fF |
-| Extracted capacitance on OUTP | 6.50 fF |
-| Extracted capacitance on OUTN | 6.50 fF |
 
-The figures are from commit 3ec3c76. The capacitance on each output is the sum of the extracted wiring capacitors on that net, MIM capacitors excluded.
+| Pair | First (fF) | Second (fF) | Larger in % of the smaller |
+|---|---|---|---|
+| OUTP, OUTN | 6.50 | 6.50 | 100.00 % |
+| SPO, SNO | 10.14 | 10.14 | 100.00 % |
+| SPC, SNC | 11.64 | 11.64 | 100.00 % |
+
+The pairs are summed from the extracted wiring capacitors, without the MIM capacitors and the devices' own capacitances, by `python -m tekal.pexcaps build/extracted/cmfb.spice OUTP:OUTN SPO:SNO SPC:SNC`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d, and the picture from `make pictures` on the same build.
+
+![cmfb layout](images/cmfb.png)
 
 ## integrator
 

@@ -58,9 +58,10 @@ The comparator bench drives the comparator's inputs around the OTA output common
 | `preamp` | each stage's input pair as A B B A units of equal width with a dummy at each end, tails and bias mirror below, diode loads above, every device in its own guard ring | input gates and loads on Metal3 above the pairs, drains and sources on Metal4 below them, each stage's outputs carried up to the next stage on Metal5 |
 | `latch` | the input pair as A B B A units with a dummy at each end in the middle NMOS row, the tail, enable, power-down and output-latch devices in the bottom row, every PMOS in the top row, every device in its own guard ring with shared edges | the OP and ON halves mirrored about the centre line, gate wires in a channel for each row, drains and sources on Metal3 bands joined by Metal4 links |
 | `ota` | the input pair as four units each in the common-centroid order A B B A B A A B with a dummy at each end, then the sinks, NMOS cascodes, PMOS cascodes and folding sources each in a row of their own with the N-side device left of the centre line, its mirror image right of it and a dummy at each end, the tail and the bias devices in rows of their own, no device with a guard ring, the NMOS rows inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD, a tap rail between each two rows | the N and P halves mirrored about the centre line, gates in a channel on one side of each row and drains and sources in a channel on the other, Metal3 tracks joined by Metal4 links, FN and FP crossed on Metal4 at the centre of the input row's channel |
+| `cmfb` | the eight `tgate_cm` switches in one row, the two sense and two switched cap_cmim below them, the N half the mirror image of the P half | phase buses and VDD above the switches, VSS below, a channel of Metal3 tracks between the switches and the capacitors reached by Metal4 drops, the sense capacitors' top plates joined on TopMetal1 across the axis where CMC drops to its track |
 | `comparator` | the preamp and latch built in the same Magic session, their device cells renamed apart, the latch centred over the preamp's last stage | OUTP and OUTN rise to the latch's inputs on mirrored Metal5 wires, PD, VDD and VSS joined between the two cells |
 
-For use inside the integrator, `build(sizes, cache, tap=False)` in `tekal.layout.ota` draws the OTA without its substrate taps, so that the integrator's guard ring is the only substrate tie. The VSS rails and ring stay on Metal1, and the n-well keeps its taps to VDD.
+For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch cells, the OTA and the CMFB without their own substrate taps as `<cell>_notap`, so that the integrator's guard ring is the only substrate tie. The OTA keeps its VSS rails and ring on Metal1, and every n-well keeps its taps to VDD. These variants are not signed off on their own, because their substrate has no tie there (the OTA's fails the kit's latch-up rule LU.b and LVS).
 
 ## Sign-off
 
