@@ -256,33 +256,61 @@ Release from power-down takes two steps. PD falls first while PARK stays high, s
 
 The bench holds P2 and S1, breaks the loop with a differential Tian probe between OUTP and OUTN and the C_int plates INTP and INTN, and reads the loop gain at 10 Hz. DC paths of 1000 TH run from each summing node to its C_int plate and from CMC to VCMB plus the distance of the output common mode from VCM, which is where the switched capacitors hold it. The architecture names 1 TH, but at 10 Hz that path's own loop still has a gain of about 6 with this OTA, which moved the 10 Hz reading from 69.5 dB to 75.3 dB in a trial run with voltage injection at typical. The bench fails unless the output common mode is within 50 mV of VCM and each summing node within 10 mV of the output common mode, and it fails when the loop's phase at 10 Hz is more than 90 degrees from 0, which a loop of the wrong sign would show.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml loopgain --schematic`, the loopgain line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit f99da6c. `signoff run signoff/modulator.toml` at the same commit judged loop_gain/schematic met at all 21 corners.
+The figures come from `python -m tekal.characterise signoff/modulator.toml loopgain --schematic --jobs 2`, the loopgain line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit 15dbb5d, with the schematics of every part.
 
 | Corner | Loop gain at 10 Hz (dB) | Phase at 10 Hz (deg) | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Supply (uA) | Seconds |
 |---|---|---|---|---|---|---|---|
-| typical | 69.50 | 0.0 | 98.7 | 81.4 | -2.9 | 188.1 | 1.7 |
-| tt_2v7_m40c | 66.72 | -0.0 | 108.2 | 81.6 | 0.3 | 186.9 | 1.8 |
-| tt_2v7_125c | 66.29 | 45.3 | 83.5 | 83.8 | -8.4 | 186.5 | 1.1 |
-| tt_3v3_m40c | 66.98 | 0.0 | 110.9 | 79.9 | 1.8 | 190.3 | 1.9 |
-| tt_3v3_125c | 67.16 | 45.7 | 83.9 | 81.8 | -6.9 | 189.0 | 1.1 |
-| ss_2v7_m40c | 66.54 | -0.0 | 100.7 | 84.4 | 2.1 | 186.7 | 1.8 |
-| ss_2v7_125c | 66.80 | 41.2 | 78.0 | 87.2 | -6.5 | 186.2 | 1.1 |
-| ss_3v3_m40c | 66.79 | -0.0 | 102.6 | 81.9 | 3.6 | 190.1 | 1.9 |
-| ss_3v3_125c | 68.04 | 39.2 | 78.0 | 84.1 | -5.1 | 188.7 | 1.3 |
-| ff_2v7_m40c | 66.88 | 0.0 | 117.2 | 78.9 | -1.4 | 187.2 | 1.4 |
-| ff_2v7_125c | 65.03 | 52.6 | 90.1 | 80.8 | -10.0 | 186.8 | 1.1 |
-| ff_3v3_m40c | 67.07 | 1.2 | 119.0 | 77.8 | 0.2 | 190.7 | 1.1 |
-| ff_3v3_125c | 63.92 | 61.2 | 90.8 | 79.4 | -8.5 | 189.3 | 1.0 |
-| sf_2v7_m40c | 66.71 | -0.1 | 106.9 | 81.8 | 0.2 | 186.5 | 1.8 |
-| sf_2v7_125c | 66.00 | 47.1 | 82.5 | 84.0 | -8.4 | 186.2 | 1.2 |
-| sf_3v3_m40c | 66.93 | 0.1 | 108.7 | 80.1 | 1.7 | 189.9 | 1.8 |
-| sf_3v3_125c | 66.25 | 50.8 | 82.7 | 81.9 | -7.0 | 188.6 | 1.1 |
-| fs_2v7_m40c | 66.74 | -0.0 | 109.5 | 81.3 | 0.4 | 187.3 | 2.4 |
-| fs_2v7_125c | 66.48 | 44.1 | 84.5 | 83.6 | -8.3 | 186.8 | 1.1 |
-| fs_3v3_m40c | 67.01 | 0.0 | 112.6 | 79.7 | 2.0 | 190.8 | 1.3 |
-| fs_3v3_125c | 67.66 | 42.5 | 85.2 | 81.6 | -6.8 | 189.4 | 1.2 |
+| typical | 69.49 | 0.0 | 99.0 | 81.4 | -2.9 | 188.1 | 1.6 |
+| tt_2v7_m40c | 66.73 | -0.0 | 108.5 | 81.7 | 0.3 | 186.9 | 2.3 |
+| tt_2v7_125c | 66.39 | 44.8 | 83.7 | 83.9 | -8.5 | 186.5 | 1.7 |
+| tt_3v3_m40c | 66.98 | -0.0 | 111.1 | 80.0 | 1.8 | 190.3 | 2.1 |
+| tt_3v3_125c | 67.25 | 45.2 | 84.1 | 81.8 | -7.0 | 189.0 | 1.7 |
+| ss_2v7_m40c | 66.55 | -0.0 | 101.1 | 84.7 | 2.1 | 186.7 | 1.7 |
+| ss_2v7_125c | 66.88 | 40.7 | 78.3 | 87.3 | -6.6 | 186.2 | 1.6 |
+| ss_3v3_m40c | 66.80 | -0.0 | 102.8 | 82.0 | 3.6 | 190.1 | 2.0 |
+| ss_3v3_125c | 68.11 | 38.7 | 78.2 | 84.2 | -5.2 | 188.7 | 1.5 |
+| ff_2v7_m40c | 66.87 | 0.0 | 117.5 | 79.0 | -1.4 | 187.2 | 1.8 |
+| ff_2v7_125c | 65.11 | 52.1 | 90.4 | 80.9 | -9.9 | 186.8 | 1.7 |
+| ff_3v3_m40c | 67.06 | 1.1 | 119.3 | 77.9 | 0.2 | 190.7 | 1.8 |
+| ff_3v3_125c | 64.05 | 60.7 | 91.0 | 79.4 | -8.6 | 189.3 | 1.6 |
+| sf_2v7_m40c | 66.72 | -0.0 | 107.2 | 82.0 | 0.2 | 186.5 | 2.1 |
+| sf_2v7_125c | 66.10 | 46.6 | 82.8 | 84.1 | -8.5 | 186.2 | 1.7 |
+| sf_3v3_m40c | 66.94 | 0.1 | 108.9 | 80.1 | 1.7 | 189.9 | 1.7 |
+| sf_3v3_125c | 66.35 | 50.4 | 82.9 | 82.0 | -7.1 | 188.6 | 1.6 |
+| fs_2v7_m40c | 66.75 | -0.0 | 109.8 | 81.5 | 0.4 | 187.3 | 1.8 |
+| fs_2v7_125c | 66.57 | 43.5 | 84.7 | 83.7 | -8.4 | 186.8 | 1.3 |
+| fs_3v3_m40c | 67.02 | -0.0 | 112.8 | 79.8 | 2.0 | 190.8 | 2.0 |
+| fs_3v3_125c | 67.75 | 42.0 | 85.4 | 81.6 | -6.9 | 189.4 | 1.1 |
 
-The worst loop gain is 63.92 dB at ff_3v3_125c, 3.9 dB above the 60 dB limit. The lowest phase margin is 77.8 degrees at ff_3v3_m40c and the lowest unity-gain frequency 78.0 MHz at ss_3v3_125c. The supply column includes the 10 uA from IBIAS.
+The worst loop gain is 64.05 dB at ff_3v3_125c, 4.0 dB above the 60 dB limit. The lowest phase margin is 77.9 degrees at ff_3v3_m40c and the lowest unity-gain frequency 78.2 MHz at ss_3v3_125c. The supply column includes the 10 uA from IBIAS.
+
+With the extracted netlists of the OTA, the CMFB, the three switch cells and the capacitor array inside the integrator's schematic, the table below comes from `make parts` at commit 15dbb5d (`python -m tekal.characterise signoff/modulator.toml loopgain --extracted ota,cmfb,tgate,tgate_ref,tgate_cm,caparray --jobs 2`, which runs `tekal run loopgain --short` with those netlists at each corner).
+
+| Corner | Loop gain at 10 Hz (dB) | Phase at 10 Hz (deg) | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Supply (uA) | Seconds |
+|---|---|---|---|---|---|---|---|
+| typical | 74.16 | -0.0 | 74.8 | 83.0 | -2.9 | 188.1 | 1.0 |
+| tt_2v7_m40c | 69.66 | 0.0 | 82.4 | 83.2 | 0.3 | 186.9 | 0.8 |
+| tt_2v7_125c | 68.64 | 57.2 | 62.9 | 85.1 | -8.5 | 186.5 | 0.9 |
+| tt_3v3_m40c | 69.95 | 0.0 | 83.6 | 81.7 | 1.8 | 190.3 | 0.7 |
+| tt_3v3_125c | 70.07 | 57.9 | 63.0 | 83.3 | -7.0 | 189.0 | 0.7 |
+| ss_2v7_m40c | 69.09 | 0.0 | 77.5 | 85.6 | 2.1 | 186.7 | 1.1 |
+| ss_2v7_125c | 69.11 | 51.8 | 59.5 | 87.8 | -6.6 | 186.2 | 0.7 |
+| ss_3v3_m40c | 69.36 | 0.0 | 78.1 | 83.3 | 3.6 | 190.1 | 1.5 |
+| ss_3v3_125c | 70.72 | 51.6 | 59.3 | 85.0 | -5.2 | 188.7 | 0.6 |
+| ff_2v7_m40c | 70.35 | 0.0 | 88.0 | 81.2 | -1.4 | 187.2 | 1.3 |
+| ff_2v7_125c | 67.66 | 63.5 | 67.2 | 82.8 | -10.0 | 186.8 | 0.9 |
+| ff_3v3_m40c | 70.57 | 0.5 | 88.9 | 80.3 | 0.1 | 190.7 | 0.8 |
+| ff_3v3_125c | 68.18 | 67.1 | 67.5 | 81.5 | -8.6 | 189.3 | 0.7 |
+| sf_2v7_m40c | 69.66 | 0.0 | 81.4 | 83.5 | 0.2 | 186.5 | 1.0 |
+| sf_2v7_125c | 68.35 | 58.3 | 62.2 | 85.3 | -8.5 | 186.2 | 0.8 |
+| sf_3v3_m40c | 69.91 | 0.0 | 82.2 | 81.9 | 1.7 | 189.9 | 2.3 |
+| sf_3v3_125c | 69.48 | 60.0 | 62.2 | 83.4 | -7.1 | 188.6 | 0.7 |
+| fs_2v7_m40c | 69.71 | -0.0 | 83.4 | 83.0 | 0.3 | 187.3 | 0.9 |
+| fs_2v7_125c | 68.88 | 56.2 | 63.6 | 84.9 | -8.4 | 186.8 | 0.8 |
+| fs_3v3_m40c | 70.00 | 0.0 | 84.8 | 81.6 | 1.9 | 190.8 | 0.9 |
+| fs_3v3_125c | 70.47 | 56.5 | 63.9 | 83.1 | -6.9 | 189.4 | 0.7 |
+
+The worst loop gain with the extracted parts is 67.66 dB at ff_2v7_125c, and every corner reads higher than with the schematics. The extracted OTA alone raised ss_2v7_125c from 66.80 dB to 69.11 dB in a `tekal run loopgain --short --extracted ota` at commit 15dbb5d, so the gain comes from the OTA's drawn devices, whose input pair has four units where the schematic has three fingers. The cause was not examined further. The unity-gain frequency falls to 59.3 MHz at ss_3v3_125c, because the extracted capacitor array adds about 8 % to C_int and 25 % to C_in and C_ref (the noise tables below), and the lowest phase margin is 80.3 degrees at ff_3v3_m40c.
 
 At 125 C the loop at 10 Hz leads by 39 to 61 degrees and reads below its mid-band value. At ff_3v3_125c it reads 70.25 dB at 1 kHz with a phase of -1.0 degrees against 63.92 dB at 10 Hz (`tekal run loopgain --corner ff_3v3_125c` on a bench copy read at 1 kHz). The 10 Hz figure did not move when the DC paths were made 100 times larger or smaller, so the low-frequency roll-off belongs to the circuit, probably the leakage of the off switches on the summing nodes. This was not examined further. The row reads 10 Hz, so the datasheet gives that figure.
 
@@ -308,33 +336,61 @@ The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slow
 
 Every shorter hold and coarser setting moved the figure by at most 0.005 ns, far inside 0.2 ns. The deck keeps the 50 ps step and reltol=1e-6 and holds for 150 ns, so that a case of up to 110 ns still gives a figure before the 40 ns tail check stops the run, as the minimum-width fault's 67 ns needs.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic`, the settle line of `make characterise`, at commit 48e3779.
+The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic --jobs 2`, the settle line of `make characterise`, at commit 15dbb5d, with the schematics of every part.
 
 | Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.040 | 2564 | 0.4006 | 21.36 | 0.3087 | 20.15 | 21.36 | 9.3 |
-| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.36 | 0.2534 | 18.51 | 20.36 | 9.6 |
-| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.78 | 0.2533 | 24.88 | 26.78 | 9.7 |
-| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.37 | 18.92 | 10.2 |
-| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.23 | 0.3660 | 23.76 | 24.23 | 9.4 |
-| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.58 | 0.2402 | 21.54 | 23.58 | 10.0 |
-| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.22 | 0.2412 | 29.17 | 31.22 | 9.2 |
-| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.05 | 0.3499 | 20.31 | 21.05 | 10.0 |
-| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.83 | 27.42 | 9.3 |
-| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.66 | 0.2666 | 15.94 | 17.66 | 9.4 |
-| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.00 | 0.2635 | 21.20 | 23.00 | 9.2 |
-| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.73 | 0.3754 | 16.35 | 16.73 | 9.8 |
-| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.75 | 21.09 | 10.1 |
-| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.70 | 0.2454 | 18.79 | 20.70 | 10.5 |
-| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.11 | 0.2423 | 25.15 | 27.11 | 10.4 |
-| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.55 | 19.21 | 11.8 |
-| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.61 | 0.3550 | 24.01 | 24.61 | 10.7 |
-| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.01 | 0.2614 | 18.21 | 20.01 | 12.1 |
-| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.41 | 0.2634 | 24.58 | 26.41 | 9.4 |
-| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.59 | 0.3712 | 18.15 | 18.59 | 10.0 |
-| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.81 | 0.3761 | 23.46 | 23.81 | 9.6 |
+| typical | 2.040 | 2564 | 0.4006 | 21.38 | 0.3087 | 20.18 | 21.38 | 10.7 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.49 | 0.2534 | 18.68 | 20.49 | 12.0 |
+| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.90 | 0.2533 | 25.01 | 26.90 | 9.1 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.38 | 18.92 | 10.2 |
+| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.22 | 0.3660 | 23.75 | 24.22 | 10.4 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.88 | 0.2402 | 21.81 | 23.88 | 14.4 |
+| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.41 | 0.2412 | 29.31 | 31.41 | 12.3 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.07 | 0.3499 | 20.33 | 21.07 | 11.1 |
+| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.84 | 27.42 | 9.4 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.72 | 0.2666 | 16.05 | 17.72 | 9.4 |
+| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.08 | 0.2635 | 21.30 | 23.08 | 9.2 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.72 | 0.3754 | 16.35 | 16.72 | 11.2 |
+| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.74 | 21.09 | 9.6 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.86 | 0.2454 | 18.98 | 20.86 | 13.7 |
+| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.25 | 0.2423 | 25.28 | 27.25 | 10.2 |
+| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.56 | 19.21 | 13.0 |
+| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.61 | 0.3550 | 24.01 | 24.61 | 10.0 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.11 | 0.2614 | 18.36 | 20.11 | 13.8 |
+| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.51 | 0.2634 | 24.69 | 26.51 | 10.8 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.60 | 0.3712 | 18.16 | 18.60 | 12.9 |
+| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.80 | 0.3761 | 23.45 | 23.80 | 12.7 |
 
-The worst settling time is 31.22 ns at ss_2v7_125c, 13.8 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. The bench took 9.2 s to 12.1 s per corner, 210 s for all 21 corners, against the 25 s per run of the run-time budget. The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
+The worst settling time is 31.41 ns at ss_2v7_125c, 13.6 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. The bench took 9.1 s to 14.4 s per corner, 236 s for all 21 corners with two corners at a time, against the 25 s per run of the run-time budget.
+
+With the drawn parts extracted inside the schematic, from `make parts` at commit 15dbb5d, the settling times are as follows.
+
+| Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.040 | 2564 | 0.4530 | 27.69 | 0.3484 | 26.76 | 27.69 | 13.3 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.4529 | 26.03 | 0.2857 | 24.81 | 26.03 | 13.6 |
+| tt_2v7_125c | 1.765 | 3485 | 0.4525 | 33.99 | 0.2855 | 33.54 | 33.99 | 15.3 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.4533 | 25.28 | 0.4101 | 24.84 | 25.28 | 16.3 |
+| tt_3v3_125c | 2.325 | 2515 | 0.4531 | 31.83 | 0.4133 | 31.44 | 31.83 | 13.6 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.4484 | 29.26 | 0.2683 | 28.52 | 29.26 | 18.4 |
+| ss_2v7_125c | 1.705 | 4389 | 0.4480 | 38.68 | 0.2692 | 38.90 | 38.90 | 12.9 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.4488 | 27.42 | 0.3914 | 26.88 | 27.42 | 14.2 |
+| ss_3v3_125c | 2.280 | 3097 | 0.4486 | 35.46 | 0.3991 | 35.18 | 35.46 | 15.6 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.4583 | 23.17 | 0.3041 | 21.17 | 23.17 | 16.8 |
+| ff_2v7_125c | 1.815 | 2803 | 0.4579 | 29.68 | 0.3003 | 27.79 | 29.68 | 15.2 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.4588 | 22.98 | 0.4288 | 22.54 | 22.98 | 20.8 |
+| ff_3v3_125c | 2.370 | 2059 | 0.4585 | 27.80 | 0.4286 | 27.29 | 27.80 | 16.9 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.4529 | 26.34 | 0.2766 | 25.15 | 26.34 | 25.1 |
+| sf_2v7_125c | 1.710 | 3397 | 0.4525 | 34.34 | 0.2729 | 33.93 | 34.34 | 15.9 |
+| sf_3v3_m40c | 2.265 | 1879 | 0.4533 | 25.51 | 0.3999 | 24.99 | 25.51 | 20.1 |
+| sf_3v3_125c | 2.270 | 2393 | 0.4530 | 32.27 | 0.4008 | 31.83 | 32.27 | 16.8 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.4529 | 25.70 | 0.2948 | 24.43 | 25.70 | 15.6 |
+| fs_2v7_125c | 1.815 | 3578 | 0.4525 | 33.60 | 0.2969 | 33.05 | 33.60 | 13.8 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.4534 | 25.02 | 0.4193 | 24.64 | 25.02 | 14.7 |
+| fs_3v3_125c | 2.375 | 2652 | 0.4531 | 31.32 | 0.4247 | 31.00 | 31.32 | 12.9 |
+
+The worst settling time with the extracted parts is 38.90 ns at ss_2v7_125c, the weak-switch case, 6.1 ns inside the 45 ns limit and 7.5 ns above the schematic's. At that corner alone the weak-switch case is the slower one. The largest step grows to 0.448 V to 0.459 V per side, because the extracted capacitor array carries wiring capacitance between the plates of each capacitor and from the C_int top plates to the C_ref bottom plates (up to 42 fF between CINTN_B and CINTN_T and 27 fF between CINTN_T and CREFN_B), which the noise bench's capacitance runs see as 25 % more C_in and C_ref and 8 % more C_int. A step of 0.458 V per side lies beyond the 0.4 V of thesis eq. 2.54 and 2.62 that the OTA's output swing was sized for. The extracted OTA and CMFB each moved the step by less than 0.001 V in one-part runs at typical. The runs took 12.9 s to 25.1 s each, with four runs sharing an eight-core machine, against the 25 s per run of the budget. The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
 
 With only the four input switches at the kit's minimum width, 0.30/0.30 um, the weak-switch case becomes the slower one and misses the limit. At ss_2v7_125c the largest step settled in 45.25 ns and the weak-switch case in 66.94 ns, where the narrow switch peaks at 44.4 kOhm at 1.77 V (`signoff sim signoff/modulator.toml settle --corner ss_2v7_125c --schematic` on a copy at commit 367ef9f). This is the `input_switch_min_width` fault, which is planted once the input switches have a cell of their own.
 
@@ -348,33 +404,61 @@ Three AC runs at 10 kHz in the same held phase then measure the capacitors on th
 
 The post script `python -m tekal.noise` adds two per-sample terms at the input. The sampling phase leaves a charge of variance kT (C_in + C_ref) on each side, which is kT (C_in + C_ref) / (2 C_in^2) at the differential input. The integrating phase's state noise is divided by the loop's gain per clock, g = 2 C_in / C_int. Eq. 2.119 of the thesis divides the sum by the OSR of 2560, and eq. 2.120 adds the output noise over g as a shaped term, which is negligible at this OSR. The OTA's in-band noise times (C_in + C_ref) / (2 C_in) = 1.5 is added without dividing by the OSR, as finding S3 of the design review asks. `tests/test_noise_measure.py` checks the sampled term against a hand calculation (3.2209e-11 V^2 in the band for 100 fF, 200 fF and 398.15 K at OSR 2560), and a factor of 2 in either capacitor moves it by more than 25 %.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml noise --schematic`, the noise line of `make characterise`, at commit 48e3779.
+The figures come from `python -m tekal.characterise signoff/modulator.toml noise --schematic --jobs 2`, the noise line of `make characterise`, at commit 15dbb5d, with the schematics of every part.
 
 | Corner | Output CM - VCM (mV) | C_int (fF) | C_in (fF) | C_ref (fF) | P2 state noise (uV) | OTA in band (uV) | Sampled, per sample (uV) | Integrating, per sample (uV) | Thermal in band (uV) | OTA in band at the input (uV) | vn_inband_uvrms | Seconds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | -2.9 | 500.0 | 99.99 | 199.97 | 165.8 | 26.05 | 249.3 | 414.5 | 9.56 | 39.08 | 40.23 | 2.0 |
-| tt_2v7_m40c | 0.3 | 499.9 | 99.96 | 199.93 | 147.1 | 22.45 | 219.8 | 367.7 | 8.47 | 33.67 | 34.72 | 2.9 |
-| tt_2v7_125c | -8.4 | 500.2 | 100.02 | 200.04 | 200.4 | 31.34 | 287.1 | 501.0 | 11.41 | 47.02 | 48.38 | 1.3 |
-| tt_3v3_m40c | 1.8 | 499.9 | 99.96 | 199.85 | 146.5 | 22.58 | 219.8 | 366.2 | 8.44 | 33.87 | 34.90 | 2.9 |
-| tt_3v3_125c | -6.9 | 500.2 | 100.02 | 200.05 | 204.1 | 31.49 | 287.1 | 510.4 | 11.57 | 47.23 | 48.63 | 1.2 |
-| ss_2v7_m40c | 2.1 | 549.0 | 109.78 | 219.55 | 136.6 | 23.35 | 209.7 | 341.6 | 7.92 | 35.03 | 35.91 | 3.0 |
-| ss_2v7_125c | -6.5 | 549.3 | 109.84 | 219.68 | 185.5 | 32.62 | 274.0 | 463.8 | 10.65 | 48.93 | 50.07 | 1.2 |
-| ss_3v3_m40c | 3.6 | 549.0 | 109.78 | 219.54 | 136.6 | 23.48 | 209.7 | 341.6 | 7.92 | 35.23 | 36.11 | 2.9 |
-| ss_3v3_125c | -5.1 | 549.3 | 109.84 | 219.68 | 188.8 | 32.76 | 274.0 | 472.1 | 10.79 | 49.14 | 50.31 | 1.2 |
-| ff_2v7_m40c | -1.4 | 450.8 | 90.15 | 180.30 | 159.1 | 21.55 | 231.4 | 397.9 | 9.10 | 32.32 | 33.57 | 1.7 |
-| ff_2v7_125c | -10.0 | 451.1 | 90.20 | 180.41 | 218.1 | 30.08 | 302.3 | 545.4 | 12.33 | 45.12 | 46.77 | 1.1 |
-| ff_3v3_m40c | 0.2 | 450.8 | 90.15 | 180.30 | 159.3 | 21.68 | 231.4 | 398.4 | 9.11 | 32.52 | 33.77 | 1.3 |
-| ff_3v3_125c | -8.5 | 451.1 | 90.20 | 180.41 | 222.5 | 30.22 | 302.3 | 556.3 | 12.51 | 45.33 | 47.02 | 1.1 |
-| sf_2v7_m40c | 0.2 | 499.9 | 99.96 | 199.92 | 147.6 | 22.74 | 219.8 | 369.0 | 8.49 | 34.12 | 35.16 | 2.6 |
-| sf_2v7_125c | -8.4 | 500.2 | 100.02 | 200.04 | 201.4 | 31.76 | 287.1 | 503.5 | 11.46 | 47.64 | 48.99 | 1.4 |
-| sf_3v3_m40c | 1.7 | 499.9 | 99.96 | 199.86 | 147.7 | 22.87 | 219.8 | 369.4 | 8.49 | 34.30 | 35.34 | 2.7 |
-| sf_3v3_125c | -7.0 | 500.2 | 100.02 | 200.05 | 205.5 | 31.90 | 287.1 | 513.8 | 11.63 | 47.84 | 49.24 | 1.3 |
-| fs_2v7_m40c | 0.4 | 499.9 | 99.96 | 199.93 | 146.5 | 22.15 | 219.8 | 366.3 | 8.44 | 33.22 | 34.28 | 3.1 |
-| fs_2v7_125c | -8.3 | 500.2 | 100.02 | 200.05 | 199.4 | 30.92 | 287.1 | 498.6 | 11.37 | 46.38 | 47.76 | 1.1 |
-| fs_3v3_m40c | 2.0 | 499.9 | 99.96 | 199.93 | 145.6 | 22.29 | 219.8 | 364.0 | 8.40 | 33.43 | 34.47 | 1.3 |
-| fs_3v3_125c | -6.8 | 500.2 | 100.02 | 200.04 | 202.7 | 31.07 | 287.1 | 506.8 | 11.51 | 46.60 | 48.00 | 1.1 |
+| typical | -2.9 | 500.0 | 99.99 | 199.97 | 165.6 | 26.05 | 249.3 | 414.0 | 9.55 | 39.08 | 40.23 | 3.4 |
+| tt_2v7_m40c | 0.3 | 499.9 | 99.96 | 199.93 | 146.8 | 22.45 | 219.8 | 367.1 | 8.46 | 33.67 | 34.72 | 3.0 |
+| tt_2v7_125c | -8.5 | 500.2 | 100.02 | 200.04 | 199.9 | 31.34 | 287.1 | 499.8 | 11.39 | 47.02 | 48.38 | 1.9 |
+| tt_3v3_m40c | 1.8 | 499.9 | 99.96 | 199.86 | 146.3 | 22.58 | 219.8 | 365.8 | 8.43 | 33.87 | 34.90 | 2.3 |
+| tt_3v3_125c | -7.0 | 500.2 | 100.02 | 200.04 | 203.6 | 31.49 | 287.1 | 509.2 | 11.55 | 47.23 | 48.62 | 2.0 |
+| ss_2v7_m40c | 2.1 | 549.0 | 109.78 | 219.50 | 136.3 | 23.35 | 209.7 | 340.9 | 7.91 | 35.02 | 35.91 | 2.4 |
+| ss_2v7_125c | -6.6 | 549.3 | 109.84 | 219.68 | 185.0 | 32.62 | 274.0 | 462.7 | 10.63 | 48.93 | 50.07 | 2.2 |
+| ss_3v3_m40c | 3.6 | 549.0 | 109.78 | 219.55 | 136.4 | 23.48 | 209.7 | 341.2 | 7.91 | 35.23 | 36.11 | 1.9 |
+| ss_3v3_125c | -5.2 | 549.3 | 109.84 | 219.68 | 188.4 | 32.76 | 274.0 | 471.1 | 10.77 | 49.14 | 50.31 | 1.6 |
+| ff_2v7_m40c | -1.4 | 450.8 | 90.15 | 180.30 | 158.8 | 21.54 | 231.4 | 397.2 | 9.09 | 32.32 | 33.57 | 1.8 |
+| ff_2v7_125c | -9.9 | 451.1 | 90.20 | 180.41 | 217.6 | 30.08 | 302.3 | 544.1 | 12.30 | 45.12 | 46.76 | 1.8 |
+| ff_3v3_m40c | 0.2 | 450.8 | 90.15 | 180.30 | 159.1 | 21.68 | 231.4 | 397.9 | 9.10 | 32.52 | 33.77 | 1.6 |
+| ff_3v3_125c | -8.6 | 451.1 | 90.20 | 180.41 | 221.9 | 30.22 | 302.3 | 554.9 | 12.49 | 45.33 | 47.02 | 1.6 |
+| sf_2v7_m40c | 0.2 | 499.9 | 99.96 | 199.93 | 147.3 | 22.74 | 219.8 | 368.3 | 8.48 | 34.12 | 35.15 | 1.7 |
+| sf_2v7_125c | -8.5 | 500.2 | 100.02 | 200.05 | 200.9 | 31.76 | 287.1 | 502.2 | 11.43 | 47.63 | 48.99 | 1.8 |
+| sf_3v3_m40c | 1.7 | 499.9 | 99.96 | 199.93 | 147.5 | 22.87 | 219.8 | 368.9 | 8.49 | 34.31 | 35.34 | 1.5 |
+| sf_3v3_125c | -7.1 | 500.2 | 100.02 | 200.05 | 205.0 | 31.89 | 287.1 | 512.6 | 11.61 | 47.84 | 49.23 | 1.5 |
+| fs_2v7_m40c | 0.4 | 499.9 | 99.96 | 199.93 | 146.2 | 22.15 | 219.8 | 365.7 | 8.43 | 33.22 | 34.27 | 2.3 |
+| fs_2v7_125c | -8.4 | 500.2 | 100.02 | 200.04 | 198.9 | 30.92 | 287.1 | 497.4 | 11.35 | 46.38 | 47.75 | 1.4 |
+| fs_3v3_m40c | 2.0 | 499.9 | 99.96 | 199.88 | 145.4 | 22.29 | 219.8 | 363.6 | 8.40 | 33.42 | 34.46 | 2.3 |
+| fs_3v3_125c | -6.9 | 500.2 | 100.02 | 200.05 | 202.2 | 31.07 | 287.1 | 505.7 | 11.49 | 46.60 | 48.00 | 1.5 |
 
-The worst in-band noise is 50.31 uV rms at ss_3v3_125c, against the 135 uV limit. The OTA's in-band noise dominates at every corner (32.3 to 49.1 uV at the input), and the thermal part is 7.9 to 12.5 uV. The capacitors read their drawn values within 0.05 % at the typical capacitor corner and 10 % above or below them at the ss and ff corners, which take the kit's worst- and best-case MIM sections. The output common mode stood within 10 mV of VCM at every corner. The bench took 1.1 s to 3.2 s per corner, 38.5 s for all 21, against the 25 s per run of the run-time budget.
+The worst in-band noise is 50.31 uV rms at ss_3v3_125c, against the 135 uV limit. The OTA's in-band noise dominates at every corner (32.3 to 49.1 uV at the input), and the thermal part is 7.9 to 12.5 uV. The capacitors read their drawn values within 0.05 % at the typical capacitor corner and 10 % above or below them at the ss and ff corners, which take the kit's worst- and best-case MIM sections. The output common mode stood within 10 mV of VCM at every corner. The bench took 1.4 s to 3.4 s per corner, 41.5 s for all 21, against the 25 s per run of the run-time budget.
+
+With the drawn parts extracted inside the schematic, from `make parts` at commit 15dbb5d, the noise figures are as follows.
+
+| Corner | Output CM - VCM (mV) | C_int (fF) | C_in (fF) | C_ref (fF) | P2 state noise (uV) | OTA in band (uV) | Sampled, per sample (uV) | Integrating, per sample (uV) | Thermal in band (uV) | OTA in band at the input (uV) | vn_inband_uvrms | Seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | -2.9 | 540.7 | 123.19 | 249.58 | 160.8 | 26.02 | 225.6 | 352.9 | 8.28 | 39.36 | 40.22 | 2.0 |
+| tt_2v7_m40c | 0.3 | 540.6 | 123.17 | 249.53 | 142.0 | 22.38 | 198.8 | 311.7 | 7.31 | 33.85 | 34.63 | 2.9 |
+| tt_2v7_125c | -8.5 | 540.9 | 123.23 | 249.64 | 193.8 | 31.36 | 259.8 | 425.2 | 9.85 | 47.44 | 48.45 | 1.1 |
+| tt_3v3_m40c | 1.8 | 540.6 | 123.17 | 249.55 | 142.2 | 22.51 | 198.9 | 312.1 | 7.31 | 34.05 | 34.83 | 1.3 |
+| tt_3v3_125c | -7.0 | 540.9 | 123.23 | 249.65 | 197.4 | 31.50 | 259.8 | 433.2 | 9.98 | 47.65 | 48.69 | 1.1 |
+| ss_2v7_m40c | 2.1 | 589.7 | 132.98 | 269.10 | 133.1 | 23.28 | 191.3 | 295.1 | 6.95 | 35.19 | 35.87 | 1.6 |
+| ss_2v7_125c | -6.6 | 590.0 | 133.05 | 269.28 | 180.9 | 32.63 | 249.9 | 401.0 | 9.34 | 49.34 | 50.22 | 1.1 |
+| ss_3v3_m40c | 3.6 | 589.7 | 132.98 | 269.17 | 133.7 | 23.41 | 191.3 | 296.5 | 6.97 | 35.39 | 36.07 | 2.7 |
+| ss_3v3_125c | -5.2 | 590.0 | 133.05 | 269.29 | 184.3 | 32.77 | 249.9 | 408.6 | 9.47 | 49.55 | 50.45 | 0.9 |
+| ff_2v7_m40c | -1.4 | 491.6 | 113.36 | 229.90 | 152.2 | 21.48 | 207.4 | 330.1 | 7.70 | 32.52 | 33.42 | 2.0 |
+| ff_2v7_125c | -10.0 | 491.8 | 113.41 | 230.00 | 208.9 | 30.09 | 270.9 | 453.0 | 10.43 | 45.56 | 46.74 | 1.1 |
+| ff_3v3_m40c | 0.1 | 491.6 | 113.36 | 229.88 | 152.8 | 21.61 | 207.3 | 331.4 | 7.73 | 32.71 | 33.61 | 1.8 |
+| ff_3v3_125c | -8.6 | 491.8 | 113.41 | 230.01 | 213.0 | 30.23 | 270.9 | 461.7 | 10.58 | 45.77 | 46.97 | 1.3 |
+| sf_2v7_m40c | 0.2 | 540.6 | 123.17 | 249.53 | 142.5 | 22.67 | 198.8 | 312.8 | 7.33 | 34.30 | 35.07 | 1.8 |
+| sf_2v7_125c | -8.5 | 540.9 | 123.23 | 249.64 | 194.7 | 31.77 | 259.8 | 427.4 | 9.88 | 48.07 | 49.07 | 1.3 |
+| sf_3v3_m40c | 1.7 | 540.6 | 123.17 | 249.54 | 143.2 | 22.80 | 198.8 | 314.2 | 7.35 | 34.49 | 35.27 | 1.7 |
+| sf_3v3_125c | -7.1 | 540.9 | 123.23 | 249.65 | 198.6 | 31.91 | 259.8 | 435.9 | 10.03 | 48.27 | 49.30 | 1.3 |
+| fs_2v7_m40c | 0.3 | 540.6 | 123.17 | 249.53 | 141.5 | 22.07 | 198.8 | 310.5 | 7.29 | 33.40 | 34.18 | 1.2 |
+| fs_2v7_125c | -8.4 | 540.9 | 123.23 | 249.65 | 192.8 | 30.93 | 259.8 | 423.2 | 9.81 | 46.80 | 47.82 | 1.0 |
+| fs_3v3_m40c | 1.9 | 540.6 | 123.17 | 249.55 | 141.5 | 22.21 | 198.9 | 310.4 | 7.29 | 33.60 | 34.38 | 1.4 |
+| fs_3v3_125c | -6.9 | 540.9 | 123.23 | 249.66 | 196.2 | 31.08 | 259.8 | 430.5 | 9.94 | 47.02 | 48.06 | 0.9 |
+
+The worst in-band noise with the extracted parts is 50.45 uV rms at ss_3v3_125c, against 50.31 uV with the schematics. The larger C_in and C_ref lower the sampled and integrating terms, and the OTA's in-band noise at the input (32.5 to 49.6 uV) still dominates. The runs took 0.9 s to 2.9 s each.
 
 #### Second simulation
 
@@ -535,7 +619,7 @@ The kickback was compared with a hand calculation on seed 1 at typical. When the
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 48e3779, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic with the drawn `tgate` and `caparray` inside, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant.
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 48e3779, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic, and signoff simulates it with the schematics of all its parts, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant. With the extracted parts inside (`make parts` above), settle took 12.9 s to 25.1 s a run.
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
 |---|---|---|---|---|---|
