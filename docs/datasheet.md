@@ -64,7 +64,7 @@ The on-resistance is measured with 10 mV across the switch while the input sweep
 
 The highest peak, 4390 ohm, lies at ss_2v7_125c, the corner the sizing uses. At 2.7 V the peak sits between 1.70 V and 1.83 V, and at 3.3 V it moves to between 2.25 V and 2.38 V. The settle bench's weak-switch case will use the peak voltage of each corner.
 
-`tests/test_charge_injection.py` checks the injected charge against a hand calculation. Its case deck holds the input switch's NMOS alone with the switch bench's 1.25 V input, 100 fF hold capacitor and 0.5 ns clock edge at typical. Half the channel charge, W L C_ox (V_GS - V_th) / 2 with C_ox = 4.650 fF/um2 from the model card's oxide thickness and V_th = 0.858 V from an operating point of the closed switch, is 1.587 fC. The gate-drain overlap of 0.297 fF/um, from the card's overlap length, feeds 3 V of gate swing through 0.505 fF, which adds 1.515 fC. The hand value is -3.10 fC and the simulation reads -2.85 fC, 0.92 of it, at commit e69f6ae. The test allows 35 %, so a factor of 2 or a wrong sign fails. The whole tgate injects -1.05 fC in the same run, less than its NMOS alone, because its PMOS injects charge of the opposite sign.
+`tests/test_charge_injection.py` checks the injected charge against a hand calculation. Its case deck holds the input switch's NMOS alone with the switch bench's 1.25 V input, 100 fF hold capacitor and 0.5 ns clock edge at typical. Half the channel charge, W L C_ox (V_GS - V_th) / 2 with C_ox = 4.650 fF/um2 from the model card's oxide thickness and V_th = 0.858 V from an operating point of the closed switch, is 1.587 fC. The gate-drain overlap of 0.297 fF/um, from the card's overlap length, feeds 3 V of gate swing through 0.505 fF, which adds 1.515 fC. The hand value is -3.10 fC and the simulation reads -2.85 fC, 0.92 of it, at commit e69f6ae. The test allows 35 %, so a factor of 2 or a wrong sign fails. The switch bench on the tgate schematic reads -1.05 fC in the same test, less than its NMOS alone, because the PMOS injects charge of the opposite sign. The extracted tgate reads -1.29 fC at typical (the table above), since its wiring adds feedthrough.
 
 The switch bench took 1.2 s to 2.0 s per corner, 32 s for all 21 corners. No specification row uses it, so it does not count against the sign-off run-time budget.
 
