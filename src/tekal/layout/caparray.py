@@ -1,7 +1,7 @@
 # Integrator capacitor array layout
 
 from tekal.layout.capunit import unit_parameters
-from tekal.layout.magic import Rect, Script, probe
+from tekal.layout.magic import cut, probe, Rect, Script
 
 # One side's 4 x 4 block, bottom row first (R = C_ref, I = C_in, T = C_int)
 PATTERN = ("RTTT", "TIRT", "TRIT", "TTTR")
@@ -53,9 +53,6 @@ def origin(row, column, size):
     """The lower-left corner of a unit's fixed box; every column but the first has a channel on its left."""
     return column * (size + CHANNEL), row * (size + ROW_GAP)
 
-
-def cut(x, y, side=CUT):
-    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
 def build(sizes, cache):

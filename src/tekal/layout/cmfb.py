@@ -2,7 +2,7 @@
 
 from tekal.errors import TekalError
 from tekal.layout import tgate
-from tekal.layout.magic import Rect, Script, dimension, probe, size_table
+from tekal.layout.magic import column, cut, dimension, probe, Rect, row, Script, size_table
 
 PORTS = ["OUTP", "OUTN", "CMC", "VCM", "VCMB", "P1", "P1B", "P2", "P2B", "VDD", "VSS"]
 
@@ -42,16 +42,7 @@ STUB = 0.6
 METAL5_SPACE = 0.21
 
 
-def cut(x, y, side=CUT):
-    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-
-def column(x, y1, y2, width=WIRE):
-    return Rect(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-
-
-def row(y, x1, x2, width=WIRE):
-    return Rect(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
 def mirror(rect):

@@ -2,12 +2,11 @@
 
 from tekal.errors import TekalError
 from tekal.layout import latch, preamp
-from tekal.layout.magic import Rect, Script
+from tekal.layout.magic import column, cut, Rect, row, Script
 
 PORTS = ["INP", "INN", "CLK", "D", "DB", "IBIAS", "PD", "VDD", "VSS"]
 
 WIRE = 0.3
-CUT = 0.2
 PAD = 0.4
 RAIL = 0.6
 GAP = 2.0
@@ -21,16 +20,7 @@ FEED = 1.1
 LEFT = 2.0
 
 
-def cut(x, y, side=CUT):
-    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-
-def column(x, y1, y2, width=WIRE):
-    return Rect(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-
-
-def row(y, x1, x2, width=WIRE):
-    return Rect(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
 def gap_x(first, second):

@@ -41,6 +41,10 @@ def dimension(table, key, least, most):
     return float(value)
 
 
+CUT = 0.2
+WIRE = 0.3
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
@@ -90,6 +94,21 @@ class Rect:
 
     def tcl(self):
         return " ".join(f"{snap(value):g}" for value in (self.x1, self.y1, self.x2, self.y2))
+
+
+def cut(x, y, side=CUT):
+    """A square via cut centred on (x, y)."""
+    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def column(x, y1, y2, width=WIRE):
+    """A vertical wire centred on x between y1 and y2, in either order."""
+    return Rect(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def row(y, x1, x2, width=WIRE):
+    """A horizontal wire centred on y between x1 and x2, in either order."""
+    return Rect(min(x1, x2), y - width / 2, max(x1, x2), y + width / 2)
 
 
 @dataclass

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from itertools import groupby, product
 
 from tekal.errors import TekalError
-from tekal.layout.magic import Rect, Script, dimension, probe, size_table, snap
+from tekal.layout.magic import Rect, Script, cut, dimension, probe, size_table, snap
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CMC", "VCMB", "IBIAS", "PD", "VDD", "VSS"]
 KINDS = {"N": "sg13_hv_nmos", "P": "sg13_hv_pmos"}
@@ -67,7 +67,6 @@ GAP = 0.3
 AXIS_GAP = 0.9
 TRACK = 0.3
 PITCH = 0.6
-VIA = 0.2
 CAP = 0.15
 PAD = 0.35
 MARGIN = 0.45
@@ -428,9 +427,6 @@ def pack(region, links):
     # Leave room for the twist's Metal4 run on track 2
     region.count = max(len(taken), 3 if region.twist else 0)
 
-
-def cut(x, y):
-    return Rect(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def tap_strip(script, letter, rect, tap):

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from tekal.errors import TekalError
-from tekal.layout.magic import Placed, Rect, Script, dimension, probe, size_table
+from tekal.layout.magic import cut, dimension, Placed, probe, Rect, Script, size_table
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "PD", "VDD", "VSS"]
 STAGES = 4
@@ -204,9 +204,6 @@ def neck(script, ring, plate):
     low, high = min(ring.y1, plate.y1), max(ring.y2, plate.y2)
     script.paint("metal1", Rect(ring.cx - NECK / 2, low, ring.cx + NECK / 2, high))
 
-
-def cut(x, y, side=CUT):
-    return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
 def clear_of(xs, others, distance=CLEAR):
