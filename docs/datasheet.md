@@ -619,13 +619,16 @@ The kickback was compared with a hand calculation on seed 1 at typical. When the
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 48e3779, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic, and signoff simulates it with the schematics of all its parts, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant. With the extracted parts inside (`make parts` above), settle took 12.9 s to 25.1 s a run.
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit c1bc51d, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic, and signoff simulates it with the schematics of all its parts, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant. With the extracted parts inside (`make parts` above), settle took 12.9 s to 25.1 s a run.
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
 |---|---|---|---|---|---|
-| settle | 21 | 9.2 (fs_2v7_125c) | 15.8 (tt_3v3_m40c) | 223 | 25 |
-| loopgain | 21 | 0.4 (ff_2v7_125c) | 1.3 (fs_2v7_m40c) | 15 | 3 |
-| noise | 21 | 0.7 (ss_2v7_125c) | 2.7 (fs_2v7_m40c) | 28 | 25 |
+| settle | 21 | 8.0 (ff_2v7_125c) | 15.3 (tt_3v3_m40c) | 213 | 25 |
+| loopgain | 21 | 0.4 (ss_3v3_125c) | 1.0 (sf_2v7_m40c) | 13 | 3 |
+| noise | 21 | 0.6 (fs_3v3_125c) | 1.7 (fs_2v7_m40c) | 22 | 25 |
+| comparator | 61 | 8.2 (ss_3v3_125c) | 13.9 (tt_3v3_m40c) | 593 | 8 |
 
-In the same run the modulator's spec group took 134 s and DRC 19 s, pytest took 167 s for 481 tests, and the whole of `bash .ci/run` took 328 s wall against its 60 minutes. At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
+The comparator bench is still over its line of the budget, as its section says. In the same run the modulator's spec group took 427 s, DRC 21 s, LVS 32 s and extraction 31 s, pytest took 239 s for 681 tests, and the whole of `bash .ci/run` took 743 s wall against its 60 minutes.
+
+At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
 
