@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS) integrator
 BENCHES := switch loopgain settle noise comparator
 comma := ,
 
-.PHONY: all netlists benches layout gds signoff test characterise parts pictures gmid clean
+.PHONY: all netlists benches layout gds signoff test characterise parts pictures gmid ring-check clean
 
 all: netlists benches gds
 
@@ -66,6 +66,10 @@ parts: netlists benches gds
 PICTURED := tgate tgate_ref tgate_cm ota cmfb
 pictures: gds
 	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png --width 400 || exit 1; done
+
+# The integrator's substrate-tap ring, checked by KLayout's Python module
+ring-check: gds
+	$${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4

@@ -63,6 +63,8 @@ The comparator bench drives the comparator's inputs around the OTA output common
 
 For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch cells, the OTA and the CMFB without their own substrate taps as `<cell>_notap`, so that the integrator's guard ring is the only substrate tie. The OTA keeps its VSS rails and ring on Metal1, and every n-well keeps its taps to VDD. These variants are not signed off on their own, because their substrate has no tie there (the OTA's fails the kit's latch-up rule LU.b and LVS).
 
+`make ring-check` builds the layouts and checks the integrator's guard ring in `build/gds/integrator.gds` with KLayout's Python module (`tools/ring_check.py`, run by `$PYTHON_EXE`). The ring is the merged p+ tap diffusion (Activ with pSD, outside NWell) under Metal1, flattened over the hierarchy. The check passes when this region contains a closed loop with contacts, every MOS gate (GatPoly over Activ) and every MIM capacitor lies inside the loop's hole, and no other substrate tap with a contact is found. Otherwise it names the GDS and the reason and exits with 1. A gap of any width in the diffusion or in the Metal1, or shapes that touch only at a corner, leave the loop open, and the message gives the gap's place and layer. Devices outside the ring are listed with their positions. `--cell` names the expected top cell, which otherwise is the file's stem.
+
 ## Sign-off
 
 `make signoff` builds everything and runs `signoff run` on `signoff/modulator.toml` and `signoff/bandgap.toml`. While you work on a layout, `signoff run signoff/modulator.toml --only drawn` runs DRC, LVS and extraction in seconds. Only a last line of `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, and each such row says why it is open. When nothing fails under a row any more, remove it, because signoff fails a row that covers nothing.
