@@ -44,6 +44,7 @@ gds: layout
 signoff: netlists benches gds
 	signoff run signoff/modulator.toml
 	signoff run signoff/bandgap.toml
+	$${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
 
 test: $(STAMP)
 	$(VENV)/bin/pytest
