@@ -29,7 +29,13 @@ alter rcmcpath = 1e18
 {%- endmacro %}
 
 {% macro op_check(cm_limit_mv=50, sum_limit_mv=10) -%}
-* Operating point, checked before anything else is read
+* Operating point, checked before anything else is read.
+* The SC CMFB holds CMC at the output common mode plus VCMB - VCM, so the output common
+* mode moves by as much as the sinks' gate voltage must move from VCMB to carry their
+* current. With the OTA as sized that is at most 10 mV at any corner. A bias that no longer
+* matches the CMFB's reference is a fault of the design, not of the bench: with the tail
+* halved the sinks must carry 60 uA instead of 40 uA, and the common mode sits 55 mV to
+* 72 mV from VCM. The 50 mV limit stays, so such a design stops here
 op
 let op_out_cm_v = (v(outp) + v(outn)) / 2
 let op_cm_error_mv = 1000 * (op_out_cm_v - v(vcm))
