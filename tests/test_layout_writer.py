@@ -102,7 +102,15 @@ def test_minimum_width_is_drawn(tmp_path):
     text = GOOD.replace("w_n_um = 2.0", "w_n_um = 0.3").replace("w_p_um = 4.0", "w_p_um = 0.3")
     status, out = run_layout(tmp_path, text)
     assert status == 0
-    assert "sg13_hv_nmos mn w 0.3 l 0.45" in (out / "tgate.tcl").read_text()
+    text = (out / "tgate.tcl").read_text()
+    assert "sg13_hv_nmos mn w 0.3 l 0.45" in text
+    print("its drains, shorter than a via, are taken down on Metal2 before the via to Metal3")
+    feet = [line.split()[2] for line, paint in zip(text.split("\n"), text.split("\n")[1:]) if paint == "paint via2"]
+    assert feet.count("-0.91") == 2
+    (tmp_path / "normal").mkdir()
+    status, out = run_layout(tmp_path / "normal", GOOD)
+    normal = (out / "tgate.tcl").read_text()
+    assert [line.split()[2] for line, paint in zip(normal.split("\n"), normal.split("\n")[1:]) if paint == "paint via2"].count("-0.91") == 0
 
 
 @pytest.mark.parametrize("cell", ["tgate_ref", "tgate_cm"])

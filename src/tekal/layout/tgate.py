@@ -6,6 +6,8 @@ from tekal.layout.magic import Rect, Script, dimension, probe, size_table
 GAP = 2.0
 STRAP = 0.3
 CLEAR = 0.6
+VIA2 = 0.4
+SHORT_DRAIN_DROP = 0.91
 ROLES = {"tgate": "input", "tgate_ref": "reference", "tgate_cm": "common"}
 TITLES = {"tgate": "Transmission-gate switch at the input switch's size",
           "tgate_ref": "Transmission-gate switch at the reference switch's size",
@@ -47,8 +49,14 @@ def build(sizes, cache, cell="tgate", tap=True):
     script.comment("Join the drains on Metal3 below the devices")
     drain_n, drain_p = mn.terminal("D", metal2), mp.terminal("D", metal2)
     for drain in (drain_n, drain_p):
-        script.paint("via2", Rect(drain.x1, drain.y1, drain.x2, drain.y1 + 0.4))
-        script.paint("metal3", Rect(drain.x1 - 0.05, bottom, drain.x2 + 0.05, drain.y1 + 0.45))
+        # A drain shorter than the via, as at the kit's minimum width, is taken down on
+        # Metal2 first, since a via at its foot reaches the source side and shorts A to B
+        low = drain.y1
+        if drain.height < VIA2 + 0.05:
+            low = -SHORT_DRAIN_DROP
+            script.paint("metal2", Rect(drain.x1, low, drain.x2, drain.y2))
+        script.paint("via2", Rect(drain.x1, low, drain.x2, low + VIA2))
+        script.paint("metal3", Rect(drain.x1 - 0.05, bottom, drain.x2 + 0.05, low + VIA2 + 0.05))
     strap_a = Rect(drain_n.x1 - 0.05, bottom - STRAP, drain_p.x2 + 0.05, bottom)
     script.paint("metal3", strap_a)
 
