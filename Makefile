@@ -8,9 +8,7 @@ TEKAL := PYTHONPATH=src $(VENV)/bin/python -m tekal.cli
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
-CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch ota cmfb comparator
-# Cells drawn so far are in CELLS; the others are schematics until their layouts exist
-SCHEMATICS := $(CELLS) integrator
+CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch ota cmfb comparator integrator
 BENCHES := switch loopgain settle noise comparator
 comma := ,
 
@@ -25,7 +23,7 @@ $(STAMP): pyproject.toml
 	touch $@
 
 netlists: $(STAMP)
-	$(TEKAL) netlist $(SCHEMATICS)
+	$(TEKAL) netlist $(CELLS)
 
 benches: $(STAMP)
 	$(TEKAL) bench $(BENCHES)
@@ -63,7 +61,7 @@ parts: netlists benches gds
 	done
 
 # Layout pictures for the datasheet, drawn by KLayout's Python module
-PICTURED := tgate tgate_ref tgate_cm ota cmfb
+PICTURED := tgate tgate_ref tgate_cm ota cmfb integrator
 pictures: gds
 	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png --width 400 || exit 1; done
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tekal.errors import TekalError
 
-LAYOUT_CELLS = ("tgate", "tgate_ref", "tgate_cm", "capunit", "caparray", "preamp", "latch", "ota", "cmfb", "comparator")
+LAYOUT_CELLS = ("tgate", "tgate_ref", "tgate_cm", "capunit", "caparray", "preamp", "latch", "ota", "cmfb", "comparator", "integrator")
 
 
 def _size(args):

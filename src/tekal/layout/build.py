@@ -8,7 +8,8 @@ from tekal.layout.magic import KIT
 from tekal.spec import read_toml
 
 SIZES = {"tgate": "tgate", "tgate_ref": "tgate", "tgate_cm": "tgate", "capunit": "capunit", "caparray": "capunit", "preamp": "preamp", "latch": "latch",
-         "ota": "ota", "cmfb": ("cmfb", "tgate"), "comparator": ("preamp", "latch")}
+         "ota": "ota", "cmfb": ("cmfb", "tgate"), "comparator": ("preamp", "latch"),
+         "integrator": ("tgate", "ota", "cmfb", "capunit")}
 # Cells that share one generator
 GENERATORS = {"tgate_ref": "tgate", "tgate_cm": "tgate"}
 # Generators that can leave out the cell's own substrate tap

@@ -27,7 +27,7 @@ BUS_WIDTH = 0.4
 BUS_OVERHANG = 0.3
 
 # Keep the first track 1.7 um into its channel, so that its 1.64 um TopMetal1
-# landing stays the TopMetal1 space (1.64 um) away from the left neighbour's top plate.
+# landing stays the TopMetal1 space (1.64 um) away from the neighbouring top plate.
 TRACK_FIRST = 1.7
 TOP_WIDTH = 1.64
 TOP_INSET = 0.7
@@ -74,17 +74,22 @@ def build(sizes, cache):
         unit = units[row, column]
         return unit.terminal("C1", ["mimcapcontact"]), unit.terminal("C2", ["metal5"])
 
-    # Assign tracks in each active column's channel
+    # Assign tracks in each active column's channel, outside the P columns and mirrored for the N columns
     tracks = {}
+    facing = {}
     for column in range(1, COLUMNS - 1):
         nets = set()
         for row in range(ROWS):
             side, role = plan[row, column]
             if side is not None:
                 nets |= {f"{role}{side}_T", f"{role}{side}_B"}
-        left = units[0, column].bbox.x1 - CHANNEL
+                facing[column] = -1 if side == "P" else 1
+        box = units[0, column].bbox
         for index, net in enumerate(sorted(nets, key=PORTS.index)):
-            tracks[column, net] = left + TRACK_FIRST + index * TRACK_PITCH
+            if facing[column] < 0:
+                tracks[column, net] = box.x1 - CHANNEL + TRACK_FIRST + index * TRACK_PITCH
+            else:
+                tracks[column, net] = box.x2 + CHANNEL - TRACK_FIRST - index * TRACK_PITCH
 
     # Bring each active unit's plates into its channel
     script.comment("Bring the plates out on stubs and drop them to Metal4")
@@ -99,7 +104,9 @@ def build(sizes, cache):
         # Drop the top plate through TopVia1, then Via4 just below it
         drop_y = top.y2 - TOP_INSET - TOP_WIDTH / 2
         via_y = drop_y - TOP_CUT / 2 - CUT / 2 - 0.2
-        script.paint("metal6", Rect(top_x - TOP_WIDTH / 2, drop_y - TOP_WIDTH / 2, top.x1 + OVERLAP, drop_y + TOP_WIDTH / 2))
+        inner = top.x1 + OVERLAP if facing[column] < 0 else top.x2 - OVERLAP
+        script.paint("metal6", Rect(min(top_x - TOP_WIDTH / 2, inner), drop_y - TOP_WIDTH / 2,
+                                    max(top_x + TOP_WIDTH / 2, inner), drop_y + TOP_WIDTH / 2))
         script.paint("metal5", Rect(top_x - TOP_CUT / 2, via_y - CUT / 2 - ENCLOSURE, top_x + TOP_CUT / 2, drop_y + TOP_CUT / 2))
         script.paint("via5", cut(top_x, drop_y, TOP_CUT))
         script.paint("via4", cut(top_x, via_y))
@@ -107,16 +114,19 @@ def build(sizes, cache):
 
         # Drop the bottom plate through Via4
         stub_y = plate.y1 + STUB_RISE + STUB / 2
-        script.paint("metal5", Rect(bottom_x - CUT / 2 - ENCLOSURE, stub_y - STUB / 2, plate.x1 + OVERLAP, stub_y + STUB / 2))
+        inner = plate.x1 + OVERLAP if facing[column] < 0 else plate.x2 - OVERLAP
+        script.paint("metal5", Rect(min(bottom_x - CUT / 2 - ENCLOSURE, inner), stub_y - STUB / 2,
+                                    max(bottom_x + CUT / 2 + ENCLOSURE, inner), stub_y + STUB / 2))
         script.paint("via4", cut(bottom_x, stub_y))
         reach[column, bottom_net] = max(reach.get((column, bottom_net), stub_y), stub_y)
 
-    # Run the tracks down to one Metal3 bus per net
+    # Run the tracks down to one Metal3 bus per net, the two sides' buses on shared levels
     script.comment("Run the Metal4 tracks down to the Metal3 buses")
     floor = min(unit.bbox.y1 for unit in units.values())
+    per_side = len(PORTS[:-1]) // len(SIDES)
     buses = {}
     for index, net in enumerate(PORTS[:-1]):
-        centre = floor - BUS_GAP - BUS_WIDTH / 2 - index * BUS_PITCH
+        centre = floor - BUS_GAP - BUS_WIDTH / 2 - (index % per_side) * BUS_PITCH
         xs = [x for (column, name), x in tracks.items() if name == net]
         buses[net] = Rect(min(xs) - BUS_OVERHANG, centre - BUS_WIDTH / 2, max(xs) + BUS_OVERHANG, centre + BUS_WIDTH / 2)
     for (column, net), x in sorted(tracks.items()):

@@ -311,10 +311,13 @@ class Script:
         self.lines += [f"    {line}" if line else line for line in body]
         self.lines += ["}", "", f"load {self.cell} -silent"]
 
-    def instance(self, cell, name, x, y):
-        """Place a cell built in this session with its origin at (x, y)."""
+    def instance(self, cell, name, x, y, orientation=""):
+        """Place a cell built in this session with its origin at (x, y).
+
+        The orientation is Magic's: h mirrors x, v mirrors y and 180 mirrors both about the origin."""
         x, y = snap(x), snap(y)
-        self.lines += [f"box {x:g} {y:g} {x:g} {y:g}", f"getcell {cell} child 0 0", f"identify {name}"]
+        turn = f"{orientation} " if orientation else ""
+        self.lines += [f"box {x:g} {y:g} {x:g} {y:g}", f"getcell {cell} {turn}child 0 0", f"identify {name}"]
 
     def finish(self, gds):
         self.lines += ["", "# Write the GDS", "select top cell", f"gds write {gds}", "quit -noprompt", ""]

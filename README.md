@@ -1,6 +1,6 @@
 # Tekal
 
-Tekal sizes, lays out and signs off switched-capacitor delta-sigma blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a fully differential first-order modulator, built after the worked design in the thesis "Concept and design of a high-voltage delta-sigma ADC in a 0.35 um BCD process for automotive applications". This release holds the transmission-gate switches (`tgate`, `tgate_ref` and `tgate_cm`), the capacitor unit (`capunit`), the integrator's capacitor array (`caparray`), the folded-cascode OTA (`ota`) and its common-mode feedback (`cmfb`), drawn and signed off, the integrator as a schematic, whose settling, loop gain and noise are met at every corner, and the comparator (`preamp`, `latch` and `comparator`), drawn, with its offset, delay and kickback bench.
+Tekal sizes, lays out and signs off switched-capacitor delta-sigma blocks on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd). Its first block is a fully differential first-order modulator, built after the worked design in the thesis "Concept and design of a high-voltage delta-sigma ADC in a 0.35 um BCD process for automotive applications". This release holds the transmission-gate switches (`tgate`, `tgate_ref` and `tgate_cm`), the capacitor unit (`capunit`), the integrator's capacitor array (`caparray`), the folded-cascode OTA (`ota`) and its common-mode feedback (`cmfb`), drawn and signed off, the integrator (`integrator`), drawn from these parts inside its guard ring, and the comparator (`preamp`, `latch` and `comparator`), drawn, with its offset, delay and kickback bench.
 
 ## Getting started
 

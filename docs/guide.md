@@ -54,12 +54,15 @@ The comparator bench drives the comparator's inputs around the OTA output common
 |---|---|---|
 | `tgate`, `tgate_ref`, `tgate_cm` | one sg13_hv_nmos and one sg13_hv_pmos, each in its own guard ring; with `--no-tap` the NMOS has none | drains joined on Metal3 below the devices, sources on Metal3 across the middle, gates brought up on Metal2 |
 | `capunit` | one 50 fF cap_cmim | top plate on TopMetal1, bottom plate on Metal5 |
-| `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides |
+| `caparray` | 32 active units and a ring of 28 dummy units | common-centroid blocks for the P and N sides, each unit's plates in a channel on its outer side, the N half the mirror image of the P half with its buses level with the P buses |
 | `preamp` | each stage's input pair as A B B A units of equal width with a dummy at each end, tails and bias mirror below, diode loads above, every device in its own guard ring | input gates and loads on Metal3 above the pairs, drains and sources on Metal4 below them, each stage's outputs carried up to the next stage on Metal5 |
 | `latch` | the input pair as A B B A units with a dummy at each end in the middle NMOS row, the tail, enable, power-down and output-latch devices in the bottom row, every PMOS in the top row, every device in its own guard ring with shared edges | the OP and ON halves mirrored about the centre line, gate wires in a channel for each row, drains and sources on Metal3 bands joined by Metal4 links |
 | `ota` | the input pair as four units each in the common-centroid order A B B A B A A B with a dummy at each end, then the sinks, NMOS cascodes, PMOS cascodes and folding sources each in a row of their own with the N-side device left of the centre line, its mirror image right of it and a dummy at each end, the tail and the bias devices in rows of their own, no device with a guard ring, the NMOS rows inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD, a tap rail between each two rows | the N and P halves mirrored about the centre line, gates in a channel on one side of each row and drains and sources in a channel on the other, Metal3 tracks joined by Metal4 links, FN and FP crossed on Metal4 at the centre of the input row's channel |
 | `cmfb` | the eight `tgate_cm` switches in one row, the two sense and two switched cap_cmim below them, the N half the mirror image of the P half | phase buses and VDD above the switches, VSS below, a channel of Metal3 tracks between the switches and the capacitors reached by Metal4 drops, the sense capacitors' top plates joined on TopMetal1 across the axis where CMC drops to its track |
 | `comparator` | the preamp and latch built in the same Magic session, their device cells renamed apart, the latch centred over the preamp's last stage | OUTP and OUTN rise to the latch's inputs on mirrored Metal5 wires, PD, VDD and VSS joined between the two cells |
+| `integrator` | the `caparray` on top, the `cmfb_notap` under it on the axis with its switches facing down, the input and reference switches beside it in five columns a side of two switches each, the parking switches in a row below the CMFB with SKC on the axis, and `ota_notap` turned upside down below them, the N half the mirror image of the P half | switch terminals rise on Metal4 to a channel of Metal3 tracks and to the caparray's buses, the CMFB's phase buses run on under the switch columns and a second stack of phase buses runs above them, SUMP and SUMN come down beside the OTA on Metal4 to its inputs, OUTP and OUTN rise from the OTA to the CMFB, and a ring of substrate taps on Metal1 runs round the whole cell |
+
+The integrator places only parts without their own substrate taps, so its guard ring is the cell's only substrate tie. The kit's latch-up rule LU.b wants every NMOS within 20 um of a substrate tie, so the ring follows the outline of the parts: it runs wide round the capacitor array and the switch band and narrows to a waist round the OTA, whose NMOS rows lie within 20 um of the waist's sides. The ring is drawn in one step of the script (`draw_guard_ring`), and the `guard_ring_removed` fault leaves out exactly that step.
 
 For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch cells, the OTA and the CMFB without their own substrate taps as `<cell>_notap`, so that the integrator's guard ring is the only substrate tie. The OTA keeps its VSS rails and ring on Metal1, and every n-well keeps its taps to VDD. These variants are not signed off on their own, because their substrate has no tie there (the OTA's fails the kit's latch-up rule LU.b and LVS).
 
@@ -71,6 +74,6 @@ For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch c
 
 Benches that no specification row uses run from `make characterise`, which calls `signoff sim` at every locked corner and writes a CSV and a Markdown table into `build/characterise/`. The datasheet takes its figures from there and names the run.
 
-While the integrator is a schematic, signoff simulates it with the schematics of its parts, even those already drawn. `make parts` shows what the drawn parts' parasitics cost. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
+Signoff simulates the integrator's extracted netlist, wire resistance included. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
 
 `make pictures` draws the layouts in `docs/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
