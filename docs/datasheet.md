@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The integrator is a schematic, and the loop-gain, settling and noise rows are met on its schematic at every corner, both with the schematics of its parts and with their extracted netlists inside it. The other specification rows are judged once their benches exist.
+The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -112,14 +112,25 @@ Each side's 4 x 4 block is common-centroid, so C_in, C_ref and C_int share the b
 | 2 | T I R T | T R I T |
 | 1 | R T T T | T T T R |
 
-Every unit brings its top plate out on TopMetal1 and its bottom plate on Metal5 into a routing channel on its left. There the plates drop to Metal4 tracks, which run down to one Metal3 bus for each port below the array.
+Every unit brings its top plate out on TopMetal1 and its bottom plate on Metal5 into a routing channel beside it, on its left in the P block and on its right in the N block. There the plates drop to Metal4 tracks, which run down to one Metal3 bus for each port below the array. Each N bus lies level with its P counterpart, so the N half's wiring is the mirror image of the P half's.
 
 | Sign-off figure | Value |
 |---|---|
-| caparray.area_um2 | 6123 um2 |
-| caparray.wiring_fF | 395 fF |
+| caparray.area_um2 | 5575 um2 |
+| caparray.wiring_fF | 378.9 fF |
 
-The wiring capacitance is the figure that signoff's extraction reports for the whole cell. It is not split by net here. The dropped C_ref unit fault (`tests/faults/cref_unit_dropped.patch`) leaves one C_ref unit out of the layout script, and signoff's LVS of caparray catches it.
+The table gives the wiring capacitance of each port, summed by `python -m tekal.pexcaps build/extracted/caparray.spice` over the port pairs. Both figures and the table come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 25eb375.
+
+| Pair | First (fF) | Second (fF) | Larger in % of the smaller |
+|---|---|---|---|
+| CINP_T, CINN_T | 18.60 | 18.60 | 100.00 % |
+| CINP_B, CINN_B | 27.82 | 27.82 | 100.00 % |
+| CREFP_T, CREFN_T | 47.22 | 47.22 | 100.00 % |
+| CREFP_B, CREFN_B | 60.79 | 60.79 | 100.00 % |
+| CINTP_T, CINTN_T | 75.44 | 75.44 | 100.00 % |
+| CINTP_B, CINTN_B | 65.05 | 65.05 | 100.00 % |
+
+Until commit 25eb375 every channel lay on the unit's left and the N buses 4.8 um below the P buses, so the N ports carried 7 % to 13 % more wiring than the P ports (CREFN_B 68.33 fF against CREFP_B 60.90 fF). The common mode of the integrator settles slowly through the CMFB, and a mismatch of the halves carries that slow part into the differential output. On a working copy with the earlier array, the drawn integrator's settle bench read 51.06 ns at ss_2v7_125c, the weak-switch case, against 41.45 ns with the mirrored array, both with the wire resistance extracted (integrator section). The dropped C_ref unit fault (`tests/faults/cref_unit_dropped.patch`) leaves one C_ref unit out of the layout script, and signoff's LVS of caparray catches it.
 
 ## ota
 
@@ -230,7 +241,7 @@ The pairs are summed from the extracted wiring capacitors, without the MIM capac
 
 ## integrator
 
-The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is a schematic in this release. Its OTA, CMFB, switch cells and capacitor array are drawn, and the tables below give the integrator's figures both with the parts' schematics and with their extracted netlists inside it.
+The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is drawn with its guard ring, and signoff simulates its extracted netlist with the wiring's capacitance. The tables below give the drawn integrator's figures, and for comparison those of the schematic with the parts' schematics and with their extracted netlists inside it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -251,6 +262,80 @@ The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11
 | VDD, VSS | supply | |
 
 Release from power-down takes two steps. PD falls first while PARK stays high, so the bias starts, the CMFB refreshes, and CMC is held at VCMB, which charges each C_C to VCM - VCMB. With PD low and PARK high, CMC equals VCMB within 1 mV and the outputs stay within 6 mV of VCM at typical, ss_2v7_125c and ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06). PARK then falls, at least one clock later, and the integrator starts from the operating point of normal operation. The modulator will generate PARK from PD.
+
+### Layout
+
+The capacitor array sits on top with its buses facing down. Under it `cmfb_notap` sits on the axis with its switches facing down onto its phase buses, and the input and reference switches stand beside it in five columns a side, two switches high. From the CMFB outwards the P half holds SIP1 under SIP2, SBP1 under SBP2, SRP1 under SRP2, SSP1 under SRP3, and SSP2 alone. The parking switches SKSP, SKOP, SKC, SKON and SKSN stand in a row under the phase buses with SKC on the axis, and `ota_notap` hangs below them turned upside down, so that its outputs and its CMC and VCMB tracks face the CMFB. Every switch is the variant of its cell without a substrate tap, and the N half is the mirror image of the P half.
+
+The switch terminals rise on Metal4 to a channel of Metal3 tracks (REFPP and VSS, REFPN and REFNP, VCM, INP, INN) and to the caparray's buses. The CMFB's P1, P1B, P2 and P2B buses run on under the lower switches, a second stack above the upper switches carries P2, P2B, S1, S1B, S2 and S2B, and the two stacks are joined past the outer columns. SUMP and SUMN run on Metal4 from the caparray's C_int top-plate buses down beside the OTA to its inputs, OUTP and OUTN rise from the OTA to the CMFB's OUT tracks, and CMC drops on the axis from the CMFB through SKC to the OTA.
+
+A ring of p+ substrate taps with contacts under Metal1 runs round the whole cell and is tied to VSS. It is the cell's only substrate tie, and the kit's latch-up rule LU.b (every NMOS within 20 um of a tie) sets its shape: the ring is wide round the caparray and the switch band and narrows to a waist 37 um wide round the OTA. The OTA's VSS ring and the caparray's dummy plates are strapped to it, and every n-well keeps its own n-tap ring on VDD. The `guard_ring_removed` fault (`tests/faults/guard_ring_removed.patch`) leaves the ring's step out of the layout script, and signoff's LVS of integrator then finds the NMOS bodies on a net of their own.
+
+| Sign-off figure | Value |
+|---|---|
+| integrator.area_um2 | 23520 um2 (126.2 um x 186.3 um) |
+| integrator.wiring_fF | 1122 fF |
+| Extracted wiring elements with "rc" | 1679 resistors and 2196 capacitors |
+
+The pairs are summed from the extracted wiring capacitors by `python -m tekal.pexcaps build/extracted/integrator.spice`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 25eb375.
+
+| Pair | First (fF) | Second (fF) | Larger in % of the smaller |
+|---|---|---|---|
+| SUMP, SUMN | 111.50 | 111.26 | 100.21 % |
+| OUTP, OUTN | 27.19 | 27.18 | 100.02 % |
+| INTP, INTN | 66.01 | 65.99 | 100.02 % |
+| AP, AN | 35.60 | 35.60 | 100.00 % |
+| BP, BN | 25.33 | 25.33 | 100.00 % |
+| RP, RN | 81.01 | 81.03 | 100.02 % |
+| RSP, RSN | 64.69 | 64.73 | 100.06 % |
+
+The cell is listed with `parasitics = "c"`, so its extracted netlist keeps the wiring's capacitance but not its resistance. With "rc" the extraction held 1679 resistors, and each settle run took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run, so the 63 settle runs of sign-off and its faults could not fit the CI time. At ss_2v7_125c that run read 41.45 ns, against 41.10 ns with "c" (the table below), so the wire resistance moves the settling time by less than 1 %. The architecture asks for "rc" on this cell, and this is a deviation from it for run time.
+
+The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
+
+| Corner | t_settle_ns | Largest step, per side (V) | Settle (s) | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Loopgain (s) | vn_inband_uvrms | C_int (fF) | C_in (fF) | C_ref (fF) | Noise (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 29.44 | 0.4480 | 17 | 71.53 | 71.8 | 83.1 | -2.9 | 1.2 | 40.57 | 539.2 | 121.58 | 249.37 | 2.8 |
+| tt_2v7_m40c | 28.46 | 0.4478 | 18 | 67.95 | 79.1 | 83.3 | 0.3 | 1.4 | 34.94 | 539.1 | 121.56 | 249.32 | 4.9 |
+| tt_2v7_125c | 36.70 | 0.4474 | 16 | 67.69 | 60.5 | 85.1 | -8.5 | 1.2 | 48.87 | 539.4 | 121.62 | 249.44 | 1.2 |
+| tt_3v3_m40c | 26.24 | 0.4485 | 30 | 68.19 | 80.3 | 81.9 | 1.8 | 0.9 | 35.13 | 539.1 | 121.56 | 249.24 | 3.2 |
+| tt_3v3_125c | 33.17 | 0.4482 | 27 | 68.97 | 60.6 | 83.4 | -7.0 | 1.3 | 49.11 | 539.4 | 121.62 | 249.44 | 1.2 |
+| ss_2v7_m40c | 31.68 | 0.4437 | 29 | 67.59 | 74.7 | 85.5 | 2.1 | 1.2 | 36.16 | 588.2 | 131.38 | 268.89 | 2.1 |
+| ss_2v7_125c | 41.10 | 0.4433 | 20 | 68.09 | 57.1 | 87.7 | -6.6 | 1.3 | 50.62 | 588.5 | 131.44 | 269.08 | 1.3 |
+| ss_3v3_m40c | 28.61 | 0.4443 | 22 | 67.82 | 75.3 | 83.3 | 3.6 | 0.9 | 36.36 | 588.2 | 131.38 | 268.95 | 2.0 |
+| ss_3v3_125c | 36.71 | 0.4440 | 15 | 69.53 | 57.0 | 85.0 | -5.2 | 0.7 | 50.85 | 588.5 | 131.44 | 269.08 | 1.7 |
+| ff_2v7_m40c | 25.68 | 0.4527 | 20 | 68.33 | 84.5 | 81.4 | -1.4 | 1.6 | 33.73 | 490.1 | 111.75 | 229.70 | 1.8 |
+| ff_2v7_125c | 32.92 | 0.4523 | 16 | 66.84 | 64.4 | 82.9 | -10.0 | 1.1 | 47.18 | 490.3 | 111.80 | 229.81 | 1.3 |
+| ff_3v3_m40c | 23.84 | 0.4535 | 16 | 68.52 | 85.4 | 80.5 | 0.1 | 1.0 | 33.93 | 490.1 | 111.75 | 229.66 | 1.9 |
+| ff_3v3_125c | 29.73 | 0.4532 | 18 | 67.40 | 64.7 | 81.7 | -8.6 | 0.9 | 47.42 | 490.3 | 111.80 | 229.80 | 1.7 |
+| sf_2v7_m40c | 28.91 | 0.4477 | 25 | 67.95 | 78.2 | 83.6 | 0.2 | 1.0 | 35.38 | 539.1 | 121.56 | 249.32 | 3.8 |
+| sf_2v7_125c | 37.10 | 0.4474 | 19 | 67.45 | 59.8 | 85.3 | -8.5 | 1.1 | 49.50 | 539.4 | 121.62 | 249.44 | 1.8 |
+| sf_3v3_m40c | 26.66 | 0.4484 | 18 | 68.16 | 79.0 | 82.1 | 1.7 | 1.7 | 35.56 | 539.1 | 121.56 | 249.24 | 4.2 |
+| sf_3v3_125c | 33.72 | 0.4481 | 21 | 68.44 | 59.9 | 83.5 | -7.1 | 1.1 | 49.73 | 539.4 | 121.62 | 249.44 | 1.7 |
+| fs_2v7_m40c | 27.99 | 0.4478 | 19 | 67.99 | 80.0 | 83.1 | 0.3 | 1.5 | 34.48 | 539.1 | 121.56 | 249.32 | 2.2 |
+| fs_2v7_125c | 36.27 | 0.4475 | 19 | 67.88 | 61.2 | 84.9 | -8.4 | 0.8 | 48.24 | 539.4 | 121.62 | 249.44 | 1.5 |
+| fs_3v3_m40c | 25.76 | 0.4485 | 23 | 68.23 | 81.5 | 81.8 | 1.9 | 1.4 | 34.68 | 539.1 | 121.56 | 249.27 | 3.2 |
+| fs_3v3_125c | 32.56 | 0.4482 | 15 | 69.27 | 61.5 | 83.2 | -6.9 | 0.7 | 48.47 | 539.4 | 121.62 | 249.44 | 1.2 |
+
+Every row is met at every corner on the extracted integrator. The worst settling time is 41.10 ns at ss_2v7_125c, 3.9 ns inside the 45 ns limit and 2.2 ns above the schematic's with its parts extracted inside (38.90 ns). The worst loop gain is 66.84 dB at ff_2v7_125c and the worst in-band noise 50.85 uV at ss_3v3_125c. The largest step is 0.443 V to 0.454 V per side, above the 0.4 V of thesis eq. 2.54 and 2.62, for the reason given under the settle tables below. Settle took 14.6 s to 29.8 s a run, loopgain 0.7 s to 1.7 s and noise 1.2 s to 4.9 s, against 25 s, 3 s and 25 s in the budget, with eight runs sharing the machine.
+
+![integrator layout](images/integrator.png)
+
+### Faults
+
+Five planted faults run in every `make signoff`, each on a copy of the project. At commit 8fe92a5 signoff caught every one.
+
+| Fault | Patch | Caught by | Figure in the faulted copy |
+|---|---|---|---|
+| input_switch_min_width | the four input switches at 0.30/0.30 um in `design/tgate.toml` | spec:settling | 90.55 ns at ss_2v7_125c, 20 of 21 corners above 45 ns |
+| ota_tail_halved_settling | the OTA's tail at 23.475 um in `design/ota.toml` | spec:settling | 68.65 ns at ss_2v7_125c, 16 of 21 corners above 45 ns |
+| guard_ring_removed | the guard ring's step left out of the integrator's layout script | lvs:integrator | 48 NMOS bodies on an untied substrate net |
+| guard_ring_removed_ring_check | the same patch | `make ring-check` | no substrate tap under Metal1 |
+| cref_unit_dropped | one C_ref unit left out of the caparray script | lvs:caparray | C_ref 98.2 um2 against 130.9 um2 |
+
+The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator it found a ring of 125.70 um x 185.77 um with 1821 contacts round 126 MOS gates and 64 MIM capacitors.
+
+The halved tail is planted for the settling row only. With the tail halved the sinks must carry 60 uA instead of 40 uA, and the switched-capacitor CMFB passes the move of their gate voltage to the output common mode one to one, so the common mode sits 55 mV to 72 mV from VCM. On the schematic (`python -m tekal.characterise signoff/modulator.toml loopgain --schematic` on a copy of commit 8e79f75) the loopgain bench then stopped on its 50 mV operating-point check at every corner, while its log read dc_loop_gain_db of 52.5 dB to 57.4 dB. The shift belongs to the faulted design, so the check is not eased, and `ota_tail_halved_gain` stays on `signoff/pending` with these figures.
 
 ### Loopgain bench across corners
 
