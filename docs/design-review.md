@@ -6,15 +6,15 @@ Each finding of the plan's review has a row here, with the test or run that cove
 
 | # | Finding | Covered by | Result |
 |---|---|---|---|
-| R1 | Loop-gain and noise benches had no DC operating point | The integrator brings out SUMP, SUMN, CMC and the OTA outputs apart from INTP and INTN. The loopgain and noise benches give them DC paths and check the operating point (`benches/integrator_dc.j2`). `tests/test_loopgain_bench.py` runs the loopgain bench without the DC paths and sees the check fail (the output common mode 542 mV from VCM), and checks the limits on ideal sources just inside and just past 50 mV and 10 mV. The loopgain bench printed its operating point at all 21 corners, at most 10.0 mV from VCM (`make characterise` at commit f99da6c), and the noise bench printed -9.97 mV to 3.63 mV (`python -m tekal.characterise signoff/modulator.toml noise --schematic` at commit 48e3779). The DC paths are 1000 TH instead of 1 TH, because at 1 TH their own loop still moved the 10 Hz reading by 6 dB. Each has a series resistor that the noise bench's long form opens before its transient: an inductor otherwise carries its operating-point current into the summing node for the whole run. | covered for loop_gain and noise |
+| R1 | Loop-gain and noise benches had no DC operating point | The integrator brings out SUMP, SUMN, CMC and the OTA outputs apart from INTP and INTN. The loopgain and noise benches give them DC paths and check the operating point (`benches/integrator_dc.j2`). `tests/test_loopgain_bench.py` runs the loopgain bench without the DC paths and sees the check fail (the output common mode 542 mV from VCM), and checks the limits on ideal sources just inside and just past 50 mV and 10 mV. The loopgain bench printed its operating point at all 21 corners, at most 10.0 mV from VCM (`make characterise` at commit f99da6c), and the noise bench printed -9.97 mV to 3.63 mV (`python -m tekal.characterise signoff/modulator.toml noise --schematic` at commit 48e3779). The DC paths are 1000 TH instead of 1 TH, because at 1 TH their own loop still moved the 10 Hz reading by 6 dB. Each has a series resistor that the noise bench's long form opens before its transient: an inductor otherwise carries its operating-point current into the summing node for the whole run. On the extracted integrator the loopgain bench's operating point lay at most 10.0 mV from VCM at every corner (`make signoff` at commit 8fe92a5, the datasheet's integrator section). Node sets on CMC, the folding nodes and the cascode sources keep ngspice off its transient fallback, which at ss_3v3_m40c and fs_3v3_m40c had left the outputs near 1.84 V. | covered for loop_gain and noise, on the extracted integrator |
 | R2 | The input range was given per pin | The settle bench drives the largest step as U_in = 2.5 V (INP = 2.5 V, INN = 0 V) with the 1.5 V and 1.0 V references and prints the step per side. It read 0.4001 V to 0.4014 V at all 21 corners (`python -m tekal.characterise signoff/modulator.toml settle --schematic` at commit 48e3779, in the datasheet). The behavioural model that converts U_in = 0.5, 1.5 and 2.5 V is not built yet. | covered for the settle bench; open for the behavioural model |
-| R3 | Settling was judged only where the switches are strongest | The switch bench prints the peak on-resistance and the input where it lies at all 21 corners, the highest 4390 ohm at 1.71 V at ss_2v7_125c (`make characterise` at commit be1f61a). The settle bench finds that input itself with a DC sweep of a closed `tgate` (1.705 V and 4389 ohm at ss_2v7_125c) and runs its weak-switch case there. Both cases are printed at all 21 corners (the settle run named under R2). The weak-switch case settled in 15.94 ns to 29.17 ns, faster than the largest step at every corner, because its step is smaller. The kit's minimum width for sg13_hv_nmos and sg13_hv_pmos is 0.30 um. With only the four input switches (SIP1, SIP2, SIN1 and SIN2) at 0.30/0.30 um and every other switch at its design size, the weak-switch case became the slower one and missed the limit: 66.94 ns against 45.25 ns for the largest step at ss_2v7_125c, where the narrow switch peaks at 44.4 kOhm at 1.77 V (`signoff sim signoff/modulator.toml settle --corner ss_2v7_125c --schematic` on a copy at commit 367ef9f). That case is the `input_switch_min_width` fault, which waits on `signoff/pending` for the input switches' own cell. An earlier reading of 44.04 ns took the lower end of the sizing search, 0.5/1.0 um, for the minimum and is superseded. | covered on the schematic |
+| R3 | Settling was judged only where the switches are strongest | The switch bench prints the peak on-resistance and the input where it lies at all 21 corners, the highest 4390 ohm at 1.71 V at ss_2v7_125c (`make characterise` at commit be1f61a). The settle bench finds that input itself with a DC sweep of a closed `tgate` (1.705 V and 4389 ohm at ss_2v7_125c) and runs its weak-switch case there. Both cases are printed at all 21 corners (the settle run named under R2). The weak-switch case settled in 15.94 ns to 29.17 ns, faster than the largest step at every corner, because its step is smaller. The kit's minimum width for sg13_hv_nmos and sg13_hv_pmos is 0.30 um. With only the four input switches (SIP1, SIP2, SIN1 and SIN2) at 0.30/0.30 um and every other switch at its design size, the weak-switch case became the slower one and missed the limit: 66.94 ns against 45.25 ns for the largest step at ss_2v7_125c, where the narrow switch peaks at 44.4 kOhm at 1.77 V (`signoff sim signoff/modulator.toml settle --corner ss_2v7_125c --schematic` on a copy at commit 367ef9f). An earlier reading of 44.04 ns took the lower end of the sizing search, 0.5/1.0 um, for the minimum and is superseded. The four input switches now have the `tgate` cell to themselves, and the `input_switch_min_width` fault narrows them alone in `design/tgate.toml`. In `make signoff` at commit 8fe92a5 the faulted extracted integrator read 90.55 ns at ss_2v7_125c, and signoff caught the fault on spec:settling. | covered on the extracted integrator |
 | R4 | The wake-up test could not decide and could pass a stuck loop | Not built yet. The wakeup bench comes with the modulator. | open, on `signoff/pending` (wakeup) |
 | R5 | Wake-up ignored the charge on the CMFB sense capacitors | `tekal size ota` refuses C_S below C_C/4 and keeps the drawn pair within the rule (`tests/test_ota_sizing.py`, with 20 fF passing and 19.99 fF refused for C_C = 80 fF). The design uses C_S = C_C/2, a decay of 1.5 per clock. In the first release step PARK holds CMC at VCMB while the bias starts, so each C_C is charged to VCM - VCMB (`tests/test_integrator_powerdown.py`, within 1 mV at three corners). The wakeup bench comes with the modulator. | sizing rule covered; open, on `signoff/pending` (wakeup) |
 | R6 | Comparator delay was taken at 82 times the smallest loop input | The comparator bench finds the trip point by a staircase and a bisection to less than 10 uV in the same sample, and measures delay_ns 12.2 uV above and below it, with the latch fired 30 ns after the input step, at the end of the preamplifier's window. Each bisection trial first decides 0 one period earlier, as the delay run does, because the trip point after a decision lay about 20 uV above the one from a settled start at -40 C on the extracted comparator, and the delay run's decision then went the wrong way. `tests/test_comparator_delay.py` runs the delay measurement on drawn waveforms with a known delay of 1.50 ns in both directions (read as 1.5000 ns), with unequal delays in both orders, and with outputs that never cross, which fail the run. The bench ran at all 21 corners in `make signoff` (see `signoff/pending` and the datasheet's comparator section). | covered |
 | R7 | Wildcard pending rows hid schematic regressions | `signoff/pending` was read row by row against `build/signoff/*/report.json` after `make signoff` at commit c65ef8c. The settling, loop_gain and noise rows cover only their layout items, as settling/schematic, loop_gain/schematic and noise/schematic passed at every corner, so a regression of the schematic fails CI. The offset, delay, current, wakeup and tap rows fail only because their benches do not exist yet. | checked at this release |
 | R8 | The behavioural check against eq. 1.14 could not pass | Not built yet. | open, on `signoff/pending` (the sndr row is a stretch row) |
-| R9 | CI sign-off overran its time | The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in `tests/test_noise_second.py`, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6. At ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). In `bash .ci/run` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s (the datasheet's Run time section), and the whole CI took 328 s wall. These are runs on the integrator schematic. The lines are meant for the extracted integrator, which is not drawn yet. | within budget on the schematic; CI within 60 minutes on two cores |
+| R9 | CI sign-off overran its time | The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in `tests/test_noise_second.py`, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6. At ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). In `bash .ci/run` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s (the datasheet's Run time section), and the whole CI took 328 s wall. These were runs on the integrator schematic. On the extracted integrator, with `parasitics = "c"`, settle took 14.6 s to 29.8 s a run with eight runs sharing an eight-core machine (`make signoff` at commit 8fe92a5). With "rc" its 1679 wiring resistors took each settle run to 330 s to 450 s, so the integrator is extracted with capacitance only, which moved t_settle_ns at ss_2v7_125c from 41.45 ns to 41.10 ns. The two-core CI figures are in the datasheet's Run time section. | within budget with "c"; "rc" is over it |
 | R10 | The current row left out the switch drivers | Not built yet. The supply bench comes with the modulator. | open, on `signoff/pending` (current) |
 
 ## Cases from the second review
