@@ -704,16 +704,16 @@ The kickback was compared with a hand calculation on seed 1 at typical. When the
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit c1bc51d, pinned to two cores with `taskset -c 0,1` and with an empty HOME. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is a schematic, and signoff simulates it with the schematics of all its parts, so the runs are shorter than they will be on the extracted integrator, for which the budget's lines are meant. With the extracted parts inside (`make parts` above), settle took 12.9 s to 25.1 s a run.
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit f71bf05, pinned to two cores with `taskset -c 2,3` and with an empty HOME, while a second CI run shared the machine on two other cores. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
 |---|---|---|---|---|---|
-| settle | 21 | 8.0 (ff_2v7_125c) | 15.3 (tt_3v3_m40c) | 213 | 25 |
-| loopgain | 21 | 0.4 (ss_3v3_125c) | 1.0 (sf_2v7_m40c) | 13 | 3 |
-| noise | 21 | 0.6 (fs_3v3_125c) | 1.7 (fs_2v7_m40c) | 22 | 25 |
-| comparator | 61 | 8.2 (ss_3v3_125c) | 13.9 (tt_3v3_m40c) | 593 | 8 |
+| settle | 21 | 11.4 (ff_3v3_125c) | 22.6 (tt_2v7_m40c) | 291 | 25 |
+| loopgain | 21 | 0.6 (ff_2v7_125c) | 1.3 (sf_3v3_m40c) | 16 | 3 |
+| noise | 21 | 0.9 (ff_2v7_125c) | 3.0 (tt_3v3_m40c) | 31 | 25 |
+| comparator | 61 | 7.6 (fs_3v3_m40c) | 10.4 (ss_3v3_m40c) | 519 | 8 |
 
-The comparator bench is still over its line of the budget, as its section says. In the same run the modulator's spec group took 427 s, DRC 21 s, LVS 32 s and extraction 31 s, pytest took 239 s for 681 tests, and the whole of `bash .ci/run` took 743 s wall against its 60 minutes.
+The comparator bench is still over its line of the budget, as its section says. In the same run the modulator's spec group took 436 s, its five faults 337 s (two of them rerun the settle row at 21 corners), DRC 13 s, LVS 26 s and extraction 26 s, pytest took 245 s for 721 tests, and the whole of `bash .ci/run` took 1075 s wall against its 60 minutes.
 
 At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
 
