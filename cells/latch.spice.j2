@@ -28,7 +28,7 @@
 {{- mos("XH1", "OP", "PDB", "VDD", "VDD", "hold") }}
 {{- mos("XH2", "ON", "PDB", "VDD", "VDD", "hold") }}
 
-* Inverters, skewed to switch early on the falling node
+* Inverters that trip only on the node that falls, well below the losing node's dip
 {{- mos("XV1", "SP", "OP", "VSS", "VSS", "inverter_n") }}
 {{- mos("XV2", "SP", "OP", "VDD", "VDD", "inverter_p") }}
 {{- mos("XV3", "SN", "ON", "VSS", "VSS", "inverter_n") }}

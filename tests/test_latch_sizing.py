@@ -105,10 +105,10 @@ def test_regeneration_tau_agrees_with_a_hand_value(tmp_path):
 
 # Delay limit
 
-@pytest.mark.parametrize("width, passes", [(1.0, True), (0.95, False)])
+@pytest.mark.parametrize("width, passes", [(0.94, True), (0.92, False)])
 def test_delay_at_the_limit(tmp_path, width, passes):
     print(f"a {width} um clocked tail puts the delay just {'inside' if passes else 'over'} 1.5 ns")
-    spec_path = edited(tmp_path, ("[latch.device.tail]\nw_um = 6.0", f"[latch.device.tail]\nw_um = {width}"))
+    spec_path = edited(tmp_path, ("[latch.device.tail]\nw_um = 8.0", f"[latch.device.tail]\nw_um = {width}"))
     if passes:
         out = tmp_path / "out" / "latch.toml"
         _, found = latch.main(spec_path, out, LIMITS, preamp_path=PREAMP, runs=tmp_path / "runs")
@@ -125,7 +125,7 @@ def test_delay_at_the_limit(tmp_path, width, passes):
     ("a broken TOML line", [("[latch]\n", "[latch\n")], "not a TOML file"),
     ("no delay_max_ns", [("delay_max_ns = 1.5\n", "")], "[latch] has no key 'delay_max_ns'"),
     ("a text for load_ff", [("load_ff = 10.0", 'load_ff = "10 fF"')], "load_ff = '10 fF' is not a number"),
-    ("no cross_p", [("[latch.device.cross_p]\nw_um = 1.0\nl_um = 0.4\n", "")], "has no table [cross_p]"),
+    ("no cross_p", [("[latch.device.cross_p]\nw_um = 2.0\nl_um = 0.4\n", "")], "has no table [cross_p]"),
     ("an unknown corner", [('corner = "ss_2v7_125c"\ndelay_max_ns', 'corner = "ss_9v_125c"\ndelay_max_ns')],
      "the locked limits have no corner 'ss_9v_125c'"),
 ])
