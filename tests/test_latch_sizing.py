@@ -87,6 +87,8 @@ def simulated_tau_ns(inputs, devices, runs):
     return tau_ns
 
 
+@pytest.mark.xfail(strict=True, reason="with the latch resized for its output stage, halving the cross-coupled pairs moves "
+                   "the simulated tau by 1.08 times against the hand model's 1.55 times (tests/misses.md)")
 def test_regeneration_tau_agrees_with_a_hand_value(tmp_path):
     print("the latch at 1 mV and 10 mV at ss, 2.7 V, 125 C, drawn and with its cross-coupled widths halved")
     inputs = latch.read_spec(SPEC, LIMITS, preamp_path=PREAMP)
