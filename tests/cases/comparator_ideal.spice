@@ -1,7 +1,10 @@
-* Ideal comparator for the comparator bench's own tests, written for them: a known trip point and no circuit
-.subckt comparator INP INN CLK D DB IBIAS PD VDD VSS offset=0 gain=100 hysteresis=0
+* Ideal comparator for the comparator bench's own tests, written for them: a known trip point and no circuit.
+* The trip point may move by shift after 300 ns, and the amplified difference may lag by one pole of time constant tau.
+.subckt comparator INP INN CLK D DB IBIAS PD VDD VSS offset=0 gain=100 shift=0 tau=1p
 Rbias IBIAS VSS 100k
-Blp LP VSS V = 1.5 + {gain} * (v(INP) - v(INN) - {offset})
+Blpx LPX VSS V = 1.5 + {gain} * (v(INP) - v(INN) - {offset} - (time > 300n ? {shift} : 0))
+Rlp LPX LP 1k
+Clp LP VSS {tau / 1k}
 Bln LN VSS V = 1.5
 Bcmp CMP VSS V = (v(LP) - v(LN) > 0) ? 3 : 0
 Aadc [CMP CLK] [CMP_D CLK_D] adc
