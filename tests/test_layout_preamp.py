@@ -29,7 +29,7 @@ def expected_devices(sizes):
     counts = {}
     for stage in range(1, 5):
         table = devices[f"in{stage}"]
-        units = max(2, table["ng"] + table["ng"] % 2)
+        units = max(2, table["ng"] + table["ng"] % 2) if stage == 1 else table["ng"]
         call = f"{table['kind']} w {table['w_um'] / units:g} l {table['l_um']:g}"
         counts[call] = counts.get(call, 0) + 2 * units + 2
         table = devices[f"load{stage}"]
@@ -75,7 +75,7 @@ def test_size_change_redraws(tmp_path):
     assert status == 0
     drawn = drawn_devices((out / "preamp.tcl").read_text())
     assert drawn == expected_devices(tomllib.loads(text))
-    assert drawn["sg13_hv_nmos w 3 l 1"] == 6
+    assert drawn["sg13_hv_nmos w 6 l 1"] == 4
 
 
 @pytest.mark.parametrize("case, text, message", [

@@ -14,13 +14,14 @@ KINDS = {"sg13_hv_nmos": ("hvndiffc", "hvpsubdiffcont"), "sg13_hv_pmos": ("hvpdi
 CUT = 0.2
 TRACK = 0.3
 PITCH = 0.6
+SIGNAL_PITCH = 2.0
 TRACK_GAP = 0.5
 TRACK_END = 0.3
 STUB = 0.3
 LINK = 0.3
 PAD = 0.4
 PATCH_AREA = 0.16
-LINK_OFFSET = 0.4
+LINK_OFFSET = 0.8
 MARGIN = 0.6
 CLEAR = 0.7
 RING_GAP = 0.6
@@ -28,6 +29,7 @@ STEP = 0.05
 RAIL = 0.6
 PLATE_GAP = 0.3
 NECK = 0.28
+LANDING = 0.6
 
 
 @dataclass
@@ -46,6 +48,7 @@ class Channel:
     name: str
     layer: str
     downward: bool = False
+    pitch: float = PITCH
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     count: int = 0
@@ -74,13 +77,24 @@ class Channel:
             self.tracks[net] = index
         self.count = len(taken)
 
+    def stack(self, levels):
+        """Give each level of nets a track of its own, in order, and check that no two nets on one track meet."""
+        for index, nets in enumerate(levels):
+            spans = sorted(self.span(net) for net in nets)
+            for (low, high), (other_low, other_high) in zip(spans, spans[1:]):
+                if other_low < high + TRACK_GAP:
+                    raise TekalError(f"the {self.name} channel cannot hold {' and '.join(nets)} on one track")
+            for net in nets:
+                self.tracks[net] = index
+        self.count = len(levels)
+
     def height(self):
-        return 2 * MARGIN + (self.count - 1) * PITCH
+        return 2 * MARGIN + (self.count - 1) * self.pitch
 
     def rect(self, net, edge):
         """A net's track, counted from the channel's device-side edge."""
         low, high = self.span(net)
-        offset = MARGIN + self.tracks[net] * PITCH
+        offset = MARGIN + self.tracks[net] * self.pitch
         y = edge - offset if self.downward else edge + offset
         return Rect(low, y - TRACK / 2, high, y + TRACK / 2)
 
@@ -111,6 +125,20 @@ def expect(role, kind, wanted):
 def single(role, fingers):
     if fingers != 1:
         raise TekalError(f"device.{role}: ng = {fingers} cannot be drawn; the preamp draws it as one finger")
+
+
+def units(stage, fingers):
+    """Units a side: the first pair interdigitated A B B A, the later pairs one unit a finger."""
+    return max(2, fingers + fingers % 2) if stage == 1 else fingers
+
+
+def order(stage):
+    """The first pair of letters in a stage's row.
+
+    The later stages alternate, so that each stage output's drains and the next
+    stage's gates sit at matching distances from the link between them and both
+    nets of a pair get the same length of track."""
+    return "AB" if stage % 2 == 1 else "BA"
 
 
 def parameters(width, length):
@@ -230,10 +258,13 @@ def route(script, channel, edge, tracks):
         track = tracks[channel.name, pin.net]
         strip = pin.device.terminal(pin.terminal)
         reach = (strip.cy, track.y2) if track.cy > strip.cy else (track.y1, strip.cy)
-        if pin.kind == "metal2":
+        if pin.kind in ("metal2", "gate"):
             width = min(STUB, strip.width)
             script.paint("metal2", Rect(pin.x - width / 2, reach[0], pin.x + width / 2, reach[1]))
             script.paint("via2", cut(pin.x, track.cy))
+            if pin.kind == "gate":
+                script.paint("metal3", cut(pin.x, track.cy, PAD))
+                script.paint("via3", cut(pin.x, track.cy))
             continue
 
         # Leave the strip through Via2 and run down or up on Metal3
@@ -256,8 +287,7 @@ def build(sizes, cache):
     for stage in range(1, STAGES + 1):
         kind, width, length, fingers = device_size(sizes, f"in{stage}")
         expect(f"in{stage}", kind, "sg13_hv_nmos")
-        units = max(2, fingers + fingers % 2)
-        pairs.append((kind, width / units, length, units))
+        pairs.append((kind, width / units(stage, fingers), length, units(stage, fingers)))
         kind, width, length, fingers = device_size(sizes, f"load{stage}")
         expect(f"load{stage}", kind, "sg13_hv_pmos")
         single(f"load{stage}", fingers)
@@ -272,15 +302,15 @@ def build(sizes, cache):
     def view(kind, width, length):
         return kind, probe(kind, parameters(width, length), cache)
 
-    unit_views = [view(kind, width, length) for kind, width, length, units in pairs]
+    unit_views = [view(kind, width, length) for kind, width, length, count in pairs]
     load_views = [view(*size) for size in loads]
     single_views = {role: view(*size) for role, size in singles.items()}
 
-    # Lay out the input row, A B B A with a dummy at each end
+    # Lay out the input row with a dummy at each end of every stage
     columns = []
     x = 0.0
-    for stage, ((kind, unit), (_, _, _, units)) in enumerate(zip(unit_views, pairs), start=1):
-        pattern = "".join("AB" if index % 2 == 0 else "BA" for index in range(units))
+    for stage, ((kind, unit), (_, _, _, count)) in enumerate(zip(unit_views, pairs), start=1):
+        pattern = "".join(order(stage) if index % 2 == 0 else order(stage)[::-1] for index in range(count))
         members = []
         for index, letter in enumerate("D" + pattern + "D"):
             name = f"m{stage}{'d' if letter == 'D' else letter.lower()}{index}"
@@ -289,9 +319,9 @@ def build(sizes, cache):
         columns.append(members)
         x += RING_GAP
 
-    # Collect the input row's pins
-    lower = Channel("tail", "metal4")
-    upper = Channel("load", "metal3")
+    # Collect the input row's pins: drains up to the output tracks, gates and sources down
+    lower = Channel("tail", "metal4", pitch=SIGNAL_PITCH)
+    upper = Channel("load", "metal4", pitch=SIGNAL_PITCH)
     bottom = Channel("bias", "metal3", downward=True)
     links = {}
     for stage, members in enumerate(columns, start=1):
@@ -299,19 +329,20 @@ def build(sizes, cache):
         out_p, out_n = OUTPUTS[stage - 1]
         for letter, device in members:
             if letter != "D":
-                lower.add(out_n if letter == "A" else out_p, "metal3", device, "D")
+                upper.add(out_n if letter == "A" else out_p, "metal3", device, "D")
                 lower.add(f"T{stage}", "metal3", device, "S")
-                upper.add(plus if letter == "A" else minus, "metal2", device, "G")
+                lower.add(plus if letter == "A" else minus, "gate", device, "GB", x=device.bbox.cx)
         dummy = members[-1][1].bbox
         links[out_n] = dummy.cx - LINK_OFFSET
         links[out_p] = dummy.cx + LINK_OFFSET
     for net, link in links.items():
-        lower.add(net, "link", x=link)
         upper.add(net, "link", x=link)
+        if net not in OUTPUTS[-1]:
+            lower.add(net, "link", x=link)
     strips = [pin.x for pin in lower.pins if pin.kind != "link"]
-    gates = [pin.x for pin in upper.pins if pin.kind != "link"]
+    drains = [pin.x for pin in upper.pins if pin.kind != "link"]
 
-    # Lay out the bias mirror and the tails, each tail's drain clear of the input row's strips
+    # Lay out the bias mirror and the tails, each tail's drain clear of the input row's stubs
     tails = []
     start = 0.0
     roles = [("bias", "mb"), ("pd_n", "md")] + [("tail", f"t{stage}") for stage in range(1, STAGES + 1)]
@@ -334,26 +365,26 @@ def build(sizes, cache):
         lower.add(f"T{stage}", "metal3", device, "D")
         bottom.add("IBIAS", "metal2", device, "GB")
 
-    # Lay out the loads, each pair over the stage its outputs drive, gates clear of the input gates
+    # Lay out the loads, each pair over its own stage's drains, gates clear of the drain stubs
     load_devices = []
     start = None
     for stage, (kind, unit) in enumerate(load_views, start=1):
         out_p, out_n = OUTPUTS[stage - 1]
-        anchor = middle_of(columns[stage]) if stage < STAGES else columns[-1][-1][1].bbox.x2
-        anchor -= unit.bbox.width
+        anchor = middle_of(columns[stage - 1]) - unit.bbox.width
         start = anchor if start is None else max(anchor, start + RING_GAP)
         gate = offset(unit, kind, "GB")
-        while not clear_of([start + gate, start + unit.bbox.width + gate], gates):
+        while not clear_of([start + gate, start + unit.bbox.width + gate], drains):
             start += STEP
         for letter, net in (("a", out_n), ("b", out_p)):
             device = Device(Placed(unit, f"l{stage}{letter}", start, 0.0), kind)
             load_devices.append((net, device))
-            upper.add(net, "metal2", device, "GB")
+            upper.add(net, "gate", device, "GB")
             start += unit.bbox.width
 
-    # Assign the tracks
-    lower.assign([f"T{stage}" for stage in range(1, STAGES + 1)] + [net for pair in OUTPUTS for net in pair])
-    upper.assign([net for pair in INPUTS + OUTPUTS[-1:] for net in pair])
+    # Assign the tracks, each pair's partners a full pitch apart
+    lower.stack([[f"T{stage}" for stage in range(1, STAGES + 1)], [pair[1] for pair in INPUTS],
+                 [pair[0] for pair in INPUTS]])
+    upper.stack([[pair[1] for pair in OUTPUTS], [pair[0] for pair in OUTPUTS]])
     # Keep IBIAS on the track nearest the tail row, because the power-down drain
     # reaches it on Metal3 and would short any Metal3 track it crossed
     bottom.assign(["IBIAS", "PD"])
@@ -409,14 +440,16 @@ def build(sizes, cache):
         script.comment(f"Route the {channel.name} channel")
         route(script, channel, edge, tracks)
 
-    # Carry each stage's outputs up to the next stage on Metal5
-    script.comment("Carry the stage outputs up on Metal5")
+    # Carry each stage's outputs down to the next stage's gates on Metal5
+    script.comment("Carry the stage outputs down on Metal5")
     for net, link in links.items():
-        low, high = tracks["tail", net], tracks["load", net]
-        script.paint("via4", cut(link, low.cy))
+        high = tracks["load", net]
         script.paint("via4", cut(link, high.cy))
-        script.paint("metal4", cut(link, high.cy, PAD))
-        script.paint("via3", cut(link, high.cy))
+        if net in OUTPUTS[-1]:
+            script.paint("metal5", Rect(link - LINK / 2, high.y2 - LANDING, link + LINK / 2, high.y2))
+            continue
+        low = tracks["tail", net]
+        script.paint("via4", cut(link, low.cy))
         script.paint("metal5", Rect(link - LINK / 2, low.y1, link + LINK / 2, high.y2))
 
     # Join the substrate rings across the tail channel and the n-well rings above the loads
@@ -445,8 +478,10 @@ def build(sizes, cache):
 
     # Label the ports
     script.comment("Label the ports on metal")
-    for port in PORTS[:4]:
-        script.port(port, "metal3", tracks["load", port])
+    for port in PORTS[:2]:
+        script.port(port, "metal4", tracks["tail", port])
+    for port in PORTS[2:4]:
+        script.port(port, "metal4", tracks["load", port])
     script.port("IBIAS", "metal3", tracks["bias", "IBIAS"])
     script.port("PD", "metal3", tracks["bias", "PD"])
     script.port("VDD", "metal1", rail)
