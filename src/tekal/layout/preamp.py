@@ -456,10 +456,10 @@ def build(sizes, cache):
     script.comment("Join the VSS rings across the tail channel")
     above = [device for members in columns for letter, device in members]
     below = [device for role, device in tails]
-    plate = Rect(min(device.ring("left").x1 for device in above + below),
-                 max(device.ring("top").y2 for device in below) + PLATE_GAP,
-                 max(device.ring("right").x2 for device in above + below),
-                 min(device.ring("bottom").y1 for device in above) - PLATE_GAP)
+    # Keep the plate to a rail along the tail row, so that the input tracks and gate stubs see no Metal1 under them
+    base = max(device.ring("top").y2 for device in below) + PLATE_GAP
+    plate = Rect(min(device.ring("left").x1 for device in above + below), base,
+                 max(device.ring("right").x2 for device in above + below), base + RAIL)
     script.paint("metal1", plate)
     for members in columns:
         for letter, device in members:
