@@ -103,3 +103,25 @@ def test_wrong_kit_fails_and_writes_nothing(tmp_path, capsys):
     assert status == 2
     assert "kit 'nokit' is not supported" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_pairs_keep_their_order_and_spacing(tmp_path):
+    print("building the preamp from design/preamp.toml")
+    script = preamp.build(tomllib.loads(GOOD), tmp_path / "devices")
+    names = [device.name for device in script.devices if device.name.startswith("m1")]
+    print(f"first pair: {' '.join(names)}")
+    assert [name[2] for name in names] == list("dabbad")
+
+    # Check that each pair's tracks keep a full signal pitch apart
+    for plus, minus in (("INP", "INN"), ("OUTP", "OUTN")):
+        first, second = script.labels[plus][1], script.labels[minus][1]
+        print(f"{plus} track at y = {first.cy:.2f} um, {minus} at {second.cy:.2f} um")
+        assert abs(first.cy - second.cy) >= preamp.SIGNAL_PITCH - 1e-6
+
+    # Check the Metal5 landings that the comparator extends to the latch
+    for port in ("OUTP", "OUTN"):
+        track = script.labels[port][1]
+        landings = [rect for rect in script.shapes["metal5"]
+                    if track.x1 <= rect.cx <= track.x2 and abs(rect.y2 - track.y2) < 1e-6]
+        print(f"{port}: {len(landings)} Metal5 landing")
+        assert len(landings) == 1
