@@ -11,6 +11,8 @@ Tekal comparator bench: offset, delay and kickback of the preamplifier and latch
 {%- set stair_low_mv = -stair_mv * (stair_steps - 1) / 2 %}
 {%- set margin_mv = 0.5 %}
 {%- set bisections = 12 %}
+{%- set history_uv = 50 %}
+{%- set history_bisections = 7 %}
 {%- set coarse_step = "1n" %}
 {%- set fine_ns = 0.05 %}
 {%- set fine_count = 51 %}
@@ -38,10 +40,11 @@ Ibias bias_supply ibias {{ preamp.currents.ibias_ua }}u
 Vpd pd 0 0
 
 * Differential input around the OTA output common mode: a staircase, or a level approached from
-* {{ approach_uv }} uV away and in the delay run moved {{ beyond_uv }} uV beyond it each way, each change at a P2 start.
+* {{ approach_uv }} uV away and in the delay run moved {{ beyond_uv }} uV beyond the trip point after a 0 and then below
+* the trip point after a 1, each change at a P2 start.
 * The level is the bracket's lower end plus a distance into it, in two sources, because ngspice carries a number
 * from one analysis to the next as text with six digits, too few for a level of 20 mV to 0.1 uV.
-.param stair=1 approach={{ "%.6g" % (-approach_uv * 1e-6) }} beyond=0 clocked=1
+.param stair=1 approach={{ "%.6g" % (-approach_uv * 1e-6) }} beyond=0 after_one=0 clocked=1
 Vcm cm 0 1.25
 Vstair vs 0 PWL(0 {stair*({{ "%.6g" % (stair_low_mv * 1e-3) }})}
 {%- for step in range(1, stair_steps) %}
@@ -49,7 +52,7 @@ Vstair vs 0 PWL(0 {stair*({{ "%.6g" % (stair_low_mv * 1e-3) }})}
 {%- endfor %})
 Vstep vt vs PWL(0 {(1-stair)*approach} {{ p2(0) }}n {(1-stair)*approach}
 + {{ "%.4f" % (first_ns + p2_after_ns + 0.1) }}n {(1-stair)*beyond} {{ p2(1) }}n {(1-stair)*beyond}
-+ {{ "%.4f" % (first_ns + period_ns + p2_after_ns + 0.1) }}n {-(1-stair)*beyond})
++ {{ "%.4f" % (first_ns + period_ns + p2_after_ns + 0.1) }}n {(1-stair)*(after_one-beyond)})
 Vlevel vl vt 0
 Vdelta vd vl 0
 Esp sp cm vd 0 0.5
@@ -169,8 +172,49 @@ if $high ge $bracket_width
   end
 end
 
-* Delay {{ beyond_uv }} uV beyond the trip point: the first firing decides 0, the second 1 and the third 0
+* Trip point after a decision of 1, which the third firing of the delay run follows: each trial decides once
+* {{ approach_uv }} uV above its level, which decides 1, and then at the level, within {{ history_uv }} uV of the trip point after a 0
+alterparam approach = {{ "%.6g" % (approach_uv * 1e-6) }}
+reset
+alter vlevel dc = $bracket_low
+let low = $trip - {{ "%.6g" % (history_uv * 1e-6) }}
+let high = $trip + {{ "%.6g" % (history_uv * 1e-6) }}
+set low = $&low
+set high = $&high
+set history_low = $&low
+set history_high = $&high
+{%- for trial in range(history_bisections) %}
+let middle = ($low + $high) / 2
+set middle = $&middle
+{{ decide("$middle") }}
+if decision gt $half
+  set high = $middle
+else
+  set low = $middle
+end
+{%- endfor %}
+if $low le $history_low
+{{ decide("$history_low") }}
+  if decision gt $half
+    echo Error: the trip point after a 1 lies more than {{ history_uv }} uV below the one after a 0
+  end
+end
+if $high ge $history_high
+{{ decide("$history_high") }}
+  if decision lt $half
+    echo Error: the trip point after a 1 lies more than {{ history_uv }} uV above the one after a 0
+  end
+end
+let history = ($low + $high) / 2 - $trip
+let history_uv = 1e6 * history
+let history_bracket_uv = 1e6 * ($high - $low)
+print history_uv history_bracket_uv
+set history = $&history
+
+* Delay {{ beyond_uv }} uV beyond each trip point: the first firing decides 0, the second 1 and the third 0
+alterparam approach = {{ "%.6g" % (-approach_uv * 1e-6) }}
 alterparam beyond = {{ beyond_uv }}u
+alterparam after_one = $history
 reset
 alter vlevel dc = $bracket_low
 alter vdelta dc = $trip
@@ -202,37 +246,14 @@ print kick_inp_uv kick_drain_uv kick_tail_uv kick_time_ns
 meas tran i_vdd avg i(vvdd) from={{ fire(0) }}n to={{ fire(1) }}n
 let i_on_ua = 1e6 * (-i_vdd + {{ preamp.currents.ibias_ua }}e-6)
 print i_on_ua
-{%- if long %}
 
-* Trip point after a decision of 1, approached from {{ approach_uv }} uV above, which the third firing of the delay
-* run follows; its distance from the bisected trip point moves that period's overdrive
-alterparam beyond = 0
-alterparam approach = {{ "%.6g" % (approach_uv * 1e-6) }}
-reset
-alter vlevel dc = $bracket_low
-set low = 0
-set high = $bracket_width
-{%- for trial in range(bisections) %}
-let middle = ($low + $high) / 2
-set middle = $&middle
-{{ decide("$middle") }}
-if decision gt $half
-  set high = $middle
-else
-  set low = $middle
-end
-{%- endfor %}
-let offset_after_one_mv = 1e3 * ($bracket_low + ($low + $high) / 2)
-let history_uv = 1e6 * (($low + $high) / 2 - $trip)
-print offset_after_one_mv history_uv
-alterparam approach = {{ "%.6g" % (-approach_uv * 1e-6) }}
-{%- endif %}
 
 * Preamplifier settling with the latch held in reset: the fraction of a {{ approach_uv }} uV step up from the trip
 * point that its output has made {{ window_ns }} ns after the step, against the change between the two operating points
 alterparam clocked = 0
 alterparam approach = 0
 alterparam beyond = {{ "%.6g" % (approach_uv * 1e-6) }}
+alterparam after_one = 0
 reset
 let level_high = $trip + {{ "%.6g" % (approach_uv * 1e-6) }}
 set level_high = $&level_high

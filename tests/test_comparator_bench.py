@@ -86,6 +86,25 @@ def test_settled_fraction_against_a_single_pole(short_form, tmp_path):
     assert found["preamp_settled"] < 0.99
 
 
+@pytest.mark.parametrize("hysteresis_uv", [20.0, -20.0])
+def test_trip_point_after_a_one_is_found(short_form, tmp_path, hysteresis_uv):
+    print(f"an ideal comparator whose trip point lies {hysteresis_uv:+g} uV lower after a 1 than after a 0")
+    found = measure(short_form, tmp_path / "run", offset=1e-3, hysteresis=f"{hysteresis_uv * 1e-6:.6g}")
+    print(f"  history {found['history_uv']:+.3f} uV in {found['history_bracket_uv']:.3f} uV, delay "
+          f"{found['delay_rise_ns']:.3f} ns rising and {found['delay_fall_ns']:.3f} ns falling")
+    assert found["history_uv"] == pytest.approx(-hysteresis_uv, abs=1.22)
+    assert found["history_bracket_uv"] <= 1.22
+    assert found["offset_mv"] == pytest.approx(1.0, abs=1.22e-3)
+
+
+@pytest.mark.parametrize("hysteresis_uv", [50.6, -50.6])
+def test_history_past_its_bracket_fails(short_form, tmp_path, hysteresis_uv):
+    print(f"a trip point {hysteresis_uv:+g} uV lower after a 1, past the 50 uV bracket: the run must fail")
+    with pytest.raises(TekalError, match="trip point after a 1 lies more than 50 uV") as caught:
+        measure(short_form, tmp_path / "run", offset=1e-3, hysteresis=f"{hysteresis_uv * 1e-6:.6g}")
+    print(f"  failed: {str(caught.value)[:160]}")
+
+
 @pytest.mark.parametrize("case, parameters", [
     ("trip above the staircase", {"offset": 21e-3}),
     ("trip below the staircase", {"offset": -21e-3}),

@@ -1,8 +1,9 @@
 * Ideal comparator for the comparator bench's own tests, written for them: a known trip point and no circuit.
-* The trip point may move by shift after 300 ns, and the amplified difference may lag by one pole of time constant tau.
-.subckt comparator INP INN CLK D DB IBIAS PD VDD VSS offset=0 gain=100 shift=0 tau=1p
+* The trip point may move by shift after 300 ns and lie lower by hysteresis after a decision of 1, and the amplified
+* difference may lag by one pole of time constant tau.
+.subckt comparator INP INN CLK D DB IBIAS PD VDD VSS offset=0 gain=100 shift=0 hysteresis=0 tau=1p
 Rbias IBIAS VSS 100k
-Blpx LPX VSS V = 1.5 + {gain} * (v(INP) - v(INN) - {offset} - (time > 300n ? {shift} : 0))
+Blpx LPX VSS V = 1.5 + {gain} * (v(INP) - v(INN) - {offset} - (time > 300n ? {shift} : 0) + {hysteresis} * v(QA) / 3)
 Rlp LPX LP 1k
 Clp LP VSS {tau / 1k}
 Bln LN VSS V = 1.5
