@@ -208,16 +208,16 @@ def test_input_pair_offset_at_its_share(tmp_path, width, passes):
         refused(tmp_path, spec_path, "input pair offset sigma 3.3797 mV exceeds 0.75 x 4.5 mV = 3.3750 mV at ss, 125 C")
 
 
-@pytest.mark.parametrize("wiring, passes", [(13.2, True), (13.4, False)])
+@pytest.mark.parametrize("wiring, passes", [(18.1, True), (18.2, False)])
 def test_settling_at_the_window(tmp_path, wiring, passes):
     print(f"{wiring} fF of wiring a node puts the slow settled fraction just {'above' if passes else 'below'} 0.99")
-    spec_path = edited(tmp_path, ("c_wiring_ff = 5.0", f"c_wiring_ff = {wiring}"))
+    spec_path = edited(tmp_path, ("c_wiring_ff = 11.0", f"c_wiring_ff = {wiring}"))
     if passes:
         design, _ = sized(tmp_path, spec_path)
         print(f"  settled {design['predicted']['slow']['settled']:.5f}")
         assert design["predicted"]["slow"]["settled"] >= 0.99
     else:
-        refused(tmp_path, spec_path, "settled fraction 0.98970 at 30 ns is below 0.99 at ss, 125 C")
+        refused(tmp_path, spec_path, "settled fraction 0.98987 at 30 ns is below 0.99 at ss, 125 C")
 
 
 # Missing or garbled inputs
@@ -229,7 +229,7 @@ def test_settling_at_the_window(tmp_path, wiring, passes):
     ("a settle error of 1", [("settle_error = 0.01", "settle_error = 1.0")], "", "settle_error = 1.0 must be below 1"),
     ("three stages", [("stages = 4", "stages = 3")], "", "stages = 3, but cells/preamp.spice.j2 draws 4"),
     ("no load3", [("[preamp.device.load3]\nl_um = 1.5\ngm_id = 2.6\n", "")], "", "has no table [load3]"),
-    ("no gm/ID on in2", [("[preamp.device.in2]\nl_um = 2.0\ngm_id = 8.0", "[preamp.device.in2]\nl_um = 2.0")], "",
+    ("no gm/ID on in2", [("[preamp.device.in2]\nl_um = 1.0\ngm_id = 8.0", "[preamp.device.in2]\nl_um = 1.0")], "",
      "[preamp.device.in2] has no key 'gm_id'"),
     ("a tail unlike the bias diode", [("[preamp.device.tail]\nl_um = 2.0\ngm_id = 4.5",
                                        "[preamp.device.tail]\nl_um = 2.0\ngm_id = 5.0")], "", "must have the same l_um"),

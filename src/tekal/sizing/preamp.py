@@ -277,7 +277,7 @@ def preamp_text(inputs, design, command):
              f"settle_error = {inputs['settle_error']:g}",
              f"offset_limit_mv = {inputs['offset_limit_mv']:g}",
              f"offset_share = {inputs['offset_share']:g}", "",
-             "# Estimates until extraction: wiring on every stage output and the latch input on the last",
+             "# Wiring on every stage output and the latch input on the last",
              "[load]",
              f"c_wiring_ff = {inputs['c_wiring_ff']:g}",
              f"c_latch_ff = {inputs['c_latch_ff']:g}", "",
