@@ -42,16 +42,20 @@ def deck(vdd, input_v, common_v=1.229):
         lines += [f"meas tran d_low_{index} min v(d) from={start:.4f}n to={end:.4f}n",
                   f"meas tran db_low_{index} min v(db) from={start:.4f}n to={end:.4f}n",
                   f"meas tran d_end_{index} find v(d) at={(index + 1) * PERIOD_NS - 1:.4f}n",
-                  f"meas tran db_end_{index} find v(db) at={(index + 1) * PERIOD_NS - 1:.4f}n"]
+                  f"meas tran db_end_{index} find v(db) at={(index + 1) * PERIOD_NS - 1:.4f}n",
+                  f"meas tran op_low_{index} min v(xlat.op) from={start:.4f}n to={end:.4f}n",
+                  f"meas tran on_low_{index} min v(xlat.on) from={start:.4f}n to={end:.4f}n",
+                  f"meas tran sp_high_{index} max v(xlat.sp) from={start:.4f}n to={end:.4f}n",
+                  f"meas tran sn_high_{index} max v(xlat.sn) from={start:.4f}n to={end:.4f}n"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def outputs(tmp_path, corner_name, input_v=1e-3):
-    """Lowest and final levels of D and DB in each decision at a locked corner."""
+def outputs(tmp_path, corner_name, input_v=1e-3, devices=None):
+    """Lowest and final levels of D and DB, and the inner nodes' extremes, in each decision at a locked corner."""
     corner = run.parse_corner(corner_name, limits(LIMITS))
     cell = tmp_path / "latch.spice"
-    cell.write_text(bench.fill(ROOT / "cells" / "latch.spice.j2", {"latch": {"device": latch_devices()}}))
+    cell.write_text(bench.fill(ROOT / "cells" / "latch.spice.j2", {"latch": {"device": devices or latch_devices()}}))
     text = deck(corner["vdd"], input_v).replace("{vdd}", f"{corner['vdd']:g}")
     log = ngspice.run(run.compose(text, corner, run.models(), [cell]), tmp_path / corner_name)
     found = ngspice.figures(log)
@@ -81,8 +85,11 @@ def test_the_output_that_ends_high_never_falls(tmp_path, corner_name):
     vdd = corner["vdd"]
     for index, high, low in held_dips(found, vdd):
         expected = "d" if SIGNS[index] > 0 else "db"
+        losing = "on" if high == "d" else "op"
+        inverter = "sn" if high == "d" else "sp"
         print(f"  decision {index} ({'repeated' if index in (2, 4) else 'changed'}): {high} ends high, "
-              f"its lowest level {low:.3f} V")
+              f"its lowest level {low:.3f} V; the losing node {losing} dips to {found[f'{losing}_low_{index}']:.3f} V "
+              f"and its inverter rises to {found[f'{inverter}_high_{index}']:.3f} V")
         assert high == expected
         if index in (2, 4):
             assert low > 0.9 * vdd
