@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from tekal import cli
+from tekal.layout import latch
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = (ROOT / "design" / "latch.toml").read_text()
@@ -59,15 +60,48 @@ def test_latch_script_has_every_port_and_device(tmp_path, capsys):
 
 
 def test_latch_redraws_a_changed_size(tmp_path, capsys):
-    print("an input pair of 4 um must be drawn as 2 um units")
-    status, out = run_layout(tmp_path, GOOD.replace("[device.input]\nkind = \"sg13_hv_nmos\"\nw_um = 3",
-                                                    "[device.input]\nkind = \"sg13_hv_nmos\"\nw_um = 4"))
+    print("an input pair of 6 um must be drawn as one 6 um unit per side, with dummies to match")
+    status, out = run_layout(tmp_path, GOOD.replace("[device.input]\nkind = \"sg13_hv_nmos\"\nw_um = 4",
+                                                    "[device.input]\nkind = \"sg13_hv_nmos\"\nw_um = 6"))
     assert status == 0
     text = (out / "latch.tcl").read_text()
     widths, kinds = drawn_widths(text)
-    assert widths["XM1"] == pytest.approx(4.0)
-    assert widths["XM2"] == pytest.approx(4.0)
-    assert "magic::gencell sg13g2::sg13_hv_nmos xm1_1 w 2 l 0.45" in text
+    assert widths["XM1"] == pytest.approx(6.0)
+    assert widths["XM2"] == pytest.approx(6.0)
+    assert "magic::gencell sg13g2::sg13_hv_nmos xm1 w 6 l 0.45" in text
+    assert "magic::gencell sg13g2::sg13_hv_nmos dum_1 w 6 l 0.45" in text
+
+
+def test_latch_halves_are_mirror_images(tmp_path):
+    print("every device on the OP side must have its ON-side partner at the mirrored place")
+    script = latch.build(tomllib.loads(GOOD), tmp_path / "devices")
+    placed = {device.name: device for device in script.devices}
+    for first, second in latch.PARTNERS.items():
+        a, b = placed[first.lower().replace(".", "_")], placed[second.lower().replace(".", "_")]
+        # The mirror image carries the via options of the other strip
+        words = b.view.parameters.split()
+        swapped = [{"viadrn": "viasrc", "viasrc": "viadrn"}.get(word, word) for word in words]
+        assert sorted(zip(a.view.parameters.split()[::2], a.view.parameters.split()[1::2])) == \
+            sorted(zip(swapped[::2], swapped[1::2])), first
+        assert a.bbox.x1 == pytest.approx(-b.bbox.x2, abs=0.006), first
+        assert a.bbox.y1 == pytest.approx(b.bbox.y1, abs=0.006), first
+    print(f"{len(latch.PARTNERS)} pairs mirrored about x = 0")
+
+
+def test_core_channel_has_no_upper_metal(tmp_path):
+    print("no Metal3 or Metal4 may run between the regenerating NMOS and PMOS rows")
+    script = latch.build(tomllib.loads(GOOD), tmp_path / "devices")
+    placed = {device.name: device for device in script.devices}
+    low = max(placed[name].bbox.y2 for name in ("xm3", "xm4"))
+    high = min(placed[name].bbox.y1 for name in ("xm5", "xm6"))
+    left = min(placed[name].bbox.x1 for name in ("xv2", "xv4"))
+    right = max(placed[name].bbox.x2 for name in ("xv2", "xv4"))
+    assert high > low
+    for layer in ("metal3", "metal4"):
+        crossing = [rect for rect in script.shapes.get(layer, [])
+                    if rect.y1 < high and rect.y2 > low and rect.x1 < right and rect.x2 > left]
+        assert not crossing, f"{layer} in the core channel: {crossing}"
+    print(f"core channel from y = {low:g} to {high:g} um holds Metal1 and Metal2 only")
 
 
 @pytest.mark.parametrize("case, text, message", [

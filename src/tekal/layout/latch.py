@@ -3,12 +3,15 @@
 from dataclasses import dataclass
 
 from tekal.errors import TekalError
-from tekal.layout.magic import DeviceView, Rect, Script, dimension, probe, size_table, snap
+from tekal.layout.magic import Rect, Script, column, cut, dimension, probe, row, size_table, snap
 
 PORTS = ["INP", "INN", "CLK", "D", "DB", "PD", "VDD", "VSS"]
 KINDS = {"N": "sg13_hv_nmos", "P": "sg13_hv_pmos"}
 SUPPLY = {"N": "VSS", "P": "VDD"}
 LEAST_LENGTH = {"N": 0.45, "P": 0.4}
+CONTACTS = {"N": "hvndiffc", "P": "hvpdiffc"}
+DIFFUSIONS = {"N": "hvndiff", "P": "hvpdiff"}
+TAPS = {"N": ("hvpsubdiff", "hvpsubdiffcont"), "P": ("hvnsubdiff", "hvnsubdiffcont")}
 
 # Devices as in cells/latch.spice.j2: role, drain, gate, source
 DEVICES = {
@@ -41,39 +44,81 @@ DEVICES = {
     "XK4": ("keep_p", "DB", "D", "VDD"),
 }
 
-# Wide devices split into equal parallel units, which LVS merges again
-UNITS = {"XM1": 2, "XM2": 2, "XT": 2, "XTE": 4}
+# The tail and enable devices split into one unit per half, which LVS merges again
+UNITS = {"XT": 2, "XTE": 2}
 
-# Rows bottom to top: name, type, gate side, units left to right (DUM is an input-sized dummy).
-# The core row is mirror-symmetric about x = 0 with the OP side on the left.
-ROWS = (
-    ("N0", "N", "down", ["XK1", "XS3", "XTE.1", "XTE.2", "XT.1", "XT.2", "XTE.3", "XTE.4", "XI1", "XK3"]),
-    ("N1", "N", "up", ["XS1", "XV1", "XM3", "DUM.1", "XM1.1", "XM2.1", "XM2.2", "XM1.2", "DUM.2", "XM4", "XV3",
-                       "XS2"]),
-    ("P", "P", "down", ["XK2", "XV2", "XH1", "XR1", "XR3", "XM5", "XM6", "XR4", "XR2", "XH2", "XV4", "XK4", "XI2"]),
-)
+# Units on the OP side and their mirror images on the ON side
+PARTNERS = {"XM1": "XM2", "DUM.1": "DUM.2", "XT.1": "XT.2", "XTE.1": "XTE.2", "XM3": "XM4", "XV1": "XV3",
+            "XM5": "XM6", "XR1": "XR2", "XH1": "XH2", "XR3": "XR4", "XV2": "XV4"}
+MIRROR = {"OP": "ON", "XP": "XN", "SP": "SN", "INP": "INN"}
+MIRROR.update({second: first for first, second in list(MIRROR.items())})
 
-# Nets on the OP side and their mirror images on the ON side
-PAIRS = (("INP", "INN"), ("XP", "XN"), ("OP", "ON"), ("SP", "SN"))
+# The rows below are written with the OP half left of the axis and drawn mirrored when
+# OP_SIDE is 1, so that INP lies on the side of the preamplifier's OUTP.
+OP_SIDE = 1
 
-# Units whose shared ring edge sits on the axis x = 0
-CENTRE = {"N0": "XT.2", "N1": "XM2.2", "P": "XM6"}
+# Mirrored rows: type, the side the gates face, how the row is aligned, and per unit on the
+# OP side its slot counted from the axis, the terminal that faces the axis and its gate side.
+# The core rows share one slot pitch, so that XM3 sits under XM5 and XV1 under XV2.
+HALVES = {
+    "input": ("N", "bottom", [("XM1", 0, "S", "down"), ("DUM.1", 1, "S", "down"), ("XT.1", 2, "D", "down"),
+                              ("XTE.1", 3, "D", "down")]),
+    "ncore": ("N", "top", [("XM3", 0, "S", "up"), ("XV1", 4, "S", "up")]),
+    "pcore": ("P", "bottom", [("XM5", 0, "S", "down"), ("XR1", 1, "D", "up"), ("XH1", 2, "S", "up"),
+                              ("XR3", 3, "S", "up"), ("XV2", 4, "S", "down")]),
+}
 
-PITCH = 0.5
-TRACK = 0.24
-VIA = 0.2
+# Output rows left to right: type, alignment, and per unit the terminal on its left and its gate side
+LINES = {
+    "pout": ("P", "top", [("XK4", "D", "up"), ("XK2", "S", "up"), ("XI2", "S", "up")]),
+    "nout": ("N", "bottom", [("XS1", "S", "down"), ("XK3", "D", "down"), ("XK1", "S", "down"), ("XS2", "D", "down"),
+                             ("XS3", "S", "down"), ("XI1", "S", "down")]),
+}
+
+# Track levels of each channel, bottom up; nets on one level do not overlap
+CHANNELS = {
+    "bottom": (("INP", "INN"), ("CLK",), ("PDB",)),
+    "middle": (("TE",), ("TL",), ("XP", "XN")),
+    "upper": (("CLK",), ("PDB",)),
+    "output": (("PDB",), ("DB",), ("D",), ("PD",), ("SP", "SN")),
+}
+
+# Nets linked on Metal4 between channels, at the left or the right edge
+LINKS = {"CLK": -1, "PDB": 1}
+
+# Nets routed by hand in the core, never on a channel track
+LOCAL = {"OP", "ON"}
+
+# Strips drawn without their Via1, since a via on the short strip of a reset device sits
+# too close to its gate contact once a riser joins it
+BARE = {("pcore", "XP"), ("pcore", "XN")}
+
+GAP = 0.3
+AXIS_GAP = 0.6
+CORE_PITCH = 1.45
+TRACK = 0.3
+PITCH = 0.6
+MARGIN = 0.75
 CAP = 0.15
-PAD = 0.35
-MARGIN = 0.3
-LINK_PITCH = 0.6
-WELL_GAP = 1.6
-METAL1_AREA = 0.095
-METAL1_SPACE = 0.18
-METAL2_AREA = 0.144
-METAL2_SPACE = 0.22
-VIA_END = 0.05
-TAPS = {"N": "hvpsubdiffcont", "P": "hvnsubdiffcont"}
-CONTACTS = {"N": "hvndiffc", "P": "hvpdiffc"}
+PAD = 0.3
+RAIL = 0.6
+CONTACT = 0.16
+VIA = 0.2
+LANDING = 0.29
+LINK_WIDTH = 0.16
+TIE_WIDTH = 0.165
+WELL_ENCLOSURE = 0.62
+METAL1_AREA = 0.1
+METAL1_SPACE = 0.185
+METAL2_SPACE = 0.21
+EDGE = 0.8
+STUB = 0.3
+
+# Keep the core channel tall enough for the n-well edge between the rows, 0.62 um from
+# either diffusion, and for the two crossing jumpers between the gate contacts.
+CORE_HEIGHT = 1.9
+JUMPER_RISE = 0.675
+JUMPER_STEP = 0.55
 
 
 @dataclass
@@ -82,12 +127,37 @@ class Unit:
 
     name: str
     device: str
-    kind: str
+    letter: str
     width: float
     length: float
     drain: str
     gate: str
     source: str
+    row: str = ""
+    x: float = 0.0
+    left: str = ""
+    right: str = ""
+    side: str = "up"
+    slot: int = 0
+
+    @property
+    def supply(self):
+        return SUPPLY[self.letter]
+
+    @property
+    def dummy(self):
+        return self.device == "DUM"
+
+    def parameters(self):
+        words = [f"w {self.width:g} l {self.length:g} nf 1 guard 0",
+                 "topc 1 botc 0" if self.side == "up" else "topc 0 botc 1"]
+        if self.left == self.supply or self.left in LOCAL or (self.row, self.left) in BARE:
+            words.append("viadrn 0")
+        if self.right == self.supply or self.right in LOCAL or (self.row, self.right) in BARE:
+            words.append("viasrc 0")
+        if self.gate == self.supply or self.gate in LOCAL:
+            words.append("viagate 0")
+        return " ".join(words)
 
 
 def units_of(sizes):
@@ -104,439 +174,470 @@ def units_of(sizes):
             letter = "N" if kind == KINDS["N"] else "P"
             width = dimension(table, "w_um", 0.15, 50.0)
             length = dimension(table, "l_um", LEAST_LENGTH[letter], 10.0)
-            roles[role] = (kind, width, length)
+            roles[role] = (letter, width, length)
 
     units = {}
     for device, (role, drain, gate, source) in DEVICES.items():
-        kind, width, length = roles[role]
+        letter, width, length = roles[role]
         count = UNITS.get(device, 1)
         share = snap(width / count)
         if share < 0.15 or abs(share * count - width) > 0.005 * width:
             raise TekalError(f"device.{role}: w_um = {width:g} does not split into {count} units on the grid")
         names = [device] if count == 1 else [f"{device}.{index}" for index in range(1, count + 1)]
         for name in names:
-            units[name] = Unit(name, device, kind, share, length, drain, gate, source)
+            units[name] = Unit(name, device, letter, share, length, drain, gate, source)
 
     # Dummies match one input unit, every terminal on VSS
-    model = units["XM1.1"]
+    model = units["XM1"]
     for index in (1, 2):
         name = f"DUM.{index}"
-        units[name] = Unit(name, "DUM", model.kind, model.width, model.length, "VSS", "VSS", "VSS")
+        units[name] = Unit(name, "DUM", model.letter, model.width, model.length, "VSS", "VSS", "VSS")
     return units
 
 
-def parameters(unit, letter, last, mirrored, bare=()):
-    supply = SUPPLY[letter]
-    words = [f"w {unit.width:g} l {unit.length:g} nf 1 guard 1"]
-    if not last:
-        words.append("glc 0" if mirrored else "grc 0")
-    if unit.source == supply or "S" in bare:
-        words.append("viasrc 0")
-    if unit.drain == supply or "D" in bare:
-        words.append("viadrn 0")
-    if unit.gate == supply:
-        words.append("viagate 0")
-    return " ".join(words)
+def net_of(unit, terminal):
+    return {"D": unit.drain, "S": unit.source}[terminal]
 
 
-def mirror(view):
-    """The view flipped left to right about its centre, as Magic's sideways leaves it."""
-    twice = view.bbox.x1 + view.bbox.x2
-
-    def flip(rect):
-        return Rect(twice - rect.x2, rect.y1, twice - rect.x1, rect.y2)
-
-    layers = {layer: [flip(rect) for rect in rects] for layer, rects in view.layers.items()}
-    labels = {name: (layer, twice - x, y) for name, (layer, x, y) in view.labels.items()}
-    return DeviceView(view.gencell, view.parameters, flip(view.bbox), layers, labels)
+def other(terminal):
+    return "S" if terminal == "D" else "D"
 
 
-def view_pads(view, layers):
-    """The gate contact boxes of a device view, bottom first."""
-    return sorted((view.merged(layers, rect) for rect in view.rects("polycont")), key=lambda pad: pad.y1)
+def arrange(units):
+    """Give every unit its row, centre, strip nets and gate side."""
+    for name, (letter, align, entries) in HALVES.items():
+        for unit_name, slot, inner, side in entries:
+            first, second = units[unit_name], units[PARTNERS[unit_name]]
+            if first.letter != letter or second.letter != letter:
+                raise TekalError(f"{first.device}: kind {KINDS[first.letter]} cannot sit in the {KINDS[letter]} row")
+            for unit in (first, second):
+                unit.row, unit.side, unit.slot = name, side, slot
+            first.right, first.left = net_of(first, inner), net_of(first, other(inner))
+            second.left, second.right = net_of(second, inner), net_of(second, other(inner))
+    for name, (letter, align, entries) in LINES.items():
+        for unit_name, left, side in entries:
+            unit = units[unit_name]
+            if unit.letter != letter:
+                raise TekalError(f"{unit.device}: kind {KINDS[unit.letter]} cannot sit in the {KINDS[letter]} row")
+            unit.row, unit.side = name, side
+            unit.left, unit.right = net_of(unit, left), net_of(unit, other(left))
+    if OP_SIDE > 0:
+        for unit in units.values():
+            unit.left, unit.right = unit.right, unit.left
 
 
-def gate_pads(device, layers):
-    return [pad.moved(device.dx, device.dy) for pad in view_pads(device.view, layers)]
+def diffusion(view, letter):
+    """The box of a device view's diffusion."""
+    rects = view.rects(DIFFUSIONS[letter])
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box
 
 
-def distance(first, second):
-    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0.0)
-    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0.0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def crowded(view, unit, letter):
-    """Terminals whose generated Via1 strip sits closer to a gate contact than the Metal2 space."""
-    pads = view_pads(view, ["via1", "metal2"])
-    found = set()
-    for terminal, net in (("D", unit.drain), ("S", unit.source)):
-        if net != SUPPLY[letter]:
-            strip = view.terminal(terminal, ["via1", "metal2"])
-            if min(distance(strip, pad) for pad in pads) < METAL2_SPACE:
-                found.add(terminal)
-    return found
-
-
-def landing(view, terminal, letter):
-    """The Metal1 strip of a bare terminal and the Via1 drawn for it, out of reach of the gate contacts."""
-    strip = view.terminal(terminal, [CONTACTS[letter], "metal1"])
-    pads = view_pads(view, ["via1", "metal2"])
-    if strip.cx > view.bbox.cx:
-        x1 = max(pad.x2 for pad in pads) + METAL2_SPACE
-        via = Rect(x1, strip.cy - VIA / 2, x1 + VIA, strip.cy + VIA / 2)
-    else:
-        x2 = min(pad.x1 for pad in pads) - METAL2_SPACE
-        via = Rect(x2 - VIA, strip.cy - VIA / 2, x2, strip.cy + VIA / 2)
-    return strip, via
-
-
-def ring_column(device, layer, x):
-    """The ring column, on contacts or Metal1, that runs along the device's edge at x."""
-    found = [rect for name in (layer, "metal1") for rect in device.rects(name)
-             if rect.x1 <= x <= rect.x2 and rect.height > 3 * rect.width]
-    if not found:
-        raise TekalError(f"{device.name}: no ring column at x = {x:g}")
-    return max(found, key=lambda rect: rect.height)
+def gate_pad(view, layers):
+    cuts = view.rects("polycont")
+    if len(cuts) != 1:
+        raise TekalError(f"{view.gencell} {view.parameters}: expected one gate contact, found {len(cuts)}")
+    return view.merged(layers, cuts[0])
 
 
 @dataclass
-class Region:
-    """A band of Metal3 tracks, either a row's gate channel or its drain and source body."""
+class Riser:
+    """A Metal2 run from a pin to a channel track."""
 
-    name: str
-    points: dict
-    tracks: dict = None
-    count: int = 0
-    y1: float = 0.0
-
-    def track_y(self, net):
-        return self.y1 + MARGIN + PITCH / 2 + self.tracks[net] * PITCH
-
-    @property
-    def height(self):
-        return 2 * MARGIN + max(self.count, 1) * PITCH
-
-
-def spans(points, links):
-    """The x extent of each net's track, its points and its link widened by the pad.
-
-    The two nets of a mirrored pair get the union of their extents and its mirror image,
-    so that their tracks are equally long."""
-    result = {}
-    for net, xs in points.items():
-        xs = list(xs) + ([links[net]] if net in links else [])
-        result[net] = (min(xs) - PAD, max(xs) + PAD)
-    for first, second in PAIRS:
-        if first in result and second in result:
-            (a1, a2), (b1, b2) = result[first], result[second]
-            result[first] = (min(a1, -b2), max(a2, -b1))
-            result[second] = (-result[first][1], -result[first][0])
-    return result
-
-
-def slots(wanted):
-    """Place one Metal4 link per net on a pitch grid about x = 0, the pairs on mirrored slots."""
-    taken, links = set(), {}
-
-    def index(x):
-        return round(x / LINK_PITCH - 0.5)
-
-    def nearest(x, both):
-        start = index(x)
-        for distance in range(200):
-            for candidate in (start - distance, start + distance):
-                if candidate not in taken and (not both or -candidate - 1 not in taken):
-                    return candidate
-        raise TekalError("no free slot for a Metal4 link")
-
-    for first, second in PAIRS:
-        if first in wanted and second in wanted:
-            chosen = nearest((wanted[first] - wanted[second]) / 2, True)
-            taken |= {chosen, -chosen - 1}
-            links[first], links[second] = (chosen + 0.5) * LINK_PITCH, (-chosen - 0.5) * LINK_PITCH
-    for net, x in sorted(wanted.items(), key=lambda item: (abs(item[1]), item[0])):
-        if net not in links:
-            chosen = nearest(x, False)
-            taken.add(chosen)
-            links[net] = (chosen + 0.5) * LINK_PITCH
-    return {net: snap(x) for net, x in links.items()}
-
-
-def pack(extents):
-    """Assign tracks by the left-edge rule, so nets that do not overlap share one."""
-    ends, tracks = [], {}
-    for net, (left, right) in sorted(extents.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if left >= end + PAD:
-                ends[index], tracks[net] = right, index
-                break
-        else:
-            tracks[net] = len(ends)
-            ends.append(right)
-    return tracks, len(ends)
+    net: str
+    rect: Rect
+    x: float
+    channel: str
+    upward: bool
 
 
 def build(sizes, cache):
     """Write the Tcl of the latch cell from design/latch.toml."""
     units = units_of(sizes)
+    arrange(units)
     script = Script("latch", "Dynamic latched comparator with output latch")
 
-    # Probe each unit's device view, and again without the Via1 strips that crowd a gate contact
-    views, bare, flipped = {}, {}, {}
-    for row, letter, side, names in ROWS:
-        for name in names:
-            unit = units[name]
-            if unit.kind != KINDS[letter]:
-                raise TekalError(f"{unit.device}: kind {unit.kind} cannot sit in the {KINDS[letter]} row")
-            last = name == names[-1]
-            flipped[name] = names.index(name) >= names.index(CENTRE[row])
-            view = probe(unit.kind, parameters(unit, letter, last, flipped[name]), cache)
-            bare[name] = crowded(view, unit, letter)
-            if bare[name]:
-                view = probe(unit.kind, parameters(unit, letter, last, flipped[name], bare[name]), cache)
-            views[name] = mirror(view) if flipped[name] else view
+    # Probe each unit's device view
+    views = {name: probe(KINDS[unit.letter], unit.parameters(), cache, fixed=False) for name, unit in units.items()}
+    boxes = {name: diffusion(views[name], unit.letter) for name, unit in units.items()}
 
-    # Abut the rings along each row, the centre unit's left edge on x = 0
-    columns = {}
-    for row, letter, side, names in ROWS:
-        x = 0.0
-        for name in names:
-            columns[name] = x
-            x += views[name].bbox.width
-        shift = columns[CENTRE[row]]
-        for name in names:
-            columns[name] -= shift
-
-    def centre_x(name, box):
-        return columns[name] - views[name].bbox.x1 + box.cx
-
-    # Collect the connection points of each region
-    regions = {}
-    for row, letter, side, names in ROWS:
-        gates, bodies = {}, {}
-        for name in names:
-            unit, view = units[name], views[name]
-            supply = SUPPLY[letter]
-            if unit.gate != supply:
-                box = view.terminal("G", ["via1", "metal2"])
-                gates.setdefault(unit.gate, []).append(centre_x(name, box))
-            for terminal, net in (("D", unit.drain), ("S", unit.source)):
-                if net == supply:
-                    continue
-                if terminal in bare[name]:
-                    box = landing(view, terminal, letter)[1]
-                else:
-                    box = view.terminal(terminal, ["via1", "metal2"])
-                bodies.setdefault(net, []).append(centre_x(name, box))
-        regions[f"G{row}"] = Region(f"G{row}", gates)
-        regions[f"B{row}"] = Region(f"B{row}", bodies)
-
-    # Choose one Metal4 link per net that spans regions, spaced along x
-    presence = {}
-    for region in regions.values():
-        for net, xs in region.points.items():
-            presence.setdefault(net, []).extend(xs)
-    wanted = {net: sum(xs) / len(xs) for net, xs in presence.items()
-              if sum(net in region.points for region in regions.values()) > 1}
-    links = slots(wanted)
-
-    # Pack the tracks of each region
-    for region in regions.values():
-        region.tracks, region.count = pack(spans(region.points, {net: x for net, x in links.items()
-                                                                 if net in region.points}))
-
-    # Stack the rows and their regions bottom to top, keeping the n-well clear of the NMOS ring
-    order = []
-    for row, letter, side, names in ROWS:
-        gate, body = regions[f"G{row}"], regions[f"B{row}"]
-        if letter == "P":
-            order.append(max(0.0, WELL_GAP - order[-1].height - gate.height))
-        order += [gate, row, body] if side == "down" else [body, row, gate]
-    y, bands = 0.0, {}
-    for item in order:
-        if isinstance(item, Region):
-            item.y1 = snap(y)
-            y += item.height
-        elif isinstance(item, float):
-            y += item
+    # Find each row's pitch and line up its units about the axis
+    rows = {}
+    for name, unit in units.items():
+        rows.setdefault(unit.row, []).append(unit)
+    for name, (letter, align, entries) in HALVES.items():
+        members = rows[name]
+        if name in ("ncore", "pcore"):
+            half = max(boxes[unit.name].width for unit in rows["ncore"] + rows["pcore"]) / 2
+            pitch = CORE_PITCH
         else:
-            height = max(views[name].bbox.height for row, letter, side, names in ROWS if row == item
-                         for name in names)
-            bands[item] = (snap(y), snap(y + height))
-            y += height
+            half = max(boxes[unit.name].width for unit in members) / 2
+            pitch = 2 * half + GAP
+        for unit in members:
+            distance = AXIS_GAP / 2 + half + unit.slot * pitch
+            unit.x = -distance if unit.name in PARTNERS else distance
+    for name, (letter, align, entries) in LINES.items():
+        members = [units[unit_name] for unit_name, left, side in entries]
+        widths = [boxes[unit.name].width for unit in members]
+        x = -(sum(widths) + GAP * (len(widths) - 1)) / 2
+        for unit, width in zip(members, widths):
+            unit.x = snap(x + width / 2)
+            x += width + GAP
 
-    # Place the devices
+    # Turn the OP half to its side
+    if OP_SIDE > 0:
+        for unit in units.values():
+            unit.x = -unit.x
+
+    # Stack the rows and channels bottom to top
+    heights = {name: max(boxes[unit.name].height for unit in members) for name, members in rows.items()}
+    levels = {name: len(tracks) for name, tracks in CHANNELS.items()}
+
+    def span(count):
+        return 2 * MARGIN + (count - 1) * PITCH
+
+    channel_base = {"bottom": MARGIN - 2 * CAP}
+    y = channel_base["bottom"] + (levels["bottom"] - 1) * PITCH + MARGIN
+    bands = {"input": (y, y + heights["input"])}
+    y += heights["input"]
+    channel_base["middle"] = y + MARGIN
+    rail_n1 = y + MARGIN + (levels["middle"] - 1) * PITCH + 0.65
+    y = rail_n1 + RAIL / 2 + 0.6
+    bands["ncore"] = (y, y + heights["ncore"])
+    y += heights["ncore"]
+    core_y = y
+    y += CORE_HEIGHT
+    bands["pcore"] = (y, y + heights["pcore"])
+    y += heights["pcore"]
+    channel_base["upper"] = y + MARGIN
+    rail_p = y + MARGIN + (levels["upper"] - 1) * PITCH + 0.75
+    y = rail_p + RAIL / 2 + 0.6
+    bands["pout"] = (y, y + heights["pout"])
+    y += heights["pout"]
+    channel_base["output"] = y + MARGIN
+    y += span(levels["output"])
+    bands["nout"] = (y, y + heights["nout"])
+    y += heights["nout"]
+    rail_n2 = y + RAIL / 2 + 0.45
+    top = rail_n2 + RAIL / 2 + STUB
+
+    def level_y(channel, net):
+        for index, nets in enumerate(CHANNELS[channel]):
+            if net in nets:
+                return snap(channel_base[channel] + index * PITCH)
+        raise TekalError(f"no {net} track in the {channel} channel")
+
+    # Place the devices, each row aligned on the diffusion edge that faces its gate side
     script.comment("Place the devices row by row")
     placed = {}
-    for row, letter, side, names in ROWS:
-        bottom, top = bands[row]
-        for name in names:
-            view = views[name]
-            y = bottom if side == "down" else top - view.bbox.height
-            instance = name.lower().replace(".", "_")
-            placed[name] = script.place(view, instance, columns[name], y)
-            if flipped[name]:
-                script.lines += [f"select cell {instance}", "sideways"]
+    alignment = {name: spec[1] for name, spec in list(HALVES.items()) + list(LINES.items())}
+    for name, unit in units.items():
+        view, box = views[name], boxes[name]
+        bottom, upper = bands[unit.row]
+        if alignment[unit.row] == "bottom":
+            dy = bottom - box.y1
+        else:
+            dy = upper - box.y2
+        dx = unit.x - box.cx
+        instance = name.lower().replace(".", "_")
+        placed[name] = script.place(view, instance, view.bbox.x1 + dx, view.bbox.y1 + dy)
 
-    # Tie supply terminals to the rings on Metal1
-    script.comment("Tie supply terminals to the rings")
-    for row, letter, side, names in ROWS:
-        supply = SUPPLY[letter]
-        tap, contact = TAPS[letter], CONTACTS[letter]
-        for name in names:
-            unit, device = units[name], placed[name]
-            box = device.bbox
-            rows = [rect for rect in device.rects(tap) if rect.width > rect.height]
-            for terminal, net in (("D", unit.drain), ("S", unit.source)):
-                if net != supply:
+    def strip(unit, terminal, layers):
+        return placed[unit.name].terminal("D" if terminal == "left" else "S", layers)
+
+    def pad(unit, layers):
+        device = placed[unit.name]
+        return gate_pad(device.view, layers).moved(device.dx, device.dy)
+
+    def diff(unit):
+        device = placed[unit.name]
+        return boxes[unit.name].moved(device.dx, device.dy)
+
+    # Find the cell's sides
+    reach = max(max(abs(diff(unit).x1), abs(diff(unit).x2)) for unit in units.values())
+    link_x = {-1: -(reach + EDGE), 1: reach + EDGE}
+    vss_x = reach + EDGE + 0.8
+    left_edge = link_x[-1] - 0.5
+    right_edge = vss_x + 0.5
+
+    # Bridge neighbouring strips of one net on Metal1
+    script.comment("Bridge neighbouring strips of one net")
+    bridged = {}
+    for name, members in rows.items():
+        ordered = sorted(members, key=lambda unit: unit.x)
+        for first, second in zip(ordered, ordered[1:]):
+            if first.right != second.left:
+                continue
+            a = strip(first, "right", [CONTACTS[first.letter], "metal1"])
+            b = strip(second, "left", [CONTACTS[second.letter], "metal1"])
+            low, high = max(a.y1, b.y1), min(a.y2, b.y2)
+            script.paint("metal1", Rect(a.x1, low, b.x2, high))
+            bridged[(first.name, "right")] = bridged[(second.name, "left")] = Rect(a.x2, min(a.y1, b.y1),
+                                                                                 b.x1, max(a.y2, b.y2))
+
+    # Tie supply strips to the rails on Metal1
+    script.comment("Tie supply strips to the rails")
+    rails = {"input": rail_n1, "ncore": rail_n1, "pcore": rail_p, "pout": rail_p, "nout": rail_n2}
+    tied = set()
+    for name, unit in units.items():
+        for terminal in ("left", "right"):
+            net = unit.left if terminal == "left" else unit.right
+            if net != unit.supply:
+                continue
+            box = strip(unit, terminal, [CONTACTS[unit.letter], "metal1"])
+            rail = rails[unit.row]
+            upward = rail > box.cy
+            key = (name, terminal)
+            if key in bridged:
+                source = bridged[key]
+                if source in tied:
                     continue
-                strip = device.terminal(terminal, [contact, "metal1"])
-                if strip.cx > box.cx:
-                    script.paint("metal1", Rect(strip.x2, strip.y1, ring_column(device, tap, box.x2).x1, strip.y2))
+                tied.add(source)
+                x1, x2 = source.x1, source.x2
+                box = source
+            elif (unit.side == "up") == upward:
+                # Keep the tie a Metal1 space clear of the gate contact on the same side
+                gate = pad(unit, ["polycont", "metal1"])
+                if box.cx > unit.x:
+                    x1 = gate.x2 + METAL1_SPACE
+                    x2 = x1 + TIE_WIDTH
                 else:
-                    script.paint("metal1", Rect(ring_column(device, tap, box.x1).x2, strip.y1, strip.x1, strip.y2))
-            if unit.gate == supply:
-                lower, upper = gate_pads(device, ["polycont", "metal1"])
-                ring = min((rect for rect in rows if rect.y1 > upper.y2), key=lambda rect: rect.y1)
-                script.paint("metal1", Rect(upper.x1, upper.y2, upper.x2, ring.y1))
-                ring = max((rect for rect in rows if rect.y2 < lower.y1), key=lambda rect: rect.y2)
-                script.paint("metal1", Rect(lower.x1, ring.y2, lower.x2, lower.y1))
+                    x2 = gate.x1 - METAL1_SPACE
+                    x1 = x2 - TIE_WIDTH
+            else:
+                x1, x2 = box.x1, box.x2
+            if upward:
+                script.paint("metal1", Rect(x1, box.y1, x2, rail))
+            else:
+                script.paint("metal1", Rect(x1, rail, x2, box.y2))
 
-    # Widen small drain and source contacts outward past the Metal1 area rule
-    script.comment("Widen small drain and source strips past the Metal1 minimum area")
-    for row, letter, side, names in ROWS:
-        supply = SUPPLY[letter]
-        tap, contact = TAPS[letter], CONTACTS[letter]
-        for name in names:
-            unit, device = units[name], placed[name]
-            box = device.bbox
-            for terminal, net in (("D", unit.drain), ("S", unit.source)):
-                if net == supply:
-                    continue
-                if terminal in bare[name]:
-                    strip, via = (rect.moved(device.dx, device.dy) for rect in landing(device.view, terminal, letter))
-                    cover = strip.union(via.grown(VIA_END, 0.0))
-                    need = snap(METAL1_AREA / cover.height - cover.width + 0.01)
-                    if need > 0:
-                        cover = (Rect(cover.x1, cover.y1, cover.x2 + need, cover.y2) if strip.cx > box.cx
-                                 else Rect(cover.x1 - need, cover.y1, cover.x2, cover.y2))
-                    left, right = ring_column(device, tap, box.x1), ring_column(device, tap, box.x2)
-                    if cover.x1 < left.x2 + METAL1_SPACE or cover.x2 > right.x1 - METAL1_SPACE:
-                        raise TekalError(f"{unit.device}: no room for the Via1 of its {terminal} contact")
-                    script.paint("metal1", cover)
-                    script.paint("via1", via)
-                    continue
-                strip = device.terminal(terminal, [contact, "via1", "metal1"])
-                if strip.width * strip.height >= METAL1_AREA:
-                    continue
-                grow = snap(METAL1_AREA / strip.height - strip.width + 0.01)
-                if strip.cx > box.cx:
-                    room = ring_column(device, tap, box.x2).x1 - strip.x2 - METAL1_SPACE
-                    rect = Rect(strip.x2, strip.y1, strip.x2 + grow, strip.y2)
-                else:
-                    room = strip.x1 - ring_column(device, tap, box.x1).x2 - METAL1_SPACE
-                    rect = Rect(strip.x1 - grow, strip.y1, strip.x1, strip.y2)
-                if grow > room:
-                    raise TekalError(f"{unit.device}: no room to widen its {terminal} contact")
-                script.paint("metal1", rect)
+    # Tie the dummies' gates to their outer strip
+    for name in ("DUM.1", "DUM.2"):
+        unit = units[name]
+        terminal = "left" if unit.x < 0 else "right"
+        box = strip(unit, terminal, [CONTACTS[unit.letter], "metal1"])
+        gate = pad(unit, ["polycont", "metal1"])
+        script.paint("metal1", Rect(box.x1, gate.y1, box.x2, box.y1 + 0.1))
+        script.paint("metal1", Rect(min(box.x1, gate.x1), gate.y1, max(box.x2, gate.x2), gate.y2))
 
-    # Run drain, source and gate strips on Metal2 to their tracks
-    script.comment("Run the terminals on Metal2 to their tracks")
-    for row, letter, side, names in ROWS:
-        supply = SUPPLY[letter]
-        gate_region, body_region = regions[f"G{row}"], regions[f"B{row}"]
-        for name in names:
-            unit, device = units[name], placed[name]
-            upward = side == "up"
-            if unit.gate != supply:
-                lower, upper = gate_pads(device, ["via1", "metal2"])
-                used, spare = (upper, lower) if upward else (lower, upper)
-                track = gate_region.track_y(unit.gate)
-                riser = (Rect(used.x1, used.y1, used.x2, track + CAP) if upward
-                         else Rect(used.x1, track - CAP, used.x2, used.y2))
-                script.paint("metal2", riser)
-                script.paint("via2", Rect(used.cx - VIA / 2, track - VIA / 2, used.cx + VIA / 2, track + VIA / 2))
+    # Collect the channel pins: gates and signal strips run on Metal2 to their tracks
+    channel_of = {
+        ("input", "gate"): "bottom", ("input", "strip"): "middle",
+        ("ncore", "gate"): None, ("ncore", "strip"): "middle",
+        ("pcore", "gate"): "upper", ("pcore", "strip"): None,
+        ("pout", "gate"): "output", ("pout", "strip"): "output",
+        ("nout", "gate"): "output", ("nout", "strip"): "output",
+    }
+    risers = []
+    for name, unit in units.items():
+        if unit.dummy:
+            continue
+        if unit.gate not in LOCAL and unit.gate != unit.supply:
+            channel = channel_of[(unit.row, "gate")]
+            if channel is not None:
+                if unit.side != ("down" if level_y(channel, unit.gate) < diff(unit).y1 else "up"):
+                    raise TekalError(f"{unit.device}: its gate contact faces away from the {channel} channel")
+                box = pad(unit, ["via1", "metal2"])
+                risers.append(Riser(unit.gate, box, box.cx, channel, unit.side == "up"))
+        done = set()
+        for terminal in ("left", "right"):
+            net = unit.left if terminal == "left" else unit.right
+            if net == unit.supply or net in LOCAL or net in ("SP", "SN"):
+                continue
+            channel = channel_of[(unit.row, "strip")]
+            if channel is None or net not in {item for nets in CHANNELS[channel] for item in nets}:
+                continue
+            key = (name, terminal)
+            if key in bridged and bridged[key] in done:
+                continue
+            box = strip(unit, terminal, ["via1", "metal2"])
+            upward = level_y(channel, net) > box.cy
+            step = 0.0
+            if (unit.side == "up") == upward:
+                gate = pad(unit, ["via1", "metal2"])
+                gap = box.x1 - gate.x2 if box.cx > gate.cx else gate.x1 - box.x2
+                step = snap(max(0.0, METAL2_SPACE + 0.01 - gap)) * (1 if box.cx > gate.cx else -1)
+            rect = box.moved(step, 0.0)
+            risers.append(Riser(net, rect, rect.cx, channel, upward))
+            if key in bridged:
+                done.add(bridged[key])
 
-                # Give the unrouted gate contact the Metal2 minimum area
-                reach = snap(METAL2_AREA / spare.width - spare.height + 0.02)
-                stub = (Rect(spare.x1, spare.y1 - reach, spare.x2, spare.y2) if upward
-                        else Rect(spare.x1, spare.y1, spare.x2, spare.y2 + reach))
-                script.paint("metal2", stub)
+    # Bring XP and XN up to their reset devices, and SP and SN up to the output channel
+    script.comment("Bring XP, XN, SP and SN to their far devices")
+    for first, net in (("XR3", "XP"), ("XR4", "XN")):
+        unit = units[first]
+        terminal = "left" if unit.left == net else "right"
+        metal = strip(unit, terminal, [CONTACTS[unit.letter], "metal1"])
+        landing = cut(metal.cx, metal.y1 - 2 * LANDING, LANDING)
+        script.paint("metal1", Rect(metal.x1, landing.cy, metal.x2, metal.y2))
+        script.paint("metal1", landing)
+        script.paint("via1", landing)
+        y_track = level_y("middle", net)
+        script.paint("metal2", Rect(landing.x1, y_track - CAP, landing.x2, landing.y2))
+        script.paint("via2", cut(landing.cx, y_track))
+        risers.append(Riser(net, Rect(landing.x1, y_track, landing.x2, y_track), landing.cx, "middle", True))
+    for first, net in (("XV2", "SP"), ("XV4", "SN")):
+        unit = units[first]
+        terminal = "left" if unit.left == net else "right"
+        box = strip(unit, terminal, ["via1", "metal2"])
+        y_track = level_y("output", net)
+        script.paint("metal2", Rect(box.x1, box.y1, box.x2, y_track + CAP))
+        script.paint("via2", cut(box.cx, y_track))
+        risers.append(Riser(net, Rect(box.x1, y_track, box.x2, y_track), box.cx, "output", False))
 
-            # Step the drain and source strips clear of the gate contacts below the diffusion
-            pads = gate_pads(device, ["via1", "metal2", "polycont", "metal1"])
-            for terminal, net in (("D", unit.drain), ("S", unit.source)):
-                if net == supply:
-                    continue
-                if terminal in bare[name]:
-                    strip = landing(device.view, terminal, letter)[1].moved(device.dx, device.dy)
-                    step = 0.0
-                else:
-                    strip = device.terminal(terminal, ["via1", "metal2"])
-                    outward = 1 if strip.cx > device.bbox.cx else -1
-                    gap = min(abs(strip.x1 - pad.x2) if outward > 0 else abs(pad.x1 - strip.x2) for pad in pads)
-                    step = snap(max(0.0, METAL2_SPACE - gap)) * outward
-                track = body_region.track_y(net)
-                if upward:
-                    script.paint("metal2", Rect(strip.x1 + step, track - CAP, strip.x2 + step, strip.y2 + VIA_END))
-                else:
-                    script.paint("metal2", Rect(strip.x1 + step, strip.y1 - VIA_END, strip.x2 + step, track + CAP))
-                x = strip.cx + step
-                script.paint("via2", Rect(x - VIA / 2, track - VIA / 2, x + VIA / 2, track + VIA / 2))
+    # Run the risers
+    script.comment("Run gates and signal strips on Metal2 to their tracks")
+    points = {}
+    for riser in risers:
+        y_track = level_y(riser.channel, riser.net)
+        rect = riser.rect
+        if rect.y1 != rect.y2:
+            if riser.upward:
+                script.paint("metal2", Rect(rect.x1, rect.y1, rect.x2, y_track + CAP))
+            else:
+                script.paint("metal2", Rect(rect.x1, y_track - CAP, rect.x2, rect.y2))
+            script.paint("via2", cut(riser.x, y_track))
+        points.setdefault((riser.channel, riser.net), []).append(riser.x)
 
-    # Draw the Metal3 tracks
+    # Check that no riser passes another net's via on its way
+    for first in risers:
+        for second in risers:
+            if first is second or first.channel != second.channel or first.net == second.net:
+                continue
+            if abs(first.x - second.x) < (first.rect.width + second.rect.width) / 2 + METAL2_SPACE:
+                low = level_y(first.channel, first.net)
+                high = level_y(second.channel, second.net)
+                if first.upward and not second.upward and low >= high - 1e-6:
+                    raise TekalError(f"the {first.net} and {second.net} risers cross in the {first.channel} channel")
+
+    # Draw the Metal3 tracks, out to the links and ports
     script.comment("Draw the Metal3 tracks")
     tracks = {}
-    for region in regions.values():
-        extents = spans(region.points, {net: x for net, x in links.items() if net in region.points})
-        for net, (left, right) in sorted(extents.items()):
-            y = region.track_y(net)
-            rect = Rect(left, y - TRACK / 2, right, y + TRACK / 2)
-            script.paint("metal3", rect)
-            tracks.setdefault(net, []).append(rect)
+    for (channel, net), xs in sorted(points.items()):
+        xs = list(xs)
+        if net in LINKS:
+            xs.append(link_x[LINKS[net]])
+        low, high = min(xs) - PAD, max(xs) + PAD
+        if net in ("INP", "INN"):
+            low, high = min(low, min(xs) - 0.6), max(high, max(xs) + 0.6)
+        if net == "CLK" and channel == "upper":
+            low = left_edge
+        if net == "PD":
+            high = right_edge
+        rect = row(level_y(channel, net), low, high, TRACK)
+        script.paint("metal3", rect)
+        tracks.setdefault(net, []).append(rect)
 
-    # Link each net's tracks on Metal4
-    script.comment("Link the tracks of each net on Metal4")
-    for net, x in sorted(links.items()):
+    # Link tracks between channels on Metal4 at the edges
+    script.comment("Link CLK and PDB on Metal4 at the cell edges")
+    for net, side in LINKS.items():
+        x = link_x[side]
         ys = [rect.cy for rect in tracks[net]]
-        for y in ys:
-            script.paint("via3", Rect(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-        script.paint("metal4", Rect(x - TRACK / 2, min(ys) - CAP, x + TRACK / 2, max(ys) + CAP))
+        for y_track in ys:
+            script.paint("via3", cut(x, y_track))
+        script.paint("metal4", column(x, min(ys) - CAP, max(ys) + CAP, TRACK))
 
-    # Bridge the two NMOS rows' rings on Metal1 where both have a ring edge
-    script.comment("Bridge the NMOS rings on Metal1")
-    lower, upper = ROWS[0][3], ROWS[1][3]
-    edges = {}
-    for names in (lower, upper):
-        for name in names:
-            box = placed[name].bbox
-            for x in (box.x1, box.x2):
-                edges.setdefault(snap(x), []).append(name)
-    bridges = 0
-    for x, found in sorted(edges.items()):
-        below = [name for name in found if name in lower]
-        above = [name for name in found if name in upper]
-        if not below or not above:
-            continue
-        start = max(placed[name].bbox.y2 for name in below)
-        end = min(placed[name].bbox.y1 for name in above)
-        script.paint("metal1", Rect(x - CAP, start - CAP, x + CAP, end + CAP))
-        bridges += 1
-    if not bridges:
-        raise TekalError("the NMOS rows share no ring edge to bridge")
+    # Route OP and ON in the core
+    script.comment("Route OP and ON in the core on Metal1, crossing once on Metal2")
+    core = {}
+    jumpers = {"OP": core_y + JUMPER_RISE, "ON": core_y + JUMPER_RISE + JUMPER_STEP}
+    for net, cross, n_cross, p_cross, n_inv, p_inv, others in (
+            ("OP", "ON", "XM3", "XM5", "XV1", "XV2", ("XR1", "XH1")),
+            ("ON", "OP", "XM4", "XM6", "XV3", "XV4", ("XR2", "XH2"))):
+        n_unit, p_unit = units[n_cross], units[p_cross]
+        sign = -1 if n_unit.x < 0 else 1
+        n_strip = strip(n_unit, "left" if sign < 0 else "right", [CONTACTS["N"], "metal1"])
+        p_strip = strip(p_unit, "left" if sign < 0 else "right", [CONTACTS["P"], "metal1"])
+        n_gate, p_gate = pad(n_unit, ["polycont", "metal1"]), pad(p_unit, ["polycont", "metal1"])
+        if sign < 0:
+            x2 = min(n_gate.x1, p_gate.x1) - METAL1_SPACE
+            link = Rect(x2 - TIE_WIDTH, n_strip.y2 - 0.1, x2, p_strip.y1 + 0.1)
+        else:
+            x1 = max(n_gate.x2, p_gate.x2) + METAL1_SPACE
+            link = Rect(x1, n_strip.y2 - 0.1, x1 + TIE_WIDTH, p_strip.y1 + 0.1)
+        script.paint("metal1", link)
+
+        # Join the cross-coupled gates above and below the channel
+        gate_link = column(n_unit.x, n_gate.y1, p_gate.y2, LINK_WIDTH)
+        script.paint("metal1", gate_link)
+
+        # Join the inverter gates
+        n_inv_unit, p_inv_unit = units[n_inv], units[p_inv]
+        n_gate, p_gate = pad(n_inv_unit, ["polycont", "metal1"]), pad(p_inv_unit, ["polycont", "metal1"])
+        script.paint("metal1", column(n_inv_unit.x, n_gate.y1, p_gate.y2, 0.2))
+
+        # Run the bus out to the inverter gates, with a drop from the hold device's strip
+        bus_y = jumpers["OP"]
+        inner = link.x2 if sign < 0 else link.x1
+        script.paint("metal1", row(bus_y, inner, n_inv_unit.x, 0.2))
+        hold = units[others[1]]
+        terminal = "left" if hold.left == net else "right"
+        box = strip(hold, terminal, [CONTACTS["P"], "metal1"])
+        script.paint("metal1", Rect(box.x1, bus_y, box.x2, box.y1 + 0.1))
+        core[net] = (link, gate_link)
+
+        # Join the inverter outputs beside the gates
+        out = "SP" if net == "OP" else "SN"
+        n_box = strip(n_inv_unit, "left" if n_inv_unit.left == out else "right", [CONTACTS["N"], "metal1"])
+        p_box = strip(p_inv_unit, "left" if p_inv_unit.left == out else "right", [CONTACTS["P"], "metal1"])
+        edge = n_box.x1 if sign < 0 else n_box.x2
+        script.paint("metal1", Rect(min(edge, edge - sign * TIE_WIDTH), n_box.y2 - 0.1, max(edge, edge - sign * TIE_WIDTH),
+                                    p_box.y1 + 0.1))
+
+    # Cross each drain to the gates of the other side on Metal2
+    for net, cross in (("OP", "ON"), ("ON", "OP")):
+        link = core[net][0]
+        gate_link = core[cross][1]
+        y_jump = jumpers[net]
+        x_from = link.cx
+        x_to = gate_link.cx
+        for x in (x_from, x_to):
+            script.paint("metal1", cut(x, y_jump, LANDING))
+            script.paint("via1", cut(x, y_jump, LANDING))
+        script.paint("metal2", row(y_jump, x_from - LANDING / 2, x_to + LANDING / 2, LANDING) if x_from < x_to
+                     else row(y_jump, x_to - LANDING / 2, x_from + LANDING / 2, LANDING))
+
+    # Draw the rails, the VSS column on the right and the n-well
+    script.comment("Draw the rails, the VSS column and the n-well")
+    pmos = [diff(unit) for unit in units.values() if unit.letter == "P"]
+    well = pmos[0]
+    for box in pmos[1:]:
+        well = well.union(box)
+    well = well.grown(WELL_ENCLOSURE)
+    for y_rail, letter, x2 in ((rail_n1, "N", vss_x), (rail_n2, "N", vss_x), (rail_p, "P", vss_x - 1.0)):
+        metal = Rect(left_edge if y_rail != rail_n2 else link_x[-1], y_rail - RAIL / 2, x2, y_rail + RAIL / 2)
+        script.paint("metal1", metal)
+        tap = metal if letter == "N" else Rect(well.x1 + WELL_ENCLOSURE, metal.y1, well.x2 - WELL_ENCLOSURE, metal.y2)
+        diffusion_layer, contact = TAPS[letter]
+        script.paint(diffusion_layer, tap)
+        script.paint(contact, tap.grown(-(RAIL - CONTACT) / 2))
+    script.paint("nwell", well)
+    vss = column(vss_x, rail_n1 - RAIL / 2, rail_n2 + RAIL / 2, 0.6)
+    script.paint("metal1", vss)
+
+    # Bring D and DB up to the top edge
+    script.comment("Bring D and DB up to the top edge")
+    stubs = {}
+    for net, unit_name in (("DB", "XS1"), ("D", "XK1")):
+        unit = units[unit_name]
+        terminal = "left" if unit.left == net else "right"
+        box = strip(unit, terminal, ["via1", "metal2"])
+        stubs[net] = Rect(box.x1, box.y1, box.x2, top)
+        script.paint("metal2", stubs[net])
 
     # Label the ports
     script.comment("Label the ports on metal")
     for port in PORTS:
-        if port in ("VDD", "VSS"):
-            names = ROWS[2][3] if port == "VDD" else ROWS[1][3]
-            tap = "hvnsubdiffcont" if port == "VDD" else "hvpsubdiffcont"
-            device = placed[names[0]]
-            ring = min((rect for rect in device.rects(tap) if rect.height > rect.width), key=lambda rect: rect.x1)
-            script.port(port, "metal1", ring)
+        if port == "VDD":
+            script.port(port, "metal1", Rect(left_edge, rail_p - RAIL / 2, vss_x - 1.0, rail_p + RAIL / 2))
+        elif port == "VSS":
+            script.port(port, "metal1", Rect(left_edge, rail_n1 - RAIL / 2, vss_x, rail_n1 + RAIL / 2))
+        elif port in stubs:
+            script.port(port, "metal2", Rect(stubs[port].x1, top - STUB, stubs[port].x2, top))
+        elif port == "CLK":
+            script.port(port, "metal3", [rect for rect in tracks["CLK"] if rect.x1 == left_edge][0])
         else:
-            if port not in tracks:
-                raise TekalError(f"port {port} has no track")
             script.port(port, "metal3", tracks[port][0])
     return script
