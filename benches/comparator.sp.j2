@@ -88,6 +88,11 @@ Xdut inp inn clk d db ibias pd vdd 0 comparator
 Cd d 0 {{ latch.targets.load_ff }}f
 Cdb db 0 {{ latch.targets.load_ff }}f
 
+* Integrate with Gear's method. With the trapezoidal rule the extracted comparator of commit 80710a3 stopped with
+* the time step too small at the bias node just after a firing, at ff_2v7_125c and, with a tighter abstol, at
+* ff_2v7_m40c.
+.options method=gear
+
 * Start every transient with the last decision 0. The output latch is bistable, and an operating point left to
 * itself can settle at its metastable point, which made repeated trials at one level decide differently.
 .ic v(d)=0 v(db)={vdd}
