@@ -563,13 +563,13 @@ The preamplifier is a chain of four NMOS differential pairs with PMOS diode load
 | PD | input | power-down, active high |
 | VDD, VSS | supply | |
 
-The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The first pair's area comes from the offset row. With the kit's mismatch parameter of 7 mV um for sg13_hv_nmos it predicts 2.25 mV for the pair and 2.76 mV for the chain, against the share of 3.375 mV and the limit of 4.5 mV.
+The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The first pair's area comes from the offset row. With the kit's mismatch parameter of 7 mV um for sg13_hv_nmos it predicts 2.25 mV for the pair and 3.13 mV for the chain at ss and 125 C, against the share of 3.375 mV and the limit of 4.5 mV. The second pair is 1 um long, so that the first stage's output carries less gate capacitance. At 2 um it took 0.88 mV of the chain's offset instead of 1.71 mV, but the extracted preamplifier of commit 2f9604e, driven alone as the comparator bench drives it, settled to only 97.9 % after 30 ns at ss_2v7_125c, against 99 %.
 
 | Role | Device | W / L (um) | Fingers |
 |---|---|---|---|
 | stage 1 pair | sg13_hv_nmos | 9.74 / 2 | 2 |
 | stage 1 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
-| stage 2 pair | sg13_hv_nmos | 4.13 / 2 | 1 |
+| stage 2 pair | sg13_hv_nmos | 1.86 / 1 | 1 |
 | stage 2 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
 | stage 3 pair | sg13_hv_nmos | 3.77 / 1 | 1 |
 | stage 3 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
@@ -581,12 +581,12 @@ The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The
 
 | Prediction | tt, 27 C | ss, 125 C |
 |---|---|---|
-| gain | 208 | 246 |
-| fraction of a 100 uV step settled after 30 ns | 0.99992 | 0.99916 |
-| offset sigma, first pair and chain (mV) | 2.25, 2.79 | 2.25, 2.76 |
+| gain | 208 | 244 |
+| fraction of a 100 uV step settled after 30 ns | 0.99994 | 0.99903 |
+| offset sigma, first pair and chain (mV) | 2.25, 3.18 | 2.25, 3.13 |
 | output common mode at 2.7 V (V) | 1.324 | 1.229 |
 
-The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
+The predictions take 11 fF of wiring on every stage output, the first stage's figure after extraction, and 5 fF for the latch's input. The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
 
 ## latch
 
