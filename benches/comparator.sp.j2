@@ -88,10 +88,11 @@ Xdut inp inn clk d db ibias pd vdd 0 comparator
 Cd d 0 {{ latch.targets.load_ff }}f
 Cdb db 0 {{ latch.targets.load_ff }}f
 
-* Integrate with Gear's method. With the trapezoidal rule the extracted comparator of commit 80710a3 stopped with
-* the time step too small at the bias node just after a firing, at ff_2v7_125c and, with a tighter abstol, at
-* ff_2v7_m40c.
-.options method=gear
+* Integrate with Gear's method and give every node 1 aF to ground. The extracted comparator of commit 2e6e3c3
+* stopped with the time step too small at the bias node just after a firing in 2 of its 61 runs with Gear's
+* method alone, and in 1 with the trapezoidal rule and the shunt capacitance; with both, none of those 61 runs
+* and none of 56 more seeds stopped. 1 aF is a thousandth of the smallest wiring capacitance that matters here.
+.options method=gear cshunt=1e-18
 
 * Start every transient with the last decision 0. The output latch is bistable, and an operating point left to
 * itself can settle at its metastable point, which made repeated trials at one level decide differently.

@@ -46,3 +46,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `make parts` | the settle, loopgain and noise benches at every locked corner on the integrator's schematic with its drawn parts extracted, into `build/characterise-parts/` |
 | `make pictures` | `docs/images/CELL.png`, the layouts drawn by KLayout's Python module |
 | `python -m tekal.pexcaps NETLIST OUTP:OUTN...` | the wiring capacitance of each net of a pair in an extracted netlist, their asymmetry in percent and the pairs beyond the 5 % goal (stdout) |
+| `python -m tekal.segments RUNFOLDER --out FOLDER [--view schematic]` | the times from the latch clock at which OP and ON part, the winning inverter switches and D and DB settle, from a rerun of a comparator bench's run folder (stdout) |
