@@ -91,7 +91,7 @@ Cdb db 0 {{ latch.targets.load_ff }}f
 * Integrate with Gear's method and give every node 1 aF to ground. The extracted comparator of commit 2e6e3c3
 * stopped with the time step too small at the bias node just after a firing in 2 of its 61 runs with Gear's
 * method alone, and in 1 with the trapezoidal rule and the shunt capacitance; with both, none of those 61 runs
-* and none of 56 more seeds stopped. 1 aF is a thousandth of the smallest wiring capacitance that matters here.
+* and none of 56 more seeds stopped. 1 aF is under a thousandth of the 3.75 fF of wiring on each regenerating node.
 .options method=gear cshunt=1e-18
 
 * Start every transient with the last decision 0. The output latch is bistable, and an operating point left to
