@@ -623,7 +623,7 @@ The sizes are those of `design/latch.toml`. `tekal size latch` predicts a delay 
 
 ## comparator
 
-The comparator joins the preamplifier's outputs to the latch's inputs. It decides on every rising edge of CLK, 30 ns after its inputs step (the preamplifier's window), and holds D and DB until the next edge.
+The comparator joins the preamplifier's outputs to the latch's inputs. It decides on every rising edge of CLK, which comes 30 ns into P1 (the preamplifier's window after the integrator's output has settled in P2), and holds D and DB until the next edge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -634,75 +634,98 @@ The comparator joins the preamplifier's outputs to the latch's inputs. It decide
 | PD | input | power-down, active high; the preamplifier's bias off, the latch held in reset, D low |
 | VDD, VSS | supply | |
 
+### Layout
+
+![comparator layout](images/comparator.png)
+
+The latch is placed transposed beside the preamplifier's output end, with its axis level between OUTP and OUTN, so the two links to its inputs are 2.4 um straight Metal4 runs and mirror images. The cell is 82.5 x 26.7 um (2207 um2 against 3327 um2 for the earlier placement of the latch above the preamplifier), 1.29 times the sum of the two cells. The extracted comparator carries 158 fF of wiring. LP and LN carry 5.15 and 5.10 fF (0.9 % apart), and the latch's OP and ON 3.75 fF each, where the earlier latch layout carried 18.7 and 17.1 fF. The largest coupling to OP is ON at 1.08 fF, and no output or power-down wire runs beside OP or ON.
+
+![latch layout](images/latch.png) ![preamp layout](images/preamp.png)
+
 ### Comparator bench across corners
 
-The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the extracted comparator's figures from `make signoff` at commit 6f09b07 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine while pytest ran beside it). The seconds are taken from each run's folder. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
+The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the extracted comparator's figures from `make signoff` at commit 7507911 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine). History is the trip point after a decision of 1 less the one after a 0, settled is preamp_settled, and the seconds are taken from each run's folder. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
 
-| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | Kickback (uV) | Current (uA) | Power-down (nA) | Seconds |
-|---|---|---|---|---|---|---|
-| typical | 1.330 | 1.095 | 8.00 | 60.6 | 0.0019 | 12.5 |
-| tt_2v7_m40c | 1.255 | 1.121 | 7.25 | 57.3 | 0.00005 | 12.4 |
-| tt_2v7_125c | 1.968 | 1.862 | 6.56 | 58.1 | 0.72 | 12.1 |
-| tt_3v3_m40c | 0.951 | 0.820 | 11.58 | 61.9 | 0.0001 | 11.7 |
-| tt_3v3_125c | 1.494 | 1.239 | 9.16 | 63.5 | 0.80 | 11.8 |
-| ss_2v7_m40c | 1.525 | 1.384 | 6.71 | 55.9 | 0.00004 | 12.3 |
-| ss_2v7_125c | 2.370 | 2.343 | 6.47 | 56.4 | 0.26 | 12.1 |
-| ss_3v3_m40c | 1.094 | 0.939 | 9.68 | 60.7 | 0.00006 | 12.2 |
-| ss_3v3_125c | 1.720 | 1.433 | 7.37 | 62.5 | 0.29 | 11.2 |
-| ff_2v7_m40c | 1.095 | 0.934 | 8.42 | 58.8 | 0.0007 | 12.6 |
-| ff_2v7_125c | 1.704 | 1.529 | 6.99 | 59.7 | 2.37 | 12.0 |
-| ff_3v3_m40c | 0.866 | 0.712 | 13.39 | 63.5 | 0.0030 | 12.3 |
-| ff_3v3_125c | 1.317 | 1.080 | 11.01 | 64.5 | 2.66 | 13.9 |
-| sf_2v7_m40c | 1.261 | 1.149 | 6.76 | 57.5 | 0.0001 | 13.0 |
-| sf_2v7_125c | 2.090 | 1.808 | 6.08 | 59.2 | 0.97 | 12.8 |
-| sf_3v3_m40c | 0.976 | 0.828 | 10.88 | 62.6 | 0.0006 | 12.6 |
-| sf_3v3_125c | 1.423 | 1.256 | 8.52 | 63.0 | 1.07 | 12.5 |
-| fs_2v7_m40c | 1.287 | 1.064 | 7.75 | 57.3 | 0.00004 | 14.8 |
-| fs_2v7_125c | 2.043 | 1.814 | 7.06 | 58.4 | 0.75 | 12.2 |
-| fs_3v3_m40c | 0.988 | 0.804 | 12.29 | 62.0 | 0.00006 | 12.1 |
-| fs_3v3_125c | 1.511 | 1.234 | 9.82 | 63.3 | 0.84 | 14.8 |
+| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | History (uV) | Kickback (uV) | Settled (%) | Current (uA) | Power-down (nA) | Seconds |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.623 | 0.624 | -0.39 | 2.94 | 99.91 | 51.6 | 0.0018 | 11.8 |
+| tt_2v7_m40c | 0.641 | 0.640 | -0.39 | 2.80 | 99.97 | 50.6 | 0.00004 | 11.6 |
+| tt_2v7_125c | 0.998 | 0.996 | -0.39 | 2.94 | 99.66 | 50.6 | 0.70 | 11.5 |
+| tt_3v3_m40c | 0.456 | 0.454 | -0.39 | 4.17 | 99.97 | 52.4 | 0.0001 | 12.8 |
+| tt_3v3_125c | 0.693 | 0.694 | -1.17 | 3.26 | 99.70 | 52.5 | 0.78 | 11.5 |
+| ss_2v7_m40c | 0.795 | 0.794 | -0.39 | 3.00 | 99.96 | 49.9 | 0.00004 | 12.3 |
+| ss_2v7_125c | 1.206 | 1.203 | +0.39 | 3.19 | 99.59 | 49.4 | 0.25 | 11.9 |
+| ss_3v3_m40c | 0.527 | 0.526 | -0.39 | 3.34 | 99.96 | 51.9 | 0.00006 | 12.8 |
+| ss_3v3_125c | 0.790 | 0.788 | -0.40 | 2.59 | 99.66 | 52.0 | 0.28 | 11.6 |
+| ff_2v7_m40c | 0.533 | 0.535 | -0.39 | 3.19 | 99.97 | 51.2 | 0.0006 | 11.9 |
+| ff_2v7_125c | 0.847 | 0.846 | -0.39 | 2.92 | 99.70 | 51.3 | 2.31 | 11.7 |
+| ff_3v3_m40c | 0.397 | 0.398 | -1.17 | 5.07 | 99.97 | 52.8 | 0.0027 | 11.9 |
+| ff_3v3_125c | 0.618 | 0.614 | -1.17 | 4.05 | 99.72 | 53.0 | 2.60 | 12.1 |
+| sf_2v7_m40c | 0.652 | 0.651 | +0.39 | 2.61 | 99.97 | 50.5 | 0.0001 | 11.6 |
+| sf_2v7_125c | 1.005 | 1.009 | -0.39 | 2.68 | 99.71 | 50.5 | 0.91 | 12.3 |
+| sf_3v3_m40c | 0.462 | 0.463 | -1.17 | 3.85 | 99.97 | 52.3 | 0.0005 | 11.5 |
+| sf_3v3_125c | 0.703 | 0.700 | -1.17 | 2.98 | 99.74 | 52.4 | 1.01 | 11.6 |
+| fs_2v7_m40c | 0.636 | 0.632 | -0.39 | 3.02 | 99.96 | 50.7 | 0.00004 | 11.4 |
+| fs_2v7_125c | 0.991 | 0.987 | -0.39 | 3.20 | 99.61 | 50.7 | 0.75 | 11.5 |
+| fs_3v3_m40c | 0.450 | 0.447 | -0.39 | 4.49 | 99.96 | 52.4 | 0.00006 | 12.5 |
+| fs_3v3_125c | 0.689 | 0.687 | -1.17 | 3.54 | 99.66 | 52.6 | 0.85 | 11.7 |
 
-The delay row is not met. The extracted comparator reads 2.370 ns at ss_2v7_125c, 2.090 ns at sf_2v7_125c and 2.043 ns at fs_2v7_125c against the 2 ns limit, and the row stays on `signoff/pending` with these figures. On the schematic the same corner read 1.554 ns (the table below), so the layout's wiring adds about half. The comparator carries 257 fF of extracted wiring and the latch 114 fF, with 18.3 fF on OP and 16.5 fF on ON. One attempt widened the latch's tail, input, regenerating, inverter and output devices, which `tekal size latch` predicted at 1.255 ns on the schematic, unchanged, since the devices' own capacitance grows with them. Its extraction had not finished after 12 minutes and the attempt was stopped, so its extracted delay is not known. The next steps are a latch layout with shorter OP, ON, SP and SN wires, and a bench load for D and DB taken from the modulator's reference logic once it is drawn.
+The delay row is met at every corner. The slowest are ss_2v7_125c at 1.206 ns, sf_2v7_125c at 1.009 ns and tt_2v7_125c at 0.998 ns, against the 2 ns limit and the 1.6 ns aimed for, which leaves room for the load that the modulator's reference logic will add to D and DB. The preamplifier settles to at least 99.59 % of a 100 uV step in its 30 ns window at every corner.
 
-Over the 40 seeds at typical the offset sigma is 2.96 mV with a mean of -0.04 mV on the extracted comparator, against the 4.5 mV limit (the same run), and the bisection and the DC sweep agree within 0.305 mV on every seed.
+Over the 40 seeds at typical in the same run the offset sigma is 3.35 mV with a mean of -0.98 mV, against the 4.5 mV limit and the 3.18 mV that `tekal size preamp` predicts, and the bisection and the DC sweep agree within 0.197 mV on every seed. The slowest seed decided in 0.631 ns, and history lay between -1.18 uV and -0.39 uV.
 
-Each bisection trial holds 100 uV below its level for one period, which decides 0, and then steps up to it, as the delay run does. An earlier form started each trial settled, and at tt_2v7_m40c on the extracted comparator the delay run then decided 0 with the input 12.2 uV above the trip point; it decided 1 with 30 uV. Both the bisection and the delay run also take steps of at most 0.05 ns for 2.5 ns from the second and third latch clock edges, forced by the corners of a source that drives only its resistor, and 1 ns elsewhere. With 1 ns in the bisection and 0.05 ns throughout the delay run, the two trip points differed by more than 12.2 uV at tt_3v3_m40c. With the forced steps, tt_2v7_m40c read 1.255 ns against 1.286 ns with 0.02 ns throughout.
+Each delay period sees its designed overdrive. The first bisection ends in a bracket of 0.85 uV and the second in one of 0.78 uV, so the period that decides 1 fires 12.2 uV plus or minus 0.43 uV above the trip point after a 0, and the period that decides 0 fires 12.2 uV plus or minus 0.39 uV below the trip point after a 1. Both trip points are found with the same approach as their delay period, 100 uV away one period earlier, and the input reaches each level 77 ns before the firing. History stayed within 1.2 uV of zero at every corner and seed, about the two brackets' resolution. On the earlier latch layout it read -6.8 uV at ss_2v7_125c, -15.4 uV at typical and -27.3 uV at ff_3v3_m40c (the long form with `--extracted comparator` on the working tree after commit 5a60d75), and with one trip point for both periods the period that decides 0 went the wrong way at 13 of the 21 corners.
 
-The comparator bench takes 11.2 s to 14.8 s a run in this run, against 8 s in the budget, 736 s for its 61 runs against 480 s. The runs shared the machine with pytest, so the two-core CI run gives the figures to compare. The bench is over its line, and bringing it back is left to the next issue on the comparator.
+The table below splits the delay at ss_2v7_125c into the times from the clock's 50 % crossing at which OP and ON part by a tenth and by half of VDD, the winning inverter's output crosses half of VDD, and the later of D and DB settles (`python -m tekal.segments` on the run folders of the extracted run above and of `signoff sim signoff/modulator.toml comparator --corner ss_2v7_125c --schematic` at commit 6804289). The losing inverter's output rose to at most 0.22 V, so only the falling node moved the output latch. The extracted comparator is faster than its schematic. The kit's model file gives a schematic device (pre_layout = 1) a longer gate overlap and a fringe capacitance in place of wiring, and the drawn latch's short wiring may add less than that estimate; that this accounts for the difference was not checked.
 
-The schematic's figures below come from `tekal run comparator --corner <corner>` at commit 2710468, before the bisection's trials decided once first and before the forced steps.
+| ss_2v7_125c, deciding 1 | Extracted (ns) | Schematic (ns) |
+|---|---|---|
+| OP and ON a tenth of VDD apart | 0.746 | 0.950 |
+| OP and ON half of VDD apart | 0.927 | 1.164 |
+| winning inverter at half of VDD | 0.907 | 1.128 |
+| later of D and DB at half of VDD | 1.206 | 1.393 |
 
-| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | Kickback (uV) | Current (uA) | Power-down (nA) | Seconds |
-|---|---|---|---|---|---|---|
-| typical | 0.761 | 0.825 | 9.66 | 55.5 | 0.00235 | 7.9 |
-| tt_2v7_m40c | 0.727 | 0.804 | 9.19 | 53.4 | 6.08e-05 | 8.1 |
-| tt_2v7_125c | 1.215 | 1.313 | 9.08 | 54.5 | 0.714 | 7.1 |
-| tt_3v3_m40c | 0.567 | 0.611 | 12.21 | 56.7 | 0.000305 | 8.5 |
-| tt_3v3_125c | 0.880 | 0.954 | 10.60 | 57.6 | 0.808 | 7.1 |
-| ss_2v7_m40c | 0.860 | 0.964 | 9.34 | 52.2 | 3.5e-05 | 6.9 |
-| ss_2v7_125c | 1.424 | 1.554 | 9.76 | 52.9 | 0.259 | 7.1 |
-| ss_3v3_m40c | 0.651 | 0.697 | 10.70 | 55.9 | 5.57e-05 | 7.4 |
-| ss_3v3_125c | 0.990 | 1.066 | 8.97 | 56.7 | 0.288 | 7.3 |
-| ff_2v7_m40c | 0.643 | 0.692 | 10.16 | 54.5 | 0.00212 | 7.2 |
-| ff_2v7_125c | 1.055 | 1.141 | 9.18 | 55.6 | 2.34 | 6.7 |
-| ff_3v3_m40c | 0.508 | 0.549 | 14.34 | 57.6 | 0.00963 | 9.4 |
-| ff_3v3_125c | 0.797 | 0.874 | 12.34 | 58.5 | 2.68 | 7.1 |
-| sf_2v7_m40c | 0.743 | 0.812 | 8.49 | 53.6 | 0.000275 | 7.4 |
-| sf_2v7_125c | 1.223 | 1.320 | 8.33 | 54.6 | 0.976 | 7.3 |
-| sf_3v3_m40c | 0.571 | 0.621 | 11.46 | 56.9 | 0.00167 | 8.1 |
-| sf_3v3_125c | 0.885 | 0.964 | 9.80 | 57.8 | 1.1 | 8.8 |
-| fs_2v7_m40c | 0.718 | 0.796 | 9.96 | 53.3 | 3.74e-05 | 7.2 |
-| fs_2v7_125c | 1.209 | 1.309 | 9.87 | 54.3 | 0.717 | 7.0 |
-| fs_3v3_m40c | 0.566 | 0.607 | 13.21 | 56.5 | 6.4e-05 | 7.7 |
-| fs_3v3_125c | 0.882 | 0.951 | 11.33 | 57.4 | 0.816 | 7.9 |
+The delay row was brought under its limit in these steps, each on the extracted comparator.
 
-The worst delay on the schematic is 1.554 ns at ss_2v7_125c, against the 2 ns limit. Without mismatch the trip point lies 4.9 uV from zero at every corner, which is half the bisection's last bracket. The kickback is a common-mode move of about 10 uV that decays with the 1.9 ns time constant of the source resistance and the load.
+| Step | What changed | Extracted delay_ns |
+|---|---|---|
+| 1 | the layout of commit 6f09b07 (every latch net on cell-wide Metal3 tracks, 18.3 fF on OP and 16.5 fF on ON) | 2.370 at ss_2v7_125c, 2.090 at sf_2v7_125c, 2.043 at fs_2v7_125c (`make signoff` at commit 6f09b07) |
+| 2 | issue 9's wider latch | not known: its extraction was stopped after 12 minutes; the generator of that time extracted the latch drawn 1.5, 2, 2.5 and 3 times as wide in about 1 s each here, so the cause was not reproduced |
+| 3 | the latch resized for a race-free output stage (commit 58b750a), on the layout of step 1 | 2.188 at ss_2v7_125c (`signoff sim` at commit 16c78c7); at the other corners the bench of that commit could not measure it, as the period that decides 0 went the wrong way at 13 of 21 |
+| 4 | the latch redrawn with OP and ON as short Metal1 runs in a mirrored core (3.75 fF each), the preamplifier's outputs rerouted and its second pair shortened to 1 um | 1.204 at ss_2v7_125c, 1.008 at sf_2v7_125c, 0.997 at tt_2v7_125c (`signoff sim signoff/modulator.toml comparator --samples 0` at commit 191c482) |
+| 5 | the latch placed beside the preamplifier (step 4's cells) | 1.206 at ss_2v7_125c, 1.009 at sf_2v7_125c, 0.998 at tt_2v7_125c (`make signoff` at commit 7507911) |
 
-The delay run's step of at most 0.05 ns was chosen in a trial at typical on the working deck between commits f4cb3f4 and 3c5941b, where the rising decision read 0.745 ns with 0.1 ns, 0.783 ns with 0.05 ns and 0.792 ns with 0.02 ns. The staircase and the bisection use 0.5 ns, since they only read the decision.
+The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures and what was tried.
 
-Over seeds 1 to 10 at typical on the schematic the bisection and the DC sweep of the preamplifier agree within 0.108 mV (seed 3, 7.642 against 7.534 mV), and the offsets range from -5.60 to +7.64 mV (`tests/test_comparator_offset.py` at commit 2710468). Over the 40 seeds of `signoff sim signoff/modulator.toml comparator --corner typical --schematic` at commit 6e935da the offset sigma is 3.04 mV with a mean of -0.32 mV, against the 4.5 mV limit and the 2.79 mV that `tekal size preamp` predicts, and the two methods agree within 0.279 mV on every seed.
+The schematic's figures below come from `signoff sim signoff/modulator.toml comparator --schematic --samples 0` at commit 6804289.
 
-The kickback was compared with a hand calculation on seed 1 at typical. When the latch fires, the first stage's drain moves by +242 uV and its tail node by +77 uV, and INP moves by +9.62 uV 0.69 ns after the edge. The charge through the first pair's gate-drain overlap (2.89 fF) and its gate-source capacitance (59.4 fF, mostly channel), shared with the 343.6 fF load and reduced by what the 5611 ohm source drains in 0.69 ns, gives +11.2 uV, so the simulation reads 0.86 of the hand value. The gate-drain path alone would give only 1.7 uV, because the tail node, which follows the common-mode kick, couples through the much larger gate-source capacitance.
+| Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | History (uV) | Settled (%) |
+|---|---|---|---|---|
+| typical | 0.695 | 0.693 | -0.39 | 99.97 |
+| tt_2v7_m40c | 0.744 | 0.741 | -0.39 | 99.98 |
+| tt_2v7_125c | 1.144 | 1.144 | -0.39 | 99.88 |
+| tt_3v3_m40c | 0.487 | 0.484 | -1.17 | 99.99 |
+| tt_3v3_125c | 0.757 | 0.752 | -1.17 | 99.90 |
+| ss_2v7_m40c | 0.938 | 0.935 | -0.39 | 99.99 |
+| ss_2v7_125c | 1.393 | 1.389 | -0.39 | 99.87 |
+| ss_3v3_m40c | 0.565 | 0.562 | -0.39 | 99.99 |
+| ss_3v3_125c | 0.861 | 0.857 | -0.39 | 99.89 |
+| ff_2v7_m40c | 0.611 | 0.609 | -0.39 | 99.99 |
+| ff_2v7_125c | 0.964 | 0.962 | -0.39 | 99.89 |
+| ff_3v3_m40c | 0.426 | 0.424 | -1.17 | 99.99 |
+| ff_3v3_125c | 0.673 | 0.668 | -1.17 | 99.90 |
+| sf_2v7_m40c | 0.753 | 0.751 | -0.39 | 99.98 |
+| sf_2v7_125c | 1.155 | 1.152 | -0.39 | 99.91 |
+| sf_3v3_m40c | 0.497 | 0.494 | -1.17 | 99.99 |
+| sf_3v3_125c | 0.766 | 0.760 | -1.17 | 99.92 |
+| fs_2v7_m40c | 0.736 | 0.733 | -0.39 | 99.99 |
+| fs_2v7_125c | 1.136 | 1.135 | -0.39 | 99.86 |
+| fs_3v3_m40c | 0.481 | 0.477 | -1.17 | 99.98 |
+| fs_3v3_125c | 0.751 | 0.748 | -0.39 | 99.88 |
+
+The bench integrates with Gear's method and gives every node 1 aF to ground. With the trapezoidal rule, ngspice stopped with its time step too small at the bias node just after a firing at two ff corners of the extracted comparator, and with Gear's method alone in 2 of the 61 runs of `make signoff` at commit 2e6e3c3. With both, none of those 61 runs and none of 56 further seeds stopped. The cause inside the simulator was not found.
+
+The staircase offset is checked against the DC sweep on every run, as above. The kickback was compared with a hand calculation on seed 1 at typical on the schematic. When the latch fires, the first stage's drain moves by +179 uV and its tail node by +91 uV, and INP moves by +10.8 uV 0.65 ns after the edge. The charge through the first pair's gate-drain overlap and its gate-source capacitance, shared with the 343.6 fF load and reduced by what the 5611 ohm source drains in 0.65 ns, gives +12.7 uV, so the simulation reads 0.85 of the hand value (`tests/test_comparator_offset.py` at commit 191c482). The gate-drain path alone would give only 1.3 uV, because the tail node, which follows the common-mode kick, couples through the much larger gate-source capacitance.
 
 ## Run time
 
