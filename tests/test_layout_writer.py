@@ -199,3 +199,17 @@ def test_devices_are_generated_into_the_shared_cache(tmp_path, device_cache):
     assert status == 0
     assert not (out / "devices").exists()
     assert any(device_cache.glob("*/probe.tcl"))
+
+
+@pytest.mark.parametrize("first, second", [(magic.Rect(0, 0, 1, 1), magic.Rect(2, -1, 3, 0.5)),
+                                           (magic.Rect(2, -1, 3, 0.5), magic.Rect(0, 0, 1, 1))])
+def test_bounds_holds_every_rectangle_in_either_order(first, second):
+    box = magic.bounds([first, second])
+    print(f"bounds of {first} and {second}: {box}")
+    assert box == magic.Rect(0, -1, 3, 1)
+
+
+def test_bounds_of_nothing_fails():
+    print("the bounds of no rectangles must fail")
+    with pytest.raises(magic.TekalError, match="no rectangles"):
+        magic.bounds([])

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from tekal.errors import TekalError
-from tekal.layout.magic import Rect, Script, column, cut, dimension, probe, row, size_table, snap
+from tekal.layout.magic import Rect, Script, bounds, column, cut, dimension, probe, row, size_table, snap
 
 PORTS = ["INP", "INN", "CLK", "D", "DB", "PD", "VDD", "VSS"]
 KINDS = {"N": "sg13_hv_nmos", "P": "sg13_hv_pmos"}
@@ -227,11 +227,7 @@ def arrange(units):
 
 def diffusion(view, letter):
     """The box of a device view's diffusion."""
-    rects = view.rects(DIFFUSIONS[letter])
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box
+    return bounds(view.rects(DIFFUSIONS[letter]))
 
 
 def gate_pad(view, layers):

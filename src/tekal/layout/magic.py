@@ -96,6 +96,17 @@ class Rect:
         return " ".join(f"{snap(value):g}" for value in (self.x1, self.y1, self.x2, self.y2))
 
 
+def bounds(rects):
+    """The smallest box that holds every rectangle."""
+    rects = list(rects)
+    if not rects:
+        raise TekalError("no rectangles to bound")
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box
+
+
 def cut(x, y, side=CUT):
     """A square via cut centred on (x, y)."""
     return Rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)

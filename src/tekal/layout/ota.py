@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from itertools import groupby, product
 
 from tekal.errors import TekalError
-from tekal.layout.magic import Rect, Script, cut, dimension, probe, size_table, snap
+from tekal.layout.magic import Rect, Script, bounds, cut, dimension, probe, size_table, snap
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "CMC", "VCMB", "IBIAS", "PD", "VDD", "VSS"]
 KINDS = {"N": "sg13_hv_nmos", "P": "sg13_hv_pmos"}
@@ -276,11 +276,7 @@ def row_units(sizes, row, letter, style, devices):
 
 def core(view):
     """The box of a device view without its n-well."""
-    rects = [rect for layer, found in view.layers.items() if layer != "nwell" for rect in found]
-    box = rects[0]
-    for rect in rects[1:]:
-        box = box.union(rect)
-    return box
+    return bounds(rect for layer, found in view.layers.items() if layer != "nwell" for rect in found)
 
 
 def gate_pad(view, layers):
