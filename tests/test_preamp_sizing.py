@@ -198,7 +198,9 @@ def test_gain_at_the_budget(tmp_path, gm_id, passes):
 def test_input_pair_offset_at_its_share(tmp_path, width, passes):
     print(f"an in1 of {width} um by hand puts the pair's offset just {'inside' if passes else 'over'} 0.75 x 4.5 mV")
     extra = f'\n[preamp.override.in1]\nw_um = {width}\nreason = "smaller pair for the test"\n'
-    spec_path = edited(tmp_path, extra=extra)
+
+    # Give the second pair a 2 um gate, so that the chain keeps inside 4.5 mV and the pair's own share binds
+    spec_path = edited(tmp_path, ("[preamp.device.in2]\nl_um = 1.0", "[preamp.device.in2]\nl_um = 2.0"), extra=extra)
     if passes:
         design, written = sized(tmp_path, spec_path)
         print(f"  pair {design['predicted']['slow']['offset_pair_mv']:.4f} mV, notes {written['overrides']['notes']}")
@@ -206,6 +208,19 @@ def test_input_pair_offset_at_its_share(tmp_path, width, passes):
         assert written["overrides"]["notes"] == [f"in1: 9.74 um set to {width:g} um by hand, smaller pair for the test"]
     else:
         refused(tmp_path, spec_path, "input pair offset sigma 3.3797 mV exceeds 0.75 x 4.5 mV = 3.3750 mV at ss, 125 C")
+
+
+@pytest.mark.parametrize("width, passes", [(4.42, True), (4.40, False)])
+def test_chain_offset_at_the_limit(tmp_path, width, passes):
+    print(f"an in1 of {width} um by hand puts the chain's offset just {'inside' if passes else 'over'} 4.5 mV")
+    extra = f'\n[preamp.override.in1]\nw_um = {width}\nreason = "smaller pair for the test"\n'
+    spec_path = edited(tmp_path, extra=extra)
+    if passes:
+        design, _ = sized(tmp_path, spec_path)
+        print(f"  chain {design['predicted']['typical']['offset_sigma_mv']:.4f} mV at tt, 27 C")
+        assert 4.45 < design["predicted"]["typical"]["offset_sigma_mv"] <= 4.5
+    else:
+        refused(tmp_path, spec_path, "offset sigma 4.5045 mV exceeds 4.5 mV at tt, 27 C")
 
 
 @pytest.mark.parametrize("wiring, passes", [(18.1, True), (18.2, False)])
