@@ -1,6 +1,6 @@
 # Datasheet
 
-The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner. The other specification rows are judged once their benches exist.
+The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner, and the offset and delay rows on the extracted comparator. The other specification rows are judged once their benches exist.
 
 Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
 
@@ -695,7 +695,7 @@ The delay row was brought under its limit in these steps, each on the extracted 
 | 4 | the latch redrawn with OP and ON as short Metal1 runs in a mirrored core (3.75 fF each), the preamplifier's outputs rerouted and its second pair shortened to 1 um | 1.204 at ss_2v7_125c, 1.008 at sf_2v7_125c, 0.997 at tt_2v7_125c (`signoff sim signoff/modulator.toml comparator --samples 0` at commit 191c482) |
 | 5 | the latch placed beside the preamplifier (step 4's cells) | 1.206 at ss_2v7_125c, 1.009 at sf_2v7_125c, 0.998 at tt_2v7_125c (`make signoff` at commit 7507911) |
 
-The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures and what was tried.
+The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures, and R9 of `docs/design-review.md` what was tried.
 
 The schematic's figures below come from `signoff sim signoff/modulator.toml comparator --schematic --samples 0` at commit 6804289.
 
@@ -729,16 +729,16 @@ The staircase offset is checked against the DC sweep on every run, as above. The
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit f71bf05, pinned to two cores with `taskset -c 2,3` and with an empty HOME, while a second CI run shared the machine on two other cores. Each run's seconds are taken from its run folder, from signoff's command file to its last log, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit a4e0999, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
 |---|---|---|---|---|---|
-| settle | 21 | 11.4 (ff_3v3_125c) | 22.6 (tt_2v7_m40c) | 291 | 25 |
-| loopgain | 21 | 0.6 (ff_2v7_125c) | 1.3 (sf_3v3_m40c) | 16 | 3 |
-| noise | 21 | 0.9 (ff_2v7_125c) | 3.0 (tt_3v3_m40c) | 31 | 25 |
-| comparator | 61 | 7.6 (fs_3v3_m40c) | 10.4 (ss_3v3_m40c) | 519 | 8 |
+| settle | 21 | 11.9 (fs_2v7_125c) | 27.6 (tt_2v7_m40c) | 327 | 25 |
+| loopgain | 21 | 0.6 (fs_2v7_125c) | 1.4 (sf_3v3_m40c) | 17 | 3 |
+| noise | 21 | 0.9 (ss_3v3_125c) | 4.2 (tt_2v7_m40c) | 39 | 25 |
+| comparator | 61 | 11.0 (tt_3v3_m40c) | 21.9 (typical, seed 6) | 844 | 8 |
 
-The comparator bench is still over its line of the budget, as its section says. In the same run the modulator's spec group took 436 s, its five faults 337 s (two of them rerun the settle row at 21 corners), DRC 13 s, LVS 26 s and extraction 26 s, pytest took 245 s for 721 tests, and the whole of `bash .ci/run` took 1075 s wall against its 60 minutes.
+The comparator bench is over its line, and R9 of `docs/design-review.md` says what its time goes into and what was tried. The settle bench's slowest run, 27.6 s at tt_2v7_m40c, is over its 25 s line too, while its runs averaged 15.5 s. In the same run the modulator's spec group took 627 s, its five faults 402 s, DRC 18 s, LVS 24 s and extraction 24 s, pytest took 330 s for 759 tests, and the whole of `bash .ci/run` took 1430 s wall against its 60 minutes. At commit f71bf05 the same CI took 1075 s on another machine, with the comparator at 7.6 s to 10.4 s a run.
 
 At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
 
