@@ -2,13 +2,11 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from tekal import ngspice
 from tekal.errors import TekalError
 
 COLUMNS = ("clk", "op", "on", "sp", "sn", "d", "db")
@@ -115,18 +113,14 @@ def run_folder(folder, out, view):
     """Run the delay part of a signoff run folder's comparator deck again with the inner nets written out."""
     folder, out = Path(folder), Path(out)
     deck = folder / "run.sp"
-    if not deck.is_file():
-        raise TekalError(f"{deck}: no such file; give a run folder of the comparator bench")
-    if out.exists():
-        raise TekalError(f"{out} exists; every run takes a folder of its own")
-    shutil.copytree(folder, out)
-    (out / "run.sp").write_text(probe_deck(deck.read_text(), NETS[view]))
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    (out / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(out.resolve())}
-    with open(out / "segments.log", "wb") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=environment, stdout=log, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, timeout=600)
+    cells = folder / "cells.spice"
+    if not deck.is_file() or not cells.is_file():
+        raise TekalError(f"{folder}: no run.sp and cells.spice; give a run folder of the comparator bench")
+    text = probe_deck(deck.read_text(), NETS[view])
+    text, count = re.subn(r"(?m)^\.include\s+cells\.spice\s*$", f".include {cells.resolve()}", text)
+    if count != 1:
+        raise TekalError(f"{deck}: {count} lines include cells.spice, not one")
+    ngspice.run(text, out, name="segments")
     return read_waves(out / "segments.txt")
 
 
