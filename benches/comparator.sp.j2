@@ -28,6 +28,18 @@ alter vdelta dc = {{ delta }}
 tran {{ coarse_step }} {{ "%.4f" % (first_ns + period_ns + settle_ns) }}n 0 {{ coarse_step }}
 meas tran decision find v(d) at={{ "%.4f" % (first_ns + period_ns + settle_ns) }}n
 {%- endmacro %}
+{%- macro bisect(trials) %}
+{%- for trial in range(trials) %}
+let middle = ($low + $high) / 2
+set middle = $&middle
+{{ decide("$middle") }}
+if decision gt $half
+  set high = $middle
+else
+  set low = $middle
+end
+{%- endfor %}
+{%- endmacro %}
 {%- macro p2(index) %}{{ "%.4f" % (first_ns + index * period_ns + p2_after_ns) }}{% endmacro %}
 * Preamplifier gain {{ preamp.predicted.slow.gain }} predicted at {{ preamp.predicted.slow.process }}; latch clock {{ "%.4g" % period_ns }} ns.
 * The latch fires {{ phases.lclk_ns }} ns into P1, and its input moves from the start of the next P2, {{ p2_after_ns }} ns after
@@ -147,16 +159,7 @@ set high = $bracket_width
 alterparam stair = 0
 reset
 alter vlevel dc = $bracket_low
-{%- for trial in range(bisections) %}
-let middle = ($low + $high) / 2
-set middle = $&middle
-{{ decide("$middle") }}
-if decision gt $half
-  set high = $middle
-else
-  set low = $middle
-end
-{%- endfor %}
+{{ bisect(bisections) }}
 
 * A bracket that kept an end of its first one must see the other decision at that end, or the trip point
 * lies outside it
@@ -189,16 +192,7 @@ set low = $&low
 set high = $&high
 set history_low = $&low
 set history_high = $&high
-{%- for trial in range(history_bisections) %}
-let middle = ($low + $high) / 2
-set middle = $&middle
-{{ decide("$middle") }}
-if decision gt $half
-  set high = $middle
-else
-  set low = $middle
-end
-{%- endfor %}
+{{ bisect(history_bisections) }}
 if $low le $history_low
 {{ decide("$history_low") }}
   if decision gt $half
@@ -248,11 +242,10 @@ let kick_time_ns = 1e9 * (time[kick_index] - fire)
 print kick_inp_uv kick_drain_uv kick_tail_uv kick_time_ns
 {%- endif %}
 
-* Supply current over the second period, IBIAS included
+* Supply current over the period after the first firing, IBIAS included
 meas tran i_vdd avg i(vvdd) from={{ fire(0) }}n to={{ fire(1) }}n
 let i_on_ua = 1e6 * (-i_vdd + {{ preamp.currents.ibias_ua }}e-6)
 print i_on_ua
-
 
 * Preamplifier settling with the latch held in reset: the fraction of a {{ approach_uv }} uV step up from the trip
 * point that its output has made {{ window_ns }} ns after the step, against the change between the two operating points
