@@ -586,7 +586,7 @@ The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The
 | offset sigma, first pair and chain (mV) | 2.25, 3.18 | 2.25, 3.13 |
 | output common mode at 2.7 V (V) | 1.324 | 1.229 |
 
-The predictions take 11 fF of wiring on every stage output, the first stage's figure after extraction, and 5 fF for the latch's input. The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
+The predictions take 11 fF of wiring on every stage output, the first stage's figure after extraction with the 2 um second pair (10.8 fF on A1P and 11.1 fF on A1N at commit 2f9604e), and 5 fF for the latch's input. With the 1 um second pair A1P and A1N carry 9.05 and 9.36 fF (`python -m tekal.pexcaps` on `signoff extract` at commit c0b0fe4). The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
 
 ## latch
 
@@ -638,7 +638,7 @@ The comparator joins the preamplifier's outputs to the latch's inputs. It decide
 
 ![comparator layout](images/comparator.png)
 
-The latch is placed transposed beside the preamplifier's output end, with its axis level between OUTP and OUTN, so the two links to its inputs are 2.4 um straight Metal4 runs and mirror images. The cell is 82.5 x 26.7 um (2207 um2 against 3327 um2 for the earlier placement of the latch above the preamplifier), 1.29 times the sum of the two cells. The extracted comparator carries 158 fF of wiring. LP and LN carry 5.15 and 5.10 fF (0.9 % apart), and the latch's OP and ON 3.75 fF each, where the earlier latch layout carried 18.7 and 17.1 fF. The largest coupling to OP is ON at 1.08 fF, and no output or power-down wire runs beside OP or ON.
+The latch is placed transposed beside the preamplifier's output end, with its axis level between OUTP and OUTN, so the two links to its inputs are 2.4 um straight Metal4 runs and mirror images. The cell is 82.5 x 26.7 um (2207 um2 in `make signoff` at commit 7507911, against 3327 um2 for the earlier placement of the latch above the preamplifier at commit 80710a3), 1.29 times the sum of the two cells, and its extraction carries 158 fF of wiring in the same run. LP and LN carry 5.15 and 5.10 fF (0.9 % apart), the latch's OP and ON 3.75 fF each, and the largest coupling to OP is ON at 1.08 fF (`signoff extract signoff/modulator.toml comparator` and `python -m tekal.pexcaps` at commit c0b0fe4). The latch of commit 6f09b07 carried 18.3 fF on OP and 16.5 fF on ON. No output or power-down wire runs beside OP or ON.
 
 ![latch layout](images/latch.png) ![preamp layout](images/preamp.png)
 
