@@ -592,7 +592,7 @@ The predictions take 11 fF of wiring on every stage output, the first stage's fi
 
 The latch is a dynamic comparator after thesis section 3.3.2 (Fig. 3.10), drawn as a clocked regenerative pair. While CLK is low, four PMOS switches precharge the regenerating nodes OP and ON and the input pair's drains XP and XN to VDD. When CLK rises, the tail turns on, the input pair discharges the nodes at rates set by INP and INN, and the cross-coupled NMOS and PMOS pairs regenerate the difference to full swing. Two inverters drive the output latch. There SP pulls DB low and SN pulls D low, against a cross-coupled inverter pair that holds the decision through the next reset. D is high when INP is above INN. Power-down cuts the tail through a series NMOS, holds OP and ON at VDD and pulls D low, so DB is high.
 
-Both OP and ON fall together at first, and the losing node falls well below mid-supply before the PMOS pair pulls it back. The inverters are therefore sized (NMOS 1 um, PMOS 2 um) to trip only on a node that falls further, and the PMOS pair is as wide as the NMOS pair so that the dip stays shallow. Only the falling node then moves the output latch, and the output that ends high never falls. `tests/test_latch_outputs.py` runs five decisions of the latch alone with 1 mV (0, 1, 1, 0, 0) and 10 fF on each output, and checks that the output that ends high stays above 90 % of VDD in the repeated decisions. At ss_2v7_125c the losing node dips to 1.35 V and its inverter's output rises to 0.39 V, at sf_2v7_125c to 1.39 V and 0.42 V, and at ff_3v3_m40c to 1.56 V and 0.48 V, below the set devices' threshold. With the sizes of commit ff2c03d (inverters at NMOS 0.5 um and PMOS 3 um, a 1 um PMOS pair) the same deck at ss_2v7_125c gave a dip to 1.24 V, the losing inverter's output rose to 2.43 V, and each repeated decision pulled the held output down to 0.195 V before it recovered.
+Both OP and ON fall together at first, and the losing node falls well below mid-supply before the PMOS pair pulls it back. The inverters are therefore sized (NMOS 1 um, PMOS 2 um) to trip only on a node that falls further, and the PMOS pair is as wide as the NMOS pair so that the dip stays shallow. Only the falling node then moves the output latch, and the output that ends high never falls. `tests/test_latch_outputs.py` runs five decisions of the latch alone with 1 mV (0, 1, 1, 0, 0) and 10 fF on each output, and checks that the output that ends high stays above 90 % of VDD in the repeated decisions. At ss_2v7_125c the losing node dips to 1.35 V and its inverter's output rises to 0.39 V, at sf_2v7_125c to 1.39 V and 0.42 V, and at ff_3v3_m40c to 1.56 V and 0.48 V, below the set devices' threshold (`bash .ci/run` at commit cd96581). With the sizes of commit ff2c03d (inverters at NMOS 0.5 um and PMOS 3 um, a 1 um PMOS pair) the same deck at ss_2v7_125c, run from the test's functions on those sizes, gave a dip to 1.24 V, the losing inverter's output rose to 2.43 V, and each repeated decision pulled the held output down to 0.195 V before it recovered.
 
 | Port | Direction | Function |
 |---|---|---|
