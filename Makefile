@@ -64,7 +64,7 @@ parts: netlists benches gds
 # Layout pictures for the datasheet, drawn by KLayout's Python module
 PICTURED := tgate tgate_ref tgate_cm ota cmfb integrator preamp latch comparator
 pictures: gds
-	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds docs/images/$$cell.png --width 400 || exit 1; done
+	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds doc/images/$$cell.png --width 400 || exit 1; done
 
 # The integrator's substrate-tap ring, checked by KLayout's Python module
 ring-check: gds

@@ -8,10 +8,10 @@ Two commands cover the project. Each creates `.venv` and installs the package on
 
 ```
 make signoff    # build every schematic, bench and layout, then run signoff on every configuration
-make test       # run the tests
+make test       # run the tests, in one worker a core (pytest-xdist)
 ```
 
-The user guide is `docs/guide.md` with `docs/budget.md` for the noise budget, the datasheet is `docs/datasheet.md`, and `docs/design-review.md` tracks the findings of the plan's review.
+The user guide is `doc/guide.md` with `doc/budget.md` for the noise budget, the datasheet is `doc/datasheet.md`, and `doc/design_review.rst` tracks the findings of the plan's review.
 
 ## Tools the project needs
 
@@ -21,7 +21,7 @@ The user guide is `docs/guide.md` with `docs/budget.md` for the noise budget, th
 | ngspice 45 | benches, run by `signoff` and by the tests |
 | Magic 8.3 | device generators and GDS, from the Tcl that `tekal layout` writes |
 | netgen, KLayout | LVS and DRC inside `signoff` |
-| Python 3.11 | the `tekal` package (numpy, scipy, jinja2, spicelib, pytest) |
+| Python 3.11 | the `tekal` package (numpy, scipy, jinja2, spicelib, pytest with pytest-xdist) |
 
 The kit must be in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). `.ci/run` installs the Debian packages it needs and runs both commands.
 
@@ -44,6 +44,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `tekal run <bench> --corner ss:2.7:125 [--seed N] [--short] [--extracted CELL,...]` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/`; a seed takes the kit's mismatch at a tt corner, `--short` runs the form that signoff runs, and `--extracted` takes those cells from `build/extracted/` |
 | `make characterise` | the switch, loopgain, settle and noise benches at every locked corner with `signoff sim`, into `build/characterise/` |
 | `make parts` | the settle, loopgain and noise benches at every locked corner on the integrator's schematic with its drawn parts extracted, into `build/characterise-parts/` |
-| `make pictures` | `docs/images/CELL.png`, the layouts drawn by KLayout's Python module |
+| `make pictures` | `doc/images/CELL.png`, the layouts drawn by KLayout's Python module |
 | `python -m tekal.pexcaps NETLIST OUTP:OUTN...` | the wiring capacitance of each net of a pair in an extracted netlist, their asymmetry in percent and the pairs beyond the 5 % goal (stdout) |
 | `python -m tekal.segments RUNFOLDER --out FOLDER [--view schematic]` | the times from the latch clock at which OP and ON part, the winning inverter switches and D and DB settle, from a rerun of a comparator bench's run folder (stdout) |

@@ -2,7 +2,7 @@
 
 The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner, and the offset and delay rows on the extracted comparator. The other specification rows are judged once their benches exist.
 
-Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a.
+Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a. Every layout picture was drawn by `make pictures` at commit b658bf1.
 
 ## tgate
 
@@ -73,7 +73,7 @@ The switch bench took 1.2 s to 2.0 s per corner, 32 s for all 21 corners. No spe
 | area_um2 | 44.7 um2 | 66.6 um2 | 44.7 um2 |
 | wiring_fF | 5.2 fF | 8.1 fF | 5.2 fF |
 
-The figures come from `signoff run signoff/modulator.toml --only drawn` at commit 15dbb5d. The pictures below show `tgate` and `tgate_ref` (`tgate_cm` is drawn exactly as `tgate`), drawn by `make pictures` from the same build.
+The figures come from `signoff run signoff/modulator.toml --only drawn` at commit 15dbb5d. The pictures below show `tgate` and `tgate_ref` (`tgate_cm` is drawn exactly as `tgate`).
 
 ![tgate layout](images/tgate.png) ![tgate_ref layout](images/tgate_ref.png)
 
@@ -193,7 +193,7 @@ The table below gives the extracted wiring capacitance of each mirrored pair, th
 | FN, FP | 26.88 | 26.66 | 100.79 % |
 | NN, NP | 9.43 | 9.52 | 100.96 % |
 
-The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d, and the picture from `make pictures` on the same build.
+The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d.
 
 ![ota layout](images/ota.png)
 
@@ -235,7 +235,7 @@ The eight switches stand in one row with the phase buses and VDD above them and 
 | SPO, SNO | 10.14 | 10.14 | 100.00 % |
 | SPC, SNC | 11.64 | 11.64 | 100.00 % |
 
-The pairs are summed from the extracted wiring capacitors, without the MIM capacitors and the devices' own capacitances, by `python -m tekal.pexcaps build/extracted/cmfb.spice OUTP:OUTN SPO:SNO SPC:SNC`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d, and the picture from `make pictures` on the same build.
+The pairs are summed from the extracted wiring capacitors, without the MIM capacitors and the devices' own capacitances, by `python -m tekal.pexcaps build/extracted/cmfb.spice OUTP:OUTN SPO:SNO SPC:SNC`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 15dbb5d.
 
 ![cmfb layout](images/cmfb.png)
 
@@ -695,7 +695,7 @@ The delay row was brought under its limit in these steps, each on the extracted 
 | 4 | the latch redrawn with OP and ON as short Metal1 runs in a mirrored core (3.75 fF each), the preamplifier's outputs rerouted and its second pair shortened to 1 um | 1.204 at ss_2v7_125c, 1.008 at sf_2v7_125c, 0.997 at tt_2v7_125c (`signoff sim signoff/modulator.toml comparator --samples 0` at commit 191c482) |
 | 5 | the latch placed beside the preamplifier (step 4's cells) | 1.206 at ss_2v7_125c, 1.009 at sf_2v7_125c, 0.998 at tt_2v7_125c (`make signoff` at commit 7507911) |
 
-The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures, and R9 of `docs/design-review.md` what was tried.
+The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures, and R9 of `doc/design_review.rst` what was tried.
 
 The schematic's figures below come from `signoff sim signoff/modulator.toml comparator --schematic --samples 0` at commit 6804289.
 
@@ -738,7 +738,7 @@ The table gives the seconds of each bench a run in one named `make signoff` run,
 | noise | 21 | 0.9 (ss_3v3_125c) | 4.2 (tt_2v7_m40c) | 39 | 25 |
 | comparator | 61 | 11.0 (tt_3v3_m40c) | 21.9 (typical, seed 6) | 844 | 8 |
 
-The comparator bench is over its line, and R9 of `docs/design-review.md` says what its time goes into and what was tried. The settle bench's slowest run, 27.6 s at tt_2v7_m40c, is over its 25 s line too, while its runs averaged 15.5 s. In the same run the modulator's spec group took 627 s, its five faults 402 s, DRC 18 s, LVS 24 s and extraction 24 s, pytest took 330 s for 759 tests, and the whole of `bash .ci/run` took 1430 s wall against its 60 minutes. At commit f71bf05 the same CI took 1075 s on another machine, with the comparator at 7.6 s to 10.4 s a run.
+The comparator bench is over its line, and R9 of `doc/design_review.rst` says what its time goes into and what was tried. The settle bench's slowest run, 27.6 s at tt_2v7_m40c, is over its 25 s line too, while its runs averaged 15.5 s. In the same run the modulator's spec group took 627 s, its five faults 402 s, DRC 18 s, LVS 24 s and extraction 24 s, pytest took 330 s for 759 tests, and the whole of `bash .ci/run` took 1430 s wall against its 60 minutes. At commit f71bf05 the same CI took 1075 s on another machine, with the comparator at 7.6 s to 10.4 s a run.
 
 At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
 

@@ -4,7 +4,7 @@ Tekal takes a cell from the specification to a signed-off layout in five steps: 
 
 ## Noise budget
 
-`tekal budget` turns the converter's targets into the reference voltages, the capacitor ratios, the noise budget, the least input capacitor and the OTA and comparator targets, and reproduces the worked numbers of the thesis. The page `docs/budget.md` gives its inputs and results.
+`tekal budget` turns the converter's targets into the reference voltages, the capacitor ratios, the noise budget, the least input capacitor and the OTA and comparator targets, and reproduces the worked numbers of the thesis. The page `doc/budget.md` gives its inputs and results.
 
 ## From specification to sizes
 
@@ -40,7 +40,7 @@ The loopgain bench holds the integrator in its integrating phase and reads the l
 
 The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6 and a 50 ps step. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
 
-The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `docs/design-review.md`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
+The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `doc/design_review.rst`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
 The comparator bench drives the comparator's inputs around the OTA output common mode (1.25 V) through the integrator's output impedance, the OTA's closed-loop output resistance and its load without the preamplifier, both taken from the slow-corner prediction in `design/ota.toml`. The latch clock runs at the fastest clock of the spec (12 MHz), and its first firing comes 5 ns into each transient, on inputs that the operating point has settled. The input then moves at the start of each P2, `p1_ns - lclk_ns + gap_ns` (6 ns) after the firing, as the integrator's output does in the modulator's phase timing of `[phases]`, so the preamplifier has 77 ns to settle before the next firing. A staircase of 2.5 mV steps from -20 mV to +20 mV finds the trip point coarsely, and the run fails unless the decisions flip exactly once inside it. A bisection in the same sample then narrows the trip point in 12 trials from a 3.5 mV bracket, the two steps around the flip widened by 0.5 mV each way, to 0.85 uV, under a tenth of the 12.2 uV overdrive. Each trial decides once 100 uV below its level, which decides 0, and then at the level, so that the trip point is found with the same history as the delay run. If every trial decided the same way, the end of the bracket that was kept is tried too, and the run fails unless it decides the other way. offset_mv is the middle of the bracket. A second bisection of 7 trials then finds the trip point after a decision of 1, each trial deciding once 100 uV above its level, within 50 uV of the first trip point, to 0.78 uV, and the bench prints the difference as history_uv. The run fails if that trip point lies more than 50 uV away. The delay run decides once at the first trip point less 100 uV, then 12.2 uV above the first trip point and then 12.2 uV below the second, so each period sees 12.2 uV beyond the trip point of its own history. The bisection and the delay run take steps of at most 0.05 ns for 2.5 ns from the second and third firings and 1 ns elsewhere. delay_ns is the larger of the two delays from the clock at 50 % to the later of D and DB at 50 %, each output read at its last crossing toward the decision within 5 ns of the edge, so an output that dips and recovers is read where it settles. A period whose outputs never cross, or end the wrong way, fails the run. `benches/comparator.j2` holds this measurement, and `tests/test_comparator_delay.py` runs it on drawn waveforms with known delays. kickback_mv is the largest move of either input pin from the firing until the input moves at the start of P2. With the latch held in reset, preamp_settled is the fraction of a 100 uV step up from the trip point that the preamplifier's output has made 30 ns (`window_ns`) after the step, against the difference between two operating points. A DC sweep with the latch in reset then reads offset_dc_mv where the preamplifier's differential output crosses zero, as the second method, and an operating point with PD high prints the supply current in power-down and checks that D is held low. Every transient starts with the last decision 0 (`.ic` on D and DB), because the output latch is bistable and an operating point left to itself can land on its metastable point. The bench integrates with Gear's method and gives every node 1 aF to ground (`cshunt`), because the extracted comparator otherwise stopped now and then with the time step too small just after a firing.
 
@@ -80,4 +80,4 @@ Benches that no specification row uses run from `make characterise`, which calls
 
 Signoff simulates the integrator's extracted netlist with the wiring's capacitance (`parasitics = "c"`), because its wire resistance took each settle run to several minutes. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
 
-`make pictures` draws the layouts in `docs/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
+`make pictures` draws the layouts in `doc/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
