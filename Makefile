@@ -11,6 +11,8 @@ export PDK := ihp-sg13g2
 CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch ota cmfb comparator integrator
 BENCHES := switch loopgain settle noise comparator
 comma := ,
+# The integrator's substrate-tap ring, checked by KLayout's Python module
+RING_CHECK := $${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
 
 .PHONY: all netlists benches layout gds signoff test characterise parts pictures gmid ring-check clean
 
@@ -42,7 +44,7 @@ gds: layout
 signoff: netlists benches gds
 	signoff run signoff/modulator.toml
 	signoff run signoff/bandgap.toml
-	$${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
+	$(RING_CHECK)
 
 test: $(STAMP)
 	$(VENV)/bin/pytest
@@ -66,9 +68,8 @@ PICTURED := tgate tgate_ref tgate_cm ota cmfb integrator preamp latch comparator
 pictures: gds
 	for cell in $(PICTURED); do $${PYTHON_EXE:-python3} tools/render_layout.py build/gds/$$cell.gds doc/images/$$cell.png --width 400 || exit 1; done
 
-# The integrator's substrate-tap ring, checked by KLayout's Python module
 ring-check: gds
-	$${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
+	$(RING_CHECK)
 
 gmid: $(STAMP)
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.gmid --jobs 4
