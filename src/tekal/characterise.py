@@ -52,21 +52,26 @@ def run_corner(config, bench, corner, folder, schematic=False):
     seconds = time.monotonic() - started
     output = (done.stdout + done.stderr).strip().split("\n")
 
-    # Read the figures from the ngspice log that signoff keeps for the run
-    # Take the nominal run; a row with samples leaves their runs beside it, in folders named <corner>_sample_<n>
-    logs = sorted(Path(folder).glob(f"spec/{bench}/{corner}/run.log"))
+    # Read the figures from the nominal run's log, which signoff keeps in a folder named by the corner
+    # A row with samples leaves their runs beside it, in folders named <corner>_sample_<n>, each with figures
+    runs = Path(folder, "spec", bench)
+    log = runs / corner / "run.log"
     figures, fault = {}, ""
-    if len(logs) != 1:
-        fault = f"signoff left {len(logs)} run logs of {bench}, not one"
-    else:
-        try:
-            figures = ngspice.figures(logs[0].read_text(errors="replace"), str(logs[0]))
-            # Add what the bench's post script printed, which signoff keeps beside the run's log
-            post = logs[0].with_name("post.log")
-            if post.is_file():
-                figures |= ngspice.figures(post.read_text(errors="replace"), str(post))
-        except TekalError as error:
-            fault = str(error)
+    try:
+        if not log.is_file():
+            raise TekalError(f"signoff left no nominal run of {bench} at {corner}: {log} is missing")
+        figures = ngspice.figures(log.read_text(errors="replace"), str(log))
+        # Add what the bench's post script printed, which signoff keeps beside the run's log
+        post = log.with_name("post.log")
+        if post.is_file():
+            figures |= ngspice.figures(post.read_text(errors="replace"), str(post))
+        for sample in sorted(runs.glob(f"{corner}_sample_*")):
+            sample_log = sample / "run.log"
+            if not sample_log.is_file():
+                raise TekalError(f"the sample run {sample} holds no run.log")
+            ngspice.figures(sample_log.read_text(errors="replace"), str(sample_log))
+    except TekalError as error:
+        figures, fault = {}, str(error)
     if done.returncode != 0:
         said = next((line for line in output if line.startswith((f"{bench} {corner}:", "SIGNOFF ERROR"))), output[-1])
         fault = f"signoff sim exited with {done.returncode}: {said.strip()[:200]}"
