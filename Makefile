@@ -46,8 +46,9 @@ signoff: netlists benches gds
 	signoff run signoff/bandgap.toml
 	$(RING_CHECK)
 
+# One worker a core, and each test file on one worker, so that its module fixtures run once
 test: $(STAMP)
-	$(VENV)/bin/pytest
+	$(VENV)/bin/pytest -n auto --dist loadfile
 
 characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch

@@ -2,7 +2,6 @@
 
 import math
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -23,18 +22,22 @@ LOV_M = 63.866e-9
 
 @pytest.fixture(scope="module")
 def seeds(tmp_path_factory):
-    """Figures of the comparator bench at typical for ten mismatch seeds, two runs at a time."""
+    """Figures of the comparator bench at typical for ten mismatch seeds, one run at a time."""
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set, so the kit's models can't be found")
     folder = tmp_path_factory.mktemp("comparator")
+    # The run's default benches, cells and design folders are relative to the project's root
+    here = os.getcwd()
     os.chdir(ROOT)
 
     def one(seed):
         return run.run("comparator", "typical", seed=seed, folder=folder / f"seed{seed}", runs=str(folder))[2]
 
     print(f"running the comparator bench at typical for seeds {SEEDS.start} to {SEEDS.stop - 1}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(SEEDS, pool.map(one, SEEDS)))
+    try:
+        return {seed: one(seed) for seed in SEEDS}
+    finally:
+        os.chdir(here)
 
 
 def test_offset_agrees_with_the_dc_sweep(seeds):
