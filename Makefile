@@ -46,9 +46,10 @@ signoff: netlists benches gds
 	signoff run signoff/bandgap.toml
 	$(RING_CHECK)
 
-# One worker a core, and each test file on one worker, so that its module fixtures run once
+# One worker a core that this process may use (nproc honours taskset; pytest-xdist's auto counts every core
+# once spicelib brings psutil), and each test file on one worker, so that its module fixtures run once
 test: $(STAMP)
-	$(VENV)/bin/pytest -n auto --dist loadfile
+	$(VENV)/bin/pytest -n $$(nproc) --dist loadfile
 
 characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml switch
