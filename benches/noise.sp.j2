@@ -37,6 +37,11 @@ Vp2 p2 0 PULSE({vdd} 0 {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns - 1
 Vp2b p2b 0 PULSE(0 {vdd} {{ half_ns - gap_ns }}n 0.5n 0.5n {{ half_ns + gap_ns - 1 }}n {{ period_ns }}n)
 Vp1 p1 0 PULSE(0 {vdd} {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
 Vp1b p1b 0 PULSE({vdd} 0 {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1 }}n {{ period_ns }}n)
+* Early phases: each falls 0.5 ns ahead of its phase and rises with it
+Vp2e p2e 0 PULSE({vdd} 0 {{ half_ns - gap_ns - 0.5 }}n 0.5n 0.5n {{ half_ns + gap_ns - 0.5 }}n {{ period_ns }}n)
+Vp2eb p2eb 0 PULSE(0 {vdd} {{ half_ns - gap_ns - 0.5 }}n 0.5n 0.5n {{ half_ns + gap_ns - 0.5 }}n {{ period_ns }}n)
+Vp1e p1e 0 PULSE(0 {vdd} {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1.5 }}n {{ period_ns }}n)
+Vp1eb p1eb 0 PULSE({vdd} 0 {{ half_ns }}n 0.5n 0.5n {{ half_ns - gap_ns - 1.5 }}n {{ period_ns }}n)
 
 * Bench comparator, read late in the sampling phase: outp above outn selects REFPP and VSS (S1).
 * It is steep, as a state within its linear range would half select both references.
@@ -66,7 +71,7 @@ Vselect select 0 PULSE(0 1 {{ half_ns - gap_ns / 2 - 0.35 }}n 0.1n 0.1n {{ half_
 
 * OTA outputs joined to C_int as in the modulator, with the preamplifier's input as load
 Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
-+ p1 p1b p2 p2b s1 s1b s2 s2b vdd 0 integrator
++ p1 p1b p2 p2b p1e p1eb p2e p2eb s1 s1b s2 s2b vdd 0 integrator
 Cpreamp_p outp 0 {{ ota.load.c_preamp_ff }}f
 Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
 

@@ -19,14 +19,19 @@ Ibias vdd ibias {{ ota.currents.ibias_ua }}u
 Vinp inp 0 2.5
 Vinn inn 0 0
 
-* Parked until 5 ns, sampling until 20 ns, then the integrating phase with REFPN and REFNP
+* Parked until 5 ns, sampling until 20 ns, then the integrating phase with REFPN and REFNP; the early phases
+* fall 0.5 ns ahead of their phases and rise with them
 Vpd pd 0 0
 Vpark park 0 PWL(0 {vdd} 5n {vdd} 5.5n 0)
 Vparkb parkb 0 PWL(0 0 5n 0 5.5n {vdd})
 Vp1 p1 0 PWL(0 {vdd} {{ edge_ns - 2 }}n {vdd} {{ edge_ns - 1.5 }}n 0)
 Vp1b p1b 0 PWL(0 0 {{ edge_ns - 2 }}n 0 {{ edge_ns - 1.5 }}n {vdd})
+Vp1e p1e 0 PWL(0 {vdd} {{ edge_ns - 2.5 }}n {vdd} {{ edge_ns - 2 }}n 0)
+Vp1eb p1eb 0 PWL(0 0 {{ edge_ns - 2.5 }}n 0 {{ edge_ns - 2 }}n {vdd})
 Vp2 p2 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
 Vp2b p2b 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
+Vp2e p2e 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
+Vp2eb p2eb 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
 Vs1 s1 0 0
 Vs1b s1b 0 {vdd}
 Vs2 s2 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
@@ -34,7 +39,7 @@ Vs2b s2b 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
 
 * OTA outputs joined to C_int as in the modulator
 Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
-+ p1 p1b p2 p2b s1 s1b s2 s2b vdd 0 integrator
++ p1 p1b p2 p2b p1e p1eb p2e p2eb s1 s1b s2 s2b vdd 0 integrator
 Cpreamp_p outp 0 {{ ota.load.c_preamp_ff }}f
 Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
 

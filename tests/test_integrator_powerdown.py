@@ -27,12 +27,16 @@ Vp1 p1 0 {{vdd}}
 Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {{vdd}}
+Vp1e p1e 0 {{vdd}}
+Vp1eb p1eb 0 0
+Vp2e p2e 0 0
+Vp2eb p2eb 0 {{vdd}}
 Vs1 s1 0 0
 Vs1b s1b 0 {{vdd}}
 Vs2 s2 0 0
 Vs2b s2b 0 {{vdd}}
 Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
-+ p1 p1b p2 p2b s1 s1b s2 s2b vdd 0 integrator
++ p1 p1b p2 p2b p1e p1eb p2e p2eb s1 s1b s2 s2b vdd 0 integrator
 .control
 op
 let supply_ua = -1e6 * i(vvdd)
