@@ -729,16 +729,24 @@ The staircase offset is checked against the DC sweep on every run, as above. The
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit a4e0999, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit db00cf6, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
 |---|---|---|---|---|---|
-| settle | 21 | 11.9 (fs_2v7_125c) | 27.6 (tt_2v7_m40c) | 327 | 25 |
-| loopgain | 21 | 0.6 (fs_2v7_125c) | 1.4 (sf_3v3_m40c) | 17 | 3 |
-| noise | 21 | 0.9 (ss_3v3_125c) | 4.2 (tt_2v7_m40c) | 39 | 25 |
-| comparator | 61 | 11.0 (tt_3v3_m40c) | 21.9 (typical, seed 6) | 844 | 8 |
+| settle | 21 | 8.0 (ff_2v7_125c) | 17.3 (tt_2v7_m40c) | 208 | 25 |
+| loopgain | 21 | 0.3 (fs_2v7_125c) | 0.9 (sf_3v3_m40c) | 10 | 3 |
+| noise | 21 | 0.6 (tt_2v7_125c) | 2.1 (tt_3v3_m40c) | 24 | 25 |
+| comparator | 61 | 7.6 (typical, seed 31) | 10.8 (sf_2v7_125c) | 553 | 8 |
 
-The comparator bench is over its line, and R9 of `doc/design_review.rst` says what its time goes into and what was tried. The settle bench's slowest run, 27.6 s at tt_2v7_m40c, is over its 25 s line too, while its runs averaged 15.5 s. In the same run the modulator's spec group took 627 s, its five faults 402 s, DRC 18 s, LVS 24 s and extraction 24 s, pytest took 330 s for 759 tests, and the whole of `bash .ci/run` took 1430 s wall against its 60 minutes. At commit f71bf05 the same CI took 1075 s on another machine, with the comparator at 7.6 s to 10.4 s a run.
+The comparator bench is still over its 8 s line in most runs (9.1 s on average), and R9 of `doc/design_review.rst` says what its time goes into and what was tried. In the same run the modulator's spec group took 405 s, its five faults 235 s, DRC 10 s, LVS 14 s and extraction 14 s.
 
-At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
+pytest runs in parallel workers (pytest-xdist), one for each core that the run may use, each test file on one worker, one ngspice thread a worker. The table compares `bash .ci/run` on clean clones pinned to two cores, with an empty HOME and no other run on the machine, before the workers (commit b658bf1) and with them (commit db00cf6).
 
+| Commit | pytest | Tests | pytest seconds | Spec group | Faults | Whole CI |
+|---|---|---|---|---|---|---|
+| b658bf1 | one test at a time | 758 passed, 1 expected failure | 198 s | 411 s | 273 s | 934 s |
+| db00cf6 | two workers | 772 passed, 1 expected failure | 153 s | 405 s | 235 s | 839 s |
+
+pytest-xdist's own worker count (`-n auto`) counts every core of the machine, not those that `taskset` leaves, once spicelib brings psutil into the environment. At commit 2cc7993 it started eight workers on the two cores and pytest took 147 s, so the test command counts the cores with `nproc` instead. The gain is smaller than two, and its cause was not studied.
+
+At commit a4e0999 the same CI took 1430 s, with the comparator at 11.0 s to 21.9 s a run, and at commit f71bf05 1075 s on another machine. At commit 961ad53, before the noise bench lost its transient and the settle bench its 400 ns hold, noise took 120 s to 318 s a run and settle 43 s to 73 s on an eight-core machine, and CI took 1133 s wall there.
