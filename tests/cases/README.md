@@ -30,6 +30,7 @@ The files here are inputs that the project wrote for its own tests.
 | `settle_step_over.inc` | the same scaled to 10.1 mV per side |
 | `settle_flat.inc` | `settle_cases.py` output, the recording's clock with both outputs held at their start value |
 | `noise_ideal.sp.j2` | deck template written for `tests/test_noise_measure.py`, the noise bench's transient on an ideal integrator (`sw` switches, C_in 100 fF, C_ref 200 fF and C_int 500 fF per side, a VCVS of gain 1e4 per side) with the bench's phases, comparator and stepping sources, whose per-sample noise is compared with the hand value; its analysis file gives its own capacitors and state noise, so the post script's small-signal sum must equal that hand value |
+| `ratio_ideal.spice.j2` | subcircuit template written for `tests/test_ratio_bench.py`: an integrator with the integrator's ports, ideal `sw` switches, C_in 100 fF and C_int 500 fF per side, C_ref per side as the test sets it, and a VCVS of gain 1e5 per side, which the ratio bench measures in place of the drawn integrator, so its ratio must equal C_in/C_ref by hand; `swapped` gives each side the other side's references |
 | `charge_injection_nmos.sp.j2` | deck template written for `tests/test_charge_injection.py`, the tgate's NMOS alone at the input switch's size, between a 1.25 V source and the switch bench's hold capacitor, opened by the bench's clock edge, with an operating point of the closed switch for its threshold |
 | `pexcaps_goal.spice` | netlist written by hand for `tests/test_pexcaps.py`, two pairs of 100 fF against 104.99 fF and 105.01 fF, with a capacitor between AP and BP that counts on both |
 | `pexcaps_rc.spice` | netlist written by hand in the form of a `parasitics = "rc"` extraction, OUTP in three pieces with a capacitor between two of them, 3 fF between OUTP and OUTN, a continued line with `m=2`, a `$` comment and the suffixes f, fF, p, e-15 and a bare F (femto, as ngspice reads it) |
