@@ -5,6 +5,9 @@ from collections import Counter
 from itertools import combinations
 from pathlib import Path
 
+import pytest
+
+from tekal.errors import TekalError
 from tekal.layout import caparray
 from tekal.layout.magic import DeviceView, Rect
 
@@ -79,3 +82,30 @@ def test_ports_follow_the_schematic(tmp_path, monkeypatch):
     assert numbers == list(range(1, len(layout) + 1))
     assert layout == schematic == caparray.PORTS
     assert text.count("magic::gencell sg13g2::cap_cmim") == 60
+
+
+def test_no_driven_plate_beside_another_capacitors_top_plate():
+    print(f"tracks {caparray.TRACK_ORDER}, buses {caparray.BUS_ORDER}")
+    assert caparray.stray_pairs(caparray.TRACK_ORDER) == []
+    assert caparray.stray_pairs(caparray.BUS_ORDER) == []
+
+
+@pytest.mark.parametrize("order, found", [
+    (("CIN_T", "CIN_B", "CREF_T", "CREF_B"), [("CIN_B", "CREF_T")]),
+    (("CREF_B", "CREF_T", "CIN_B", "CIN_T"), [("CIN_B", "CREF_T")]),
+    (("CREF_B", "CIN_T", "CINT_B"), [("CREF_B", "CIN_T")]),
+    (("CREF_T", "CREF_B", "CINT_T", "CINT_B", "CIN_T"), []),
+    (("CIN_B", "CIN_T", "CREF_T", "CREF_B"), []),
+])
+def test_stray_pairs_in_either_order(order, found):
+    print(f"{order}: {caparray.stray_pairs(order)}")
+    assert caparray.stray_pairs(order) == found
+
+
+@pytest.mark.parametrize("name", ["TRACK_ORDER", "BUS_ORDER"])
+def test_the_order_of_the_first_release_is_refused(tmp_path, monkeypatch, name):
+    print(f"{name} in the port order, which put C_in's bottom plate beside C_ref's top plate, must fail")
+    monkeypatch.setattr(caparray, "probe", lambda gencell, parameters, cache: UNIT)
+    monkeypatch.setattr(caparray, name, ("CIN_T", "CIN_B", "CREF_T", "CREF_B", "CINT_T", "CINT_B"))
+    with pytest.raises(TekalError, match="CIN[PN]?_B and CREF[PN]?_T side by side"):
+        caparray.build({"unit": {"w_um": 5.72, "l_um": 5.72}}, tmp_path)

@@ -1,5 +1,6 @@
 # Integrator capacitor array layout
 
+from tekal.errors import TekalError
 from tekal.layout.capunit import unit_parameters
 from tekal.layout.magic import cut, probe, Rect, Script
 
@@ -10,6 +11,12 @@ COUNTS = {"CIN": 2, "CREF": 4, "CINT": 10}
 SIDES = ("P", "N")
 ROWS, COLUMNS = 6, 10
 PORTS = [f"{role}{side}_{plate}" for side in SIDES for role in ("CIN", "CREF", "CINT") for plate in "TB"] + ["VSS"]
+
+# Channel tracks from the far side of the channel to the unit, and buses from the array down. A driven
+# (bottom) plate sits beside its own top plate or another driven plate only, never beside another
+# capacitor's top plate, whose coupling would move charge between C_in and C_ref every period.
+TRACK_ORDER = ("CINT_T", "CINT_B", "CREF_B", "CREF_T", "CIN_T", "CIN_B")
+BUS_ORDER = ("CIN_B", "CREF_B", "CINT_B", "CIN_T", "CREF_T", "CINT_T")
 
 CHANNEL = 5.0
 ROW_GAP = 0.38
@@ -49,6 +56,32 @@ def floorplan():
     return plan
 
 
+def generic(net):
+    """A plate's net without its side: CINP_T is CIN_T."""
+    role, plate = net.split("_")
+    return f"{role[:-1]}_{plate}"
+
+
+def capacitor(role):
+    """CIN, CREF or CINT for a role with or without its side, as CINTP or CREF."""
+    return next(name for name in ("CINT", "CREF", "CIN") if role.startswith(name))
+
+
+def stray_pairs(order):
+    """Neighbours in an order of plate nets where the driven plate of C_in or C_ref lies beside the other's top plate.
+
+    C_int's plates may lie beside either: charge into SUMP returns in the next phase, and INTP is the OTA's output."""
+    found = []
+    for first, second in zip(order, order[1:]):
+        for driven, other in ((first, second), (second, first)):
+            role, plate = driven.rsplit("_", 1)
+            other_role, other_plate = other.rsplit("_", 1)
+            switched = {capacitor(role), capacitor(other_role)} == {"CIN", "CREF"}
+            if plate == "B" and other_plate == "T" and switched:
+                found.append((driven, other))
+    return found
+
+
 def origin(row, column, size):
     """The lower-left corner of a unit's fixed box; every column but the first has a channel on its left."""
     return column * (size + CHANNEL), row * (size + ROW_GAP)
@@ -85,7 +118,10 @@ def build(sizes, cache):
                 nets |= {f"{role}{side}_T", f"{role}{side}_B"}
                 facing[column] = -1 if side == "P" else 1
         box = units[0, column].bbox
-        for index, net in enumerate(sorted(nets, key=PORTS.index)):
+        order = sorted(nets, key=lambda net: TRACK_ORDER.index(generic(net)))
+        if stray_pairs(order):
+            raise TekalError(f"column {column}: the tracks put {' and '.join(stray_pairs(order)[0])} side by side")
+        for index, net in enumerate(order):
             if facing[column] < 0:
                 tracks[column, net] = box.x1 - CHANNEL + TRACK_FIRST + index * TRACK_PITCH
             else:
@@ -123,10 +159,11 @@ def build(sizes, cache):
     # Run the tracks down to one Metal3 bus per net, the two sides' buses on shared levels
     script.comment("Run the Metal4 tracks down to the Metal3 buses")
     floor = min(unit.bbox.y1 for unit in units.values())
-    per_side = len(PORTS[:-1]) // len(SIDES)
+    if stray_pairs(BUS_ORDER):
+        raise TekalError(f"the buses put {' and '.join(stray_pairs(BUS_ORDER)[0])} side by side")
     buses = {}
-    for index, net in enumerate(PORTS[:-1]):
-        centre = floor - BUS_GAP - BUS_WIDTH / 2 - (index % per_side) * BUS_PITCH
+    for net in PORTS[:-1]:
+        centre = floor - BUS_GAP - BUS_WIDTH / 2 - BUS_ORDER.index(generic(net)) * BUS_PITCH
         xs = [x for (column, name), x in tracks.items() if name == net]
         buses[net] = Rect(min(xs) - BUS_OVERHANG, centre - BUS_WIDTH / 2, max(xs) + BUS_OVERHANG, centre + BUS_WIDTH / 2)
     for (column, net), x in sorted(tracks.items()):
