@@ -18,6 +18,9 @@ PORTS = [f"{role}{side}_{plate}" for side in SIDES for role in ("CIN", "CREF", "
 TRACK_ORDER = ("CINT_T", "CINT_B", "CREF_B", "CREF_T", "CIN_T", "CIN_B")
 BUS_ORDER = ("CIN_B", "CREF_B", "CINT_B", "CIN_T", "CREF_T", "CINT_T")
 
+# Length by which C_in's tracks run on past its upper unit
+RATIO_TRIM_UM = 0.0
+
 CHANNEL = 5.0
 ROW_GAP = 0.38
 TRACK_PITCH = 0.5
@@ -155,6 +158,15 @@ def build(sizes, cache):
                                     max(bottom_x + CUT / 2 + ENCLOSURE, inner), stub_y + STUB / 2))
         script.paint("via4", cut(bottom_x, stub_y))
         reach[column, bottom_net] = max(reach.get((column, bottom_net), stub_y), stub_y)
+
+    # Run C_in's two tracks on past its upper unit, where they pass only C_int and the dummies, so that
+    # their added coupling brings C_in/C_ref over a period to 1/2
+    for side in SIDES:
+        column = max((place for place, (where, role) in plan.items() if where == side and role == "CIN"))[1]
+        nets = (f"CIN{side}_T", f"CIN{side}_B")
+        top = max(reach[column, net] for net in nets) + RATIO_TRIM_UM
+        for net in nets:
+            reach[column, net] = top
 
     # Run the tracks down to one Metal3 bus per net, the two sides' buses on shared levels
     script.comment("Run the Metal4 tracks down to the Metal3 buses")
