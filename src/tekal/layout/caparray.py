@@ -18,8 +18,9 @@ PORTS = [f"{role}{side}_{plate}" for side in SIDES for role in ("CIN", "CREF", "
 TRACK_ORDER = ("CINT_T", "CINT_B", "CREF_B", "CREF_T", "CIN_T", "CIN_B")
 BUS_ORDER = ("CIN_B", "CREF_B", "CINT_B", "CIN_T", "CREF_T", "CINT_T")
 
-# Length by which C_in's tracks run on past its upper unit
-RATIO_TRIM_UM = 0.0
+# Length by which C_in's tracks run on past the higher of their two stubs: -0.5 um read C_in/C_ref over a
+# period of 0.49998 (P) and 0.50005 (N) at typical on the extracted integrator, 0.5 um about 0.09 %
+RATIO_TRIM_UM = -0.5
 
 CHANNEL = 5.0
 ROW_GAP = 0.38
@@ -160,13 +161,14 @@ def build(sizes, cache):
         reach[column, bottom_net] = max(reach.get((column, bottom_net), stub_y), stub_y)
 
     # Run C_in's two tracks on past its upper unit, where they pass only C_int and the dummies, so that
-    # their added coupling brings C_in/C_ref over a period to 1/2
+    # their coupling brings C_in/C_ref over a period to 1/2; a negative trim stops the lower track short
+    # of the higher one, but never below its own stub
     for side in SIDES:
         column = max((place for place, (where, role) in plan.items() if where == side and role == "CIN"))[1]
         nets = (f"CIN{side}_T", f"CIN{side}_B")
         top = max(reach[column, net] for net in nets) + RATIO_TRIM_UM
         for net in nets:
-            reach[column, net] = top
+            reach[column, net] = max(reach[column, net], top)
 
     # Run the tracks down to one Metal3 bus per net, the two sides' buses on shared levels
     script.comment("Run the Metal4 tracks down to the Metal3 buses")
