@@ -19,7 +19,8 @@ TRACK_ORDER = ("CINT_T", "CINT_B", "CREF_B", "CREF_T", "CIN_T", "CIN_B")
 BUS_ORDER = ("CIN_B", "CREF_B", "CINT_B", "CIN_T", "CREF_T", "CINT_T")
 
 # Length by which C_in's tracks run on past the higher of their two stubs: -0.5 um read C_in/C_ref over a
-# period of 0.49998 (P) and 0.50005 (N) at typical on the extracted integrator, 0.5 um about 0.09 %
+# period of 0.49998 (P) and 0.50005 (N) at typical on the extracted integrator, and each 0.5 um moves it
+# by about 0.09 %
 RATIO_TRIM_UM = -0.5
 
 CHANNEL = 5.0
