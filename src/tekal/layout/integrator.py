@@ -7,17 +7,20 @@ from tekal.layout import caparray, cmfb, ota, tgate
 from tekal.layout.magic import Rect, Script, column, cut, row
 
 PORTS = ["INP", "INN", "REFPP", "REFPN", "REFNP", "VCM", "OUTP", "OUTN", "INTP", "INTN", "SUMP", "SUMN", "CMC", "VCMB",
-         "IBIAS", "PD", "PARK", "PARKB", "P1", "P1B", "P2", "P2B", "S1", "S1B", "S2", "S2B", "VDD", "VSS"]
+         "IBIAS", "PD", "PARK", "PARKB", "P1", "P1B", "P2", "P2B", "P1E", "P1EB", "P2E", "P2EB", "S1", "S1B", "S2", "S2B",
+         "VDD", "VSS"]
 SWITCH_CELLS = ("tgate", "tgate_ref", "tgate_cm")
 
 # P-half switch columns from the CMFB outwards, each a lower switch and the one above it:
-# name, cell, A net, B net, phase
+# name, cell, A net, B net, phase. The summing-side plate switches, on the early phases, stand in
+# the outer columns, so that their buses reach the links past the outer column without crossing
+# the other columns' gates or any run of SUMP.
 COLUMNS = (
-    (("SIP1", "tgate", "INP", "AP", "P1"), ("SIP2", "tgate", "INN", "AP", "P2")),
-    (("SBP1", "tgate_cm", "BP", "VCM", "P1"), ("SBP2", "tgate_cm", "BP", "SUMP", "P2")),
+    (("SIP1", "tgate", "INP", "AP", "P1"), ("SRP3", "tgate_ref", "REFPN", "RP", "S2")),
+    (("SIP2", "tgate", "INN", "AP", "P2"), None),
     (("SRP1", "tgate_ref", "RP", "VCM", "P1"), ("SRP2", "tgate_ref", "REFPP", "RP", "S1")),
-    (("SSP1", "tgate_ref", "RSP", "VCM", "P1"), ("SRP3", "tgate_ref", "REFPN", "RP", "S2")),
-    (("SSP2", "tgate_ref", "RSP", "SUMP", "P2"), None),
+    (("SBP1", "tgate_cm", "BP", "VCM", "P1E"), ("SBP2", "tgate_cm", "BP", "SUMP", "P2E")),
+    (("SSP1", "tgate_ref", "RSP", "VCM", "P1E"), ("SSP2", "tgate_ref", "RSP", "SUMP", "P2E")),
 )
 
 # Parking switches under the CMFB's buses, P half from the outside in, then the one on the axis.
@@ -37,7 +40,11 @@ PLATES = {"BP": "CINP_T", "AP": "CINP_B", "RSP": "CREFP_T", "RP": "CREFP_B", "SU
 CHANNEL = (("REFPP", "VSS"), ("REFPN", "REFNP"), ("VCM",), ("INP",), ("INN",))
 
 LOWER_BUSES = ("P1", "P1B", "P2", "P2B")
-UPPER_BUSES = ("P2", "P2B", "S1", "S1B", "S2", "S2B")
+UPPER_BUSES = ("S1", "S1B", "S2", "S2B")
+EARLY = ("P1E", "P1EB", "P2E", "P2EB")
+
+# Nets that no early phase line may cross: the summing nodes and the C_int plates
+GUARDED = ("SUMP", "SUMN", "INTP", "INTN")
 PARK_BUSES = ("PARK", "PARKB")
 
 WIRE = 0.3
@@ -107,6 +114,8 @@ class Switch:
     b: str
     phase: str
     frame: Frame
+    row: str = "park"
+    column: int = -1
 
 
 def mirror_rect(rect):
@@ -123,6 +132,24 @@ def n_net(net):
 
 def overlaps(first, second):
     return first.x1 < second.x2 and second.x1 < first.x2 and first.y1 < second.y2 and second.y1 < first.y2
+
+
+def crossings(nets, lines=EARLY, guarded=GUARDED):
+    """Every shape of an early phase line that overlaps a shape of a guarded net, as (line, layer, net, overlap).
+
+    nets maps each net to its (layer, rect) shapes; a line or guarded net without shapes can't be checked."""
+    missing = [net for net in (*lines, *guarded) if not nets.get(net)]
+    if missing:
+        raise TekalError(f"no shapes of {', '.join(missing)} to check the early phase lines against")
+    found = []
+    for line in lines:
+        for layer, rect in nets[line]:
+            for net in guarded:
+                for other_layer, other in nets[net]:
+                    if overlaps(rect, other):
+                        found.append((line, layer, net, Rect(max(rect.x1, other.x1), max(rect.y1, other.y1),
+                                                             min(rect.x2, other.x2), min(rect.y2, other.y2))))
+    return found
 
 
 def sub_build(toml, build, *args, **options):
@@ -146,12 +173,19 @@ class Wiring:
     def __init__(self, script):
         self.script = script
         self.blocks = []
+        self.nets = {}
 
     def block(self, rect, net=None):
         self.blocks.append((rect, net))
 
+    def note(self, layer, rect, net):
+        """Record a shape of a net that a part draws."""
+        self.nets.setdefault(net, []).append((layer, rect))
+
     def paint(self, layer, rect, net=None):
         self.script.paint(layer, rect)
+        if net:
+            self.note(layer, rect, net)
         if layer == "metal4":
             self.block(rect, net)
 
@@ -265,8 +299,7 @@ def build(sizes, cache):
     edge = cmfb_ports["VDD"].y2 + CLEAR
     outline = {cell: view["outline"] for cell, view in views.items()}
 
-    # Step the switch columns out from the CMFB, lower switches facing down onto the CMFB's buses
-    placed = []
+    # Step the switch columns out from the CMFB
     right = cmfb_box.x1 - COLUMN_GAP
     column_x = []
     for lower, upper in COLUMNS:
@@ -274,16 +307,39 @@ def build(sizes, cache):
         left = right - width
         column_x.append(left)
         right = left - COLUMN_GAP
-        lower_half = outline[lower[1]].y2
-        lower_frame = Frame(left - outline[lower[1]].x1, edge + lower_half, 1, -1)
-        placed.append(Switch(*lower, lower_frame))
-        if upper:
-            bottom = edge + 2 * lower_half + ROW_GAP
-            upper_frame = Frame(left - outline[upper[1]].x1, bottom + outline[upper[1]].y2, 1, 1)
-            placed.append(Switch(*upper, upper_frame))
     outer = column_x[-1]
-    placed += [Switch(n_name(item.name), item.cell, n_net(item.a), n_net(item.b), item.phase, item.frame.mirrored())
-               for item in list(placed)]
+
+    def frame_at(cell, left, bottom, fy):
+        box = outline[cell]
+        return Frame(left - box.x1, bottom - box.y1 if fy > 0 else bottom + box.y2, 1, fy)
+
+    # Place the lower switches facing down onto the CMFB's buses
+    placed = []
+    lower_tops = []
+    for index, (lower, upper) in enumerate(COLUMNS):
+        if lower is None:
+            raise TekalError(f"switch column {index + 1} has no lower switch to tie its upper one to VDD")
+        placed.append(Switch(*lower, frame_at(lower[1], column_x[index], edge, -1), "lower", index))
+        lower_tops.append(edge + outline[lower[1]].height)
+
+    # Run the upper switches' early phases between the rows, from their innermost column outwards
+    down = [index for index, (lower, upper) in enumerate(COLUMNS) if upper and upper[4] in EARLY]
+    middle = [bus for phase in EARLY[::2] if any(upper and upper[4] == phase for lower, upper in COLUMNS)
+              for bus in (phase, phase + "B")]
+    middle_y = {}
+    if down:
+        base = max(lower_tops[min(down):]) + CLEAR + WIRE / 2
+        middle_y = {bus: base + index * BUS_PITCH for index, bus in enumerate(middle)}
+
+    # Place the upper switches, those on an early phase facing down onto it
+    for index, (lower, upper) in enumerate(COLUMNS):
+        if upper:
+            crossed = down and index >= min(down)
+            bottom = max(middle_y.values()) + WIRE / 2 + CLEAR if crossed else lower_tops[index] + ROW_GAP
+            fy = -1 if upper[4] in EARLY else 1
+            placed.append(Switch(*upper, frame_at(upper[1], column_x[index], bottom, fy), "upper", index))
+    placed += [Switch(n_name(item.name), item.cell, n_net(item.a), n_net(item.b), item.phase, item.frame.mirrored(),
+                      item.row, item.column) for item in list(placed)]
 
     # Place the parking row under the CMFB's buses, SKC on the axis
     lower_buses = {bus: cmfb_ports[bus] for bus in LOWER_BUSES}
@@ -325,11 +381,42 @@ def build(sizes, cache):
     array_box = array_frame.rect(array_box_own)
     array_ports = labels(array, array_frame)
     obstacles(array, array_frame)
+    for net in GUARDED:
+        wiring.note("metal3", array_ports[PLATES[net]], net)
+
+    def port(item, name):
+        return item.frame.rect(views[item.cell]["labels"][name])
+
+    # Sort the gates by the stack that carries their phase
+    stubs = {}
+    for item in placed:
+        stack = "lower" if item.row == "lower" else "middle" if item.frame.fy < 0 else "upper"
+        for name, suffix in (("CLK", ""), ("CLKB", "B")):
+            stubs.setdefault((stack, item.phase + suffix), []).append((item, name))
+    carried = {"lower": LOWER_BUSES + EARLY, "middle": tuple(middle), "upper": UPPER_BUSES}
+    for (stack, bus), gates in stubs.items():
+        if bus not in carried[stack]:
+            raise TekalError(f"{gates[0][0].name} takes {bus}, which the {stack} buses do not carry")
+
+    def gate_x(stack, bus):
+        if (stack, bus) not in stubs:
+            raise TekalError(f"{bus} drives no gate in the {stack} row")
+        return [abs(port(item, name).cx) for item, name in stubs[(stack, bus)]]
+
+    def reach(stack, bus):
+        return max(gate_x(stack, bus)) + PAD / 2
+
+    def inner(stack, bus):
+        return min(gate_x(stack, bus)) - PAD / 2
+
+    # Give each early bus a link past the outer column, and a row above the caparray
+    early = [bus for bus in EARLY if ("lower", bus) in stubs or ("middle", bus) in stubs]
+    link_x = {bus: outer - LINK_OFFSET - index * LINK_PITCH for index, bus in enumerate(early)}
+    top_y = {bus: array_box.y2 + CLEAR + WIRE / 2 + index * BUS_PITCH for index, bus in enumerate(early)}
 
     # Outline the ring: the band of switches under the caparray, and a waist around the OTA
-    link_x = [outer - LINK_OFFSET - index * LINK_PITCH for index in range(2)]
-    side = max(-min(link_x) + WIRE / 2, -array_box.x1, -cmfb_box.x1) + RING_CLEAR
-    top = array_box.y2 + RING_CLEAR
+    side = max(-min(link_x.values()) + WIRE / 2, -array_box.x1, -cmfb_box.x1) + RING_CLEAR
+    top = max([array_box.y2] + [y + WIRE / 2 for y in top_y.values()]) + RING_CLEAR
     shoulder = min(lower_buses["P2B"].y1, min(item.frame.rect(outline[item.cell]).y1 for item in placed)) - CMFB_CLEAR
     waist = max(WAIST, -min(item.frame.rect(outline[item.cell]).x1 for item in parked) + RING_CLEAR)
     bottom = ota_box.y1 - RING_CLEAR
@@ -346,71 +433,92 @@ def build(sizes, cache):
         frame = item.frame
         script.instance(switches[item.cell].cell, f"X{item.name}", frame.x, frame.y, frame.orientation)
 
-    def port(item, name):
-        return item.frame.rect(views[item.cell]["labels"][name])
-
-    # Join the lower switches' gates to the CMFB's phase buses, and the parking switches' to PARK
-    script.comment("Run the phase buses across the band and join the gates")
-    bus_reach = -min(link_x) + PAD / 2
+    # Run each phase bus out to the farthest gate it drives, and PARK across the parking row
+    script.comment("Run the phase buses out to their gates")
     buses = {}
     for bus, rect in lower_buses.items():
-        buses[bus] = Rect(-bus_reach, rect.y1, bus_reach, rect.y2)
-        wiring.paint("metal3", buses[bus])
+        span = max(rect.x2, -rect.x1, reach("lower", bus) if ("lower", bus) in stubs else 0.0)
+        buses[bus] = Rect(-span, rect.y1, span, rect.y2)
+        wiring.paint("metal3", buses[bus], bus)
     park_reach = max(abs(port(item, gate).cx) for item in parked for gate in ("CLK", "CLKB")) + PAD / 2
     for bus, y in park_y.items():
         buses[bus] = row(y, -park_reach, park_reach)
-        wiring.paint("metal3", buses[bus])
-    uppers = {}
+        wiring.paint("metal3", buses[bus], bus)
     for bus, y in upper_y.items():
-        uppers[bus] = row(y, -bus_reach, bus_reach)
-        wiring.paint("metal3", uppers[bus])
+        span = reach("upper", bus)
+        buses[bus] = row(y, -span, span)
+        wiring.paint("metal3", buses[bus], bus)
 
-    def gate(item, stacks):
+    # Lay each lower early bus on the row of a CMFB bus that ends short of it, each upper one between the rows
+    script.comment("Run the early phase buses from their gates out to the links")
+    free = list(LOWER_BUSES)
+    for bus in early:
+        if ("lower", bus) in stubs and ("middle", bus) in stubs:
+            raise TekalError(f"{bus} drives gates in both rows, which its one link can't serve")
+        if ("lower", bus) in stubs:
+            start = inner("lower", bus)
+            shared = next((other for other in free if buses[other].x2 + CLEAR <= start), None)
+            if shared is None:
+                raise TekalError(f"no row of the CMFB's buses ends short of {bus} at x = {start:g} um")
+            free.remove(shared)
+            y = buses[shared].cy
+        else:
+            start, y = inner("middle", bus), middle_y[bus]
+        buses[bus] = row(y, link_x[bus] - PAD / 2, -start)
+        for piece in (buses[bus], mirror_rect(buses[bus])):
+            wiring.paint("metal3", piece, bus)
+
+    # Join every gate to its bus on Metal2
+    for (stack, bus), gates in stubs.items():
+        for item, name in gates:
+            stub, y = port(item, name), buses[bus].cy
+            wiring.paint("metal2", Rect(stub.x1, min(y, stub.y1), stub.x2, max(y, stub.y2)), bus)
+            wiring.paint("metal2", cut(stub.cx, y, PAD), bus)
+            script.paint("via2", cut(stub.cx, y))
+    for item in parked:
         for name, suffix in (("CLK", ""), ("CLKB", "B")):
-            stub = port(item, name)
-            y = stacks[item.phase + suffix].cy
+            stub, y = port(item, name), buses[item.phase + suffix].cy
             script.paint("metal2", Rect(stub.x1, min(y, stub.y1), stub.x2, max(y, stub.y2)))
             script.paint("metal2", cut(stub.cx, y, PAD))
             script.paint("via2", cut(stub.cx, y))
 
-    lowers = [item for item in placed if item.frame.fy < 0]
-    upper_items = [item for item in placed if item.frame.fy > 0]
-    for item in lowers + parked:
-        if item.phase + "B" not in buses:
-            raise TekalError(f"{item.name} takes {item.phase}, which the lower buses do not carry")
-        gate(item, buses)
-    for item in upper_items:
-        gate(item, uppers)
+    # Join the halves of each early bus above the caparray, so that no early line crosses a summing node
+    script.comment("Join the halves of each early phase bus above the caparray")
+    tops = {}
+    for bus in early:
+        x, y = link_x[bus], buses[bus].cy
+        for here in (x, -x):
+            if not wiring.clear(here, y - CAP, top_y[bus] + WIRE / 2, bus):
+                raise TekalError(f"the link of {bus} past the outer column would cross another run")
+            script.paint("via3", cut(here, y))
+            wiring.paint("metal4", column(here, y - CAP, top_y[bus] + WIRE / 2), bus)
+        tops[bus] = row(top_y[bus], x - WIRE / 2, -x + WIRE / 2)
+        if any(overlaps(tops[bus].grown(0, SPACE), rect) for rect, net in wiring.blocks if net != bus):
+            raise TekalError(f"the row of {bus} above the caparray would cross another run")
+        wiring.paint("metal4", tops[bus], bus)
 
-    # Join the upper phase buses to the lower ones past the outer columns
-    script.comment("Link the phase buses that both stacks carry")
-    shared = [bus for bus in UPPER_BUSES if bus in lower_buses]
-    if len(shared) > len(link_x):
-        raise TekalError("more shared phase buses than links")
-    for bus, x in zip(shared, link_x):
-        for sign in (1, -1):
-            wiring.run(sign * x, (buses[bus].cy, uppers[bus].cy), bus)
-
-    # Tie every switch's n-well ring to VDD
+    # Tie the lower and parking rows' n-well rings to the VDD rail, and each upper switch's to the one below it
     script.comment("Tie the switches' n-well rings to VDD")
-    vdd = Rect(-bus_reach, cmfb_ports["VDD"].y1, bus_reach, cmfb_ports["VDD"].y2)
+    vdd = Rect(outer, cmfb_ports["VDD"].y1, -outer, cmfb_ports["VDD"].y2)
     script.paint("metal1", vdd)
-    by_place = {}
-    for item in placed:
-        by_place.setdefault((round(item.frame.x, 4), item.frame.fx), []).append(item)
-    for item in lowers + parked:
+    for item in [item for item in placed if item.row == "lower"] + parked:
         well_tap = item.frame.rect(views[item.cell]["ring"])
         x = item.frame.x + item.frame.fx * (views[item.cell]["ring"].cx + PAD)
-        if item.frame.fy < 0:
+        if well_tap.y1 > vdd.y2:
             script.paint("metal1", Rect(x - PAD / 2, vdd.y2 - ENCLOSURE, x + PAD / 2, well_tap.y1 + TAP))
         else:
             script.paint("metal1", Rect(x - PAD / 2, well_tap.y2 - TAP, x + PAD / 2, vdd.y1 + ENCLOSURE))
-    for stack in by_place.values():
-        lower = [item for item in stack if item.frame.fy < 0]
-        upper = [item for item in stack if item.frame.fy > 0]
-        if lower and upper:
-            below, above = port(lower[0], "VDD"), port(upper[0], "VDD")
-            script.paint("metal1", Rect(max(below.x1, above.x1), below.y1, min(below.x2, above.x2), above.y2))
+    by_column = {}
+    for item in placed:
+        by_column.setdefault((item.column, item.frame.fx), []).append(item)
+    for stack in by_column.values():
+        rows = {item.row: item for item in stack}
+        if "upper" in rows:
+            below, above = port(rows["lower"], "VDD"), port(rows["upper"], "VDD")
+            lower_ring = rows["lower"].frame.rect(views[rows["lower"].cell]["ring"])
+            upper_ring = rows["upper"].frame.rect(views[rows["upper"].cell]["ring"])
+            script.paint("metal1", Rect(max(below.x1, above.x1), lower_ring.y2 - TAP, min(below.x2, above.x2),
+                                        upper_ring.y1 + TAP))
 
     # Drop the terminals of each column to their channel tracks or caparray buses
     script.comment("Run the switch terminals up to the channel and the caparray buses on Metal4")
@@ -422,14 +530,14 @@ def build(sizes, cache):
 
     points = {net: [] for net in track_y}
     reaches = {}
-    for stack in sorted(by_place.values(), key=lambda stack: stack[0].frame.x):
+    for stack in sorted(by_column.values(), key=lambda stack: stack[0].frame.x):
         if stack[0].frame.fx < 0:
             continue
         terminals = {}
         for item in stack:
             for name, net in (("A", item.a), ("B", item.b)):
                 terminals.setdefault(net, []).append(port(item, name))
-        mirror_stack = by_place[(round(-stack[0].frame.x, 4), -1)]
+        mirror_stack = by_column[(stack[0].column, -1)]
         mirror_terminals = {}
         for item in mirror_stack:
             for name, net in (("A", item.a), ("B", item.b)):
@@ -459,7 +567,7 @@ def build(sizes, cache):
         bus = array_ports[PLATES[net]]
         low, high = min(xs + [bus.x1 + PAD]) - PAD, max(xs + [bus.x2 - PAD]) + PAD
         if low < bus.x1 or high > bus.x2:
-            script.paint("metal3", Rect(low, bus.y1, high, bus.y2))
+            wiring.paint("metal3", Rect(low, bus.y1, high, bus.y2), net)
 
     # Bring VCM from the CMFB's track up to the channel, just outside its capacitors
     script.comment("Join the CMFB's VCM track to the channel")
@@ -510,7 +618,7 @@ def build(sizes, cache):
         x = spines[net]
         track = ota_ports[ota_port]
         ends[net] = Rect(min(track.x1, x - PAD / 2), track.y1, max(track.x2, x + PAD / 2), track.y2)
-        script.paint("metal3", ends[net])
+        wiring.paint("metal3", ends[net], net)
         wiring.run(x, (array_ports[PLATES[net]].cy, track.cy), net, extra=depths)
 
     # Bring VDD down to the OTA's n-tap ring on both sides
@@ -543,7 +651,7 @@ def build(sizes, cache):
     for net, x in (("OUTP", x_out), ("OUTN", -x_out)):
         track = ota_ports[net]
         ends[net] = Rect(min(track.x1, x - PAD / 2), track.y1, max(track.x2, x + PAD / 2), track.y2)
-        script.paint("metal3", ends[net])
+        wiring.paint("metal3", ends[net], net)
         wiring.run(x, (track.cy, cmfb_ports[net].cy), net)
         spines[net] = x
 
@@ -554,7 +662,8 @@ def build(sizes, cache):
         """A Via3 onto a terminal strap at x, lengthening the strap on Metal3 when it ends short of x."""
         strap = port(item, name)
         if not strap.x1 + WIRE / 2 <= x <= strap.x2 - WIRE / 2:
-            script.paint("metal3", Rect(min(strap.x2, x - PAD / 2), strap.y1, max(strap.x1, x + PAD / 2), strap.y2))
+            wiring.paint("metal3", Rect(min(strap.x2, x - PAD / 2), strap.y1, max(strap.x1, x + PAD / 2), strap.y2),
+                         item.a if name == "A" else item.b)
         script.paint("via3", cut(x, strap.cy))
 
     for item in parked:
@@ -588,6 +697,13 @@ def build(sizes, cache):
     if not wiring.clear(0.0, ota_ports["CMC"].cy - CAP, cmc_top.y1 - CAP, "CMC"):
         raise TekalError("the CMC run down the axis would cross another run")
     wiring.run(0.0, (ota_ports["CMC"].cy, port(centre, "B").cy), "CMC", extra=(cmc_top.cy,))
+
+    # Refuse a layout where an early phase line crosses a summing node or a C_int plate
+    found = crossings(wiring.nets)
+    if found:
+        line, layer, net, rect = found[0]
+        raise TekalError(f"{len(found)} crossings of the early phase lines, the first {line} on {layer} "
+                         f"over {net} at ({rect.cx:.3f}, {rect.cy:.3f}) um")
 
     # Tie the OTA's VSS ring to the waist of the guard ring
     script.comment("Tie the OTA's VSS ring and the caparray's dummies to the guard ring")
@@ -634,8 +750,8 @@ def build(sizes, cache):
             places[net] = ("metal3", rect)
     for bus, rect in buses.items():
         places[bus] = ("metal3", rect)
-    for bus, rect in uppers.items():
-        places.setdefault(bus, ("metal3", rect))
+    for bus, rect in tops.items():
+        places[bus] = ("metal4", rect)
     for name in PORTS:
         if name not in places:
             raise TekalError(f"port {name} has no wire to label")
@@ -643,4 +759,5 @@ def build(sizes, cache):
         if name in ("INTP", "INTN", "CMC", "VCMB", "IBIAS", "PD"):
             script.paint(layer, rect)
         script.port(name, layer, rect)
+    script.nets = wiring.nets
     return script
