@@ -43,8 +43,8 @@ LOWER_BUSES = ("P1", "P1B", "P2", "P2B")
 UPPER_BUSES = ("S1", "S1B", "S2", "S2B")
 EARLY = ("P1E", "P1EB", "P2E", "P2EB")
 
-# Nets that no early phase line may cross: the summing nodes and the C_int plates
-GUARDED = ("SUMP", "SUMN", "INTP", "INTN")
+# What no early phase line may cross: the summing nodes, the C_int plates and the caparray that holds them
+GUARDED = ("SUMP", "SUMN", "INTP", "INTN", "caparray")
 PARK_BUSES = ("PARK", "PARKB")
 
 WIRE = 0.3
@@ -135,12 +135,13 @@ def overlaps(first, second):
 
 
 def crossings(nets, lines=EARLY, guarded=GUARDED):
-    """Every shape of an early phase line that overlaps a shape of a guarded net, as (line, layer, net, overlap).
+    """Every shape of an early phase line that overlaps a guarded shape, as (line, layer, net, overlap).
 
-    nets maps each net to its (layer, rect) shapes; a line or guarded net without shapes can't be checked."""
+    nets maps each net, and the caparray's outline, to its (layer, rect) shapes; a line or guarded
+    name without shapes can't be checked."""
     missing = [net for net in (*lines, *guarded) if not nets.get(net)]
     if missing:
-        raise TekalError(f"no shapes of {', '.join(missing)} to check the early phase lines against")
+        raise TekalError(f"no shapes of {', '.join(missing)}, so the early phase lines can't be checked")
     found = []
     for line in lines:
         for layer, rect in nets[line]:
@@ -381,8 +382,9 @@ def build(sizes, cache):
     array_box = array_frame.rect(array_box_own)
     array_ports = labels(array, array_frame)
     obstacles(array, array_frame)
-    for net in GUARDED:
+    for net in ("SUMP", "SUMN", "INTP", "INTN"):
         wiring.note("metal3", array_ports[PLATES[net]], net)
+    wiring.note("outline", array_box, "caparray")
 
     def port(item, name):
         return item.frame.rect(views[item.cell]["labels"][name])
