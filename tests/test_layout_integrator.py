@@ -7,8 +7,10 @@ from pathlib import Path
 import pytest
 
 from tekal import cli
+from tekal.errors import TekalError
 from tekal.layout import integrator
 from tekal.layout.magic import Rect
+from tekal.spec import read_toml
 
 ROOT = Path(__file__).resolve().parents[1]
 PARTS = ("tgate", "ota", "cmfb", "capunit")
@@ -35,6 +37,14 @@ def script(tmp_path_factory):
     return (out / "integrator.tcl").read_text()
 
 
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The integrator's script object, whose nets record the shapes of every run it draws."""
+    print("building the integrator from design/ for its recorded nets")
+    sizes = {name: read_toml(ROOT / "design" / f"{name}.toml") for name in PARTS}
+    return integrator.build(sizes, tmp_path_factory.mktemp("devices"))
+
+
 def own(text):
     """The lines that draw the integrator itself, after the included parts."""
     return text[text.rindex(TOP):]
@@ -55,6 +65,20 @@ def schematic():
 def painted(text, layer):
     return [Rect(*(float(value) for value in box))
             for *box, found in re.findall(r"box (\S+) (\S+) (\S+) (\S+)\npaint (\w+)", text) if found == layer]
+
+
+def unlabelled(text, names):
+    """The names that have no port label on metal lying on a shape painted on that metal."""
+    labels = {name: (layer, Rect(*(float(value) for value in box)))
+              for *box, name, layer in re.findall(r"box (\S+) (\S+) (\S+) (\S+)\nlabel (\w+) c (\w+)\nport make \d+", text)}
+    missing = []
+    for name in names:
+        layer, rect = labels.get(name, ("", None))
+        if not layer.startswith("metal") or not any(
+                shape.x1 <= rect.x1 and rect.x2 <= shape.x2 and shape.y1 <= rect.y1 and rect.y2 <= shape.y2
+                for shape in painted(text, layer)):
+            missing.append(name)
+    return missing
 
 
 def test_parts_are_the_tapless_ones(script):
@@ -88,6 +112,74 @@ def test_ports_are_labelled_in_schematic_order(script):
     assert [int(index) for name, layer, index in labels] == list(range(1, len(ports) + 1))
     assert all(layer.startswith("metal") for name, layer, index in labels)
     assert "gds write ../gds/integrator.gds" in script
+
+
+def test_early_phases_are_labelled_on_their_wires(script):
+    print(f"ports {' '.join(integrator.EARLY)} labelled on the metal they are painted on")
+    text = own(script)
+    assert unlabelled(text, integrator.PORTS) == []
+    ports, instances = schematic()
+    assert set(integrator.EARLY) <= set(ports)
+
+
+@pytest.mark.parametrize("case", ["label removed", "label on a via layer", "label off its wire"])
+def test_a_port_without_a_label_on_its_wire_is_found(script, case):
+    print(f"P1E with its {case} must be found")
+    text = own(script)
+    label = re.search(r"box (\S+) (\S+) (\S+) (\S+)\nlabel P1E c (\w+)\nport make (\d+)\n", text)
+    assert label
+    if case == "label removed":
+        changed = text.replace(label[0], "")
+    elif case == "label on a via layer":
+        changed = text.replace(label[0], label[0].replace(f"c {label[5]}", "c via3"))
+    else:
+        moved = Rect(*(float(value) for value in label.groups()[:4])).moved(0.0, 0.4)
+        changed = text.replace(label[0], label[0].replace(f"box {' '.join(label.groups()[:4])}", f"box {moved.tcl()}"))
+    assert changed != text
+    assert unlabelled(changed, integrator.PORTS) == ["P1E"]
+
+
+def test_early_lines_cross_no_summing_node_or_c_int_plate(drawn):
+    counts = {net: len(drawn.nets[net]) for net in (*integrator.EARLY, *integrator.GUARDED)}
+    print(f"recorded shapes: {counts}")
+    assert all(counts.values())
+    assert integrator.crossings(drawn.nets) == []
+
+
+def spine(nets, net):
+    """The tallest Metal4 run of a net."""
+    return max((rect for layer, rect in nets[net] if layer == "metal4"), key=lambda rect: rect.height)
+
+
+@pytest.mark.parametrize("line, layer, net, shift, crossed", [
+    ("P1E", "metal3", "SUMP", 0.0, ()),
+    ("P1E", "metal3", "SUMP", 0.005, ("SUMP",)),
+    ("P2EB", "metal4", "SUMN", 0.005, ("SUMN",)),
+    ("P2E", "metal2", "SUMP", 0.005, ("SUMP",)),
+    ("P1EB", "metal4", "INTN", 0.0, ("caparray",)),
+    ("P1EB", "metal4", "INTN", 0.005, ("INTN", "caparray")),
+    ("P2E", "metal3", "caparray", 0.005, ("caparray",)),
+])
+def test_a_drawn_crossing_is_found(drawn, line, layer, net, shift, crossed):
+    print(f"{line} on {layer} reaching {shift:g} um over the left edge of a {net} shape must cross {crossed or 'nothing'}")
+    if net in ("SUMP", "SUMN"):
+        target = spine(drawn.nets, net)
+    else:
+        target = next(rect for kind, rect in drawn.nets[net] if kind in ("metal3", "outline"))
+    stub = Rect(target.x1 - 1.0, target.cy - 0.15, target.x1 + shift, target.cy + 0.15)
+    nets = {name: list(shapes) for name, shapes in drawn.nets.items()}
+    nets[line].append((layer, stub))
+    found = integrator.crossings(nets)
+    print(f"  {len(found)} found")
+    assert sorted((item[0], item[1], item[2]) for item in found) == [(line, layer, other) for other in crossed]
+
+
+@pytest.mark.parametrize("name", ["SUMN", "P1EB", "caparray"])
+def test_crossings_without_shapes_to_check_fail(drawn, name):
+    print(f"nets without {name} can't be checked")
+    nets = {other: shapes for other, shapes in drawn.nets.items() if other != name}
+    with pytest.raises(TekalError, match=f"no shapes of {name}"):
+        integrator.crossings(nets)
 
 
 def test_guard_ring_is_one_step(script):
