@@ -241,7 +241,9 @@ The pairs are summed from the extracted wiring capacitors, without the MIM capac
 
 ## integrator
 
-The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is drawn with its guard ring, and signoff simulates its extracted netlist with the wiring's capacitance. The tables below give the drawn integrator's figures, and for comparison those of the schematic with the parts' schematics and with their extracted netlists inside it.
+The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The switches on the summing-side plates of C_in and C_ref take the early phases P1E and P2E, which fall before P1 and P2 (by 0.5 ns in the benches) and rise with them. Each summing-side plate then floats before the input and reference switches open, so the charge that these switches inject cannot change the charge on the capacitor, and the plate switches open at VCM or at the summing node, where the charge they inject does not depend on the input. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is drawn with its guard ring, and signoff simulates its extracted netlist with the wiring's capacitance. The tables below give the drawn integrator's figures, and for comparison those of the schematic with the parts' schematics and with their extracted netlists inside it.
+
+The CMFB keeps P1 and P2. Its switches join the switched capacitors to the OTA outputs and CMC in P1 and to VCM and VCMB in P2 (`cells/cmfb.spice`), and its sense capacitors hang between the outputs, which the OTA drives, and CMC, so none of its switches reaches SUMP or SUMN, where the integrator keeps its state as the charge on C_int. Charge that a CMFB switch injects lands on an output, which the OTA restores without moving that charge, or on CMC, one node for both halves, where it shifts the output common mode but not the differential state.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -257,6 +259,7 @@ The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11
 | PD | input | power-down of the OTA's bias, active high |
 | PARK, PARKB | input | parking switches: OUTP, OUTN, SUMP and SUMN to VCM, CMC to VCMB |
 | P1, P1B, P2, P2B | input | sampling and integrating phases with their complements |
+| P1E, P1EB, P2E, P2EB | input | early sampling and integrating phases with their complements, for the summing-side plate switches of C_in and C_ref |
 | S1, S1B | input | P2 with decision 1: REFPP on the P side, VSS on the N side |
 | S2, S2B | input | P2 with decision 0: REFPN on the P side, REFNP on the N side |
 | VDD, VSS | supply | |
