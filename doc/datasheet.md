@@ -268,33 +268,36 @@ Release from power-down takes two steps. PD falls first while PARK stays high, s
 
 ### Layout
 
-The capacitor array sits on top with its buses facing down. Under it `cmfb_notap` sits on the axis with its switches facing down onto its phase buses, and the input and reference switches stand beside it in five columns a side, two switches high. From the CMFB outwards the P half holds SIP1 under SIP2, SBP1 under SBP2, SRP1 under SRP2, SSP1 under SRP3, and SSP2 alone. The parking switches SKSP, SKOP, SKC, SKON and SKSN stand in a row under the phase buses with SKC on the axis, and `ota_notap` hangs below them turned upside down, so that its outputs and its CMC and VCMB tracks face the CMFB. Every switch is the variant of its cell without a substrate tap, and the N half is the mirror image of the P half.
+The capacitor array sits on top with its buses facing down. Under it `cmfb_notap` sits on the axis with its switches facing down onto its phase buses, and the input and reference switches stand beside it in five columns a side, up to two switches high. From the CMFB outwards the P half holds SIP1 under SRP3, SIP2 alone, SRP1 under SRP2, SBP1 under SBP2, and SSP1 under SSP2, so that the switches on the early phases fill the two outer columns. The parking switches SKSP, SKOP, SKC, SKON and SKSN stand in a row under the phase buses with SKC on the axis, and `ota_notap` hangs below them turned upside down, so that its outputs and its CMC and VCMB tracks face the CMFB. Every switch is the variant of its cell without a substrate tap, and the N half is the mirror image of the P half.
 
-The switch terminals rise on Metal4 to a channel of Metal3 tracks (REFPP and VSS, REFPN and REFNP, VCM, INP, INN) and to the caparray's buses. The CMFB's P1, P1B, P2 and P2B buses run on under the lower switches, a second stack above the upper switches carries P2, P2B, S1, S1B, S2 and S2B, and the two stacks are joined past the outer columns. SUMP and SUMN run on Metal4 from the caparray's C_int top-plate buses down beside the OTA to its inputs, OUTP and OUTN rise from the OTA to the CMFB's OUT tracks, and CMC drops on the axis from the CMFB through SKC to the OTA.
+The switch terminals rise on Metal4 to a channel of Metal3 tracks (REFPP and VSS, REFPN and REFNP, VCM, INP, INN) and to the caparray's buses. The CMFB's P1, P1B, P2 and P2B buses run on under the lower switches as far as the outermost gate that each one drives, and a stack above the upper switches carries S1, S1B, S2 and S2B. SUMP and SUMN run on Metal4 from the caparray's C_int top-plate buses down beside the OTA to its inputs, OUTP and OUTN rise from the OTA to the CMFB's OUT tracks, and CMC drops on the axis from the CMFB through SKC to the OTA.
+
+No early phase line crosses SUMP, SUMN, a C_int plate bus or the caparray. P1E and P1EB run under the lower switches of the outer columns, on the rows of P1 and P1B beyond the ends of those buses, and SBP2 and SSP2 face down onto P2E and P2EB between the rows. Because SUMP and SUMN run from the caparray down to the OTA on either side of the CMFB, a line can only pass from one half of the switch band to the other above the caparray or below the OTA. Each early bus therefore leaves the band on Metal4 past the outer column and crosses to the other half on Metal4 above the caparray. The layout generator records the shapes of every net that it draws and refuses a layout in which a Metal2, Metal3 or Metal4 shape of an early phase overlaps a shape of SUMP, SUMN, INTP or INTN or the caparray's outline.
 
 A ring of p+ substrate taps with contacts under Metal1 runs round the whole cell and is tied to VSS. It is the cell's only substrate tie, and the kit's latch-up rule LU.b (every NMOS within 20 um of a tie) sets its shape: the ring is wide round the caparray and the switch band and narrows to a waist 37 um wide round the OTA. The OTA's VSS ring and the caparray's dummy plates are strapped to it, and every n-well keeps its own n-tap ring on VDD. The `guard_ring_removed` fault (`tests/faults/guard_ring_removed.patch`) leaves the ring's step out of the layout script, and signoff's LVS of integrator then finds the NMOS bodies on a net of their own.
 
 | Sign-off figure | Value |
 |---|---|
-| integrator.area_um2 | 23520 um2 (126.2 um x 186.3 um) |
-| integrator.wiring_fF | 1122 fF |
-| Extracted wiring elements with "rc" | 1679 resistors and 2196 capacitors |
+| integrator.area_um2 | 24222 um2 (129.0 um x 187.7 um) |
+| integrator.wiring_fF | 1179 fF |
 
-The pairs are summed from the extracted wiring capacitors by `python -m tekal.pexcaps build/extracted/integrator.spice`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 25eb375.
+With the early phases the cell grew by 702 um2 from the 23520 um2 (126.2 um x 186.3 um) of commit 25eb375. It is 2.8 um wider for two more links a side, and 1.4 um taller, because the four rows above the caparray take 2.8 um and the stack above the upper switches carries two buses fewer. The pairs are summed from the extracted wiring capacitors by `python -m tekal.pexcaps build/extracted/integrator.spice`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 6bc3dc8.
 
 | Pair | First (fF) | Second (fF) | Larger in % of the smaller |
 |---|---|---|---|
-| SUMP, SUMN | 111.50 | 111.26 | 100.21 % |
-| OUTP, OUTN | 27.19 | 27.18 | 100.02 % |
-| INTP, INTN | 66.01 | 65.99 | 100.02 % |
-| AP, AN | 35.60 | 35.60 | 100.00 % |
-| BP, BN | 25.33 | 25.33 | 100.00 % |
-| RP, RN | 81.01 | 81.03 | 100.02 % |
-| RSP, RSN | 64.69 | 64.73 | 100.06 % |
+| SUMP, SUMN | 109.13 | 108.93 | 100.18 % |
+| OUTP, OUTN | 27.18 | 27.18 | 100.02 % |
+| INTP, INTN | 66.30 | 66.09 | 100.32 % |
+| AP, AN | 40.76 | 40.76 | 100.00 % |
+| BP, BN | 29.96 | 29.96 | 100.02 % |
+| RP, RN | 80.33 | 80.33 | 100.00 % |
+| RSP, RSN | 60.72 | 60.73 | 100.02 % |
 
-The cell is listed with `parasitics = "c"`, so its extracted netlist keeps the wiring's capacitance but not its resistance. With "rc" the extraction held 1679 resistors, and each settle run took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run, so the 63 settle runs of sign-off and its faults could not fit the CI time. At ss_2v7_125c that run read 41.45 ns, against 41.10 ns with "c" (the table below), so the wire resistance moves the settling time by less than 1 %. The architecture asks for "rc" on this cell, and this is a deviation from it for run time.
+The early phase lines carry 53.54 fF (P1E), 78.25 fF (P1EB), 73.66 fF (P2E) and 50.46 fF (P2EB) of wiring in the same run. P1EB and P2E are the two middle lines of the four along the links and above the caparray.
 
-The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
+The cell is listed with `parasitics = "c"`, so its extracted netlist keeps the wiring's capacitance but not its resistance. At commit 25eb375, before the early phases, the extraction with "rc" held 1679 resistors and 2196 capacitors, and each settle run took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run, so the 63 settle runs of sign-off and its faults could not fit the CI time. At ss_2v7_125c that run read 41.45 ns, against 41.10 ns with "c" (the table below), so the wire resistance moves the settling time by less than 1 %. The architecture asks for "rc" on this cell, and this is a deviation from it for run time.
+
+The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5, before the early phases (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
 
 | Corner | t_settle_ns | Largest step, per side (V) | Settle (s) | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Loopgain (s) | vn_inband_uvrms | C_int (fF) | C_in (fF) | C_ref (fF) | Noise (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -322,6 +325,15 @@ The table gives the drawn integrator's figures at every corner from `make signof
 
 Every row is met at every corner on the extracted integrator. The worst settling time is 41.10 ns at ss_2v7_125c, 3.9 ns inside the 45 ns limit and 2.2 ns above the schematic's with its parts extracted inside (38.90 ns). The worst loop gain is 66.84 dB at ff_2v7_125c and the worst in-band noise 50.85 uV at ss_3v3_125c. The largest step is 0.443 V to 0.454 V per side, above the 0.4 V of thesis eq. 2.54 and 2.62, for the reason given under the settle tables below. Settle took 14.6 s to 29.8 s a run, loopgain 0.7 s to 1.7 s and noise 1.2 s to 4.9 s, against 25 s, 3 s and 25 s in the budget, with eight runs sharing the machine.
 
+With the early phases, `signoff sim signoff/modulator.toml <bench> --corner <corner>` on the extracted integrator of commit 6bc3dc8 read the figures below at typical and ss_2v7_125c. The other 19 corners and the full `make signoff` with its faults were not rerun, so the table above stays that of commit 8fe92a5.
+
+| Corner | t_settle_ns | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | vn_inband_uvrms |
+|---|---|---|---|---|---|
+| typical | 29.27 | 71.60 | 72.5 | 83.0 | 40.39 |
+| ss_2v7_125c | 40.92 | 68.13 | 57.7 | 87.6 | 50.41 |
+
+At ss_2v7_125c the settling time is 40.92 ns, 4.1 ns inside the 45 ns limit, against 41.10 ns at commit 8fe92a5. At both corners the loop gain stays within 0.1 dB and the noise within 0.3 uV of the table above.
+
 ![integrator layout](images/integrator.png)
 
 ### Faults
@@ -336,7 +348,7 @@ Five planted faults run in every `make signoff`, each on a copy of the project. 
 | guard_ring_removed_ring_check | the same patch | `make ring-check` | no substrate tap under Metal1 |
 | cref_unit_dropped | one C_ref unit left out of the caparray script | lvs:caparray | C_ref 98.2 um2 against 130.9 um2 |
 
-The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator it found a ring of 125.70 um x 185.77 um with 1821 contacts round 126 MOS gates and 64 MIM capacitors.
+The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator of commit 6bc3dc8 it found a ring of 128.50 um x 187.17 um with 1846 contacts round 126 MOS gates and 64 MIM capacitors.
 
 The halved tail is planted for the settling row only. With the tail halved the sinks must carry 60 uA instead of 40 uA, and the switched-capacitor CMFB passes the move of their gate voltage to the output common mode one to one, so the common mode sits 55 mV to 72 mV from VCM. On the schematic (`python -m tekal.characterise signoff/modulator.toml loopgain --schematic` on a copy of commit 8e79f75) the loopgain bench then stopped on its 50 mV operating-point check at every corner, while its log read dc_loop_gain_db of 52.5 dB to 57.4 dB. The shift belongs to the faulted design, so the check is not eased, and `ota_tail_halved_gain` stays on `signoff/pending` with these figures.
 

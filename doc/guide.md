@@ -62,7 +62,7 @@ The comparator bench drives the comparator's inputs around the OTA output common
 | `ota` | the input pair as four units each in the common-centroid order A B B A B A A B with a dummy at each end, then the sinks, NMOS cascodes, PMOS cascodes and folding sources each in a row of their own with the N-side device left of the centre line, its mirror image right of it and a dummy at each end, the tail and the bias devices in rows of their own, no device with a guard ring, the NMOS rows inside a substrate-tap ring on VSS and the PMOS rows in an n-well with an n-tap ring on VDD, a tap rail between each two rows | the N and P halves mirrored about the centre line, gates in a channel on one side of each row and drains and sources in a channel on the other, Metal3 tracks joined by Metal4 links, FN and FP crossed on Metal4 at the centre of the input row's channel |
 | `cmfb` | the eight `tgate_cm` switches in one row, the two sense and two switched cap_cmim below them, the N half the mirror image of the P half | phase buses and VDD above the switches, VSS below, a channel of Metal3 tracks between the switches and the capacitors reached by Metal4 drops, the sense capacitors' top plates joined on TopMetal1 across the axis where CMC drops to its track |
 | `comparator` | the preamp and latch built in the same Magic session, their device cells renamed apart, the latch transposed (Magic's orientation 90v, which swaps x and y) and placed beside the preamp's output end with its axis level between OUTP and OUTN | OUTP and OUTN run 2.4 um on Metal4 straight into the latch's inputs as mirror images, VSS continues under the latch on Metal1, VDD comes down the latch's margin, PD runs along the bottom on Metal3, and no wire passes over the latch's core |
-| `integrator` | the `caparray` on top, the `cmfb_notap` under it on the axis with its switches facing down, the input and reference switches beside it in five columns a side of two switches each, the parking switches in a row below the CMFB with SKC on the axis, and `ota_notap` turned upside down below them, the N half the mirror image of the P half | switch terminals rise on Metal4 to a channel of Metal3 tracks and to the caparray's buses, the CMFB's phase buses run on under the switch columns and a second stack of phase buses runs above them, SUMP and SUMN come down beside the OTA on Metal4 to its inputs, OUTP and OUTN rise from the OTA to the CMFB, and a ring of substrate taps on Metal1 runs round the whole cell |
+| `integrator` | the `caparray` on top, the `cmfb_notap` under it on the axis with its switches facing down, the input and reference switches beside it in five columns a side of up to two switches each, the parking switches in a row below the CMFB with SKC on the axis, and `ota_notap` turned upside down below them, the N half the mirror image of the P half | switch terminals rise on Metal4 to a channel of Metal3 tracks and to the caparray's buses, the CMFB's phase buses run on under the switch columns and S1 and S2 above them, the early phases leave the band past the outer columns and cross to the other half above the caparray, clear of SUMP, SUMN and the C_int plates, SUMP and SUMN come down beside the OTA on Metal4 to its inputs, OUTP and OUTN rise from the OTA to the CMFB, and a ring of substrate taps on Metal1 runs round the whole cell |
 
 The integrator places only parts without their own substrate taps, so its guard ring is the cell's only substrate tie. The kit's latch-up rule LU.b wants every NMOS within 20 um of a substrate tie, so the ring follows the outline of the parts: it runs wide round the capacitor array and the switch band and narrows to a waist round the OTA, whose NMOS rows lie within 20 um of the waist's sides. The ring is drawn in one step of the script (`draw_guard_ring`), and the `guard_ring_removed` fault leaves out exactly that step.
 
