@@ -91,7 +91,7 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - Each C_in's input switch and summing-side switch open on one edge, so for INP between VCM and about 1.40 V at 2.7 V the input switch opens first and 0.05 fC to 0.6 fC of its channel charge stays on C_in, 0.4 mV to 5 mV at the input against about 0.2 mV for 80 dB. No bench sees it.
      - high
      - Early phases P1E and P2E, whose falling edges lead P1 and P2 by at least 0.5 ns, drive the summing-side switches (bottom-plate sampling), and a linearity bench sweeps INP from 1.10 V to 1.50 V.
-     - Not built yet. The integrator still shares P1 and P2 between its input and summing-side switches, and the linearity bench does not exist. Open.
+     - The early phases drive the summing-side switches in the integrator's schematic (commit 07f8c46) and layout (commit 9b6e731), and the settle, loopgain and noise benches drive them 0.5 ns ahead of P1 and P2. The linearity bench does not exist yet. Open.
    * - R13
      - The integrating phase was shorter than the settling row
      - With equal phases at 12 MHz and LCLK 30 ns into P1, P2 lasts about 40.7 ns, while the extracted integrator needs 41.10 ns at ss_2v7_125c, the row allows 45 ns, and the reference switches close one gate later than P2.

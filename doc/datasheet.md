@@ -272,7 +272,7 @@ The capacitor array sits on top with its buses facing down. Under it `cmfb_notap
 
 The switch terminals rise on Metal4 to a channel of Metal3 tracks (REFPP and VSS, REFPN and REFNP, VCM, INP, INN) and to the caparray's buses. The CMFB's P1, P1B, P2 and P2B buses run on under the lower switches as far as the outermost gate that each one drives, and a stack above the upper switches carries S1, S1B, S2 and S2B. SUMP and SUMN run on Metal4 from the caparray's C_int top-plate buses down beside the OTA to its inputs, OUTP and OUTN rise from the OTA to the CMFB's OUT tracks, and CMC drops on the axis from the CMFB through SKC to the OTA.
 
-No early phase line crosses SUMP, SUMN, a C_int plate bus or the caparray. P1E and P1EB run under the lower switches of the outer columns, on the rows of P1 and P1B beyond the ends of those buses, and SBP2 and SSP2 face down onto P2E and P2EB between the rows. Because SUMP and SUMN run from the caparray down to the OTA on either side of the CMFB, a line can only pass from one half of the switch band to the other above the caparray or below the OTA. Each early bus therefore leaves the band on Metal4 past the outer column and crosses to the other half on Metal4 above the caparray. The layout generator records the shapes of every net that it draws and refuses a layout in which a Metal2, Metal3 or Metal4 shape of an early phase overlaps a shape of SUMP, SUMN, INTP or INTN or the caparray's outline.
+No early phase line crosses SUMP, SUMN, a C_int plate bus or the caparray. P1E and P1EB run under the lower switches of the outer columns, on the rows of P1 and P1B beyond the ends of those buses, and SBP2 and SSP2 face down onto P2E and P2EB between the rows. Because SUMP and SUMN run from the caparray down to the OTA on either side of the CMFB, a line can only pass from one half of the switch band to the other above the caparray or below the OTA. Each early bus therefore leaves the band on Metal4 past the outer column and crosses to the other half on Metal4 above the caparray. The layout generator records the shapes of the early phases, the summing nodes and the C_int plates as it draws them, and refuses a layout in which a Metal2, Metal3 or Metal4 shape of an early phase overlaps a shape of SUMP, SUMN, INTP or INTN or the caparray's outline.
 
 A ring of p+ substrate taps with contacts under Metal1 runs round the whole cell and is tied to VSS. It is the cell's only substrate tie, and the kit's latch-up rule LU.b (every NMOS within 20 um of a tie) sets its shape: the ring is wide round the caparray and the switch band and narrows to a waist 37 um wide round the OTA. The OTA's VSS ring and the caparray's dummy plates are strapped to it, and every n-well keeps its own n-tap ring on VDD. The `guard_ring_removed` fault (`tests/faults/guard_ring_removed.patch`) leaves the ring's step out of the layout script, and signoff's LVS of integrator then finds the NMOS bodies on a net of their own.
 
