@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK := ihp-sg13g2
 
 CELLS := tgate tgate_ref tgate_cm capunit caparray preamp latch ota cmfb comparator integrator
-BENCHES := switch loopgain settle noise comparator
+BENCHES := switch loopgain settle noise comparator linearity
 comma := ,
 # The integrator's substrate-tap ring, checked by KLayout's Python module
 RING_CHECK := $${PYTHON_EXE:-python3} tools/ring_check.py build/gds/integrator.gds --cell integrator
@@ -56,6 +56,7 @@ characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml loopgain --schematic
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml settle --schematic
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml noise --schematic
+	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml linearity --schematic
 
 # The integrator's schematic with every drawn part extracted inside it, at every corner
 PARTS := ota,cmfb,tgate,tgate_ref,tgate_cm,caparray
