@@ -39,3 +39,4 @@ The files here are inputs that the project wrote for its own tests.
 | `ring_cases.py` | script written for `tests/test_ring_check.py`, run by `$PYTHON_EXE` into the test's own folder, that draws a 20 um substrate-tap ring with an NMOS in a subcell, a PMOS in its n-well and a MIM, and its broken variants (a 0.17 um gap in the diffusion or in the Metal1, a ring joined only at corners, a device 0.2 um outside or a MIM 0.01 um over the ring, Metal1 only, no contacts, a second tap, no devices, a GDS cut in half) |
 | `comparator_ideal.spice` | subcircuit written for `tests/test_comparator_bench.py`, an ideal comparator of B sources and a digital flip-flop with parameters for its trip point, a move of that trip point after 300 ns, a lower trip point after a decision of 1 and one pole on its amplified difference |
 | `comparator_delay.sp.j2` | deck template written for `tests/test_comparator_delay.py`, a clock and D and DB drawn as PWL sources through points that the test gives, replayed through the delay measurement of `benches/comparator.j2` |
+| `linearity_typical.txt` | `linearity_steps.txt` of `tekal run linearity --corner typical` on the schematics at commit bf46a9d, the 17 steps that the bench's wrdata wrote (linearity_error = 1.47897e-05) |
