@@ -551,6 +551,51 @@ The long form, which `tekal run noise` renders, adds the former transient after 
 
 `tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. In `bash .ci/run` at commit 7339960 the test read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965. `tekal run noise --corner ss_2v7_125c`, run on the bench of commit 367ef9f before one print line was added, read 538.66 uV against 529.26 uV (ratio 0.965) in 89 s. A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
 
+### Linearity bench across corners
+
+The bench runs the integrator once for each input from INP = 1.10 V to 1.50 V in 25 mV steps, with INN = 0 V, each run from the parked operating point through one sampling phase and one integrating phase with S2 at the spec's phase timing (35 ns, 1 ns gap, 46.3 ns). Without the early phases, the input switch and the summing-side switch of each C_in open on one edge, and over much of this range the input switch opens first and leaves a signal-dependent part of its channel charge on C_in. The step of the differential output over the integrating phase then bends away from a straight line. linearity_error is the largest distance of a step from the least-squares line through all 17, in parts of the largest step, and its goal is below 1e-4 (about 80 dB). The user guide describes the bench and its post script.
+
+The deck sets reltol=1e-5 and limits each transient's step to 0.5 ns. To measure the scatter that these settings leave, copies of the deck that `tekal bench linearity` rendered at commit bf46a9d were run with `.options reltol=1e-6` and a 0.05 ns step limit, by ngspice with the kit's models as `tekal run` composes them, on the schematics. The copies with the early phases on P1 and P2 were edited as `tests/test_linearity.py` edits its own. The bench has not changed since that commit.
+
+| Corner | Summing-side switches on | linearity_error | The same, tightened by ten | Largest move of a step's distance from the line |
+|---|---|---|---|---|
+| typical | P1E, P2E | 1.479e-05 | 1.456e-05 | 1.2e-06 |
+| typical | P1, P2 | 8.382e-04 | 8.393e-04 | 2.6e-06 |
+| ss_2v7_125c | P1E, P2E | 3.32e-06 | 3.29e-06 | 2.8e-07 |
+| ss_2v7_125c | P1, P2 | 1.548e-04 | 1.531e-04 | 2.6e-06 |
+
+Tightening moved no step's distance from the line by more than 2.6e-6 of the largest step, under a tenth of the goal, and the tightened copies took 30 s to 36 s a run against about 10 s. Trial decks that were not committed compared two ways of running the 17 inputs at typical with the same settings. Seventeen runs of one cycle took 9.8 s, and one transient of 17 park-release cycles with INP stepping while parked took 10.8 s with a 15 ns park and 11.2 s with a 35 ns park. Both read 1.45e-5 to 1.48e-5, and their steps' distances from the line agreed within 0.4 uV. The bench uses the separate runs, which also give every input the same start.
+
+The figures come from `python -m tekal.characterise signoff/modulator.toml linearity --schematic`, the linearity line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit 412b725, with the schematics of every part. The differential output before P2 (linearity_initial_mv) read below 1e-7 mV at every corner, because the schematic is symmetric, so the table leaves it out.
+
+| Corner | linearity_error | Largest step (V) | Gain | Seconds |
+|---|---|---|---|---|
+| typical | 1.48e-05 | 0.39969 | 0.39974 | 9.6 |
+| tt_2v7_m40c | 8.15e-06 | 0.39974 | 0.39976 | 11.4 |
+| tt_2v7_125c | 2.50e-06 | 0.39987 | 0.39987 | 8.2 |
+| tt_3v3_m40c | 3.19e-05 | 0.39963 | 0.39953 | 11.1 |
+| tt_3v3_125c | 3.05e-05 | 0.39963 | 0.39981 | 8.8 |
+| ss_2v7_m40c | 9.27e-06 | 0.39971 | 0.39969 | 10.7 |
+| ss_2v7_125c | 3.32e-06 | 0.39984 | 0.39986 | 8.4 |
+| ss_3v3_m40c | 2.93e-05 | 0.39964 | 0.39942 | 10.8 |
+| ss_3v3_125c | 4.48e-05 | 0.39963 | 0.39972 | 9.3 |
+| ff_2v7_m40c | 6.46e-06 | 0.39977 | 0.39981 | 10.3 |
+| ff_2v7_125c | 1.30e-06 | 0.39990 | 0.39988 | 9.2 |
+| ff_3v3_m40c | 3.27e-05 | 0.39963 | 0.39965 | 10.6 |
+| ff_3v3_125c | 9.09e-06 | 0.39964 | 0.39986 | 9.2 |
+| sf_2v7_m40c | 5.66e-06 | 0.39980 | 0.39982 | 8.8 |
+| sf_2v7_125c | 7.78e-07 | 0.39990 | 0.39987 | 8.3 |
+| sf_3v3_m40c | 3.29e-05 | 0.39964 | 0.39960 | 10.5 |
+| sf_3v3_125c | 1.49e-05 | 0.39967 | 0.39986 | 9.4 |
+| fs_2v7_m40c | 1.20e-05 | 0.39969 | 0.39967 | 11.9 |
+| fs_2v7_125c | 4.17e-06 | 0.39983 | 0.39986 | 8.8 |
+| fs_3v3_m40c | 3.08e-05 | 0.39963 | 0.39946 | 12.1 |
+| fs_3v3_125c | 4.42e-05 | 0.39960 | 0.39974 | 9.7 |
+
+The largest linearity_error is 4.48e-5 at ss_3v3_125c, 2.2 times inside the goal. Eight of the ten 3.3 V corners read 2.9e-5 to 4.48e-5, while every 2.7 V corner reads 1.20e-5 or less. The cause of that difference was not examined. The largest step is 0.3996 V to 0.3999 V, against 0.4 V from the capacitor ratios, and the line's slope is 0.3994 to 0.3999 against 2 C_in / C_int = 0.4. The bench took 8.2 s to 12.1 s per corner, 207 s for all 21 corners run one at a time, pinned to three cores while other runs shared the machine.
+
+With the early-phase sources replaced by P1 and P2, the copy of the deck that `tests/test_linearity.py` runs read 8.38e-4 at typical against 1.48e-5 with the early phases (`pytest tests/test_linearity.py` at commit 412b725), 57 times higher, and its slope rose to 0.4022. At ss_2v7_125c the copy read 1.548e-4 in the scatter runs above. Only the schematic was run. The bench has not been run on the extracted integrator, whose layout is still being given the early phases.
+
 ## preamp
 
 The preamplifier is a chain of four NMOS differential pairs with PMOS diode loads after thesis section 3.3.1 (Fig. 3.8). A diode load sets each stage's output common mode without a common-mode loop, at the price of a low gain per stage, so four stages are needed for the gain of eq. 2.136. Every tail copies IBIAS 1:1 from one diode, so each pair carries 10 uA. Power-down pulls the mirror's gate to VSS, every tail turns off, and the outputs rise towards VDD less a PMOS threshold.

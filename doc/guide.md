@@ -42,6 +42,8 @@ The settle bench first sweeps a closed `tgate` to find the input where the input
 
 The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `doc/design_review.rst`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
+The linearity bench reads how closely the integrator's step follows U_in over the inputs where the input switch would otherwise leave part of its channel charge on C_in. It runs the integrator once for each of 17 inputs, INP = 1.10 V to 1.50 V in 25 mV steps with INN = 0 V, each run from the parked operating point after an `alter` of INP. Each run releases the park after 5 ns and then follows the `[phases]` table of the spec, P1 for `p1_ns` (35 ns), a gap of `gap_ns` and P2 for `p2_ns` (46.3 ns) with S2 (REFPN and REFNP), with the early phases falling 0.5 ns ahead of P1 and P2. A hold of 10 ns with every switch open follows P2, so that the output settles from the charge that the summing-side switches release when P2E falls. C_int's charge is fixed from then on, as it is in the next sampling phase. The step is the differential output at the end of the hold less the output just before P1E falls, each interpolated between its two nearest points, and the deck writes the 17 steps against INP into `linearity_steps.txt`. The post script `python -m tekal.linearity` fits a least-squares line to them and prints linearity_error, the largest distance of a step from the line in parts of the largest step, with linearity_step_v, the largest step, and linearity_gain, the line's slope, all as magnitudes. It fails, naming the file and line, on a missing or garbled value, a repeated input, or any count other than 17. The goal for linearity_error is below 1e-4 at every corner. It is a characterisation goal, and no specification row reads it. The deck sets reltol=1e-5 and a 0.5 ns step, and the datasheet gives the scatter that these settings leave. `tests/test_linearity.py` runs the bench at typical and a copy of its deck whose early-phase sources are replaced by P1 and P2, and the copy must read higher by more than that scatter.
+
 The comparator bench drives the comparator's inputs around the OTA output common mode (1.25 V) through the integrator's output impedance, the OTA's closed-loop output resistance and its load without the preamplifier, both taken from the slow-corner prediction in `design/ota.toml`. The latch clock runs at the fastest clock of the spec (12 MHz), and its first firing comes 5 ns into each transient, on inputs that the operating point has settled. The input then moves at the start of each P2, `p1_ns - lclk_ns + gap_ns` (6 ns) after the firing, as the integrator's output does in the modulator's phase timing of `[phases]`, so the preamplifier has 77 ns to settle before the next firing. A staircase of 2.5 mV steps from -20 mV to +20 mV finds the trip point coarsely, and the run fails unless the decisions flip exactly once inside it. A bisection in the same sample then narrows the trip point in 12 trials from a 3.5 mV bracket, the two steps around the flip widened by 0.5 mV each way, to 0.85 uV, under a tenth of the 12.2 uV overdrive. Each trial decides once 100 uV below its level, which decides 0, and then at the level, so that the trip point is found with the same history as the delay run. If every trial decided the same way, the end of the bracket that was kept is tried too, and the run fails unless it decides the other way. offset_mv is the middle of the bracket. A second bisection of 7 trials then finds the trip point after a decision of 1, each trial deciding once 100 uV above its level, within 50 uV of the first trip point, to 0.78 uV, and the bench prints the difference as history_uv. The run fails if that trip point lies more than 50 uV away. The delay run decides once at the first trip point less 100 uV, then 12.2 uV above the first trip point and then 12.2 uV below the second, so each period sees 12.2 uV beyond the trip point of its own history. The bisection and the delay run take steps of at most 0.05 ns for 2.5 ns from the second and third firings and 1 ns elsewhere. delay_ns is the larger of the two delays from the clock at 50 % to the later of D and DB at 50 %, each output read at its last crossing toward the decision within 5 ns of the edge, so an output that dips and recovers is read where it settles. A period whose outputs never cross, or end the wrong way, fails the run. `benches/comparator.j2` holds this measurement, and `tests/test_comparator_delay.py` runs it on drawn waveforms with known delays. kickback_mv is the largest move of either input pin from the firing until the input moves at the start of P2. With the latch held in reset, preamp_settled is the fraction of a 100 uV step up from the trip point that the preamplifier's output has made 30 ns (`window_ns`) after the step, against the difference between two operating points. A DC sweep with the latch in reset then reads offset_dc_mv where the preamplifier's differential output crosses zero, as the second method, and an operating point with PD high prints the supply current in power-down and checks that D is held low. Every transient starts with the last decision 0 (`.ic` on D and DB), because the output latch is bistable and an operating point left to itself can land on its metastable point. The bench integrates with Gear's method and gives every node 1 aF to ground (`cshunt`), because the extracted comparator otherwise stopped now and then with the time step too small just after a firing.
 
 `python -m tekal.segments RUNFOLDER --out NEWFOLDER [--view schematic]` reruns the delay part of a comparator bench's run folder with the latch's inner nets written out and prints, for each decision, the times from the clock edge at which OP and ON part by a tenth and by half of VDD, the winning inverter's output crosses half of VDD and the later of D and DB settles, with the highest level that the losing inverter's output reaches.
