@@ -4,6 +4,7 @@ Tekal settle bench: integrator settling after the largest step and at the input 
 {%- set edge_ns = 22 %}
 {%- set hold_ns = 150 %}
 {%- set tail_ns = 40 %}
+{%- set step_ps = 50 if long else 200 %}
 * Input switch NMOS {{ tgate.input.w_n_um }}/{{ tgate.input.l_n_um }} um, PMOS {{ tgate.input.w_p_um }}/{{ tgate.input.l_p_um }} um;
 * OTA tail {{ ota.currents.tail_ua }} uA, predicted settling {{ ota.predicted.typical.settle_ns }} ns at {{ ota.predicted.typical.process }}.
 
@@ -47,14 +48,24 @@ Xswitch a b vdd 0 vdd 0 tgate
 * ss and -40 C the operating point from zero needs ngspice's transient fallback without this guide.
 .nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25
 
+* With wire resistance the VDD and VSS meshes made the default solver spend most of a run factorising the
+* matrix, so the deck takes KLU, 200 ps steps and a two-stage sweep. The long form keeps the default solver,
+* 50 ps steps and the full 5 mV sweep, against which these were compared.
 .options reltol=1e-6
+{%- if not long %}
+.options klu
+{%- endif %}
 .control
 * Input where the input switch is weakest at this corner
+{%- if long %}
 {{ ron.sweep("vsweep", "a", "vdrop", 0.01, 0.005, "v_weak_v") }}
+{%- else %}
+{{ ron.sweep_refined("vsweep", "a", "vdrop", 0.01, 0.05, 0.005, 0.05, "v_weak_v") }}
+{%- endif %}
 set weak_input = $&v_weak_v
 
 * Largest step
-tran 10p {{ edge_ns + hold_ns + 1 }}n 0 50p
+tran 10p {{ edge_ns + hold_ns + 1 }}n 0 {{ step_ps }}p
 {{ settle.measure("largest", "outp", "outn", "p2", edge_ns, hold_ns, tail_ns) }}
 {%- if long %}
 set wr_singlescale
@@ -64,7 +75,7 @@ wrdata settle_largest.txt v(outp) v(outn) v(p2)
 
 * Input switch at its peak on-resistance
 alter vinp = $weak_input
-tran 10p {{ edge_ns + hold_ns + 1 }}n 0 50p
+tran 10p {{ edge_ns + hold_ns + 1 }}n 0 {{ step_ps }}p
 {{ settle.measure("weak", "outp", "outn", "p2", edge_ns, hold_ns, tail_ns) }}
 {%- if long %}
 wrdata settle_weak.txt v(outp) v(outn) v(p2)
