@@ -76,7 +76,7 @@ def test_characterise_keeps_corner_order_and_reports_a_failed_corner(tmp_path, m
     corners = [{"name": "typical"}, {"name": "ss_2v7_125c"}, {"name": "ff_3v3_m40c"}]
     monkeypatch.setattr(characterise, "corners", lambda config: corners)
 
-    def fake(config, bench, corner, folder, extracted):
+    def fake(config, bench, corner, folder, extracted, long=False):
         if corner == "ss_2v7_125c":
             return {}, 0.1, "ngspice: timestep too small"
         return {"x": 1.0 if corner == "typical" else 2.0}, 0.1, ""
@@ -93,3 +93,32 @@ def test_characterise_refuses_both_modes(capsys):
     print("--extracted and --schematic together are refused")
     with pytest.raises(SystemExit):
         characterise.main(["config.toml", "settle", "--schematic", "--extracted", "ota"])
+
+
+@pytest.mark.parametrize("long, form", [(False, 0), (True, 1)])
+def test_characterise_runs_the_form_asked_for(tmp_path, monkeypatch, long, form):
+    print(f"characterise with the divider extracted and long={long} runs the {'long' if long else 'short'} form")
+    paths = project(tmp_path)
+    monkeypatch.setattr(characterise, "corners", lambda config: [{"name": "typical"}])
+    monkeypatch.setattr(characterise.shutil, "which", lambda name: "/usr/bin/" + name)
+    original = run.run
+
+    def in_project(bench, corner, **options):
+        return original(bench, corner, **(options | {key: value for key, value in paths.items() if key != "runs"}))
+
+    monkeypatch.setattr(run, "run", in_project)
+    config = tmp_path / "config.toml"
+    config.write_text('[[bench]]\nname = "divider"\ndeck = "build/benches/divider.sp"\n')
+    rows = characterise.characterise(config, "divider", tmp_path / "out", extracted=["divider"], long=long)
+    print(f"  form {rows[0]['figures'].get('form')}, current {rows[0]['figures'].get('current_ua')} uA")
+    assert rows[0]["fault"] == ""
+    assert rows[0]["figures"]["form"] == form
+    assert rows[0]["figures"]["current_ua"] == pytest.approx(1000, rel=1e-3)
+
+
+def test_characterise_refuses_the_long_form_without_extracted(tmp_path):
+    print("--long without --extracted is refused, as signoff sim runs the short form only")
+    with pytest.raises(SystemExit):
+        characterise.main(["config.toml", "settle", "--long"])
+    with pytest.raises(TekalError, match="needs the cells to take extracted"):
+        characterise.characterise("config.toml", "settle", tmp_path / "out", long=True)

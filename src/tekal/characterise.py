@@ -78,13 +78,14 @@ def run_corner(config, bench, corner, folder, schematic=False):
     return figures, seconds, fault
 
 
-def run_extracted(config, bench, corner, folder, extracted):
-    """(figures, seconds, fault) of one tekal run of the short form with the named cells extracted."""
+def run_extracted(config, bench, corner, folder, extracted, long=False):
+    """(figures, seconds, fault) of one tekal run with the named cells extracted, of the short form unless long."""
     from tekal import run
 
     started = time.monotonic()
     try:
-        found = run.run(bench, corner, minutes=MINUTES, folder=folder, config=str(config), short=True, extracted=extracted)[2]
+        found = run.run(bench, corner, minutes=MINUTES, folder=folder, config=str(config), short=not long,
+                        extracted=extracted)[2]
         return found, time.monotonic() - started, ""
     except TekalError as error:
         return {}, time.monotonic() - started, str(error)
@@ -116,17 +117,20 @@ def write_tables(out, bench, rows):
     return csv_path, md_path
 
 
-def characterise(config, bench, out=OUT, schematic=False, extracted=(), jobs=1):
+def characterise(config, bench, out=OUT, schematic=False, extracted=(), jobs=1, long=False):
     """Run the bench at every corner and return the rows in corner order; a failed corner has a fault.
 
     With extracted, tekal run takes those cells' extracted netlists inside the schematic of the
-    bench's cell, which signoff sim can't do, and jobs runs that many corners at once."""
+    bench's cell, which signoff sim can't do, and runs the long form if long is set. jobs runs
+    that many corners at once."""
+    if long and not extracted:
+        raise TekalError("the long form runs with tekal run, so it needs the cells to take extracted")
     if not shutil.which("signoff"):
         raise TekalError("signoff is not on the PATH")
     config, out = Path(config), Path(out)
     every = corners(config)
     print(f"characterise {bench}: {len(every)} corners from {config}"
-          + (f", with {', '.join(extracted)} extracted" if extracted else ""))
+          + (f", with {', '.join(extracted)} extracted" if extracted else "") + (", the long form" if long else ""))
 
     # Claim each corner's folder afresh, as every run takes an empty one
     folders = [out / bench / corner["name"] for corner in every]
@@ -137,7 +141,7 @@ def characterise(config, bench, out=OUT, schematic=False, extracted=(), jobs=1):
     def one(index):
         corner = every[index]
         if extracted:
-            return run_extracted(config, bench, corner["name"], folders[index], list(extracted))
+            return run_extracted(config, bench, corner["name"], folders[index], list(extracted), long)
         return run_corner(config, bench, corner["name"], folders[index], schematic)
 
     rows = [None] * len(every)
@@ -163,13 +167,16 @@ def main(argv=None):
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics even where a layout exists")
     parser.add_argument("--extracted", metavar="CELL,CELL", default="",
                         help="run the short form with tekal run, these cells extracted inside the bench cell's schematic")
+    parser.add_argument("--long", action="store_true", help="with --extracted, run the long form that tekal run renders")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
     args = parser.parse_args(argv)
     extracted = [name for name in args.extracted.split(",") if name]
     if extracted and args.schematic:
         parser.error("--extracted and --schematic exclude each other")
+    if args.long and not extracted:
+        parser.error("--long needs --extracted, as signoff sim runs the short form only")
     try:
-        rows = characterise(args.config, args.bench, Path(args.out), args.schematic, extracted, args.jobs)
+        rows = characterise(args.config, args.bench, Path(args.out), args.schematic, extracted, args.jobs, args.long)
     except TekalError as error:
         print(f"tekal: {error}", file=sys.stderr)
         return 2
