@@ -18,6 +18,7 @@ The files here are inputs that the project wrote for its own tests.
 | `trnoise_ota.sp.j2` | deck template written for the same test, the OTA schematic in its integrating-phase loop (300 fF input, 500 fF feedback, 30 fF load) with a stepping source in series with one gate, sized from the .noise result and the measured closed-loop gain |
 | `ota_input_noise.sp.j2` | deck template written for `tests/test_noise_ota_band.py`, the OTA schematic open loop at AC with 1e18 H DC feedback and 1 F capacitors holding its inputs, whose input-referred noise from 1 Hz to the band's edge is compared with the noise bench's in-band figure |
 | `settle_cases.py` | script written to make the `settle_*.inc` files from `settle_largest.txt` of `tekal run settle --corner tt:3.0:27` (largest_settle_ns = 21.37), run by hand as the first line of each file says |
+| `ron_sweeps.sp.j2` | deck template written for `tests/test_settle_sweep.py`, which runs the full 5 mV sweep and the two-stage sweep of `benches/ron.j2` one after the other on the tgate schematic or on an ideal element whose resistance the test gives as an expression of the input |
 | `settle_replay.sp.j2` | deck template written for `tests/test_settle_measure.py`, which replays two `settle_*.inc` cases on node sets of their own through the measure and worst macros of `benches/settle.j2` |
 | `settle_recorded.inc` | `settle_cases.py` output, the recording as a subcircuit of PWL sources, thinned so that the differential output stays within 1 % of the 2^-16 band |
 | `settle_past.inc` | the same with the time after the 22 ns edge stretched so that the output settles in 45.05 ns |
