@@ -53,7 +53,10 @@ Xswitch a b vdd 0 vdd 0 tgate
 * 50 ps steps and the full 5 mV sweep, against which these were compared.
 .options reltol=1e-6
 {%- if not long %}
-.options klu
+* KLU found the matrix singular on its first Newton attempt from zero at 13 of 21 corners, where the extracted
+* VSS mesh holds resistors from 0.02 ohm to 1e15 ohm, and ngspice then fell back on gmin stepping. noopiter
+* starts there, which gave the same figures without the warning.
+.options klu noopiter
 {%- endif %}
 .control
 * Input where the input switch is weakest at this corner
