@@ -53,7 +53,8 @@ Bstate_p state_p 0 V = V(outp) - V(sump)
 Bstate_n state_n 0 V = V(outn) - V(sumn)
 
 .nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25
-.options reltol=1e-6
+* KLU, as the extracted VDD and VSS meshes otherwise make the matrix factorisation most of a run
+.options reltol=1e-6 klu
 .control
 * Three periods: U_in at 1.5 V and 0.5 V with REFPN and REFNP selected, and 1.5 V with REFPP and VSS
 {%- for case, uin, sel in (("a", 1.5, 0), ("b", 0.5, 0), ("c", 1.5, 1)) %}
