@@ -18,6 +18,9 @@ Rcmcpath cmc_path cmc_dc 1m
 * transient fallback, which left the outputs near 1.84 V
 .nodeset v(outp)=1.25 v(outn)=1.25 v(sump)=1.25 v(sumn)=1.25 v(cmc)=0.87
 .nodeset v(xdut.xota.fn)={vdd-0.4} v(xdut.xota.fp)={vdd-0.4} v(xdut.xota.nn)=0.35 v(xdut.xota.np)=0.35
+* With wire resistance, Newton's first attempt failed at the -40 C corners and spent 100 iterations before
+* gmin stepping took over, once for every analysis, so gmin stepping starts at once
+.options noopiter
 {%- endmacro %}
 
 {% macro open_paths() -%}

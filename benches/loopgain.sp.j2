@@ -51,6 +51,8 @@ let op_vcmb_v = v(vcmb)
 print op_fn_v op_fp_v op_nn_v op_np_v op_tail_v op_vbp_v op_vbpc_v op_vbnc_v op_vcmb_v
 {%- endif %}
 
-{{ tian.control(negative=True) }}
+* Ten points a decade up to 1 GHz, as each point costs a factorisation of the extracted netlist with its VDD
+* and VSS meshes; against twenty up to 10 GHz the 10 Hz gain did not move and the unity-gain frequency moved by 0.4 %
+{{ tian.control(negative=True, f_stop=1e9, points_per_decade=10) }}
 .endc
 .end
