@@ -241,7 +241,7 @@ The pairs are summed from the extracted wiring capacitors, without the MIM capac
 
 ## integrator
 
-The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The switches on the summing-side plates of C_in and C_ref take the early phases P1E and P2E, which fall before P1 and P2 (by 0.5 ns in the benches) and rise with them. Each summing-side plate then floats before the input and reference switches open, so the charge that these switches inject cannot change the charge on the capacitor, and the plate switches open at VCM or at the summing node, where the charge they inject does not depend on the input. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is drawn with its guard ring, and signoff simulates its extracted netlist with the wiring's capacitance. The tables below give the drawn integrator's figures, and for comparison those of the schematic with the parts' schematics and with their extracted netlists inside it.
+The integrator follows thesis sections 2.3 and 2.4 and the charge equations 2.11 to 2.25. In P1 each input capacitor samples its input pin against VCM and each reference capacitor is reset with both plates at VCM. In P2 the input plates cross to the other pin, the summing-side plates join the summing nodes, and the reference plates take the reference that S1 or S2 selects. The switches on the summing-side plates of C_in and C_ref take the early phases P1E and P2E, which fall before P1 and P2 (by 0.5 ns in the benches) and rise with them. Each summing-side plate then floats before the input and reference switches open, so the charge that these switches inject cannot change the charge on the capacitor, and the plate switches open at VCM or at the summing node, where the charge they inject does not depend on the input. The capacitors come from one `caparray`, with the top plates on the summing side. The four input switches are `tgate` cells, the reference switches and C_ref's plate switches are `tgate_ref` cells, and C_in's plate switches and the parking switches are `tgate_cm` cells, as the tgate section above lists. The cell is drawn with its guard ring, and signoff simulates its extracted netlist with the wiring's resistance and capacitance. The tables below give the drawn integrator's figures, and for comparison those of the schematic with the parts' schematics and with their extracted netlists inside it.
 
 The CMFB keeps P1 and P2. Its switches join the switched capacitors to the OTA outputs and CMC in P1 and to VCM and VCMB in P2 (`cells/cmfb.spice`), and its sense capacitors hang between the outputs, which the OTA drives, and CMC, so none of its switches reaches SUMP or SUMN, where the integrator keeps its state as the charge on C_int. Charge that a CMFB switch injects lands on an output, which the OTA restores without moving that charge, or on CMC, one node for both halves, where it shifts the output common mode but not the differential state.
 
@@ -295,7 +295,33 @@ With the early phases the cell grew by 702 um2 from the 23520 um2 (126.2 um x 18
 
 The early phase lines carry 53.54 fF (P1E), 78.25 fF (P1EB), 73.66 fF (P2E) and 50.46 fF (P2EB) of wiring in the same run. P1EB and P2E are the two middle lines of the four along the links and above the caparray.
 
-The cell is listed with `parasitics = "c"`, so its extracted netlist keeps the wiring's capacitance but not its resistance. At commit 25eb375, before the early phases, the extraction with "rc" held 1679 resistors and 2196 capacitors, and each settle run took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run, so the 63 settle runs of sign-off and its faults could not fit the CI time. At ss_2v7_125c that run read 41.45 ns, against 41.10 ns with "c" (the table below), so the wire resistance moves the settling time by less than 1 %. The architecture asks for "rc" on this cell, and this is a deviation from it for run time.
+The cell is listed with `parasitics = "rc"`, so its extracted netlist keeps the wiring's resistance as well as its capacitance, 1655 resistors and 2234 capacitors at commit dacfbfb. With "rc" the VDD and VSS nets become meshes of hundreds of nodes, and ngspice's default solver spent most of a settle run factorising the matrix, 310 s to 450 s a run. The settle deck therefore uses KLU, a step of at most 200 ps and a two-stage sweep of the input switch (50 mV steps, then 5 mV steps within 50 mV of the coarse peak). Its long form, which `tekal run settle` renders, keeps the default solver, the 50 ps step and the full 5 mV sweep as the strict reference. Before the fast deck was adopted, both ran at all 21 corners on the extracted integrator of commit dacfbfb. The strict figures come from `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator --long --jobs 5`, which runs `tekal run settle` with the netlist of `signoff extract`, and the fast ones from `signoff run signoff/modulator.toml` on the same tree, with five and three runs at a time on an eight-core machine.
+
+| Corner | Weakest input, strict (V) | Weakest input, fast (V) | t_settle_ns, strict | t_settle_ns, fast | Difference (ns) | Strict run (s) |
+|---|---|---|---|---|---|---|
+| typical | 2.040 | 2.040 | 28.587 | 28.578 | -0.009 | 301 |
+| tt_2v7_m40c | 1.765 | 1.765 | 27.761 | 27.754 | -0.008 | 416 |
+| tt_2v7_125c | 1.765 | 1.765 | 35.693 | 35.688 | -0.006 | 295 |
+| tt_3v3_m40c | 2.310 | 2.310 | 25.328 | 25.316 | -0.012 | 450 |
+| tt_3v3_125c | 2.325 | 2.325 | 32.127 | 32.118 | -0.009 | 308 |
+| ss_2v7_m40c | 1.700 | 1.700 | 31.009 | 31.002 | -0.007 | 483 |
+| ss_2v7_125c | 1.705 | 1.705 | 40.109 | 40.103 | -0.006 | 330 |
+| ss_3v3_m40c | 2.245 | 2.245 | 27.752 | 27.742 | -0.011 | 588 |
+| ss_3v3_125c | 2.280 | 2.280 | 35.675 | 35.667 | -0.008 | 345 |
+| ff_2v7_m40c | 1.830 | 1.830 | 24.925 | 24.915 | -0.010 | 442 |
+| ff_2v7_125c | 1.815 | 1.815 | 31.873 | 31.865 | -0.008 | 308 |
+| ff_3v3_m40c | 2.370 | 2.370 | 22.876 | 22.861 | -0.014 | 406 |
+| ff_3v3_125c | 2.370 | 2.370 | 28.682 | 28.669 | -0.013 | 313 |
+| sf_2v7_m40c | 1.725 | 1.725 | 28.203 | 28.195 | -0.008 | 461 |
+| sf_2v7_125c | 1.710 | 1.710 | 36.068 | 36.062 | -0.006 | 284 |
+| sf_3v3_m40c | 2.265 | 2.265 | 25.769 | 25.758 | -0.011 | 324 |
+| sf_3v3_125c | 2.270 | 2.270 | 32.669 | 32.659 | -0.010 | 283 |
+| fs_2v7_m40c | 1.805 | 1.805 | 27.286 | 27.277 | -0.009 | 325 |
+| fs_2v7_125c | 1.815 | 1.815 | 35.282 | 35.276 | -0.006 | 270 |
+| fs_3v3_m40c | 2.350 | 2.350 | 24.824 | 24.811 | -0.012 | 332 |
+| fs_3v3_125c | 2.375 | 2.375 | 31.514 | 31.505 | -0.009 | 285 |
+
+The fast deck reads 0.006 ns to 0.014 ns less than the strict one at every corner, inside the 0.1 ns that the choice allows, and both find the same weakest input. The strict runs took 270 s to 588 s each. KLU is kept out of the loopgain and noise decks. On copies of their typical runs with "rc", KLU made the loopgain run slower (36 s against 28 s) and moved its operating point by 0.16 mV, and the noise run's operating point failed, with KLU finding the matrix singular and gmin and source stepping failing, since the benches' 1000 TH DC paths sit in the same matrix as milliohm wires. The ratio deck takes KLU, which read the same figures to six digits in 49 s against 232 s at typical. The linearity deck does not, because with KLU its run on the schematic copy with the early phases on P1 and P2 found a singular matrix at a PMOS node, which `tekal run` counts as a failed run.
 
 The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5, before the early phases (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
 

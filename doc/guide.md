@@ -36,11 +36,13 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 `tekal run <bench> --corner ss:2.7:125` renders the long form of a bench with the kit's models for that corner, runs ngspice through spicelib in a new folder under `build/runs/`, and prints every figure. The corner is a locked corner name, `typical`, or PROCESS:VDD:TEMP within the specification's supply and temperature ranges. The ss corners take the worst-case resistor, capacitor and HBT sections and the ff corners the best-case ones, as in signoff.
 
-The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. Each path has a 1 mOhm resistor in series, which `open_paths` sets to 1e18 ohm before a transient, because an inductor would otherwise carry its operating-point current into the summing node for the whole run.
+The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. Each path has a 1 mOhm resistor in series, which `open_paths` sets to 1e18 ohm before a transient, because an inductor would otherwise carry its operating-point current into the summing node for the whole run. The same file sets `noopiter`, so every analysis starts its operating point with gmin stepping, because with wire resistance Newton's first attempt failed at the -40 C corners after 100 iterations. The loop is swept at ten points a decade from 1 Hz to 1 GHz, since each point costs one factorisation of the extracted netlist.
 
-The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6 and a 50 ps step. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
+The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6. The short form that signoff runs takes ngspice's KLU solver, a step of at most 200 ps and a two-stage sweep, 50 mV steps and then 5 mV steps within 50 mV of the coarse peak (`sweep_refined` in `benches/ron.j2`), and starts its operating point with gmin stepping (`noopiter`). The long form keeps the default solver, a 50 ps step and the full 5 mV sweep, and the datasheet compares the two at every corner. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
 
 The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `doc/design_review.rst`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
+
+The ratio bench reads the C_in/C_ref that the loop sees, from the charge that whole clock periods leave on C_int. It releases the park into P1 and runs one P2 and the next P1 with the `[phases]` timing of the spec, the early phases falling 0.5 ns ahead of P1 and P2, and reads each side's state, the voltage across its C_int, where the latch fires, 30 ns into the first P1 and again into the next. Three such periods run: U_in = 1.5 V and 0.5 V with S2 selected, and 1.5 V with S1. The first two give the input's share of a period and the first and third the reference's, since the references on either side move by 1 V between the two selections (2.5 V and 1.5 V on the P side, 0 V and 1.0 V on the N side). The bench prints ratio_p and ratio_n for each side, ratio from the difference of the two sides, ratio_error_pct, the largest distance of the three from 1/2 in percent, and the range of U_in that the loop converts, ratio_u_low_v = 0.25/r and ratio_u_high_v = 1.25/r. It also prints ratio_held and its sides, read 1 ns before P2E falls instead of in the next P1. The difference between the two forms is charge that the driven plates couple straight onto the summing node in P2 and that returns when the plates go back to VCM in P1, so it counts in a held phase but not over a period. The noise bench's capacitance runs measure in the held phase, so their C_in/C_ref follows ratio_held. The run fails when the reference adds charge of the same sign as the input on either side. `src/tekal/ratio.py` holds the 0.1 % test and the converted range. No row reads the bench, so `make characterise` runs it at every corner, with KLU, as the extracted VDD and VSS meshes otherwise make the matrix factorisation most of each run.
 
 The linearity bench reads how closely the integrator's step follows U_in over the inputs where the input switch would otherwise leave part of its channel charge on C_in. It runs the integrator once for each of 17 inputs, INP = 1.10 V to 1.50 V in 25 mV steps with INN = 0 V, each run from the parked operating point after an `alter` of INP. Each run releases the park after 5 ns and then follows the `[phases]` table of the spec, P1 for `p1_ns` (35 ns), a gap of `gap_ns` and P2 for `p2_ns` (46.3 ns) with S2 (REFPN and REFNP), with the early phases falling 0.5 ns ahead of P1 and P2. A hold of 10 ns with every switch open follows P2, so that the output settles from the charge that the summing-side switches release when P2E falls. C_int's charge is fixed from then on, as it is in the next sampling phase. The step is the differential output at the end of the hold less the output just before P1E falls, each interpolated between its two nearest points, and the deck writes the 17 steps against INP into `linearity_steps.txt`. The post script `python -m tekal.linearity` fits a least-squares line to them and prints linearity_error, the largest distance of a step from the line in parts of the largest step, with linearity_step_v, the largest step, and linearity_gain, the line's slope, all as magnitudes. It fails, naming the file and line, on a missing or garbled value, a repeated input, or any count other than 17. The goal for linearity_error is below 1e-4 at every corner. It is a characterisation goal, and no specification row reads it. The deck sets reltol=1e-5 and a 0.5 ns step, and the datasheet gives the scatter that these settings leave. `tests/test_linearity.py` runs the bench at typical and a copy of its deck whose early-phase sources are replaced by P1 and P2, and the copy must read higher by more than that scatter.
 
@@ -80,6 +82,6 @@ For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch c
 
 Benches that no specification row uses run from `make characterise`, which calls `signoff sim` at every locked corner and writes a CSV and a Markdown table into `build/characterise/`. The datasheet takes its figures from there and names the run.
 
-Signoff simulates the integrator's extracted netlist with the wiring's capacitance (`parasitics = "c"`), because its wire resistance took each settle run to several minutes. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
+Signoff simulates the integrator's extracted netlist with the wiring's resistance and capacitance (`parasitics = "rc"`). `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator --long` runs the strict long form on the netlist of `signoff extract integrator` at every corner. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
 
 `make pictures` draws the layouts in `doc/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
