@@ -2,7 +2,7 @@
 
 The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner, and the offset and delay rows on the extracted comparator. The other specification rows are judged once their benches exist.
 
-Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a. Every layout picture was drawn by `make pictures` at commit b658bf1.
+Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a. Every layout picture was drawn by `make pictures` at commit 56f58d2.
 
 ## tgate
 
@@ -114,23 +114,27 @@ Each side's 4 x 4 block is common-centroid, so C_in, C_ref and C_int share the b
 
 Every unit brings its top plate out on TopMetal1 and its bottom plate on Metal5 into a routing channel beside it, on its left in the P block and on its right in the N block. There the plates drop to Metal4 tracks, which run down to one Metal3 bus for each port below the array. Each N bus lies level with its P counterpart, so the N half's wiring is the mirror image of the P half's.
 
+The tracks of a channel are ordered from its far side to the unit as CINT_T, CINT_B, CREF_B, CREF_T, CIN_T, CIN_B (a column holds only the tracks of its own units), and the buses from the array down as CIN_B, CREF_B, CINT_B, CIN_T, CREF_T, CINT_T. In both orders a bottom plate of C_in or C_ref lies only beside its own top plate or another bottom plate, so it is never beside the top plate of another capacitor. A bottom plate of C_in beside the top plate of C_ref (or the reverse) couples the driven plate of one capacitor to the summing-side plate of the other, which changes the charge that the summing node receives over a period and moves C_in/C_ref away from 1/2. The layout generator refuses a track or bus order that puts a bottom plate of C_in beside the top plate of C_ref or the reverse. Before the reorder the tracks and buses followed the port order (CIN_T, CIN_B, CREF_T, CREF_B, CINT_T, CINT_B), and the ratio bench read C_in/C_ref over a period of 0.5352 at typical, mainly because of the wiring from CINP_B to CREFP_T (9.6 fF) and from CREFP_B to CINTP_T (22.7 fF) in that layout's extraction. In the extraction of commit 56f58d2 these couplings are 0.26 fF and 1.13 fF, and CREFP_B to CINP_T is 0.32 fF.
+
+In the column of C_in's upper unit, where they pass only C_int and the dummies, C_in's two tracks run up to the higher of their two stubs plus a trim length, `RATIO_TRIM_UM` in the caparray's layout generator, and never stop below their own stub. The trim sets the coupling that brings C_in/C_ref over a period to 1/2, and it is -0.5 um. With a trim of 0 the ratio read 0.50048 and with -1.0 um 0.49958, and -0.5 um read 0.49998 on the P side and 0.50005 on the N side. The 0.5352 above and these trim figures are from earlier runs of the ratio bench at typical, made while the order and the trim were chosen, the trim figures on the integrator extracted with capacitance only. None of them was rerun at commit 56f58d2.
+
 | Sign-off figure | Value |
 |---|---|
 | caparray.area_um2 | 5575 um2 |
-| caparray.wiring_fF | 378.9 fF |
+| caparray.wiring_fF | 375.5 fF |
 
-The table gives the wiring capacitance of each port, summed by `python -m tekal.pexcaps build/extracted/caparray.spice` over the port pairs. Both figures and the table come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 25eb375.
+The table gives the wiring capacitance of each port, summed over the port pairs by `python -m tekal.pexcaps build/extracted/caparray.spice CINP_T:CINN_T CINP_B:CINN_B CREFP_T:CREFN_T CREFP_B:CREFN_B CINTP_T:CINTN_T CINTP_B:CINTN_B`. Both figures and the table come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract signoff/modulator.toml caparray integrator` at commit 56f58d2. Against the pair table of commit 25eb375, the reorder and the trim raised CIN_T from 18.60 fF to 26.88 fF and CINT_B from 65.05 fF to 79.58 fF, and lowered CIN_B from 27.82 fF to 20.73 fF and CINT_T from 75.44 fF to 58.60 fF.
 
 | Pair | First (fF) | Second (fF) | Larger in % of the smaller |
 |---|---|---|---|
-| CINP_T, CINN_T | 18.60 | 18.60 | 100.00 % |
-| CINP_B, CINN_B | 27.82 | 27.82 | 100.00 % |
-| CREFP_T, CREFN_T | 47.22 | 47.22 | 100.00 % |
-| CREFP_B, CREFN_B | 60.79 | 60.79 | 100.00 % |
-| CINTP_T, CINTN_T | 75.44 | 75.44 | 100.00 % |
-| CINTP_B, CINTN_B | 65.05 | 65.05 | 100.00 % |
+| CINP_T, CINN_T | 26.88 | 26.88 | 100.00 % |
+| CINP_B, CINN_B | 20.73 | 20.73 | 100.00 % |
+| CREFP_T, CREFN_T | 47.98 | 47.98 | 100.00 % |
+| CREFP_B, CREFN_B | 57.14 | 57.14 | 100.00 % |
+| CINTP_T, CINTN_T | 58.60 | 58.60 | 100.00 % |
+| CINTP_B, CINTN_B | 79.58 | 79.58 | 100.00 % |
 
-Until commit 25eb375 every channel lay on the unit's left and the N buses 4.8 um below the P buses, so the N ports carried 7 % to 13 % more wiring than the P ports (CREFN_B 68.33 fF against CREFP_B 60.90 fF). The common mode of the integrator settles slowly through the CMFB, and a mismatch of the halves carries that slow part into the differential output. On a working copy with the earlier array, the drawn integrator's settle bench read 51.06 ns at ss_2v7_125c, the weak-switch case, against 41.45 ns with the mirrored array, both with the wire resistance extracted (integrator section). The dropped C_ref unit fault (`tests/faults/cref_unit_dropped.patch`) leaves one C_ref unit out of the layout script, and signoff's LVS of caparray catches it.
+The figures of this paragraph are older than the reorder. Until commit 25eb375 every channel lay on the unit's left and the N buses 4.8 um below the P buses, so the N ports carried 7 % to 13 % more wiring than the P ports (CREFN_B 68.33 fF against CREFP_B 60.90 fF). The common mode of the integrator settles slowly through the CMFB, and a mismatch of the halves carries that slow part into the differential output. On a working copy with the earlier array, the drawn integrator's settle bench read 51.06 ns at ss_2v7_125c, the weak-switch case, against 41.45 ns with the mirrored array, both with the wire resistance extracted (integrator section). The dropped C_ref unit fault (`tests/faults/cref_unit_dropped.patch`) leaves one C_ref unit out of the layout script, and signoff's LVS of caparray catches it.
 
 ## ota
 
