@@ -116,7 +116,7 @@ Every unit brings its top plate out on TopMetal1 and its bottom plate on Metal5 
 
 The tracks of a channel are ordered from its far side to the unit as CINT_T, CINT_B, CREF_B, CREF_T, CIN_T, CIN_B (a column holds only the tracks of its own units), and the buses from the array down as CIN_B, CREF_B, CINT_B, CIN_T, CREF_T, CINT_T. In both orders a bottom plate of C_in or C_ref lies only beside its own top plate or another bottom plate, so it is never beside the top plate of another capacitor. A bottom plate of C_in beside the top plate of C_ref (or the reverse) couples the driven plate of one capacitor to the summing-side plate of the other, which changes the charge that the summing node receives over a period and moves C_in/C_ref away from 1/2. The layout generator refuses a track or bus order that puts a bottom plate of C_in beside the top plate of C_ref or the reverse. Before the reorder the tracks and buses followed the port order (CIN_T, CIN_B, CREF_T, CREF_B, CINT_T, CINT_B), and the ratio bench read C_in/C_ref over a period of 0.5352 at typical, mainly because of the wiring from CINP_B to CREFP_T (9.6 fF) and from CREFP_B to CINTP_T (22.7 fF) in that layout's extraction. In the extraction of commit 56f58d2 these couplings are 0.26 fF and 1.13 fF, and CREFP_B to CINP_T is 0.32 fF.
 
-In the column of C_in's upper unit, where they pass only C_int and the dummies, C_in's two tracks run up to the higher of their two stubs plus a trim length, `RATIO_TRIM_UM` in the caparray's layout generator, and never stop below their own stub. The trim sets the coupling that brings C_in/C_ref over a period to 1/2, and it is -0.5 um. With a trim of 0 the ratio read 0.50048 and with -1.0 um 0.49958, and -0.5 um read 0.49998 on the P side and 0.50005 on the N side. The 0.5352 above and these trim figures are from earlier runs of the ratio bench at typical, made while the order and the trim were chosen, the trim figures on the integrator extracted with capacitance only. None of them was rerun at commit 56f58d2.
+In the column of C_in's upper unit, where they pass only C_int and the dummies, C_in's two tracks run up to the higher of their two stubs plus a trim length, `RATIO_TRIM_UM` in the caparray's layout generator, and never stop below their own stub. The trim sets the coupling that brings C_in/C_ref over a period to 1/2, and it is -0.5 um. With a trim of 0 the ratio read 0.50048 and with -1.0 um 0.49958, and -0.5 um read 0.49998 on the P side and 0.50005 on the N side. The 0.5352 above and these trim figures are from earlier runs of the ratio bench at typical, made while the order and the trim were chosen, the trim figures on the integrator extracted with capacitance only. None of them was rerun at commit 56f58d2. There, `signoff sim signoff/modulator.toml ratio --corner typical` on the integrator extracted with wire resistance read 0.50000 on the P side and 0.50008 on the N side.
 
 | Sign-off figure | Value |
 |---|---|
@@ -283,23 +283,23 @@ A ring of p+ substrate taps with contacts under Metal1 runs round the whole cell
 | Sign-off figure | Value |
 |---|---|
 | integrator.area_um2 | 24222 um2 (129.0 um x 187.7 um) |
-| integrator.wiring_fF | 1179 fF |
+| integrator.wiring_fF | 1177 fF |
 
-With the early phases the cell grew by 702 um2 from the 23520 um2 (126.2 um x 186.3 um) of commit 25eb375. It is 2.8 um wider for two more links a side, and 1.4 um taller, because the four rows above the caparray take 2.8 um and the stack above the upper switches carries two buses fewer. The pairs are summed from the extracted wiring capacitors by `python -m tekal.pexcaps build/extracted/integrator.spice`. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract` at commit 6bc3dc8.
+With the early phases the cell grew by 702 um2 from the 23520 um2 (126.2 um x 186.3 um) of commit 25eb375. It is 2.8 um wider for two more links a side, and 1.4 um taller, because the four rows above the caparray take 2.8 um and the stack above the upper switches carries two buses fewer. The pairs are summed from the extracted wiring capacitors by `python -m tekal.pexcaps build/extracted/integrator.spice SUMP:SUMN OUTP:OUTN INTP:INTN AP:AN BP:BN RP:RN RSP:RSN`, which counts the pieces (NET__*) that the extraction with wire resistance splits a net into as the net. An extraction of the same layout with capacitance only, made from a copy of the configuration with `parasitics = "c"`, gives every pair within 0.001 fF of the table. The figures come from `signoff run signoff/modulator.toml --only drawn` and `signoff extract signoff/modulator.toml caparray integrator` at commit 56f58d2. Against commit 6bc3dc8, whose caparray still ran its tracks and buses in the port order, the nets on the caparray's plates (BP, AP, RSP, RP, SUMP and INTP, and their N counterparts) changed by about as much as the caparray's own ports (caparray section), SUMP for example from 109.13 fF and INTP from 66.30 fF.
 
 | Pair | First (fF) | Second (fF) | Larger in % of the smaller |
 |---|---|---|---|
-| SUMP, SUMN | 109.13 | 108.93 | 100.18 % |
+| SUMP, SUMN | 94.08 | 93.67 | 100.44 % |
 | OUTP, OUTN | 27.18 | 27.18 | 100.02 % |
-| INTP, INTN | 66.30 | 66.09 | 100.32 % |
-| AP, AN | 40.76 | 40.76 | 100.00 % |
-| BP, BN | 29.96 | 29.96 | 100.02 % |
-| RP, RN | 80.33 | 80.33 | 100.00 % |
-| RSP, RSN | 60.72 | 60.73 | 100.02 % |
+| INTP, INTN | 80.68 | 80.68 | 100.00 % |
+| AP, AN | 32.40 | 32.40 | 100.00 % |
+| BP, BN | 40.10 | 40.10 | 100.01 % |
+| RP, RN | 77.13 | 77.12 | 100.00 % |
+| RSP, RSN | 62.97 | 62.98 | 100.02 % |
 
-The early phase lines carry 53.54 fF (P1E), 78.25 fF (P1EB), 73.66 fF (P2E) and 50.46 fF (P2EB) of wiring in the same run. P1EB and P2E are the two middle lines of the four along the links and above the caparray.
+The early phase lines carry 53.56 fF (P1E), 78.25 fF (P1EB), 73.66 fF (P2E) and 50.46 fF (P2EB) of wiring in the same run, summed by `python -m tekal.pexcaps` in the same way. P1EB and P2E are the two middle lines of the four along the links and above the caparray.
 
-The cell is listed with `parasitics = "c"`, so its extracted netlist keeps the wiring's capacitance but not its resistance. At commit 25eb375, before the early phases, the extraction with "rc" held 1679 resistors and 2196 capacitors, and each settle run took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run, so the 63 settle runs of sign-off and its faults could not fit the CI time. At ss_2v7_125c that run read 41.45 ns, against 41.10 ns with "c" (the table below), so the wire resistance moves the settling time by less than 1 %. The architecture asks for "rc" on this cell, and this is a deviation from it for run time.
+The cell is listed with `parasitics = "rc"`, as the architecture asks, so its extracted netlist keeps the wiring's resistance as well as its capacitance. At commit 56f58d2 the extraction holds 1655 resistors and 2230 capacitors. Until commit 465993e the cell was listed with "c", because at commit 25eb375, before the early phases, each settle run with "rc" (1679 resistors and 2196 capacitors) took 330 s to 450 s in a `make signoff` that was stopped, against the budget's 25 s a run. The settle deck now runs with KLU. At ss_2v7_125c that stopped run read 41.45 ns, against 41.10 ns with "c" in `make signoff` at commit 8fe92a5, so the wire resistance moved the settling time by less than 1 %.
 
 The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5, before the early phases (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
 
