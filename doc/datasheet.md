@@ -596,6 +596,40 @@ The long form, which `tekal run noise` renders, adds the former transient after 
 
 `tests/test_noise_second.py` runs the long form at typical on the schematics and compares the two per-sample figures. The transient's 248 samples give 244 degrees of freedom after the fit, so its variance has a standard error of sqrt(2/244) = 9.05 %, and the test allows exactly that. In `bash .ci/run` at commit 7339960 the test read 483.75 uV from the small-signal runs against 475.23 uV from the transient, a variance ratio of 0.965. `tekal run noise --corner ss_2v7_125c`, run on the bench of commit 367ef9f before one print line was added, read 538.66 uV against 529.26 uV (ratio 0.965) in 89 s. A source of twice the variance would give a ratio near 1.93 and falls outside. On an ideal integrator, `tests/test_noise_measure.py` checks the transient's chain against the hand value of the sources (306.9 uV against 305.6 uV per sample over 4096 clocks).
 
+### Ratio bench across corners
+
+The loop converts U_in between 0.25/r and 1.25/r V, where r is the C_in/C_ref that the summing node sees over a whole clock period, so the specified range of 0.5 V to 2.5 V needs r = 1/2. The user guide describes how the ratio bench reads r on each side from the state that whole periods leave on C_int. The figures come from `python -m tekal.characterise signoff/modulator.toml ratio --jobs 2`, the ratio line of `make characterise`, which runs `signoff sim` on the integrator extracted with wire resistance at each locked corner, at commit 56f58d2, while other runs shared the eight-core machine. The last two columns give the same ratio read in the held integrating phase, and the C_in/C_ref of the noise bench's capacitance runs (`signoff sim signoff/modulator.toml noise` in the same way, the noise line of the same characterisation).
+
+| Corner | ratio_p | ratio_n | ratio | ratio_error_pct | Converted U_in (V) | ratio_held | C_in/C_ref, noise bench | Seconds |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.50000 | 0.50008 | 0.50004 | 0.015 | 0.5000 to 2.4998 | 0.50339 | 0.50486 | 54 |
+| tt_2v7_m40c | 0.50004 | 0.50005 | 0.50004 | 0.010 | 0.5000 to 2.4998 | 0.50340 | 0.50487 | 53 |
+| tt_2v7_125c | 0.50002 | 0.50008 | 0.50005 | 0.016 | 0.4999 to 2.4997 | 0.50340 | 0.50486 | 46 |
+| tt_3v3_m40c | 0.50004 | 0.50004 | 0.50004 | 0.008 | 0.5000 to 2.4998 | 0.50336 | 0.50504 | 49 |
+| tt_3v3_125c | 0.50000 | 0.50010 | 0.50005 | 0.021 | 0.5000 to 2.4998 | 0.50339 | 0.50486 | 42 |
+| ss_2v7_m40c | 0.50005 | 0.50004 | 0.50004 | 0.009 | 0.5000 to 2.4998 | 0.50313 | 0.50447 | 44 |
+| ss_2v7_125c | 0.50003 | 0.50007 | 0.50005 | 0.014 | 0.4999 to 2.4997 | 0.50313 | 0.50447 | 36 |
+| ss_3v3_m40c | 0.50003 | 0.50003 | 0.50003 | 0.006 | 0.5000 to 2.4999 | 0.50309 | 0.50449 | 36 |
+| ss_3v3_125c | 0.50001 | 0.50009 | 0.50005 | 0.017 | 0.5000 to 2.4998 | 0.50311 | 0.50447 | 36 |
+| ff_2v7_m40c | 0.50003 | 0.50006 | 0.50005 | 0.012 | 0.5000 to 2.4998 | 0.50373 | 0.50534 | 38 |
+| ff_2v7_125c | 0.50001 | 0.50009 | 0.50005 | 0.018 | 0.5000 to 2.4998 | 0.50373 | 0.50533 | 36 |
+| ff_3v3_m40c | 0.50004 | 0.50006 | 0.50005 | 0.012 | 0.5000 to 2.4998 | 0.50368 | 0.50541 | 40 |
+| ff_3v3_125c | 0.49998 | 0.50012 | 0.50005 | 0.025 | 0.4999 to 2.4997 | 0.50372 | 0.50534 | 41 |
+| sf_2v7_m40c | 0.50005 | 0.50005 | 0.50005 | 0.010 | 0.5000 to 2.4998 | 0.50340 | 0.50487 | 38 |
+| sf_2v7_125c | 0.50002 | 0.50008 | 0.50005 | 0.017 | 0.4999 to 2.4997 | 0.50340 | 0.50486 | 39 |
+| sf_3v3_m40c | 0.50002 | 0.50005 | 0.50004 | 0.010 | 0.5000 to 2.4998 | 0.50337 | 0.50505 | 43 |
+| sf_3v3_125c | 0.50000 | 0.50010 | 0.50005 | 0.021 | 0.4999 to 2.4997 | 0.50339 | 0.50486 | 38 |
+| fs_2v7_m40c | 0.50003 | 0.50005 | 0.50004 | 0.010 | 0.5000 to 2.4998 | 0.50340 | 0.50487 | 42 |
+| fs_2v7_125c | 0.50002 | 0.50008 | 0.50005 | 0.016 | 0.4999 to 2.4997 | 0.50340 | 0.50486 | 39 |
+| fs_3v3_m40c | 0.50006 | 0.50003 | 0.50004 | 0.012 | 0.5000 to 2.4998 | 0.50335 | 0.50496 | 39 |
+| fs_3v3_125c | 0.50000 | 0.50010 | 0.50005 | 0.020 | 0.5000 to 2.4998 | 0.50338 | 0.50486 | 41 |
+
+r lies within 0.025 % of 1/2 on either side at every corner, the largest distance being ratio_n = 0.50012 at ff_3v3_125c, against the 0.1 % that the integrator must hold. The loop therefore converts U_in from 0.4999 V to 0.5000 V up to 2.4997 V to 2.4999 V, so the specified range loses at most 0.3 mV at its top. The capacitor corners move C_in, C_ref and C_int by about 10 % together (the noise tables), and the ratio moves by less than 0.0001 with them, because the units match and the wiring that sets the ratio is common to the corners.
+
+The held ratio reads 0.5031 to 0.5037, 0.6 % to 0.7 % above the ratio over a period, and the noise bench reads 0.5045 to 0.5054. Both count wiring from a driven plate to the summing node, such as CREFP_B to CINTP_T, whose charge returns when the plate goes back to VCM in the next P1, so neither is the ratio that the loop sees. For this reason the integrator's ratio is judged on the bench's period figures. Before the caparray's tracks were reordered, the noise bench read 0.4876 at typical (`make signoff` at commit 8fe92a5) while the ratio over a period was 0.5352, and the loop would then have converted only from 0.467 V to 2.336 V. The steps that brought r to 1/2 were the track and bus order of the caparray, the trim of C_in's tracks (both in the caparray section) and the early phases, which removed a 0.17 % difference between the P and N sides on the extraction with capacitance only.
+
+A behavioural case that converts U_in = 0.5 V and 2.5 V with the extracted ratio and requires a bounded state belongs to the behavioural model, which is not built yet.
+
 ### Linearity bench across corners
 
 The bench runs the integrator once for each input from INP = 1.10 V to 1.50 V in 25 mV steps, with INN = 0 V, each run from the parked operating point through one sampling phase and one integrating phase with S2 at the spec's phase timing (35 ns, 1 ns gap, 46.3 ns). Without the early phases, the input switch and the summing-side switch of each C_in open on one edge, and over much of this range the input switch opens first and leaves a signal-dependent part of its channel charge on C_in. The step of the differential output over the integrating phase then bends away from a straight line. linearity_error is the largest distance of a step from the least-squares line through all 17, in parts of the largest step, and its goal is below 1e-4 (about 80 dB). The user guide describes the bench and its post script.

@@ -42,7 +42,7 @@ The settle bench first sweeps a closed `tgate` to find the input where the input
 
 The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `doc/design_review.rst`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
-The ratio bench reads the C_in/C_ref that the loop sees, from the charge that whole clock periods leave on C_int. It releases the park into P1 and runs one P2 and the next P1 with the `[phases]` timing of the spec, the early phases falling 0.5 ns ahead of P1 and P2, and reads each side's state, the voltage across its C_int, where the latch fires, 30 ns into the first P1 and again into the next. Three such periods run: U_in = 1.5 V and 0.5 V with S2 selected, and 1.5 V with S1. The first two give the input's share of a period and the first and third the reference's, since the references on either side move by 1 V between the two selections (2.5 V and 1.5 V on the P side, 0 V and 1.0 V on the N side). The bench prints ratio_p and ratio_n for each side, ratio from the difference of the two sides, ratio_error_pct, the largest distance of the three from 1/2 in percent, and the range of U_in that the loop converts, ratio_u_low_v = 0.25/r and ratio_u_high_v = 1.25/r. It also prints ratio_held and its sides, read 1 ns before P2E falls instead of in the next P1. The difference between the two forms is charge that the driven plates couple straight onto the summing node in P2 and that returns when the plates go back to VCM in P1, so it counts in a held phase but not over a period. The noise bench's capacitance runs measure in the held phase, so their C_in/C_ref follows ratio_held. The run fails when the reference adds charge of the same sign as the input on either side. `src/tekal/ratio.py` holds the 0.1 % test and the converted range. No row reads the bench, so `make characterise` runs it at every corner, with KLU, as the extracted VDD and VSS meshes otherwise make the matrix factorisation most of each run.
+The ratio bench reads the C_in/C_ref that the loop sees, from the charge that whole clock periods leave on C_int. It releases the park into P1 and runs one P2 and the next P1 with the `[phases]` timing of the spec, the early phases falling 0.5 ns ahead of P1 and P2, and reads each side's state, the voltage across its C_int, where the latch fires, 30 ns into the first P1 and again into the next. Three such periods run: U_in = 1.5 V and 0.5 V with S2 selected, and 1.5 V with S1. The first two give the input's share of a period and the first and third the reference's, since the references on either side move by 1 V between the two selections (2.5 V and 1.5 V on the P side, 0 V and 1.0 V on the N side). The bench prints ratio_p and ratio_n for each side, ratio from the difference of the two sides, ratio_error_pct, the largest distance of the three from 1/2 in percent, and the range of U_in that the loop converts, ratio_u_low_v = 0.25/r and ratio_u_high_v = 1.25/r. It also prints ratio_held and its sides, read 1 ns before P2E falls instead of in the next P1. The difference between the two forms is charge that the driven plates couple straight onto the summing node in P2 and that returns when the plates go back to VCM in P1, so it counts in a held phase but not over a period. The noise bench's capacitance runs measure in a held phase too, at 10 kHz and from other sources, so their C_in/C_ref counts the same coupling and lies near ratio_held, not near the ratio over a period. The run fails when the reference adds charge of the same sign as the input on either side. `src/tekal/ratio.py` holds the 0.1 % test and the converted range. No row reads the bench, so `make characterise` runs it at every corner, with KLU, as the extracted VDD and VSS meshes otherwise make the matrix factorisation most of each run.
 
 The linearity bench reads how closely the integrator's step follows U_in over the inputs where the input switch would otherwise leave part of its channel charge on C_in. It runs the integrator once for each of 17 inputs, INP = 1.10 V to 1.50 V in 25 mV steps with INN = 0 V, each run from the parked operating point after an `alter` of INP. Each run releases the park after 5 ns and then follows the `[phases]` table of the spec, P1 for `p1_ns` (35 ns), a gap of `gap_ns` and P2 for `p2_ns` (46.3 ns) with S2 (REFPN and REFNP), with the early phases falling 0.5 ns ahead of P1 and P2. A hold of 10 ns with every switch open follows P2, so that the output settles from the charge that the summing-side switches release when P2E falls. C_int's charge is fixed from then on, as it is in the next sampling phase. The step is the differential output at the end of the hold less the output just before P1E falls, each interpolated between its two nearest points, and the deck writes the 17 steps against INP into `linearity_steps.txt`. The post script `python -m tekal.linearity` fits a least-squares line to them and prints linearity_error, the largest distance of a step from the line in parts of the largest step, with linearity_step_v, the largest step, and linearity_gain, the line's slope, all as magnitudes. It fails, naming the file and line, on a missing or garbled value, a repeated input, or any count other than 17. The goal for linearity_error is below 1e-4 at every corner. It is a characterisation goal, and no specification row reads it. The deck sets reltol=1e-5 and a 0.5 ns step, and the datasheet gives the scatter that these settings leave. `tests/test_linearity.py` runs the bench at typical and a copy of its deck whose early-phase sources are replaced by P1 and P2, and the copy must read higher by more than that scatter.
 
