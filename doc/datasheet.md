@@ -645,7 +645,7 @@ The deck sets reltol=1e-5 and limits each transient's step to 0.5 ns. To measure
 
 Tightening moved no step's distance from the line by more than 2.6e-6 of the largest step, under a tenth of the goal, and the tightened copies took 30 s to 36 s a run against about 10 s. Trial decks that were not committed compared two ways of running the 17 inputs at typical with the same settings. Seventeen runs of one cycle took 9.8 s, and one transient of 17 park-release cycles with INP stepping while parked took 10.8 s with a 15 ns park and 11.2 s with a 35 ns park. Both read 1.45e-5 to 1.48e-5, and their steps' distances from the line agreed within 0.4 uV. The bench uses the separate runs, which also give every input the same start.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml linearity --schematic`, the linearity line of `make characterise`, which runs `signoff sim` on the schematic at each locked corner, at commit 412b725, with the schematics of every part. The differential output before P2 (linearity_initial_mv) read below 1e-7 mV at every corner, because the schematic is symmetric, so the table leaves it out.
+The figures below come from `python -m tekal.characterise signoff/modulator.toml linearity --schematic`, which runs `signoff sim` on the schematic at each locked corner, at commit 412b725, with the schematics of every part. The differential output before P2 (linearity_initial_mv) read below 1e-7 mV at every corner, because the schematic is symmetric, so the table leaves it out.
 
 | Corner | linearity_error | Largest step (V) | Gain | Seconds |
 |---|---|---|---|---|
@@ -673,7 +673,37 @@ The figures come from `python -m tekal.characterise signoff/modulator.toml linea
 
 The largest linearity_error is 4.48e-5 at ss_3v3_125c, 2.2 times inside the goal. Eight of the ten 3.3 V corners read 2.9e-5 to 4.48e-5, while every 2.7 V corner reads 1.20e-5 or less. The cause of that difference was not examined. The largest step is 0.3996 V to 0.3999 V, against 0.4 V from the capacitor ratios, and the line's slope is 0.3994 to 0.3999 against 2 C_in / C_int = 0.4. The bench took 8.2 s to 12.1 s per corner, 207 s for all 21 corners run one at a time, pinned to three cores while other runs shared the machine.
 
-With the early-phase sources replaced by P1 and P2, the copy of the deck that `tests/test_linearity.py` runs read 8.38e-4 at typical against 1.48e-5 with the early phases (`pytest tests/test_linearity.py` at commit 412b725), 57 times higher, and its slope rose to 0.4022. At ss_2v7_125c the copy read 1.548e-4 in the scatter runs above. Only the schematic was run. The bench has not been run on the extracted integrator, whose layout is still being given the early phases.
+With the early-phase sources replaced by P1 and P2, the copy of the deck that `tests/test_linearity.py` runs read 8.38e-4 at typical against 1.48e-5 with the early phases (`pytest tests/test_linearity.py` at commit 412b725), 57 times higher, and its slope rose to 0.4022. At ss_2v7_125c the copy read 1.548e-4 in the scatter runs above. These copies ran on the schematic.
+
+On the drawn integrator, extracted with wire resistance, the table comes from `python -m tekal.characterise signoff/modulator.toml linearity --jobs 3`, the linearity line of `make characterise`, at commit 56f58d2, with three corners at a time while other runs shared the eight-core machine.
+
+| Corner | linearity_error | Largest step (V) | Gain | Output before P2 (mV) | Seconds |
+|---|---|---|---|---|---|
+| typical | 7.03e-05 | 0.41699 | 0.41623 | 0.0006 | 398 |
+| tt_2v7_m40c | 8.23e-05 | 0.41697 | 0.41640 | 0.0037 | 511 |
+| tt_2v7_125c | 5.07e-05 | 0.41706 | 0.41663 | 0.0117 | 306 |
+| tt_3v3_m40c | 5.74e-05 | 0.41695 | 0.41575 | 0.0116 | 467 |
+| tt_3v3_125c | 6.11e-05 | 0.41700 | 0.41616 | 0.0057 | 346 |
+| ss_2v7_m40c | 7.41e-05 | 0.41558 | 0.41493 | 0.0049 | 431 |
+| ss_2v7_125c | 5.13e-05 | 0.41566 | 0.41516 | 0.0085 | 320 |
+| ss_3v3_m40c | 5.45e-05 | 0.41553 | 0.41435 | 0.0113 | 367 |
+| ss_3v3_125c | 5.77e-05 | 0.41559 | 0.41473 | 0.0037 | 371 |
+| ff_2v7_m40c | 8.74e-05 | 0.41866 | 0.41814 | 0.0026 | 395 |
+| ff_2v7_125c | 5.44e-05 | 0.41875 | 0.41837 | 0.0157 | 315 |
+| ff_3v3_m40c | 5.49e-05 | 0.41866 | 0.41745 | 0.0126 | 428 |
+| ff_3v3_125c | 5.86e-05 | 0.41869 | 0.41785 | 0.0079 | 386 |
+| sf_2v7_m40c | 7.91e-05 | 0.41698 | 0.41650 | 0.0035 | 425 |
+| sf_2v7_125c | 4.31e-05 | 0.41707 | 0.41668 | 0.0122 | 348 |
+| sf_3v3_m40c | 5.82e-05 | 0.41695 | 0.41585 | 0.0107 | 750 |
+| sf_3v3_125c | 5.81e-05 | 0.41701 | 0.41625 | 0.0062 | 327 |
+| fs_2v7_m40c | 8.42e-05 | 0.41696 | 0.41629 | 0.0045 | 377 |
+| fs_2v7_125c | 5.69e-05 | 0.41705 | 0.41656 | 0.0116 | 372 |
+| fs_3v3_m40c | 5.43e-05 | 0.41695 | 0.41567 | 0.0127 | 441 |
+| fs_3v3_125c | 6.21e-05 | 0.41697 | 0.41607 | 0.0048 | 321 |
+
+The largest linearity_error on the extraction is 8.74e-5 at ff_2v7_m40c, inside the 1e-4 goal at every corner but with less margin than on the schematic, and the least is 4.31e-5 at sf_2v7_125c. The -40 C corners at 2.7 V read highest (7.4e-5 to 8.7e-5). Which part of the drawn integrator bends the line was not examined. The largest step is 0.4155 V to 0.4187 V and the slope 0.4144 to 0.4184, above the schematic's 0.4, because the extracted capacitor array carries wiring between the plates of C_in and C_int (the caparray section). The output before P2 stays within 0.016 mV of zero. With the deck's default solver on the netlist with wire resistance the bench took 306 s to 750 s per corner, 8401 s for all 21, which is why it runs in characterisation and not in CI.
+
+A copy of the typical run's deck from that characterisation, with the early-phase sources replaced by P1 and P2 as `tests/test_linearity.py` replaces them, run by ngspice with the post script `python -m tekal.linearity` on its folder, read 3.46e-4 against 7.03e-5 with the early phases, 4.9 times higher and 3.5 times the goal. The bench therefore sees the missing early phases on the drawn integrator too, although the ratio is smaller than the schematic's 57.
 
 ## preamp
 
