@@ -72,8 +72,8 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - CI sign-off overran its time
      - At 0.67 ms a time point for the extracted integrator at reltol=1e-6 and a 50 ps step, settle, noise, wakeup, predict and fft with their fault reruns came to 130 to 150 core-minutes against 80.
      - medium
-     - The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in ``tests/test_noise_second.py``, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6, since at ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). The integrator is extracted with capacitance only, because with "rc" its 1679 wiring resistors took each settle run to 330 s to 450 s. That moved t_settle_ns at ss_2v7_125c from 41.45 ns to 41.10 ns. The comparator bench holds the staircase of 17 firings, 19 bisection trials of two firings each, the three-firing delay run, a 36 ns settling run and a DC sweep. On copies of extracted runs at commits 16c78c7 and 94444d5, KLU and a 2 ns step limit outside the forced steps each changed the run's time by under 2 %, and trtol = 10 made it 7 % longer, so none was kept. Seeding the first bracket from the DC sweep would save two trials but would tie the two offset methods together, so it was not done. pytest runs in parallel workers, one ngspice thread a worker.
-     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). Within budget with "c", "rc" is over it, and the comparator bench is over its line in most runs.
+     - The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in ``tests/test_noise_second.py``, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6, since at ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). The integrator is extracted with wire resistance. Its settle deck takes KLU, a 200 ps step and a two-stage sweep (R11), and the loopgain and noise benches start their operating points with gmin stepping (``noopiter``), which cut the noise run at ss_2v7_m40c from 56 s to 21 s, and sweep the loop at ten points a decade to 1 GHz. KLU made the loopgain run slower and the noise run's operating point fail, so neither takes it. The comparator bench holds the staircase of 17 firings, 19 bisection trials of two firings each, the three-firing delay run, a 36 ns settling run and a DC sweep. On copies of extracted runs at commits 16c78c7 and 94444d5, KLU and a 2 ns step limit outside the forced steps each changed the run's time by under 2 %, and trtol = 10 made it 7 % longer, so none was kept. Seeding the first bracket from the DC sweep would save two trials but would tie the two offset methods together, so it was not done. pytest runs in parallel workers, one ngspice thread a worker.
+     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). With "rc", in ``bash .ci/run`` on a clean clone of commit a65b664 pinned to two cores, settle took 13.0 s to 22.8 s a run and 20.4 s to 45.2 s in the two settling faults (29.4 core-minutes against 26), loopgain 6.5 s to 13.4 s (3.4 against 2), noise 12.2 s to 31.4 s (7.0 against 9) and the comparator 10.1 s to 14.1 s (11.4 against 8), and the whole CI 1517 s (the datasheet's Run time section). Settle, loopgain and the comparator are over their lines. Open.
    * - R10
      - The current row left out the switch drivers
      - About 26 clocked gates with 25 fF to 60 fF each need 26 uA to 62 uA at 3.3 V and 12 MHz, which ideal phase sources would supply outside the measured VDD.
@@ -85,13 +85,13 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - Two 400 ns holds at 50 ps took 43 s to 73 s a run, so settle (63 runs) and predict (21 runs) alone came to 60 to 100 core-minutes against 35. A settle run with wire resistance took 310 s, 76 % of it factorising the matrix of the VDD and VSS meshes.
      - medium
      - The settle deck holds 150 ns, as built. With "rc" it is to use KLU, a 200 ps step and a two-stage sweep, and predict is to rerun only the largest step. The wake-up line is to be measured on the extracted modulator and the table corrected then.
-     - The 150 ns hold is built and timed (R9). "rc" with KLU, the predict bench and the wake-up bench are not built yet. Open, on ``signoff/pending`` (predict, wakeup).
+     - The 150 ns hold is built and timed (R9). The integrator is signed off with "rc", and its settle deck takes KLU, a 200 ps step and a two-stage sweep. Against the strict deck (the default solver, 50 ps and the full 5 mV sweep) run at all 21 corners on the extraction of commit dacfbfb, the fast deck read 0.006 ns to 0.014 ns less at every corner and found the same weakest input, and ``tests/test_settle_sweep.py`` checks the two-stage sweep against the full one on the drawn ``tgate`` at three corners. In ``bash .ci/run`` at commit a65b664 a settle run took 13.0 s to 22.8 s and the whole CI 1517 s. The predict bench and the wake-up bench are not built yet. Open, on ``signoff/pending`` (predict, wakeup).
    * - R12
      - Charge injection depended on the input near VCM
      - Each C_in's input switch and summing-side switch open on one edge, so for INP between VCM and about 1.40 V at 2.7 V the input switch opens first and 0.05 fC to 0.6 fC of its channel charge stays on C_in, 0.4 mV to 5 mV at the input against about 0.2 mV for 80 dB. No bench sees it.
      - high
      - Early phases P1E and P2E, whose falling edges lead P1 and P2 by at least 0.5 ns, drive the summing-side switches (bottom-plate sampling), and a linearity bench sweeps INP from 1.10 V to 1.50 V.
-     - The early phases drive the summing-side switches in the integrator's schematic (commit 07f8c46) and layout (commit 9b6e731), and the settle, loopgain and noise benches drive them 0.5 ns ahead of P1 and P2. The linearity bench does not exist yet. Open.
+     - The early phases drive the summing-side switches in the integrator's schematic (commit 07f8c46) and layout (commit 9b6e731), and every integrator bench drives them 0.5 ns ahead of P1 and P2. The linearity bench runs at every corner in ``make characterise``. On the integrator extracted with wire resistance its largest linearity_error was 8.74e-5 at ff_2v7_m40c (commit 56f58d2), inside the 1e-4 goal, and on the schematic 4.48e-5 (commit 412b725). ``tests/test_linearity.py`` runs the bench at typical on the schematic and on a copy whose early phases are P1 and P2, and requires the copy to read higher by more than the bench's scatter: 8.38e-4 against 1.48e-5. A copy of the extracted typical run read 3.46e-4 against 7.03e-5. Closed.
    * - R13
      - The integrating phase was shorter than the settling row
      - With equal phases at 12 MHz and LCLK 30 ns into P1, P2 lasts about 40.7 ns, while the extracted integrator needs 41.10 ns at ss_2v7_125c, the row allows 45 ns, and the reference switches close one gate later than P2.
@@ -103,7 +103,7 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - The loop converts U_in between 0.25/r and 1.25/r V with r = C_in/C_ref. The drawn integrator's noise bench reads r = 0.4876 at typical (``make signoff`` at commit 8fe92a5), so the loop converts only from 0.513 V, and at U_in = 0.5 V the integrator winds up by about 3 mV a clock until the OTA saturates.
      - high
      - C_in/C_ref within 0.1 % of 1/2 at every corner after extraction, by matched wiring or a trim unit of the project's own, and the datasheet gives the range that the loop converts.
-     - Not built yet. The noise bench measures C_in and C_ref at every corner, but the ratio is neither matched nor judged, and the behavioural cases at 0.5 V and 2.5 V do not exist. Open.
+     - The caparray's tracks and buses are ordered so that no bottom plate of C_in or C_ref lies beside the other's top plate, and C_in's tracks carry a trim length. The ratio bench reads C_in/C_ref over whole clock periods on each side, since the noise bench's held-phase measurement also counts wiring whose charge returns in the next P1 (0.5045 to 0.5054). At every corner on the integrator extracted with wire resistance (``make characterise``, commit 56f58d2), r lay within 0.025 % of 1/2 (worst ratio_n = 0.50012 at ff_3v3_125c), and the loop converts U_in from 0.5000 V to 2.4997 V or more. ``tests/test_ratio_bench.py`` checks the bench on an ideal integrator against the hand value with ratios 0.12 % and 0.08 % off either way. The behavioural cases at 0.5 V and 2.5 V come with the behavioural model, which is not built yet. Open for those cases only.
    * - S1
      - The wake-up bench can pass a wrong bitstream
      - Clocks after the last complete 32-decision window have no window that can fail. With D and DB swapped, the mean of D at U_in = 1.37 V is 0.565 instead of 0.435, yet t_valid_us reads about 3.4 us.

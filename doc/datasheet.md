@@ -327,58 +327,49 @@ The cell is listed with `parasitics = "rc"`, so its extracted netlist keeps the 
 
 The fast deck reads 0.006 ns to 0.014 ns less than the strict one at every corner, inside the 0.1 ns that the choice allows, and both find the same weakest input. The strict runs took 270 s to 588 s each. KLU is kept out of the loopgain and noise decks. On copies of their typical runs with "rc", KLU made the loopgain run slower (36 s against 28 s) and moved its operating point by 0.16 mV, and the noise run's operating point failed, with KLU finding the matrix singular and gmin and source stepping failing, since the benches' 1000 TH DC paths sit in the same matrix as milliohm wires. The ratio deck takes KLU, which read the same figures to six digits in 49 s against 232 s at typical. The linearity deck does not, because with KLU its run on the schematic copy with the early phases on P1 and P2 found a singular matrix at a PMOS node, which `tekal run` counts as a failed run.
 
-The table gives the drawn integrator's figures at every corner from `make signoff` at commit 8fe92a5, before the early phases (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine), with the seconds of each run from its run folder.
+The table gives the drawn integrator's figures at every corner from `make signoff` in `bash .ci/run` on a clean clone of commit a65b664, whose design and benches are those of commit 56f58d2, pinned to two cores with an empty HOME and no other run on the machine. The integrator is extracted with wire resistance, and the seconds of each run come from its run folder. C_in/C_ref is the noise bench's held-phase figure, and the ratio section below gives the ratio over a period.
 
-| Corner | t_settle_ns | Largest step, per side (V) | Settle (s) | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Loopgain (s) | vn_inband_uvrms | C_int (fF) | C_in (fF) | C_ref (fF) | Noise (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 29.44 | 0.4480 | 17 | 71.53 | 71.8 | 83.1 | -2.9 | 1.2 | 40.57 | 539.2 | 121.58 | 249.37 | 2.8 |
-| tt_2v7_m40c | 28.46 | 0.4478 | 18 | 67.95 | 79.1 | 83.3 | 0.3 | 1.4 | 34.94 | 539.1 | 121.56 | 249.32 | 4.9 |
-| tt_2v7_125c | 36.70 | 0.4474 | 16 | 67.69 | 60.5 | 85.1 | -8.5 | 1.2 | 48.87 | 539.4 | 121.62 | 249.44 | 1.2 |
-| tt_3v3_m40c | 26.24 | 0.4485 | 30 | 68.19 | 80.3 | 81.9 | 1.8 | 0.9 | 35.13 | 539.1 | 121.56 | 249.24 | 3.2 |
-| tt_3v3_125c | 33.17 | 0.4482 | 27 | 68.97 | 60.6 | 83.4 | -7.0 | 1.3 | 49.11 | 539.4 | 121.62 | 249.44 | 1.2 |
-| ss_2v7_m40c | 31.68 | 0.4437 | 29 | 67.59 | 74.7 | 85.5 | 2.1 | 1.2 | 36.16 | 588.2 | 131.38 | 268.89 | 2.1 |
-| ss_2v7_125c | 41.10 | 0.4433 | 20 | 68.09 | 57.1 | 87.7 | -6.6 | 1.3 | 50.62 | 588.5 | 131.44 | 269.08 | 1.3 |
-| ss_3v3_m40c | 28.61 | 0.4443 | 22 | 67.82 | 75.3 | 83.3 | 3.6 | 0.9 | 36.36 | 588.2 | 131.38 | 268.95 | 2.0 |
-| ss_3v3_125c | 36.71 | 0.4440 | 15 | 69.53 | 57.0 | 85.0 | -5.2 | 0.7 | 50.85 | 588.5 | 131.44 | 269.08 | 1.7 |
-| ff_2v7_m40c | 25.68 | 0.4527 | 20 | 68.33 | 84.5 | 81.4 | -1.4 | 1.6 | 33.73 | 490.1 | 111.75 | 229.70 | 1.8 |
-| ff_2v7_125c | 32.92 | 0.4523 | 16 | 66.84 | 64.4 | 82.9 | -10.0 | 1.1 | 47.18 | 490.3 | 111.80 | 229.81 | 1.3 |
-| ff_3v3_m40c | 23.84 | 0.4535 | 16 | 68.52 | 85.4 | 80.5 | 0.1 | 1.0 | 33.93 | 490.1 | 111.75 | 229.66 | 1.9 |
-| ff_3v3_125c | 29.73 | 0.4532 | 18 | 67.40 | 64.7 | 81.7 | -8.6 | 0.9 | 47.42 | 490.3 | 111.80 | 229.80 | 1.7 |
-| sf_2v7_m40c | 28.91 | 0.4477 | 25 | 67.95 | 78.2 | 83.6 | 0.2 | 1.0 | 35.38 | 539.1 | 121.56 | 249.32 | 3.8 |
-| sf_2v7_125c | 37.10 | 0.4474 | 19 | 67.45 | 59.8 | 85.3 | -8.5 | 1.1 | 49.50 | 539.4 | 121.62 | 249.44 | 1.8 |
-| sf_3v3_m40c | 26.66 | 0.4484 | 18 | 68.16 | 79.0 | 82.1 | 1.7 | 1.7 | 35.56 | 539.1 | 121.56 | 249.24 | 4.2 |
-| sf_3v3_125c | 33.72 | 0.4481 | 21 | 68.44 | 59.9 | 83.5 | -7.1 | 1.1 | 49.73 | 539.4 | 121.62 | 249.44 | 1.7 |
-| fs_2v7_m40c | 27.99 | 0.4478 | 19 | 67.99 | 80.0 | 83.1 | 0.3 | 1.5 | 34.48 | 539.1 | 121.56 | 249.32 | 2.2 |
-| fs_2v7_125c | 36.27 | 0.4475 | 19 | 67.88 | 61.2 | 84.9 | -8.4 | 0.8 | 48.24 | 539.4 | 121.62 | 249.44 | 1.5 |
-| fs_3v3_m40c | 25.76 | 0.4485 | 23 | 68.23 | 81.5 | 81.8 | 1.9 | 1.4 | 34.68 | 539.1 | 121.56 | 249.27 | 3.2 |
-| fs_3v3_125c | 32.56 | 0.4482 | 15 | 69.27 | 61.5 | 83.2 | -6.9 | 0.7 | 48.47 | 539.4 | 121.62 | 249.44 | 1.2 |
+| Corner | t_settle_ns | Largest step, per side (V) | Weakest input (V) | Settle (s) | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Loopgain (s) | vn_inband_uvrms | C_int (fF) | C_in (fF) | C_ref (fF) | C_in/C_ref | Noise (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 28.58 | 0.4158 | 2.040 | 23 | 71.81 | 73.9 | 83.0 | -2.9 | 8.2 | 42.85 | 538.7 | 112.35 | 222.54 | 0.5049 | 15.2 |
+| tt_2v7_m40c | 27.75 | 0.4159 | 1.765 | 18 | 68.18 | 81.1 | 83.3 | 0.3 | 11.9 | 36.99 | 538.6 | 112.33 | 222.49 | 0.5049 | 31.4 |
+| tt_2v7_125c | 35.69 | 0.4154 | 1.765 | 15 | 67.71 | 61.9 | 84.9 | -8.5 | 6.5 | 51.33 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.0 |
+| tt_3v3_m40c | 25.31 | 0.4160 | 2.310 | 15 | 68.42 | 82.5 | 82.0 | 1.8 | 7.9 | 37.17 | 538.6 | 112.33 | 222.41 | 0.5050 | 15.7 |
+| tt_3v3_125c | 32.12 | 0.4156 | 2.325 | 15 | 69.03 | 62.1 | 83.3 | -7.0 | 7.9 | 51.56 | 538.9 | 112.39 | 222.61 | 0.5049 | 14.9 |
+| ss_2v7_m40c | 31.00 | 0.4145 | 1.700 | 15 | 67.77 | 76.6 | 85.5 | 2.1 | 11.2 | 38.19 | 587.7 | 122.14 | 242.12 | 0.5045 | 20.1 |
+| ss_2v7_125c | 40.10 | 0.4141 | 1.705 | 13 | 68.13 | 58.8 | 87.4 | -6.6 | 7.9 | 53.04 | 588.0 | 122.21 | 242.25 | 0.5045 | 13.2 |
+| ss_3v3_m40c | 27.74 | 0.4145 | 2.245 | 16 | 68.01 | 77.2 | 83.5 | 3.6 | 11.6 | 38.37 | 587.7 | 122.14 | 242.11 | 0.5045 | 17.4 |
+| ss_3v3_125c | 35.67 | 0.4142 | 2.280 | 14 | 69.58 | 58.7 | 85.0 | -5.2 | 12.1 | 53.27 | 588.0 | 122.21 | 242.25 | 0.5045 | 20.5 |
+| ff_2v7_m40c | 24.91 | 0.4176 | 1.830 | 15 | 68.61 | 86.9 | 81.3 | -1.4 | 11.4 | 35.81 | 489.5 | 102.52 | 202.86 | 0.5053 | 30.2 |
+| ff_2v7_125c | 31.86 | 0.4171 | 1.815 | 14 | 66.88 | 66.1 | 82.6 | -10.1 | 6.8 | 49.67 | 489.8 | 102.57 | 202.97 | 0.5053 | 22.4 |
+| ff_3v3_m40c | 22.86 | 0.4176 | 2.370 | 14 | 68.80 | 87.9 | 80.5 | 0.1 | 10.9 | 35.99 | 489.5 | 102.52 | 202.84 | 0.5054 | 19.1 |
+| ff_3v3_125c | 28.67 | 0.4172 | 2.370 | 14 | 67.41 | 66.5 | 81.5 | -8.6 | 9.0 | 49.90 | 489.8 | 102.57 | 202.97 | 0.5053 | 17.9 |
+| sf_2v7_m40c | 28.19 | 0.4159 | 1.725 | 15 | 68.16 | 80.1 | 83.5 | 0.2 | 12.0 | 37.40 | 538.6 | 112.33 | 222.49 | 0.5049 | 29.4 |
+| sf_2v7_125c | 36.06 | 0.4154 | 1.710 | 13 | 67.47 | 61.3 | 85.0 | -8.5 | 7.1 | 51.92 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.6 |
+| sf_3v3_m40c | 25.76 | 0.4159 | 2.265 | 15 | 68.38 | 81.0 | 82.2 | 1.7 | 11.2 | 37.57 | 538.6 | 112.33 | 222.41 | 0.5050 | 20.8 |
+| sf_3v3_125c | 32.66 | 0.4155 | 2.270 | 15 | 68.54 | 61.4 | 83.4 | -7.1 | 7.4 | 52.14 | 538.9 | 112.39 | 222.61 | 0.5049 | 12.2 |
+| fs_2v7_m40c | 27.27 | 0.4159 | 1.805 | 15 | 68.20 | 82.2 | 83.1 | 0.3 | 13.4 | 36.56 | 538.6 | 112.33 | 222.49 | 0.5049 | 28.9 |
+| fs_2v7_125c | 35.28 | 0.4155 | 1.815 | 14 | 67.91 | 62.6 | 84.7 | -8.4 | 7.3 | 50.74 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.2 |
+| fs_3v3_m40c | 24.81 | 0.4160 | 2.350 | 17 | 68.45 | 83.7 | 81.9 | 1.9 | 12.1 | 36.75 | 538.6 | 112.33 | 222.45 | 0.5050 | 15.4 |
+| fs_3v3_125c | 31.50 | 0.4156 | 2.375 | 16 | 69.36 | 62.9 | 83.1 | -6.9 | 9.2 | 50.97 | 538.9 | 112.39 | 222.61 | 0.5049 | 13.1 |
 
-Every row is met at every corner on the extracted integrator. The worst settling time is 41.10 ns at ss_2v7_125c, 3.9 ns inside the 45 ns limit and 2.2 ns above the schematic's with its parts extracted inside (38.90 ns). The worst loop gain is 66.84 dB at ff_2v7_125c and the worst in-band noise 50.85 uV at ss_3v3_125c. The largest step is 0.443 V to 0.454 V per side, above the 0.4 V of thesis eq. 2.54 and 2.62, for the reason given under the settle tables below. Settle took 14.6 s to 29.8 s a run, loopgain 0.7 s to 1.7 s and noise 1.2 s to 4.9 s, against 25 s, 3 s and 25 s in the budget, with eight runs sharing the machine.
-
-With the early phases, `signoff sim signoff/modulator.toml <bench> --corner <corner>` on the extracted integrator of commit 6bc3dc8 read the figures below at typical and ss_2v7_125c. The other 19 corners and the full `make signoff` with its faults were not rerun, so the table above stays that of commit 8fe92a5.
-
-| Corner | t_settle_ns | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | vn_inband_uvrms |
-|---|---|---|---|---|---|
-| typical | 29.27 | 71.60 | 72.5 | 83.0 | 40.39 |
-| ss_2v7_125c | 40.92 | 68.13 | 57.7 | 87.6 | 50.41 |
-
-At ss_2v7_125c the settling time is 40.92 ns, 4.1 ns inside the 45 ns limit, against 41.10 ns at commit 8fe92a5. At both corners the loop gain stays within 0.1 dB and the noise within 0.3 uV of the table above.
+Every row is met at every corner on the extracted integrator. The worst settling time is 40.10 ns at ss_2v7_125c, 4.9 ns inside the 45 ns limit, and the largest step settles last at every corner. The worst loop gain is 66.88 dB at ff_2v7_125c, and the output common mode stays within 10.2 mV of VCM. The worst in-band noise is 53.27 uV at ss_3v3_125c. Before the early phases, the reorder of the caparray's tracks and the wire resistance, `make signoff` at commit 8fe92a5 read 41.10 ns, 66.84 dB and 50.85 uV at the same corners. The largest step is now 0.414 V to 0.418 V per side, against 0.443 V to 0.454 V then, because the reordered tracks couple less between the plates. With wire resistance the state noise integrated from 2 kHz to 100 GHz reads 370.7 uV at typical, against 160.8 uV with the parts extracted inside the schematic (the noise tables below), which raises the thermal part to 15.9 uV to 21.4 uV. The OTA's in-band noise at the input (32.0 uV to 48.9 uV) still dominates. Where the extra state noise comes from was not studied. Settle took 13.0 s to 22.8 s a run, loopgain 6.5 s to 13.4 s and noise 12.2 s to 31.4 s. The datasheet's Run time section sets these against the budget.
 
 ![integrator layout](images/integrator.png)
 
 ### Faults
 
-Five planted faults run in every `make signoff`, each on a copy of the project. At commit 8fe92a5 signoff caught every one.
+Five planted faults run in every `make signoff`, each on a copy of the project. In `bash .ci/run` at commit a65b664, with the integrator extracted with wire resistance, signoff caught every one.
 
 | Fault | Patch | Caught by | Figure in the faulted copy |
 |---|---|---|---|
-| input_switch_min_width | the four input switches at 0.30/0.30 um in `design/tgate.toml` | spec:settling | 90.55 ns at ss_2v7_125c, 20 of 21 corners above 45 ns |
-| ota_tail_halved_settling | the OTA's tail at 23.475 um in `design/ota.toml` | spec:settling | 68.65 ns at ss_2v7_125c, 16 of 21 corners above 45 ns |
+| input_switch_min_width | the four input switches at 0.30/0.30 um in `design/tgate.toml` | spec:settling | 89.01 ns at ss_2v7_125c, 19 of 21 corners above 45 ns |
+| ota_tail_halved_settling | the OTA's tail at 23.475 um in `design/ota.toml` | spec:settling | 65.65 ns at ss_2v7_125c, 14 of 21 corners above 45 ns |
 | guard_ring_removed | the guard ring's step left out of the integrator's layout script | lvs:integrator | 48 NMOS bodies on an untied substrate net |
 | guard_ring_removed_ring_check | the same patch | `make ring-check` | no substrate tap under Metal1 |
 | cref_unit_dropped | one C_ref unit left out of the caparray script | lvs:caparray | C_ref 98.2 um2 against 130.9 um2 |
 
-The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator of commit 6bc3dc8 it found a ring of 128.50 um x 187.17 um with 1846 contacts round 126 MOS gates and 64 MIM capacitors.
+The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator it found a ring of 128.50 um x 187.17 um with 1846 contacts round 126 MOS gates and 64 MIM capacitors, at commit 6bc3dc8 and again in `bash .ci/run` at commit a65b664.
 
 The halved tail is planted for the settling row only. With the tail halved the sinks must carry 60 uA instead of 40 uA, and the switched-capacitor CMFB passes the move of their gate voltage to the output common mode one to one, so the common mode sits 55 mV to 72 mV from VCM. On the schematic (`python -m tekal.characterise signoff/modulator.toml loopgain --schematic` on a copy of commit 8e79f75) the loopgain bench then stopped on its 50 mV operating-point check at every corner, while its log read dc_loop_gain_db of 52.5 dB to 57.4 dB. The shift belongs to the faulted design, so the check is not eased, and `ota_tail_halved_gain` stays on `signoff/pending` with these figures.
 
@@ -448,7 +439,7 @@ The loopgain bench took 1.0 s to 2.4 s per corner in `signoff sim`, 30.5 s for a
 
 ### Settle bench across corners
 
-The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 150 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 150 ns after the edge. The deck alone sets reltol=1e-6 and a 50 ps step.
+The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 150 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 150 ns after the edge. The deck alone sets reltol=1e-6. Until commit 7136e45 it also took a 50 ps step and the full 5 mV sweep, which its long form keeps, and since then the form that signoff runs takes KLU, a 200 ps step and the two-stage sweep (the integrator section compares the two at every corner).
 
 The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slowest, `signoff sim signoff/modulator.toml settle --corner ss_2v7_125c` on copies of commit 961ad53 read t_settle_ns as follows, with the seconds of each run while five others shared the machine:
 
@@ -464,7 +455,7 @@ The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slow
 | 150 | 100 | 1e-6 | 31.758 | 6.8 |
 | 150 | 50 | 1e-5 | 31.761 | 9.6 |
 
-Every shorter hold and coarser setting moved the figure by at most 0.005 ns, far inside 0.2 ns. The deck keeps the 50 ps step and reltol=1e-6 and holds for 150 ns, so that a case of up to 110 ns still gives a figure before the 40 ns tail check stops the run, as the minimum-width fault's 67 ns needs.
+Every shorter hold and coarser setting moved the figure by at most 0.005 ns, far inside 0.2 ns. The deck kept the 50 ps step and reltol=1e-6 and holds for 150 ns, so that a case of up to 110 ns still gives a figure before the 40 ns tail check stops the run, as the minimum-width fault's 67 ns needs.
 
 The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic --jobs 2`, the settle line of `make characterise`, at commit 15dbb5d, with the schematics of every part.
 
@@ -883,16 +874,17 @@ The staircase offset is checked against the DC sweep on every run, as above. The
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit db00cf6, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn and extracted cell, with the wiring's capacitance only (the integrator section gives the reason).
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit a65b664, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn cell extracted with wire resistance (`parasitics = "rc"`).
 
-| Bench | Runs | Seconds a run, least | Most | Sum | Budget a run |
-|---|---|---|---|---|---|
-| settle | 21 | 8.0 (ff_2v7_125c) | 17.3 (tt_2v7_m40c) | 208 | 25 |
-| loopgain | 21 | 0.3 (fs_2v7_125c) | 0.9 (sf_3v3_m40c) | 10 | 3 |
-| noise | 21 | 0.6 (tt_2v7_125c) | 2.1 (tt_3v3_m40c) | 24 | 25 |
-| comparator | 61 | 7.6 (typical, seed 31) | 10.8 (sf_2v7_125c) | 553 | 8 |
+| Bench | Runs | Seconds a run, least | Most | Sum | Budget a run | Core-minutes, measured | Budget |
+|---|---|---|---|---|---|---|---|
+| settle | 21 | 13.0 (sf_2v7_125c) | 22.8 (typical) | 318 | 25 | | |
+| settle in the two settling faults | 42 | 20.4 (ota_tail_halved_settling) | 45.2 (input_switch_min_width) | 1444 | 25 | 29.4 with the line above | 26 |
+| loopgain | 21 | 6.5 (tt_2v7_125c) | 13.4 (fs_2v7_m40c) | 203 | 3 | 3.4 | 2 |
+| noise | 21 | 12.2 (sf_3v3_125c) | 31.4 (tt_2v7_m40c) | 419 | 25 | 7.0 | 9 |
+| comparator | 61 | 10.1 (typical, seed 39) | 14.1 (typical, seed 6) | 686 | 8 | 11.4 | 8 |
 
-The comparator bench is still over its 8 s line in most runs (9.1 s on average), and R9 of `doc/design_review.rst` says what its time goes into and what was tried. In the same run the modulator's spec group took 405 s, its five faults 235 s, DRC 10 s, LVS 14 s and extraction 14 s.
+In the same run the modulator's spec group took 827 s, its five faults 443 s, DRC 14 s, LVS 15 s and extraction 15 s, pytest 193 s for 858 tests, and the whole CI 1517 s against its 3600 s. With the capacitance-only extraction of commit db00cf6 the same CI took 839 s, with settle at 8.0 s to 17.3 s a run, loopgain 0.3 s to 0.9 s and noise 0.6 s to 2.1 s. Wire resistance therefore brings settle, with its fault runs, 3.4 core-minutes over its line and loopgain 1.4 core-minutes over its line, while noise stays inside its line in sum but its -40 C runs at 2.7 V take 25 s to 31 s. The comparator was over its line before, and in this run it took 10.1 s to 14.1 s against 7.6 s to 10.8 s at commit db00cf6, although its deck and cell did not change, so part of every figure here depends on the machine. The four benches take 51 core-minutes together, against the 80 that the budget gives every bench of the release, of which 34 are booked for the benches not built yet. What each bench's time goes into, and what was tried, is in R9 and R11 of `doc/design_review.rst`.
 
 pytest runs in parallel workers (pytest-xdist), one for each core that the run may use, each test file on one worker, one ngspice thread a worker. The table compares `bash .ci/run` on clean clones pinned to two cores, with an empty HOME and no other run on the machine, before the workers (commit b658bf1) and with them (commit db00cf6).
 
@@ -900,6 +892,7 @@ pytest runs in parallel workers (pytest-xdist), one for each core that the run m
 |---|---|---|---|---|---|---|
 | b658bf1 | one test at a time | 758 passed, 1 expected failure | 198 s | 411 s | 273 s | 934 s |
 | db00cf6 | two workers | 772 passed, 1 expected failure | 153 s | 405 s | 235 s | 839 s |
+| a65b664 | two workers, integrator with "rc" | 858 passed, 1 expected failure | 193 s | 827 s | 443 s | 1517 s |
 
 pytest-xdist's own worker count (`-n auto`) counts every core of the machine, not those that `taskset` leaves, once spicelib brings psutil into the environment. At commit 2cc7993 it started eight workers on the two cores and pytest took 147 s, so the test command counts the cores with `nproc` instead. The gain is smaller than two, and its cause was not studied.
 
