@@ -1,12 +1,12 @@
 # Integrator linearity
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from tekal import post
 from tekal.errors import TekalError
 
 STEPS_FILE = "linearity_steps.txt"
@@ -78,19 +78,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("Error: give the run folder, or set SIGNOFF_DIR")
-        return 2
-    try:
-        found = figures(folder)
-    except TekalError as error:
-        print(f"Error: {error}")
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(figures, argv)
 
 
 if __name__ == "__main__":
