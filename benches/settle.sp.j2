@@ -60,7 +60,7 @@ Xswitch a b vdd 0 vdd 0 tgate
 {%- if not long %}
 * KLU found the matrix singular on its first Newton attempt from zero at 13 of 21 corners, where the extracted
 * VSS mesh holds resistors from 0.02 ohm to 1e15 ohm, and ngspice then fell back on gmin stepping. noopiter
-* starts there, which gave the same figures without the warning.
+* starts there and gave the same figures, though the warning still appeared at tt_2v7_m40c.
 .options klu noopiter
 {%- endif %}
 .control
