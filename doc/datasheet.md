@@ -268,6 +268,8 @@ The CMFB keeps P1 and P2. Its switches join the switched capacitors to the OTA o
 | S2, S2B | input | P2 with decision 0: REFPN on the P side, REFNP on the N side |
 | VDD, VSS | supply | |
 
+INP and INN must be driven from a low-impedance source such as a buffer, and the figures below hold for ideal sources. Driven through the thesis's input divider, 1.8 kohm with 30 pF (thesis section 2.2, eq. 2.6), the integrator fails to settle within P2.
+
 Release from power-down takes two steps. PD falls first while PARK stays high, so the bias starts, the CMFB refreshes, and CMC is held at VCMB, which charges each C_C to VCM - VCMB. With PD low and PARK high, CMC equals VCMB within 1 mV and the outputs stay within 6 mV of VCM at typical, ss_2v7_125c and ff_3v3_m40c (`tests/test_integrator_powerdown.py`, commit 1879b06). PARK then falls, at least one clock later, and the integrator starts from the operating point of normal operation. The modulator will generate PARK from PD.
 
 ### Layout
