@@ -38,11 +38,17 @@ Vs1b s1b 0 {vdd}
 Vs2 s2 0 PWL(0 0 {{ edge_ns - 0.25 }}n 0 {{ edge_ns + 0.25 }}n {vdd})
 Vs2b s2b 0 PWL(0 {vdd} {{ edge_ns - 0.25 }}n {vdd} {{ edge_ns + 0.25 }}n 0)
 
-* OTA outputs joined to C_int as in the modulator
+* OTA outputs joined to C_int and to the comparator as in the modulator
 Xdut inp inn refpp refpn refnp vcm outp outn outp outn sump sumn cmc vcmb ibias pd park parkb
 + p1 p1b p2 p2b p1e p1eb p2e p2eb s1 s1b s2 s2b vdd 0 integrator
-Cpreamp_p outp 0 {{ ota.load.c_preamp_ff }}f
-Cpreamp_n outn 0 {{ ota.load.c_preamp_ff }}f
+
+* Comparator on the outputs, its latch in reset as between firings. A capacitor in its place would not
+* show the preamplifier's recovery from a large step, which reaches the outputs through the first pair.
+Xcmp outp outn lclk d db ibias_cmp pd vdd 0 comparator
+Ibias_cmp vdd ibias_cmp {{ preamp.currents.ibias_ua }}u
+Vlclk lclk 0 0
+Cd d 0 {{ latch.targets.load_ff }}f
+Cdb db 0 {{ latch.targets.load_ff }}f
 
 * The input switch alone, closed, for the on-resistance sweep
 Vsweep a 0 0
