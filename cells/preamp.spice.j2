@@ -19,5 +19,9 @@
 {{- mos("XL%dA" % stage, out_n, out_n, "VDD", "VDD", "load%d" % stage) }}
 {{- mos("XL%dB" % stage, out_p, out_p, "VDD", "VDD", "load%d" % stage) }}
 {{- mos("XT%d" % stage, "T%d" % stage, "IBIAS", "VSS", "VSS", "tail") }}
+{%- if stage == 1 %}
+{{- mos("XS1A", out_n, "IBIAS", "VSS", "VSS", "bleed1") }}
+{{- mos("XS1B", out_p, "IBIAS", "VSS", "VSS", "bleed1") }}
+{%- endif %}
 {%- endfor %}
 .ends preamp

@@ -23,7 +23,9 @@ LOADS = tuple(f"load{stage}" for stage in range(1, STAGES + 1))
 SIGNAL = {**{role: kind for pair in zip(INPUTS, LOADS) for role, kind in zip(pair, (NMOS, PMOS))},
           "tail": NMOS, "bias": NMOS}
 FIXED = {"pd_n": NMOS}
-ROLES = (*SIGNAL, *FIXED)
+# Sinks on the first stage's outputs, mirrors of the bias diode drawn at a fixed size
+BLEED = {"bleed1": NMOS}
+ROLES = (*SIGNAL, *FIXED, *BLEED)
 
 
 def _positive(table_data, key, where):
@@ -143,6 +145,16 @@ def size(inputs):
     side_ua = inputs["tail_ua"] / 2
     flows = {**{role: side_ua for role in (*INPUTS, *LOADS)}, "tail": inputs["tail_ua"], "bias": inputs["ibias_ua"]}
 
+    # Bias diode first, whose W/L the sinks copy in proportion, a long-channel estimate
+    bias = roles["bias"]
+    point = typical[NMOS].at(bias["l_um"], bias["gm_id"])
+    bias_w_um, _ = fingers_on_grid(flows["bias"] / point["id_ua_per_um"], inputs["finger_max_um"], bias["ng"])
+    if "bias" in inputs["overrides"]:
+        bias_w_um, _ = fingers_on_grid(inputs["overrides"]["bias"]["w_um"], inputs["finger_max_um"], bias["ng"])
+    sink = roles["bleed1"]
+    bleed_ua = flows["bias"] * (sink["w_um"] / sink["l_um"]) / (bias_w_um / bias["l_um"])
+    flows["load1"] += bleed_ua
+
     # Widths from the ID/W of each chosen gm/ID
     devices, notes = {}, []
     for role, kind in SIGNAL.items():
@@ -151,6 +163,7 @@ def size(inputs):
         devices[role] = Device(role, kind, w_um, roles[role]["l_um"], fingers, flows[role])
     for role, kind in FIXED.items():
         devices[role] = Device(role, kind, roles[role]["w_um"], roles[role]["l_um"], roles[role]["ng"], 0.0)
+    devices["bleed1"] = Device("bleed1", NMOS, sink["w_um"], sink["l_um"], sink["ng"], bleed_ua)
 
     # Hand overrides last, each with its reason
     for role, override in inputs["overrides"].items():
@@ -190,8 +203,9 @@ def predict(inputs, devices, data):
     points = {role: by_density(data[devices[role].kind], devices[role].l_um, devices[role].density) for role in SIGNAL}
     gm_id = {role: points[role]["gm_id_per_v"] for role in SIGNAL}
 
-    # Gain of each diode-loaded pair, gm_in / gm_load at the same current
-    gains = [gm_id[pair] / gm_id[load] for pair, load in zip(INPUTS, LOADS)]
+    # Gain of each diode-loaded pair, gm_in / gm_load, where the first load also carries its sink's current
+    gains = [gm_id[pair] * devices[pair].current_ua / (gm_id[load] * devices[load].current_ua)
+             for pair, load in zip(INPUTS, LOADS)]
 
     # Node capacitance and pole of each stage, loaded by the next pair or by the latch
     taus_ns = []
@@ -206,13 +220,19 @@ def predict(inputs, devices, data):
         taus_ns.append((own_ff + next_ff + inputs["c_wiring_ff"]) / gm_load_us)
     settled = settled_fraction([1 / tau for tau in taus_ns], inputs["window_ns"])
 
-    # Offset of each stage at its own input, the loads through 1/A, referred by the gain before it
+    # Offset of each stage at its own input, the loads through 1/A, referred by the gain before it. A sink
+    # at the bias diode's VGS has its overdrive, so its gm/ID is taken as the bias diode's.
     mismatch = inputs["mismatch"]
+    sink = devices["bleed1"]
+    sink_gm_id = gm_id["bias"]
+    sink_v = (device_sigma_v(mismatch[NMOS], sink, sink_gm_id) * sink_gm_id * sink.current_ua
+              / (gm_id[INPUTS[0]] * devices[INPUTS[0]].current_ua))
     referred_v, ahead = [], 1.0
     for stage, (pair, load) in enumerate(zip(INPUTS, LOADS)):
         pair_v = device_sigma_v(mismatch[NMOS], devices[pair], gm_id[pair])
         load_v = device_sigma_v(mismatch[PMOS], devices[load], gm_id[load]) / gains[stage]
-        referred_v.append(math.sqrt(2) * math.hypot(pair_v, load_v) / ahead)
+        own_v = math.hypot(pair_v, load_v, sink_v if stage == 0 else 0.0)
+        referred_v.append(math.sqrt(2) * own_v / ahead)
         ahead *= gains[stage]
     offset_pair_v = math.sqrt(2) * device_sigma_v(mismatch[NMOS], devices[INPUTS[0]], gm_id[INPUTS[0]])
 
@@ -229,8 +249,14 @@ def predict(inputs, devices, data):
         "offset_stages_mv": [value * 1e3 for value in referred_v],
         "offset_sigma_mv": math.sqrt(sum(value**2 for value in referred_v)) * 1e3,
         "out_cm_v": inputs["vdd_min_v"] - points[LOADS[-1]]["vgs_v"],
-        "supply_ua": inputs["ibias_ua"] + STAGES * inputs["tail_ua"],
+        "bleed_ua": sink.current_ua,
+        "supply_ua": supply_ua(inputs, devices),
     }
+
+
+def supply_ua(inputs, devices):
+    """IBIAS, every tail and both sinks."""
+    return inputs["ibias_ua"] + STAGES * inputs["tail_ua"] + 2 * devices["bleed1"].current_ua
 
 
 def check(inputs, design):
@@ -284,7 +310,8 @@ def preamp_text(inputs, design, command):
              "[currents]",
              f"ibias_ua = {inputs['ibias_ua']:g}",
              f"tail_ua = {inputs['tail_ua']:g}",
-             f"supply_ua = {inputs['ibias_ua'] + STAGES * inputs['tail_ua']:g}", "",
+             f"bleed_ua = {design['devices']['bleed1'].current_ua:.4g}",
+             f"supply_ua = {supply_ua(inputs, design['devices']):.4g}", "",
              "[overrides]", f"notes = {json.dumps(design['notes'])}"]
     for role, device in devices.items():
         lines += ["", f"[device.{role}]", f'kind = "{device.kind}"', f"w_um = {device.w_um:g}", f"l_um = {device.l_um:g}",
