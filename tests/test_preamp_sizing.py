@@ -112,24 +112,39 @@ def test_sizes_agree_with_a_hand_calculation(tmp_path, corner, process, temp):
     devices, predicted = written["device"], written["predicted"][corner]
     side_ua = spec_data["preamp"]["tail_ua"] / 2
 
+    # Sink current from the W/L ratio to the bias diode, sized at gm/ID 4.5 and 2 um at tt, 27 C
+    bias = spec_data["preamp"]["device"]["bias"]
+    bias_point = at_gm_id(csv_rows(NMOS, "tt", "27"), bias["l_um"], bias["gm_id"])
+    bias_w = math.ceil(spec_data["preamp"]["ibias_ua"] / bias_point["id_ua_per_um"] / 0.01 - 1e-9) * 0.01
+    sink = spec_data["preamp"]["device"]["bleed1"]
+    bleed_ua = spec_data["preamp"]["ibias_ua"] * (sink["w_um"] / sink["l_um"]) / (bias_w / bias["l_um"])
+    close("sink current uA", bleed_ua, predicted["bleed_ua"])
+    flows = {f"in{stage}": side_ua for stage in range(1, 5)} | {f"load{stage}": side_ua for stage in range(1, 5)}
+    flows["load1"] += bleed_ua
+
     # Input width from the chosen gm/ID at tt, 27 C, in two fingers
     choice = spec_data["preamp"]["device"]["in1"]
     point = at_gm_id(csv_rows(NMOS, "tt", "27"), choice["l_um"], choice["gm_id"])
     close("in1 width um", side_ua / point["id_ua_per_um"], devices["in1"]["w_um"])
     assert devices["in1"]["ng"] == 2
 
-    # Stage gains, gm/ID ratios at the drawn densities
+    # Stage gains, gm ratios at the drawn densities, the first load with its sink's current
     rows = {kind: csv_rows(kind, process, temp) for kind in (NMOS, PMOS)}
-    here = {role: at_density(rows[device["kind"]], device["l_um"], side_ua / device["w_um"])
-            for role, device in devices.items() if role.startswith(("in", "load"))}
-    gains = [here[f"in{stage}"]["gm_id_per_v"] / here[f"load{stage}"]["gm_id_per_v"] for stage in range(1, 5)]
+    here = {role: at_density(rows[devices[role]["kind"]], devices[role]["l_um"], flow / devices[role]["w_um"])
+            for role, flow in flows.items()}
+    gains = [here[f"in{stage}"]["gm_id_per_v"] * flows[f"in{stage}"]
+             / (here[f"load{stage}"]["gm_id_per_v"] * flows[f"load{stage}"]) for stage in range(1, 5)]
     close("stage 1 gain", gains[0], predicted["stage_gains"][0])
     close("chain gain", math.prod(gains), predicted["gain"])
     with pytest.raises(AssertionError):
         close("chain gain doubled, must be caught", 2 * math.prod(gains), predicted["gain"])
 
-    # Offset of the first pair, and of the chain with loads through 1/A and stages through the gain ahead
+    # Offset of the first pair, and of the chain with loads through 1/A, the sinks through their gm over the
+    # pair's at the bias diode's gm/ID, and stages through the gain ahead
     in1, load1 = devices["in1"], devices["load1"]
+    bias_here = at_density(rows[NMOS], bias["l_um"], spec_data["preamp"]["ibias_ua"] / devices["bias"]["w_um"])
+    sink_mv = (pair_sigma_mv(VT_N, BETA_N, bias_here["gm_id_per_v"], sink["w_um"], sink["l_um"])
+               * bias_here["gm_id_per_v"] * bleed_ua / (here["in1"]["gm_id_per_v"] * side_ua))
     pair = pair_sigma_mv(VT_N, BETA_N, here["in1"]["gm_id_per_v"], in1["w_um"], in1["l_um"])
     close("pair offset sigma mV", pair, predicted["offset_pair_mv"])
     total, ahead = 0.0, 1.0
@@ -138,7 +153,7 @@ def test_sizes_agree_with_a_hand_calculation(tmp_path, corner, process, temp):
                                 devices[f"in{stage}"]["l_um"])
         load_mv = pair_sigma_mv(VT_P, BETA_P, here[f"load{stage}"]["gm_id_per_v"], devices[f"load{stage}"]["w_um"],
                                 devices[f"load{stage}"]["l_um"]) / gains[stage - 1]
-        total += (pair_mv**2 + load_mv**2) / ahead**2
+        total += (pair_mv**2 + load_mv**2 + (sink_mv**2 if stage == 1 else 0)) / ahead**2
         ahead *= gains[stage - 1]
     close("chain offset sigma mV", math.sqrt(total), predicted["offset_sigma_mv"])
     print(f"  load 1 is {load1['w_um']} / {load1['l_um']} um")
@@ -150,10 +165,10 @@ def test_sizes_agree_with_a_hand_calculation(tmp_path, corner, process, temp):
         following = (here[f"in{stage + 1}"]["cgg_ff_per_um"] * devices[f"in{stage + 1}"]["w_um"] if stage < 4
                      else latch)
         node_ff = here[f"load{stage}"]["cgg_ff_per_um"] * load["w_um"] + following + wiring
-        close(f"stage {stage} tau ns", node_ff / (here[f"load{stage}"]["gm_id_per_v"] * side_ua),
+        close(f"stage {stage} tau ns", node_ff / (here[f"load{stage}"]["gm_id_per_v"] * flows[f"load{stage}"]),
               predicted["stage_tau_ns"][stage - 1])
     close("output common mode V", 2.7 - here["load4"]["vgs_v"], predicted["out_cm_v"], 1e-3)
-    assert predicted["supply_ua"] == 50
+    close("supply uA", 50 + 2 * bleed_ua, predicted["supply_ua"], 1e-6)
 
 
 def test_settled_fraction_against_closed_forms():
@@ -180,7 +195,7 @@ def loads_at(gm_id):
     return text
 
 
-@pytest.mark.parametrize("gm_id, passes", [(3.29, True), (3.3, False)])
+@pytest.mark.parametrize("gm_id, passes", [(3.19, True), (3.2, False)])
 def test_gain_at_the_budget(tmp_path, gm_id, passes):
     print(f"every load at gm/ID {gm_id} puts the typical gain just {'above' if passes else 'below'} the budget's 81.92")
     spec_path = tmp_path / "modulator.toml"
@@ -190,7 +205,7 @@ def test_gain_at_the_budget(tmp_path, gm_id, passes):
         print(f"  gain {design['predicted']['typical']['gain']:.2f}")
         assert 81.92 <= design["predicted"]["typical"]["gain"] < 83
     else:
-        message = refused(tmp_path, spec_path, "gain 81.64 is below 81.92 at tt, 27 C")
+        message = refused(tmp_path, spec_path, "gain 81.59 is below 81.92 at tt, 27 C")
         assert message.count(";") == 0
 
 
@@ -210,7 +225,7 @@ def test_input_pair_offset_at_its_share(tmp_path, width, passes):
         refused(tmp_path, spec_path, "input pair offset sigma 3.3797 mV exceeds 0.75 x 4.5 mV = 3.3750 mV at ss, 125 C")
 
 
-@pytest.mark.parametrize("width, passes", [(4.42, True), (4.40, False)])
+@pytest.mark.parametrize("width, passes", [(4.92, True), (4.90, False)])
 def test_chain_offset_at_the_limit(tmp_path, width, passes):
     print(f"an in1 of {width} um by hand puts the chain's offset just {'inside' if passes else 'over'} 4.5 mV")
     extra = f'\n[preamp.override.in1]\nw_um = {width}\nreason = "smaller pair for the test"\n'
@@ -220,10 +235,10 @@ def test_chain_offset_at_the_limit(tmp_path, width, passes):
         print(f"  chain {design['predicted']['typical']['offset_sigma_mv']:.4f} mV at tt, 27 C")
         assert 4.45 < design["predicted"]["typical"]["offset_sigma_mv"] <= 4.5
     else:
-        refused(tmp_path, spec_path, "offset sigma 4.5045 mV exceeds 4.5 mV at tt, 27 C")
+        refused(tmp_path, spec_path, "offset sigma 4.5069 mV exceeds 4.5 mV at tt, 27 C")
 
 
-@pytest.mark.parametrize("wiring, passes", [(18.1, True), (18.2, False)])
+@pytest.mark.parametrize("wiring, passes", [(18.7, True), (18.75, False)])
 def test_settling_at_the_window(tmp_path, wiring, passes):
     print(f"{wiring} fF of wiring a node puts the slow settled fraction just {'above' if passes else 'below'} 0.99")
     spec_path = edited(tmp_path, ("c_wiring_ff = 11.0", f"c_wiring_ff = {wiring}"))
@@ -232,7 +247,7 @@ def test_settling_at_the_window(tmp_path, wiring, passes):
         print(f"  settled {design['predicted']['slow']['settled']:.5f}")
         assert design["predicted"]["slow"]["settled"] >= 0.99
     else:
-        refused(tmp_path, spec_path, "settled fraction 0.98987 at 30 ns is below 0.99 at ss, 125 C")
+        refused(tmp_path, spec_path, "settled fraction 0.98991 at 30 ns is below 0.99 at ss, 125 C")
 
 
 # Missing or garbled inputs
@@ -244,6 +259,9 @@ def test_settling_at_the_window(tmp_path, wiring, passes):
     ("a settle error of 1", [("settle_error = 0.01", "settle_error = 1.0")], "", "settle_error = 1.0 must be below 1"),
     ("three stages", [("stages = 4", "stages = 3")], "", "stages = 3, but cells/preamp.spice.j2 draws 4"),
     ("no load3", [("[preamp.device.load3]\nl_um = 1.5\ngm_id = 2.6\n", "")], "", "has no table [load3]"),
+    ("no sink", [("[preamp.device.bleed1]\nw_um = 0.5\nl_um = 8.0\n", "")], "", "has no table [bleed1]"),
+    ("a text for the sink's width", [("[preamp.device.bleed1]\nw_um = 0.5", '[preamp.device.bleed1]\nw_um = "0.5 um"')], "",
+     "w_um = '0.5 um' is not a number"),
     ("no gm/ID on in2", [("[preamp.device.in2]\nl_um = 1.0\ngm_id = 8.0", "[preamp.device.in2]\nl_um = 1.0")], "",
      "[preamp.device.in2] has no key 'gm_id'"),
     ("a tail unlike the bias diode", [("[preamp.device.tail]\nl_um = 2.0\ngm_id = 4.5",
@@ -290,5 +308,5 @@ def test_command_writes_the_committed_sizes(tmp_path):
     committed = (ROOT / "design" / "preamp.toml").read_text().split("\n", 1)
     assert committed[0] == "# Generated by `tekal size preamp --spec spec/modulator.toml`; edit the spec and size again instead."
     assert committed[1] == body
-    for role in ("in1", "load1", "in2", "load2", "in3", "load3", "in4", "load4", "tail", "bias", "pd_n"):
+    for role in ("in1", "load1", "in2", "load2", "in3", "load3", "in4", "load4", "tail", "bias", "pd_n", "bleed1"):
         assert role in tomllib.loads(body)["device"], role
