@@ -204,6 +204,13 @@ def strap_gate(script, device):
     script.paint("metal1", Rect(metal.x1, metal.y1, metal.x2, device.ring("top").y2))
 
 
+def bridge(script, upper, lower):
+    """Join the upper device's bottom gate patch to the lower device's top one, on Metal2."""
+    top, bottom = upper.terminal("GB"), lower.terminal("G")
+    middle = (top.cx + bottom.cx) / 2
+    script.paint("metal2", Rect(middle - STUB / 2, bottom.cy, middle + STUB / 2, top.cy))
+
+
 def diode(script, device, gate):
     """Join the drain to one gate contact on Metal1."""
     drain, metal = device.contact("D"), device.contact(gate)
@@ -221,6 +228,18 @@ def grow_patch(script, device, name):
         script.paint("metal2", Rect(patch.x1, patch.y1, patch.x2, patch.y2 + extra))
     else:
         script.paint("metal2", Rect(patch.x1, patch.y1 - extra, patch.x2, patch.y2))
+
+
+def grow_strip(script, device, name):
+    """Widen a short diffusion strip outwards, over the ring, to the Metal2 minimum area."""
+    strip = device.terminal(name)
+    if strip.width * strip.height >= PATCH_AREA:
+        return
+    extra = PATCH_AREA / strip.height - strip.width
+    if strip.cx < device.bbox.cx:
+        script.paint("metal2", Rect(strip.x1 - extra, strip.y1, strip.x2, strip.y2))
+    else:
+        script.paint("metal2", Rect(strip.x1, strip.y1, strip.x2 + extra, strip.y2))
 
 
 def neck(script, ring, plate):
@@ -247,6 +266,26 @@ def offset(unit, kind, name):
     return Device(Placed(unit, "probe", 0.0, 0.0), kind).terminal(name).cx
 
 
+def stack_sinks(unit, kind, name, x):
+    """The first stage's two sinks, one above the other with a shared ring, A1N's on top."""
+    plus, minus = OUTPUTS[0]
+    return [(net, Device(Placed(unit, f"{name}{letter}", x, -level * unit.bbox.height), kind))
+            for level, (letter, net) in enumerate((("a", minus), ("b", plus)), start=1)]
+
+
+def sink_stubs(sinks, strips, channel):
+    """The x of each sink's drain stub, the upper one over its drain and the lower one moved along
+    past it into its own track's span, clear of the input row's stubs.
+
+    Keeping the lower stub inside the span leaves that track's length alone, which holds A1P's
+    wiring capacitance near A1N's."""
+    upper = sinks[0][1].terminal("D").cx
+    x = max(upper + CLEAR, channel.span(sinks[1][0])[0] + TRACK_END)
+    while not clear_of([x], strips):
+        x += STEP
+    return [upper, x]
+
+
 def route(script, channel, edge, tracks):
     """Draw a channel's tracks and bring every pin onto its track."""
     for net in channel.tracks:
@@ -267,8 +306,11 @@ def route(script, channel, edge, tracks):
                 script.paint("via3", cut(pin.x, track.cy))
             continue
 
-        # Leave the strip through Via2 and run down or up on Metal3
-        script.paint("via2", cut(pin.x, strip.cy))
+        # Leave the strip through Via2, move along to the pin and run down or up on Metal3
+        script.paint("via2", cut(strip.cx, strip.cy))
+        if abs(pin.x - strip.cx) > 1e-9:
+            script.paint("metal3", Rect(min(pin.x, strip.cx) - STUB / 2, strip.cy - STUB / 2,
+                                        max(pin.x, strip.cx) + STUB / 2, strip.cy + STUB / 2))
         low, high = reach
         if track.cy > strip.cy:
             low -= CUT / 2 + 0.05
@@ -292,7 +334,7 @@ def build(sizes, cache):
         expect(f"load{stage}", kind, "sg13_hv_pmos")
         single(f"load{stage}", fingers)
         loads.append((kind, width, length))
-    for role in ("tail", "bias", "pd_n"):
+    for role in ("tail", "bias", "pd_n", "bleed1"):
         kind, width, length, fingers = device_size(sizes, role)
         expect(role, kind, "sg13_hv_nmos")
         single(role, fingers)
@@ -342,18 +384,25 @@ def build(sizes, cache):
     strips = [pin.x for pin in lower.pins if pin.kind != "link"]
     drains = [pin.x for pin in upper.pins if pin.kind != "link"]
 
-    # Lay out the bias mirror and the tails, each tail's drain clear of the input row's stubs
-    tails = []
+    # Lay out the bias mirror, the tails and the first stage's sinks, each drain clear of the input row's stubs
+    tails, sinks = [], []
     start = 0.0
-    roles = [("bias", "mb"), ("pd_n", "md")] + [("tail", f"t{stage}") for stage in range(1, STAGES + 1)]
+    roles = [("bias", "mb"), ("pd_n", "md"), ("tail", "t1"), ("bleed1", "s1")]
+    roles += [("tail", f"t{stage}") for stage in range(2, STAGES + 1)]
     for role, name in roles:
         kind, unit = single_views[role]
         if role == "tail":
             start = max(start, middle_of(columns[len(tails) - 2]) - unit.bbox.width / 2)
+        if role in ("tail", "bleed1"):
             drain = offset(unit, kind, "D")
             while not clear_of([start + drain], strips):
                 start += STEP
-        tails.append((role, Device(Placed(unit, name, start, -unit.bbox.height), kind)))
+        if role == "bleed1":
+            sinks = stack_sinks(unit, kind, name, start)
+            stubs = sink_stubs(sinks, strips, lower)
+            strips += stubs
+        else:
+            tails.append((role, Device(Placed(unit, name, start, -unit.bbox.height), kind)))
         start += unit.bbox.width + RING_GAP
 
     # Collect the tail row's pins
@@ -364,6 +413,10 @@ def build(sizes, cache):
     for stage, (role, device) in enumerate(tails[2:], start=1):
         lower.add(f"T{stage}", "metal3", device, "D")
         bottom.add("IBIAS", "metal2", device, "GB")
+    (upper_net, upper_sink), (lower_net, lower_sink) = sinks
+    lower.add(upper_net, "metal3", upper_sink, "D")
+    lower.add(lower_net, "metal3", lower_sink, "D", x=stubs[1])
+    bottom.add("IBIAS", "metal2", lower_sink, "GB")
 
     # Lay out the loads, each pair over its own stage's drains, gates clear of the drain stubs
     load_devices = []
@@ -398,7 +451,7 @@ def build(sizes, cache):
     ceiling = upper_edge + upper.height() + max(device.bbox.height for net, device in load_devices)
     for net, device in load_devices:
         device.placed.y = ceiling - device.bbox.height
-    bottom_edge = min(device.bbox.y1 for role, device in tails)
+    bottom_edge = min(device.bbox.y1 for role, device in tails + sinks)
 
     script = Script("preamp", "Four-stage diode-loaded preamplifier")
 
@@ -407,8 +460,8 @@ def build(sizes, cache):
     for members in columns:
         for letter, device in members:
             device.place(script)
-    script.comment("Place the bias mirror and the tails")
-    for role, device in tails:
+    script.comment("Place the bias mirror, the tails and the sinks")
+    for role, device in tails + sinks:
         device.place(script)
     script.comment("Place the diode loads")
     for net, device in load_devices:
@@ -429,6 +482,12 @@ def build(sizes, cache):
         grow_patch(script, device, "G")
         if role == "bias":
             diode(script, device, "GB")
+    for net, device in sinks:
+        strap(script, device, "S")
+        grow_strip(script, device, "D")
+        grow_strip(script, device, "S")
+    grow_patch(script, upper_sink, "G")
+    bridge(script, upper_sink, lower_sink)
     for net, device in load_devices:
         strap(script, device, "S")
         grow_patch(script, device, "G")
@@ -455,7 +514,7 @@ def build(sizes, cache):
     # Join the substrate rings across the tail channel and the n-well rings above the loads
     script.comment("Join the VSS rings across the tail channel")
     above = [device for members in columns for letter, device in members]
-    below = [device for role, device in tails]
+    below = [device for role, device in tails] + [upper_sink]
     # Keep the plate to a rail along the tail row, so that the input tracks and gate stubs see no Metal1 under them
     base = max(device.ring("top").y2 for device in below) + PLATE_GAP
     plate = Rect(min(device.ring("left").x1 for device in above + below), base,
