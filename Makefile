@@ -59,8 +59,9 @@ characterise: netlists benches gds
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml ratio
 	PYTHONPATH=src $(VENV)/bin/python -m tekal.characterise signoff/modulator.toml linearity
 
-# The integrator's schematic with every drawn part extracted inside it, at every corner
-PARTS := ota,cmfb,tgate,tgate_ref,tgate_cm,caparray
+# The integrator's schematic with every drawn part extracted inside it, and the comparator that the settle bench
+# puts on its outputs, at every corner
+PARTS := ota,cmfb,tgate,tgate_ref,tgate_cm,caparray,comparator
 parts: netlists benches gds
 	signoff extract signoff/modulator.toml $(subst $(comma), ,$(PARTS))
 	for bench in settle loopgain noise; do \

@@ -43,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF
 | `tekal layout CELL [--no-tap]` (`make gds`) | `build/layout/CELL.tcl`, which Magic turns into `build/gds/CELL.gds`; `--no-tap` writes `CELL_notap.tcl`, the switch cells, OTA or CMFB without their own substrate taps |
 | `tekal run <bench> --corner ss:2.7:125 [--seed N] [--short] [--extracted CELL,...]` | the bench's figures at a locked corner or at PROCESS:VDD:TEMP (stdout), with the run in `build/runs/`; a seed takes the kit's mismatch at a tt corner, `--short` runs the form that signoff runs, and `--extracted` takes those cells from `build/extracted/` |
 | `make characterise` | the switch bench and the loopgain, settle and noise benches on the schematic, and the ratio and linearity benches on the extracted integrator, at every locked corner with `signoff sim`, into `build/characterise/` |
-| `make parts` | the settle, loopgain and noise benches at every locked corner on the integrator's schematic with its drawn parts extracted, into `build/characterise-parts/` |
+| `make parts` | the settle, loopgain and noise benches at every locked corner on the integrator's schematic with its drawn parts extracted, and the settle bench's comparator extracted, into `build/characterise-parts/` |
 | `make pictures` | `doc/images/CELL.png`, the layouts drawn by KLayout's Python module |
 | `python -m tekal.pexcaps NETLIST OUTP:OUTN...` | the wiring capacitance of each net of a pair in an extracted netlist, their asymmetry in percent and the pairs beyond the 5 % goal (stdout) |
 | `python -m tekal.segments RUNFOLDER --out FOLDER [--view schematic]` | the times from the latch clock at which OP and ON part, the winning inverter switches and D and DB settle, from a rerun of a comparator bench's run folder (stdout) |

@@ -26,7 +26,7 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 `tekal size ota` works from the budget's targets (`tekal budget`) and the `[ota]` and `[cmfb]` tables of the spec. You choose each signal device's length and gm/ID there. The command finds the load C_O of eq. 2.124 with the CMFB, preamplifier and wiring estimates, sets the tail current from the slew rate and the gm that the OTA's share of the settling time constant needs at the slow corner, and takes each width from the table's ID/W. Every mirror runs at the density of the device it copies. The cascode bias diodes are sized so that each current source keeps its saturation voltage plus `vds_margin_v`. The command refuses a spec whose output swing misses the window of eq. 2.60 and 2.61, whose predictions at ss and 125 C miss the settling time constant, slew rate or the locked loop-gain limit, or whose CMFB has C_S below C_C/4. A width you want to set by hand goes in `[ota.override.<role>]` with `w_um` and a `reason`, and the reason is written into `design/ota.toml`.
 
-`tekal size preamp` sizes the four diode-loaded differential pairs of the preamplifier (thesis section 3.3.1, Fig. 3.8) from the `[preamp]` table of the spec. Every tail copies IBIAS 1:1, so each pair carries `tail_ua`, and you choose each device's length and gm/ID in `[preamp.device.<role>]`. The widths come from the tables at tt and 27 C, and the predictions are made there and at the locked corner named in `corner` (ss_2v7_125c). Each stage's gain is the ratio of the input pair's gm/ID to the load's, and the chain's gain must reach the preamplifier gain of the budget (eq. 2.136). Each stage output has a pole set by its load's gm and the gate capacitance of the next pair, its own load and the wiring estimate, with `c_latch_ff` on the last output. The step response of the four poles must be within `settle_error` of its final value after `window_ns`. The offset sigma comes from the kit's mismatch parameters in `sg13g2_moshv_mismatch.lib`, read at run time. The first input pair may take `offset_share` of the locked offset limit, and the whole chain, with each load referred through its stage's gain and each stage through the gain ahead of it, must stay within the limit. The command refuses a spec that misses any of these at either corner, and it writes the output common mode at the lowest supply and the supply current into `design/preamp.toml`. Note that the gain is the ratio of gm/ID values alone, so it leaves out the output conductance and the body effect and lies above what ngspice gives. A width you want to set by hand goes in `[preamp.override.<role>]` with `w_um` and a `reason`.
+`tekal size preamp` sizes the four diode-loaded differential pairs of the preamplifier (thesis section 3.3.1, Fig. 3.8) from the `[preamp]` table of the spec. Every tail copies IBIAS 1:1, so each pair carries `tail_ua`, and you choose each device's length and gm/ID in `[preamp.device.<role>]`. The widths come from the tables at tt and 27 C, and the predictions are made there and at the locked corner named in `corner` (ss_2v7_125c). Each stage's gain is the ratio of the input pair's gm/ID to the load's, and the chain's gain must reach the preamplifier gain of the budget (eq. 2.136). Each stage output has a pole set by its load's gm and the gate capacitance of the next pair, its own load and the wiring estimate, with `c_latch_ff` on the last output. The step response of the four poles must be within `settle_error` of its final value after `window_ns`. The offset sigma comes from the kit's mismatch parameters in `sg13g2_moshv_mismatch.lib`, read at run time. The first input pair may take `offset_share` of the locked offset limit, and the whole chain, with each load referred through its stage's gain and each stage through the gain ahead of it, must stay within the limit. Two sinks from the first stage's outputs to VSS (`[preamp.device.bleed1]`, a fixed W and L) copy IBIAS by their W/L over the bias diode's, a long-channel estimate that `tests/test_preamp_sink.py` checks against ngspice. They keep both first-stage loads conducting when a full-scale step steers the first pair completely, because a load without current drifts towards VDD less a threshold for far longer than a phase, and the first pair's gate-drain overlap carries that drift to the integrator's outputs. Their current adds to the first load's, which is sized for the sum, and to the supply, and their mismatch is referred to the input through their gm over the first pair's. The command refuses a spec that misses any of these at either corner, and it writes the output common mode at the lowest supply and the supply current into `design/preamp.toml`. Note that the gain is the ratio of gm/ID values alone, so it leaves out the output conductance and the body effect and lies above what ngspice gives. A width you want to set by hand goes in `[preamp.override.<role>]` with `w_um` and a `reason`.
 
 `tekal size latch` checks the dynamic latched comparator (thesis section 3.3.2, Fig. 3.10), whose widths you choose in `[latch.device.<role>]`. The command renders `cells/latch.spice.j2` with these sizes and runs one ngspice transient at the locked corner in `[latch]` with the kit's models, composed as `tekal run` composes them. The clock runs at `fs_max_hz` with 0.2 ns edges, and each output carries `load_ff`. The input is the comparator's least input of the budget (1 mV), applied around the slow-corner output common mode in `design/preamp.toml`, or around `input_cm_v` until the preamplifier has been sized. Each measured decision follows one of the opposite sign, so the outputs move. The delay runs from CLK at 50 % to the later of D and DB at 50 %, and the larger of the two directions must not exceed `delay_max_ns` (1.5 ns, inside the locked 2 ns). Both commands also take `--kit`, and a kit other than ihp-sg13g2 stops them with a message and no file.
 
@@ -38,7 +38,7 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 The loopgain bench holds the integrator in its integrating phase and reads the loop gain with a Tian probe. Capacitor-only nodes get DC paths from `benches/integrator_dc.j2`, whose operating-point check stops the run when the output common mode is more than 50 mV from VCM or a summing node more than 10 mV from it. Each path has a 1 mOhm resistor in series, which `open_paths` sets to 1e18 ohm before a transient, because an inductor would otherwise carry its operating-point current into the summing node for the whole run. The same file sets `noopiter`, so every analysis starts its operating point with gmin stepping, because with wire resistance Newton's first attempt failed at the -40 C corners after 100 iterations. The loop is swept at ten points a decade from 1 Hz to 1 GHz, since each point costs one factorisation of the extracted netlist.
 
-The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6. The short form that signoff runs takes ngspice's KLU solver, a step of at most 200 ps and a two-stage sweep, 50 mV steps and then 5 mV steps within 50 mV of the coarse peak (`sweep_refined` in `benches/ron.j2`), and starts its operating point with gmin stepping (`noopiter`). The long form keeps the default solver, a 50 ps step and the full 5 mV sweep, and the datasheet compares the two at every corner. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
+The settle bench first sweeps a closed `tgate` to find the input where the input switch has its peak on-resistance at the corner, then runs two transients with the integrating phase held for 150 ns and the comparator on OUTP and OUTN, its latch in reset as between firings: the largest step (INP = 2.5 V, INN = 0 V, REFPN and REFNP) and the same step with INP at the weak input. `benches/settle.j2` measures each case. It takes the output 150 ns after the phase edge as the final value and reports the time from the edge to the last point outside a band of 2^-16 of the step, interpolated to the band. The run fails when a case steps by less than 10 mV, never leaves the band, or still leaves it within 40 ns of the end, so a case up to 110 ns still gives a figure. Only this deck sets reltol=1e-6. The short form that signoff runs takes ngspice's KLU solver, a step of at most 200 ps and a two-stage sweep, 50 mV steps and then 5 mV steps within 50 mV of the coarse peak (`sweep_refined` in `benches/ron.j2`), and starts its operating point with gmin stepping (`noopiter`). The long form keeps the default solver, a 50 ps step and the full 5 mV sweep, and the datasheet compares the two at every corner. A `.nodeset` at the parked values guides the operating point, which at ss and -40 C otherwise needs ngspice's transient fallback even though every node has a DC path.
 
 The noise bench holds the integrating phase with the loopgain bench's DC paths and check and runs three .noise analyses: the state across C_int, the outputs, and the summing nodes in the band. Three AC runs at 10 kHz then measure C_int, C_in and C_ref on the netlist it is given, each from the charge it puts on C_int. The post script `python -m tekal.noise` refers the sampling phase's kT (C_in + C_ref) and the state noise to the input, combines them by thesis eq. 2.119 and 2.120, adds the OTA's in-band noise whole (rule S3 of `doc/design_review.rst`) and prints vn_inband_uvrms. No transient runs in the short form that signoff judges. The long form that `tekal run noise` renders adds a 256-clock transient with a bench comparator and sources at INP and INN that step once per phase, sized from the small-signal figures, and the post script then prints the per-sample noise that the transient shows beside the small-signal one. `tests/test_noise_second.py` runs it at typical on the schematics. `tekal run` runs a bench's post script too, as signoff does.
 
@@ -82,6 +82,6 @@ For use inside the integrator, `tekal layout <cell> --no-tap` draws the switch c
 
 Benches that no specification row uses run from `make characterise`, which calls `signoff sim` at every locked corner and writes a CSV and a Markdown table into `build/characterise/`. The datasheet takes its figures from there and names the run.
 
-Signoff simulates the integrator's extracted netlist with the wiring's resistance and capacitance (`parasitics = "rc"`). `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator --long` runs the strict long form on the netlist of `signoff extract integrator` at every corner. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
+Signoff simulates the integrator's extracted netlist with the wiring's resistance and capacitance (`parasitics = "rc"`). `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator,comparator --long` runs the strict long form on the netlists of `signoff extract signoff/modulator.toml integrator comparator` at every corner. `make parts` runs the same benches on the integrator's schematic with its drawn parts extracted inside it, which leaves out the integrator's own wiring. It extracts each drawn part with `signoff extract` into `build/extracted/`, then runs the settle, loopgain and noise benches at every locked corner with `tekal run <bench> --short --extracted <cells>`, two corners at a time, and writes the tables into `build/characterise-parts/`. `--short` renders the form that signoff runs, and `--extracted` puts each named cell's extracted netlist ahead of the schematics, since ngspice keeps the first definition of a subcircuit and warns about the others. A named cell without an extracted netlist stops the run. These runs are characterisation, not sign-off.
 
 `make pictures` draws the layouts in `doc/images/` with KLayout's Python module and the kit's layer colours (`tools/render_layout.py`, run by `$PYTHON_EXE`).
