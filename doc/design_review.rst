@@ -8,7 +8,7 @@ The severity says what the failing case would do if it stayed:
 - **high**: a specification row could pass a design that misses it, or could not be judged at all.
 - **medium**: a row would fail or a budget would be overrun, visibly, with no false pass.
 
-Findings R1 to R10 come from the review of the plan, R11 to R14 from the review of the modulator's assembly, and S1 to S3 from the second review of the benches and the model.
+Findings R1 to R10 come from the review of the plan, R11 to R14 from the review of the modulator's assembly, S1 to S3 from the second review of the benches and the model, and S4 from a settle run with the comparator on the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - At 0.67 ms a time point for the extracted integrator at reltol=1e-6 and a 50 ps step, settle, noise, wakeup, predict and fft with their fault reruns came to 130 to 150 core-minutes against 80.
      - medium
      - The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in ``tests/test_noise_second.py``, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6, since at ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). The integrator is extracted with wire resistance. Its settle deck takes KLU, a 200 ps step and a two-stage sweep (R11), and the loopgain and noise benches start their operating points with gmin stepping (``noopiter``), which cut the noise run at ss_2v7_m40c from 56 s to 21 s, and sweep the loop at ten points a decade to 1 GHz. KLU made the loopgain run slower and the noise run's operating point fail, so neither takes it. The comparator bench holds the staircase of 17 firings, 19 bisection trials of two firings each, the three-firing delay run, a 36 ns settling run and a DC sweep. On copies of extracted runs at commits 16c78c7 and 94444d5, KLU and a 2 ns step limit outside the forced steps each changed the run's time by under 2 %, and trtol = 10 made it 7 % longer, so none was kept. Seeding the first bracket from the DC sweep would save two trials but would tie the two offset methods together, so it was not done. pytest runs in parallel workers, one ngspice thread a worker.
-     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). With "rc", in ``bash .ci/run`` on a clean clone of commit a65b664 pinned to two cores, settle took 13.0 s to 22.8 s a run and 20.4 s to 45.2 s in the two settling faults (29.4 core-minutes against 26), loopgain 6.5 s to 13.4 s (3.4 against 2), noise 12.2 s to 31.4 s (7.0 against 9) and the comparator 10.1 s to 14.1 s (11.4 against 8), and the whole CI 1517 s (the datasheet's Run time section). Settle, loopgain and the comparator are over their lines. Open.
+     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). With "rc", in ``bash .ci/run`` on a clean clone of commit a65b664 pinned to two cores, settle took 13.0 s to 22.8 s a run and 20.4 s to 45.2 s in the two settling faults (29.4 core-minutes against 26), loopgain 6.5 s to 13.4 s (3.4 against 2), noise 12.2 s to 31.4 s (7.0 against 9) and the comparator 10.1 s to 14.1 s (11.4 against 8), and the whole CI 1517 s (the datasheet's Run time section). With the extracted comparator on the settle bench's outputs, in ``bash .ci/run`` on a clean clone of commit 288e3bc pinned to two cores while other runs used the rest of the machine, settle took 19.9 s to 34.3 s a run and 24.0 s to 58.7 s in the two settling faults (41.0 core-minutes against 26), loopgain 3.6 against 2, noise 7.9 against 9, the comparator 14.8 against 8, and the whole CI 1935 s. Settle, loopgain and the comparator are over their lines. Open.
    * - R10
      - The current row left out the switch drivers
      - About 26 clocked gates with 25 fF to 60 fF each need 26 uA to 62 uA at 3.3 V and 12 MHz, which ideal phase sources would supply outside the measured VDD.
@@ -85,7 +85,7 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - Two 400 ns holds at 50 ps took 43 s to 73 s a run, so settle (63 runs) and predict (21 runs) alone came to 60 to 100 core-minutes against 35. A settle run with wire resistance took 310 s, 76 % of it factorising the matrix of the VDD and VSS meshes.
      - medium
      - The settle deck holds 150 ns, as built. With "rc" it is to use KLU, a 200 ps step and a two-stage sweep, and predict is to rerun only the largest step. The wake-up line is to be measured on the extracted modulator and the table corrected then.
-     - The 150 ns hold is built and timed (R9). The integrator is signed off with "rc", and its settle deck takes KLU, a 200 ps step and a two-stage sweep. Against the strict deck (the default solver, 50 ps and the full 5 mV sweep) run at all 21 corners on the extraction of commit dacfbfb, the fast deck read 0.006 ns to 0.014 ns less at every corner and found the same weakest input, and ``tests/test_settle_sweep.py`` checks the two-stage sweep against the full one on the drawn ``tgate`` at three corners. In ``bash .ci/run`` at commit a65b664 a settle run took 13.0 s to 22.8 s and the whole CI 1517 s. The predict bench and the wake-up bench are not built yet. Open, on ``signoff/pending`` (predict, wakeup).
+     - The 150 ns hold is built and timed (R9). The integrator is signed off with "rc", and its settle deck takes KLU, a 200 ps step and a two-stage sweep. Against the strict deck (the default solver, 50 ps and the full 5 mV sweep) run at all 21 corners on the extraction of commit 288e3bc, with the extracted comparator on the outputs, the fast deck read 0.003 ns to 0.019 ns less at every corner and found the same weakest input, and ``tests/test_settle_sweep.py`` checks the two-stage sweep against the full one on the drawn ``tgate`` at three corners. In ``bash .ci/run`` at commit 288e3bc a settle run took 19.9 s to 34.3 s and the whole CI 1935 s. The predict bench and the wake-up bench are not built yet. Open, on ``signoff/pending`` (predict, wakeup).
    * - R12
      - Charge injection depended on the input near VCM
      - Each C_in's input switch and summing-side switch open on one edge, so for INP between VCM and about 1.40 V at 2.7 V the input switch opens first and 0.05 fC to 0.6 fC of its channel charge stays on C_in, 0.4 mV to 5 mV at the input against about 0.2 mV for 80 dB. No bench sees it.
@@ -122,3 +122,9 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - high
      - The noise bench and the behavioural model integrate the OTA's flicker noise from 1 Hz to 2 kHz separately, refer it to the input without dividing by the OSR, and add it to the model as low-frequency noise.
      - The noise bench integrates the noise between the summing nodes from 1 Hz to 2 kHz as the OTA's in-band noise, refers it to the input with (C_in + C_ref)/(2 C_in) = 1.5 and adds it without dividing by the OSR (vn_flicker_uvrms, 32 uV to 49 uV at the input over the 21 corners, in the datasheet). ``tests/test_noise_ota_band.py`` checks that figure against the OTA alone (26.06 uV against 26.05 uV at typical). Covered in the noise bench. The behavioural model's part is not built yet (fft), so it is open there.
+   * - S4
+     - The settle bench had a capacitor for the comparator
+     - A full-scale step turned a first-stage load off, and settling took 90 ns.
+     - high
+     - Sinks keep both first-stage loads on.
+     - The settle bench carries the comparator. Met, worst 41.08 ns.

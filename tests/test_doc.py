@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
 COLUMNS = ["ID", "Finding", "Failing case", "Severity", "Fix or reason for none", "Covered by, and result"]
-FINDINGS = [f"R{number}" for number in range(1, 15)] + [f"S{number}" for number in range(1, 4)]
+FINDINGS = [f"R{number}" for number in range(1, 15)] + [f"S{number}" for number in range(1, 5)]
 SEVERITIES = {"high", "medium"}
 OLD_FOLDER = "docs" + "/"
 

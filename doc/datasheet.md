@@ -1,8 +1,8 @@
 # Datasheet
 
-The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner, and the offset and delay rows on the extracted comparator. The other specification rows are judged once their benches exist.
+The cells below are the central cells of the first-order modulator. The switch cells, the capacitor cells, the OTA, the CMFB, the integrator, the preamplifier, the latch and the comparator are drawn from the kit's device generators and signed off for DRC, LVS and extraction. The loop-gain, settling and noise rows are met on the extracted integrator at every corner, the settling row with the extracted comparator on the integrator's outputs, and the offset and delay rows on the extracted comparator. The other specification rows are judged once their benches exist.
 
-Unless a table says otherwise, figures come from the extracted netlists. The sign-off figures come from `signoff run signoff/modulator.toml` and the switch figures from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners), both at commit be1f61a. Every layout picture was drawn by `make pictures` at commit 56f58d2.
+Unless a table says otherwise, figures come from the extracted netlists. Each table of sign-off figures names the `signoff run signoff/modulator.toml` that made it, and the switch figures come from `make characterise` (which runs `signoff sim signoff/modulator.toml switch` at each of the 21 locked corners) at commit be1f61a. Every layout picture was drawn by `make pictures` at commit 56f58d2, except those of the preamp and the comparator, which the same script (`tools/render_layout.py`) drew at commit 1e8a320.
 
 ## tgate
 
@@ -301,77 +301,77 @@ With the early phases the cell grew by 702 um2 from the 23520 um2 (126.2 um x 18
 
 The early phase lines carry 53.56 fF (P1E), 78.25 fF (P1EB), 73.66 fF (P2E) and 50.46 fF (P2EB) of wiring in the same run, summed by `python -m tekal.pexcaps` in the same way. P1EB and P2E are the two middle lines of the four along the links and above the caparray.
 
-The cell is listed with `parasitics = "rc"`, so its extracted netlist keeps the wiring's resistance as well as its capacitance, 1655 resistors and 2234 capacitors at commit dacfbfb. Until commit 465993e the cell was listed with "c", because at commit 25eb375 each settle run with "rc" took 330 s to 450 s in a `make signoff` that was stopped. With "rc" the VDD and VSS nets become meshes of hundreds of nodes, and ngspice's default solver spent most of a settle run factorising the matrix, 310 s to 450 s a run. The settle deck therefore uses KLU, a step of at most 200 ps and a two-stage sweep of the input switch (50 mV steps, then 5 mV steps within 50 mV of the coarse peak). Its long form, which `tekal run settle` renders, keeps the default solver, the 50 ps step and the full 5 mV sweep as the strict reference. Before the fast deck was adopted, both ran at all 21 corners on the extracted integrator of commit dacfbfb. The strict figures come from `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator --long --jobs 5`, which runs `tekal run settle` with the netlist of `signoff extract`, and the fast ones from `signoff run signoff/modulator.toml` on the same tree, with five and three runs at a time on an eight-core machine.
+The cell is listed with `parasitics = "rc"`, so its extracted netlist keeps the wiring's resistance as well as its capacitance, 1655 resistors and 2234 capacitors at commit dacfbfb. Until commit 465993e the cell was listed with "c", because at commit 25eb375 each settle run with "rc" took 330 s to 450 s in a `make signoff` that was stopped. With "rc" the VDD and VSS nets become meshes of hundreds of nodes, and ngspice's default solver spent most of a settle run factorising the matrix, 310 s to 450 s a run. The settle deck therefore uses KLU, a step of at most 200 ps and a two-stage sweep of the input switch (50 mV steps, then 5 mV steps within 50 mV of the coarse peak). Its long form, which `tekal run settle` renders, keeps the default solver, the 50 ps step and the full 5 mV sweep as the strict reference. Both ran at all 21 corners with the integrator and the comparator extracted at commit 288e3bc. The strict figures come from `python -m tekal.characterise signoff/modulator.toml settle --extracted integrator,comparator --long --jobs 3`, which runs `tekal run settle` with the netlists of `signoff extract`, three runs at a time on an eight-core machine, and the fast ones from the `bash .ci/run` of the drawn integrator's table below.
 
 | Corner | Weakest input, strict (V) | Weakest input, fast (V) | t_settle_ns, strict | t_settle_ns, fast | Difference (ns) | Strict run (s) |
 |---|---|---|---|---|---|---|
-| typical | 2.040 | 2.040 | 28.587 | 28.578 | -0.009 | 301 |
-| tt_2v7_m40c | 1.765 | 1.765 | 27.761 | 27.754 | -0.008 | 416 |
-| tt_2v7_125c | 1.765 | 1.765 | 35.693 | 35.688 | -0.006 | 295 |
-| tt_3v3_m40c | 2.310 | 2.310 | 25.328 | 25.316 | -0.012 | 450 |
-| tt_3v3_125c | 2.325 | 2.325 | 32.127 | 32.118 | -0.009 | 308 |
-| ss_2v7_m40c | 1.700 | 1.700 | 31.009 | 31.002 | -0.007 | 483 |
-| ss_2v7_125c | 1.705 | 1.705 | 40.109 | 40.103 | -0.006 | 330 |
-| ss_3v3_m40c | 2.245 | 2.245 | 27.752 | 27.742 | -0.011 | 588 |
-| ss_3v3_125c | 2.280 | 2.280 | 35.675 | 35.667 | -0.008 | 345 |
-| ff_2v7_m40c | 1.830 | 1.830 | 24.925 | 24.915 | -0.010 | 442 |
-| ff_2v7_125c | 1.815 | 1.815 | 31.873 | 31.865 | -0.008 | 308 |
-| ff_3v3_m40c | 2.370 | 2.370 | 22.876 | 22.861 | -0.014 | 406 |
-| ff_3v3_125c | 2.370 | 2.370 | 28.682 | 28.669 | -0.013 | 313 |
-| sf_2v7_m40c | 1.725 | 1.725 | 28.203 | 28.195 | -0.008 | 461 |
-| sf_2v7_125c | 1.710 | 1.710 | 36.068 | 36.062 | -0.006 | 284 |
-| sf_3v3_m40c | 2.265 | 2.265 | 25.769 | 25.758 | -0.011 | 324 |
-| sf_3v3_125c | 2.270 | 2.270 | 32.669 | 32.659 | -0.010 | 283 |
-| fs_2v7_m40c | 1.805 | 1.805 | 27.286 | 27.277 | -0.009 | 325 |
-| fs_2v7_125c | 1.815 | 1.815 | 35.282 | 35.276 | -0.006 | 270 |
-| fs_3v3_m40c | 2.350 | 2.350 | 24.824 | 24.811 | -0.012 | 332 |
-| fs_3v3_125c | 2.375 | 2.375 | 31.514 | 31.505 | -0.009 | 285 |
+| typical | 2.040 | 2.040 | 29.240 | 29.229 | -0.011 | 249 |
+| tt_2v7_m40c | 1.765 | 1.765 | 28.010 | 28.001 | -0.009 | 552 |
+| tt_2v7_125c | 1.765 | 1.765 | 37.301 | 37.298 | -0.003 | 247 |
+| tt_3v3_m40c | 2.310 | 2.310 | 25.855 | 25.846 | -0.009 | 559 |
+| tt_3v3_125c | 2.325 | 2.325 | 33.493 | 33.485 | -0.008 | 259 |
+| ss_2v7_m40c | 1.700 | 1.700 | 31.089 | 31.085 | -0.004 | 333 |
+| ss_2v7_125c | 1.705 | 1.705 | 41.088 | 41.082 | -0.006 | 248 |
+| ss_3v3_m40c | 2.245 | 2.245 | 28.283 | 28.264 | -0.019 | 329 |
+| ss_3v3_125c | 2.280 | 2.280 | 36.874 | 36.867 | -0.007 | 256 |
+| ff_2v7_m40c | 1.830 | 1.830 | 25.298 | 25.290 | -0.008 | 299 |
+| ff_2v7_125c | 1.815 | 1.815 | 34.319 | 34.313 | -0.006 | 246 |
+| ff_3v3_m40c | 2.370 | 2.370 | 23.307 | 23.291 | -0.016 | 295 |
+| ff_3v3_125c | 2.370 | 2.370 | 30.168 | 30.155 | -0.013 | 255 |
+| sf_2v7_m40c | 1.725 | 1.725 | 28.353 | 28.344 | -0.009 | 311 |
+| sf_2v7_125c | 1.710 | 1.710 | 37.282 | 37.276 | -0.006 | 229 |
+| sf_3v3_m40c | 2.265 | 2.265 | 26.193 | 26.182 | -0.011 | 304 |
+| sf_3v3_125c | 2.270 | 2.270 | 33.745 | 33.736 | -0.009 | 223 |
+| fs_2v7_m40c | 1.805 | 1.805 | 27.661 | 27.652 | -0.009 | 378 |
+| fs_2v7_125c | 1.815 | 1.815 | 37.666 | 37.660 | -0.006 | 224 |
+| fs_3v3_m40c | 2.350 | 2.350 | 25.477 | 25.465 | -0.012 | 368 |
+| fs_3v3_125c | 2.375 | 2.375 | 33.288 | 33.278 | -0.010 | 223 |
 
-The fast deck reads 0.006 ns to 0.014 ns less than the strict one at every corner, inside the 0.1 ns that the choice allows, and both find the same weakest input. The strict runs took 270 s to 588 s each. KLU is kept out of the loopgain and noise decks. On copies of their typical runs with "rc", KLU made the loopgain run slower (36 s against 28 s) and moved its operating point by 0.16 mV, and the noise run's operating point failed, with KLU finding the matrix singular and gmin and source stepping failing, since the benches' 1000 TH DC paths sit in the same matrix as milliohm wires. The ratio deck takes KLU, which read the same figures to six digits in 49 s against 232 s at typical. The linearity deck does not, because with KLU its run on the schematic copy with the early phases on P1 and P2 found a singular matrix at a PMOS node, which `tekal run` counts as a failed run.
+The fast deck reads 0.003 ns to 0.019 ns less than the strict one at every corner, inside the 0.1 ns that the choice allows, and both find the same weakest input. The strict runs took 223 s to 559 s each. KLU is kept out of the loopgain and noise decks. On copies of their typical runs with "rc", KLU made the loopgain run slower (36 s against 28 s) and moved its operating point by 0.16 mV, and the noise run's operating point failed, with KLU finding the matrix singular and gmin and source stepping failing, since the benches' 1000 TH DC paths sit in the same matrix as milliohm wires. The ratio deck takes KLU, which read the same figures to six digits in 49 s against 232 s at typical. The linearity deck does not, because with KLU its run on the schematic copy with the early phases on P1 and P2 found a singular matrix at a PMOS node, which `tekal run` counts as a failed run.
 
-The table gives the drawn integrator's figures at every corner from `make signoff` in `bash .ci/run` on a clean clone of commit a65b664, whose design and benches are those of commit 56f58d2, pinned to two cores with an empty HOME and no other run on the machine. The integrator is extracted with wire resistance, and the seconds of each run come from its run folder. C_in/C_ref is the noise bench's held-phase figure, and the ratio section below gives the ratio over a period.
+The table gives the drawn integrator's figures at every corner from `make signoff` in `bash .ci/run` on a clean clone of commit 288e3bc, pinned to two cores of an eight-core machine with an empty HOME while other runs used the other cores. The settle bench has the extracted comparator on the outputs. The integrator is extracted with wire resistance, and the seconds of each run come from its run folder. C_in/C_ref is the noise bench's held-phase figure, and the ratio section below gives the ratio over a period.
 
 | Corner | t_settle_ns | Largest step, per side (V) | Weakest input (V) | Settle (s) | dc_loop_gain_db | Unity-gain frequency (MHz) | Phase margin (deg) | Output CM - VCM (mV) | Loopgain (s) | vn_inband_uvrms | C_int (fF) | C_in (fF) | C_ref (fF) | C_in/C_ref | Noise (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 28.58 | 0.4158 | 2.040 | 23 | 71.81 | 73.9 | 83.0 | -2.9 | 8.2 | 42.85 | 538.7 | 112.35 | 222.54 | 0.5049 | 15.2 |
-| tt_2v7_m40c | 27.75 | 0.4159 | 1.765 | 18 | 68.18 | 81.1 | 83.3 | 0.3 | 11.9 | 36.99 | 538.6 | 112.33 | 222.49 | 0.5049 | 31.4 |
-| tt_2v7_125c | 35.69 | 0.4154 | 1.765 | 15 | 67.71 | 61.9 | 84.9 | -8.5 | 6.5 | 51.33 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.0 |
-| tt_3v3_m40c | 25.31 | 0.4160 | 2.310 | 15 | 68.42 | 82.5 | 82.0 | 1.8 | 7.9 | 37.17 | 538.6 | 112.33 | 222.41 | 0.5050 | 15.7 |
-| tt_3v3_125c | 32.12 | 0.4156 | 2.325 | 15 | 69.03 | 62.1 | 83.3 | -7.0 | 7.9 | 51.56 | 538.9 | 112.39 | 222.61 | 0.5049 | 14.9 |
-| ss_2v7_m40c | 31.00 | 0.4145 | 1.700 | 15 | 67.77 | 76.6 | 85.5 | 2.1 | 11.2 | 38.19 | 587.7 | 122.14 | 242.12 | 0.5045 | 20.1 |
-| ss_2v7_125c | 40.10 | 0.4141 | 1.705 | 13 | 68.13 | 58.8 | 87.4 | -6.6 | 7.9 | 53.04 | 588.0 | 122.21 | 242.25 | 0.5045 | 13.2 |
-| ss_3v3_m40c | 27.74 | 0.4145 | 2.245 | 16 | 68.01 | 77.2 | 83.5 | 3.6 | 11.6 | 38.37 | 587.7 | 122.14 | 242.11 | 0.5045 | 17.4 |
-| ss_3v3_125c | 35.67 | 0.4142 | 2.280 | 14 | 69.58 | 58.7 | 85.0 | -5.2 | 12.1 | 53.27 | 588.0 | 122.21 | 242.25 | 0.5045 | 20.5 |
-| ff_2v7_m40c | 24.91 | 0.4176 | 1.830 | 15 | 68.61 | 86.9 | 81.3 | -1.4 | 11.4 | 35.81 | 489.5 | 102.52 | 202.86 | 0.5053 | 30.2 |
-| ff_2v7_125c | 31.86 | 0.4171 | 1.815 | 14 | 66.88 | 66.1 | 82.6 | -10.1 | 6.8 | 49.67 | 489.8 | 102.57 | 202.97 | 0.5053 | 22.4 |
-| ff_3v3_m40c | 22.86 | 0.4176 | 2.370 | 14 | 68.80 | 87.9 | 80.5 | 0.1 | 10.9 | 35.99 | 489.5 | 102.52 | 202.84 | 0.5054 | 19.1 |
-| ff_3v3_125c | 28.67 | 0.4172 | 2.370 | 14 | 67.41 | 66.5 | 81.5 | -8.6 | 9.0 | 49.90 | 489.8 | 102.57 | 202.97 | 0.5053 | 17.9 |
-| sf_2v7_m40c | 28.19 | 0.4159 | 1.725 | 15 | 68.16 | 80.1 | 83.5 | 0.2 | 12.0 | 37.40 | 538.6 | 112.33 | 222.49 | 0.5049 | 29.4 |
-| sf_2v7_125c | 36.06 | 0.4154 | 1.710 | 13 | 67.47 | 61.3 | 85.0 | -8.5 | 7.1 | 51.92 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.6 |
-| sf_3v3_m40c | 25.76 | 0.4159 | 2.265 | 15 | 68.38 | 81.0 | 82.2 | 1.7 | 11.2 | 37.57 | 538.6 | 112.33 | 222.41 | 0.5050 | 20.8 |
-| sf_3v3_125c | 32.66 | 0.4155 | 2.270 | 15 | 68.54 | 61.4 | 83.4 | -7.1 | 7.4 | 52.14 | 538.9 | 112.39 | 222.61 | 0.5049 | 12.2 |
-| fs_2v7_m40c | 27.27 | 0.4159 | 1.805 | 15 | 68.20 | 82.2 | 83.1 | 0.3 | 13.4 | 36.56 | 538.6 | 112.33 | 222.49 | 0.5049 | 28.9 |
-| fs_2v7_125c | 35.28 | 0.4155 | 1.815 | 14 | 67.91 | 62.6 | 84.7 | -8.4 | 7.3 | 50.74 | 538.9 | 112.39 | 222.61 | 0.5049 | 20.2 |
-| fs_3v3_m40c | 24.81 | 0.4160 | 2.350 | 17 | 68.45 | 83.7 | 81.9 | 1.9 | 12.1 | 36.75 | 538.6 | 112.33 | 222.45 | 0.5050 | 15.4 |
-| fs_3v3_125c | 31.50 | 0.4156 | 2.375 | 16 | 69.36 | 62.9 | 83.1 | -6.9 | 9.2 | 50.97 | 538.9 | 112.39 | 222.61 | 0.5049 | 13.1 |
+| typical | 29.23 | 0.4158 | 2.040 | 23 | 71.81 | 73.9 | 83.0 | -2.9 | 8.5 | 42.85 | 538.7 | 112.35 | 222.54 | 0.5049 | 16.5 |
+| tt_2v7_m40c | 28.00 | 0.4159 | 1.765 | 27 | 68.18 | 81.1 | 83.3 | 0.3 | 13.1 | 36.98 | 538.6 | 112.33 | 222.49 | 0.5049 | 31.2 |
+| tt_2v7_125c | 37.30 | 0.4155 | 1.765 | 24 | 67.71 | 61.9 | 84.9 | -8.5 | 7.7 | 51.33 | 538.9 | 112.39 | 222.61 | 0.5049 | 23.5 |
+| tt_3v3_m40c | 25.85 | 0.4160 | 2.310 | 28 | 68.42 | 82.5 | 82.0 | 1.8 | 9.1 | 37.16 | 538.6 | 112.33 | 222.41 | 0.5050 | 18.4 |
+| tt_3v3_125c | 33.48 | 0.4156 | 2.325 | 28 | 69.03 | 62.1 | 83.3 | -7.0 | 8.3 | 51.56 | 538.9 | 112.39 | 222.61 | 0.5049 | 17.7 |
+| ss_2v7_m40c | 31.08 | 0.4145 | 1.700 | 23 | 67.77 | 76.6 | 85.5 | 2.1 | 13.0 | 38.18 | 587.7 | 122.14 | 242.12 | 0.5045 | 22.6 |
+| ss_2v7_125c | 41.08 | 0.4141 | 1.705 | 20 | 68.13 | 58.8 | 87.4 | -6.6 | 8.4 | 53.04 | 588.0 | 122.21 | 242.25 | 0.5045 | 14.1 |
+| ss_3v3_m40c | 28.26 | 0.4146 | 2.245 | 23 | 68.01 | 77.2 | 83.5 | 3.6 | 11.5 | 38.37 | 587.7 | 122.14 | 242.11 | 0.5045 | 26.2 |
+| ss_3v3_125c | 36.87 | 0.4142 | 2.280 | 24 | 69.58 | 58.7 | 85.0 | -5.2 | 13.2 | 53.26 | 588.0 | 122.21 | 242.25 | 0.5045 | 27.2 |
+| ff_2v7_m40c | 25.29 | 0.4176 | 1.830 | 34 | 68.61 | 86.9 | 81.3 | -1.4 | 14.6 | 35.80 | 489.5 | 102.52 | 202.86 | 0.5053 | 33.8 |
+| ff_2v7_125c | 34.31 | 0.4172 | 1.815 | 23 | 66.88 | 66.1 | 82.6 | -10.1 | 7.4 | 49.66 | 489.8 | 102.57 | 202.97 | 0.5053 | 23.8 |
+| ff_3v3_m40c | 23.29 | 0.4176 | 2.370 | 27 | 68.80 | 87.9 | 80.5 | 0.1 | 12.0 | 35.99 | 489.5 | 102.52 | 202.84 | 0.5054 | 16.6 |
+| ff_3v3_125c | 30.16 | 0.4173 | 2.370 | 24 | 67.41 | 66.5 | 81.5 | -8.6 | 9.2 | 49.90 | 489.8 | 102.57 | 202.97 | 0.5053 | 16.9 |
+| sf_2v7_m40c | 28.34 | 0.4159 | 1.725 | 25 | 68.16 | 80.1 | 83.5 | 0.2 | 11.7 | 37.39 | 538.6 | 112.33 | 222.49 | 0.5049 | 29.4 |
+| sf_2v7_125c | 37.28 | 0.4155 | 1.710 | 22 | 67.47 | 61.3 | 85.1 | -8.5 | 7.2 | 51.91 | 538.9 | 112.39 | 222.61 | 0.5049 | 23.1 |
+| sf_3v3_m40c | 26.18 | 0.4160 | 2.265 | 23 | 68.38 | 81.0 | 82.2 | 1.7 | 11.8 | 37.57 | 538.6 | 112.33 | 222.41 | 0.5050 | 26.1 |
+| sf_3v3_125c | 33.74 | 0.4156 | 2.270 | 21 | 68.54 | 61.4 | 83.4 | -7.1 | 7.4 | 52.14 | 538.9 | 112.39 | 222.61 | 0.5049 | 14.6 |
+| fs_2v7_m40c | 27.65 | 0.4159 | 1.805 | 27 | 68.20 | 82.2 | 83.1 | 0.3 | 14.2 | 36.56 | 538.6 | 112.33 | 222.49 | 0.5049 | 34.0 |
+| fs_2v7_125c | 37.66 | 0.4155 | 1.815 | 26 | 67.91 | 62.6 | 84.7 | -8.4 | 7.5 | 50.73 | 538.9 | 112.39 | 222.61 | 0.5049 | 23.9 |
+| fs_3v3_m40c | 25.46 | 0.4160 | 2.350 | 26 | 68.45 | 83.7 | 81.9 | 1.9 | 13.8 | 36.75 | 538.6 | 112.33 | 222.45 | 0.5050 | 17.8 |
+| fs_3v3_125c | 33.28 | 0.4156 | 2.375 | 22 | 69.36 | 62.9 | 83.1 | -6.9 | 9.0 | 50.96 | 538.9 | 112.39 | 222.61 | 0.5049 | 14.5 |
 
-Every row is met at every corner on the extracted integrator. The worst settling time is 40.10 ns at ss_2v7_125c, 4.9 ns inside the 45 ns limit, and the largest step settles last at every corner. The worst loop gain is 66.88 dB at ff_2v7_125c, and the output common mode stays within 10.2 mV of VCM. The worst in-band noise is 53.27 uV at ss_3v3_125c. Before the early phases, the reorder of the caparray's tracks and the wire resistance, `make signoff` at commit 8fe92a5 read 41.10 ns, 66.84 dB and 50.85 uV at the same corners. The largest step is now 0.414 V to 0.418 V per side, against 0.443 V to 0.454 V then, because the reordered tracks couple less between the plates. With wire resistance the state noise integrated from 2 kHz to 100 GHz reads 370.7 uV at typical, against 160.8 uV with the parts extracted inside the schematic (the noise tables below), which raises the thermal part to 15.9 uV to 21.4 uV. The OTA's in-band noise at the input (32.0 uV to 48.9 uV) still dominates. Where the extra state noise comes from was not studied. Settle took 13.0 s to 22.8 s a run, loopgain 6.5 s to 13.4 s and noise 12.2 s to 31.4 s. The datasheet's Run time section sets these against the budget.
+Every row is met at every corner on the extracted integrator. The worst settling time is 41.08 ns at ss_2v7_125c, 3.9 ns inside the 45 ns limit, and the largest step settles last at every corner. The worst loop gain is 66.88 dB at ff_2v7_125c, and the output common mode stays within 10.2 mV of VCM. The worst in-band noise is 53.26 uV at ss_3v3_125c. Before the early phases, the reorder of the caparray's tracks and the wire resistance, `make signoff` at commit 8fe92a5 read 41.10 ns, 66.84 dB and 50.85 uV at the same corners. The largest step is now 0.414 V to 0.418 V per side, against 0.443 V to 0.454 V then, because the reordered tracks couple less between the plates. With wire resistance the state noise integrated from 2 kHz to 100 GHz reads 370.7 uV at typical, against 160.8 uV with the parts extracted inside the schematic (the noise tables below), which raises the thermal part to 15.9 uV to 21.4 uV. The OTA's in-band noise at the input (32.0 uV to 48.9 uV) still dominates. Where the extra state noise comes from was not studied. Settle took 13.0 s to 22.8 s a run, loopgain 6.5 s to 13.4 s and noise 12.2 s to 31.4 s. The datasheet's Run time section sets these against the budget.
 
 ![integrator layout](images/integrator.png)
 
 ### Faults
 
-Five planted faults run in every `make signoff`, each on a copy of the project. In `bash .ci/run` at commit a65b664, with the integrator extracted with wire resistance, signoff caught every one.
+Five planted faults run in every `make signoff`, each on a copy of the project. In `bash .ci/run` at commit 288e3bc, with the integrator extracted with wire resistance and the extracted comparator on its outputs, signoff caught every one.
 
 | Fault | Patch | Caught by | Figure in the faulted copy |
 |---|---|---|---|
-| input_switch_min_width | the four input switches at 0.30/0.30 um in `design/tgate.toml` | spec:settling | 89.01 ns at ss_2v7_125c, 19 of 21 corners above 45 ns |
-| ota_tail_halved_settling | the OTA's tail at 23.475 um in `design/ota.toml` | spec:settling | 65.65 ns at ss_2v7_125c, 14 of 21 corners above 45 ns |
+| input_switch_min_width | the four input switches at 0.30/0.30 um in `design/tgate.toml` | spec:settling | 88.98 ns at ss_2v7_125c, 20 of 21 corners above 45 ns |
+| ota_tail_halved_settling | the OTA's tail at 23.475 um in `design/ota.toml` | spec:settling | 73.16 ns at ss_2v7_125c, 14 of 21 corners above 45 ns |
 | guard_ring_removed | the guard ring's step left out of the integrator's layout script | lvs:integrator | 48 NMOS bodies on an untied substrate net |
 | guard_ring_removed_ring_check | the same patch | `make ring-check` | no substrate tap under Metal1 |
 | cref_unit_dropped | one C_ref unit left out of the caparray script | lvs:caparray | C_ref 98.2 um2 against 130.9 um2 |
 
-The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator it found a ring of 128.50 um x 187.17 um with 1846 contacts round 126 MOS gates and 64 MIM capacitors, at commit 6bc3dc8 and again in `bash .ci/run` at commit a65b664.
+The ring check (`tools/ring_check.py`, run by `$PYTHON_EXE` at the end of `make signoff`) reads the integrator's GDS with KLayout's Python module. It passes only when the p+ taps with contacts under Metal1 form one closed ring whose hole holds every MOS gate and MIM capacitor of the cell, and when no other substrate tap exists. On the drawn integrator it found a ring of 128.50 um x 187.17 um with 1846 contacts round 126 MOS gates and 64 MIM capacitors, at commit 6bc3dc8 and again in `bash .ci/run` at commit 288e3bc.
 
 The halved tail is planted for the settling row only. With the tail halved the sinks must carry 60 uA instead of 40 uA, and the switched-capacitor CMFB passes the move of their gate voltage to the output common mode one to one, so the common mode sits 55 mV to 72 mV from VCM. On the schematic (`python -m tekal.characterise signoff/modulator.toml loopgain --schematic` on a copy of commit 8e79f75) the loopgain bench then stopped on its 50 mV operating-point check at every corner, while its log read dc_loop_gain_db of 52.5 dB to 57.4 dB. The shift belongs to the faulted design, so the check is not eased, and `ota_tail_halved_gain` stays on `signoff/pending` with these figures.
 
@@ -441,7 +441,7 @@ The loopgain bench took 1.0 s to 2.4 s per corner in `signoff sim`, 30.5 s for a
 
 ### Settle bench across corners
 
-The bench joins OUTP and OUTN to the C_int plates as in the modulator and loads each output with the preamplifier's estimated 30 fF. It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 150 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 150 ns after the edge. The deck alone sets reltol=1e-6. Until commit 7136e45 it also took a 50 ps step and the full 5 mV sweep, which its long form keeps, and since then the form that signoff runs takes KLU, a 200 ps step and the two-stage sweep (the integrator section compares the two at every corner).
+The bench joins OUTP and OUTN to the C_int plates and to the comparator's inputs as in the modulator. The comparator is extracted wherever the integrator is, its latch is held in reset as between firings, its IBIAS comes from an ideal 10 uA source, and D and DB carry 10 fF each. A capacitor in the comparator's place would not show how the preamplifier's first pair loads the outputs after a full-scale step (the preamp section). It starts parked, samples for 15 ns and then holds P2 with S2 (REFPN and REFNP) for 150 ns. Before the transients a DC sweep of a closed `tgate` finds the input where the input switch has its peak on-resistance. The largest step has INP = 2.5 V and INN = 0 V, which moves each output by 0.4 V (thesis eq. 2.54 and 2.62). The weak-switch case puts INP at the peak, so the switch that carries INP in P2 is at its weakest. Each settling time runs from P2's rising edge to the last time the differential output leaves a band of 2^-16 of its step around its value 150 ns after the edge. The deck alone sets reltol=1e-6. Until commit 7136e45 it also took a 50 ps step and the full 5 mV sweep, which its long form keeps, and since then the form that signoff runs takes KLU, a 200 ps step and the two-stage sweep (the integrator section compares the two at every corner).
 
 The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slowest, `signoff sim signoff/modulator.toml settle --corner ss_2v7_125c` on copies of commit 961ad53 read t_settle_ns as follows, with the seconds of each run while five others shared the machine:
 
@@ -459,63 +459,63 @@ The hold was 400 ns until commit f3a12f7. At ss_2v7_125c, where settling is slow
 
 Every shorter hold and coarser setting moved the figure by at most 0.005 ns, far inside 0.2 ns. The deck kept the 50 ps step and reltol=1e-6 and holds for 150 ns, so that a case of up to 110 ns still gives a figure before the 40 ns tail check stops the run, as the minimum-width fault's 67 ns needs.
 
-The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic --jobs 2`, the settle line of `make characterise`, at commit 15dbb5d, with the schematics of every part.
+The figures come from `python -m tekal.characterise signoff/modulator.toml settle --schematic --jobs 2`, the settle line of `make characterise`, at commit 0a71148, with the schematics of every part and of the comparator.
 
 | Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.040 | 2564 | 0.4006 | 21.38 | 0.3087 | 20.18 | 21.38 | 10.7 |
-| tt_2v7_m40c | 1.765 | 2941 | 0.4002 | 20.49 | 0.2534 | 18.68 | 20.49 | 12.0 |
-| tt_2v7_125c | 1.765 | 3485 | 0.4002 | 26.90 | 0.2533 | 25.01 | 26.90 | 9.1 |
-| tt_3v3_m40c | 2.310 | 1988 | 0.4011 | 18.92 | 0.3632 | 18.38 | 18.92 | 10.2 |
-| tt_3v3_125c | 2.325 | 2515 | 0.4010 | 24.22 | 0.3660 | 23.75 | 24.22 | 10.4 |
-| ss_2v7_m40c | 1.700 | 3919 | 0.4001 | 23.88 | 0.2402 | 21.81 | 23.88 | 14.4 |
-| ss_2v7_125c | 1.705 | 4389 | 0.4001 | 31.41 | 0.2412 | 29.31 | 31.41 | 12.3 |
-| ss_3v3_m40c | 2.245 | 2502 | 0.4009 | 21.07 | 0.3499 | 20.33 | 21.07 | 11.1 |
-| ss_3v3_125c | 2.280 | 3097 | 0.4008 | 27.42 | 0.3568 | 26.84 | 27.42 | 9.4 |
-| ff_2v7_m40c | 1.830 | 2265 | 0.4004 | 17.72 | 0.2666 | 16.05 | 17.72 | 9.4 |
-| ff_2v7_125c | 1.815 | 2803 | 0.4004 | 23.08 | 0.2635 | 21.30 | 23.08 | 9.2 |
-| ff_3v3_m40c | 2.370 | 1586 | 0.4014 | 16.72 | 0.3754 | 16.35 | 16.72 | 11.2 |
-| ff_3v3_125c | 2.370 | 2059 | 0.4013 | 21.09 | 0.3753 | 20.74 | 21.09 | 9.6 |
-| sf_2v7_m40c | 1.725 | 2856 | 0.4002 | 20.86 | 0.2454 | 18.98 | 20.86 | 13.7 |
-| sf_2v7_125c | 1.710 | 3397 | 0.4002 | 27.25 | 0.2423 | 25.28 | 27.25 | 10.2 |
-| sf_3v3_m40c | 2.265 | 1879 | 0.4010 | 19.21 | 0.3541 | 18.56 | 19.21 | 13.0 |
-| sf_3v3_125c | 2.270 | 2393 | 0.4009 | 24.61 | 0.3550 | 24.01 | 24.61 | 10.0 |
-| fs_2v7_m40c | 1.805 | 3026 | 0.4003 | 20.11 | 0.2614 | 18.36 | 20.11 | 13.8 |
-| fs_2v7_125c | 1.815 | 3578 | 0.4003 | 26.51 | 0.2634 | 24.69 | 26.51 | 10.8 |
-| fs_3v3_m40c | 2.350 | 2106 | 0.4012 | 18.60 | 0.3712 | 18.16 | 18.60 | 12.9 |
-| fs_3v3_125c | 2.375 | 2652 | 0.4011 | 23.80 | 0.3761 | 23.45 | 23.80 | 12.7 |
+| typical | 2.040 | 2564 | 0.3998 | 20.84 | 0.3078 | 19.66 | 20.84 | 10.7 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.3998 | 19.87 | 0.2528 | 18.14 | 19.87 | 12.2 |
+| tt_2v7_125c | 1.765 | 3485 | 0.3998 | 27.06 | 0.2529 | 25.80 | 27.06 | 7.1 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.3997 | 18.48 | 0.3616 | 17.92 | 18.48 | 9.8 |
+| tt_3v3_125c | 2.325 | 2515 | 0.3998 | 23.96 | 0.3648 | 23.52 | 23.96 | 12.9 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.3998 | 23.13 | 0.2398 | 21.27 | 23.13 | 7.7 |
+| ss_2v7_125c | 1.705 | 4389 | 0.3998 | 31.52 | 0.2409 | 29.69 | 31.52 | 8.5 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.3996 | 20.69 | 0.3486 | 19.94 | 20.69 | 11.4 |
+| ss_3v3_125c | 2.280 | 3097 | 0.3998 | 27.11 | 0.3558 | 26.57 | 27.11 | 6.7 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.3998 | 17.14 | 0.2658 | 15.54 | 17.14 | 8.3 |
+| ff_2v7_125c | 1.815 | 2803 | 0.3998 | 23.73 | 0.2629 | 22.85 | 23.73 | 9.6 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.3997 | 16.20 | 0.3737 | 15.80 | 16.20 | 9.1 |
+| ff_3v3_125c | 2.370 | 2059 | 0.3998 | 20.97 | 0.3738 | 20.66 | 20.97 | 8.9 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.3998 | 20.19 | 0.2449 | 18.40 | 20.19 | 8.5 |
+| sf_2v7_125c | 1.710 | 3398 | 0.3998 | 27.04 | 0.2419 | 25.71 | 27.04 | 6.4 |
+| sf_3v3_m40c | 2.265 | 1880 | 0.3997 | 18.74 | 0.3527 | 18.06 | 18.74 | 9.8 |
+| sf_3v3_125c | 2.270 | 2393 | 0.3998 | 24.15 | 0.3538 | 23.58 | 24.15 | 8.6 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.3998 | 19.55 | 0.2608 | 17.89 | 19.55 | 9.5 |
+| fs_2v7_125c | 1.815 | 3578 | 0.3998 | 27.45 | 0.2629 | 26.05 | 27.45 | 8.5 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.3996 | 18.20 | 0.3696 | 17.74 | 18.20 | 8.9 |
+| fs_3v3_125c | 2.375 | 2652 | 0.3997 | 23.84 | 0.3747 | 23.53 | 23.84 | 9.0 |
 
-The worst settling time is 31.41 ns at ss_2v7_125c, 13.6 ns inside the 45 ns limit. The largest step is 0.4001 V to 0.4014 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. The bench took 9.1 s to 14.4 s per corner, 236 s for all 21 corners with two corners at a time, against the 25 s per run of the run-time budget.
+The worst settling time is 31.52 ns at ss_2v7_125c, 13.5 ns inside the 45 ns limit. The largest step is 0.3996 V to 0.3999 V per side at every corner. The weak-switch case steps by less, since INP is below 2.5 V, and settled faster than the largest step at every corner. The bench took 6.4 s to 12.9 s per corner, 192 s for all 21 corners with two corners at a time, against the 25 s per run of the run-time budget.
 
-With the drawn parts extracted inside the schematic, from `make parts` at commit 15dbb5d, the settling times are as follows.
+With the drawn parts and the comparator extracted inside the schematic, from the settle line of `make parts` at commit 288e3bc, the settling times are as follows.
 
 | Corner | Weakest input (V) | Peak R_on (ohm) | Largest step, per side (V) | Settling (ns) | Weak-switch step, per side (V) | Settling (ns) | t_settle_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.040 | 2564 | 0.4530 | 27.69 | 0.3484 | 26.76 | 27.69 | 13.3 |
-| tt_2v7_m40c | 1.765 | 2941 | 0.4529 | 26.03 | 0.2857 | 24.81 | 26.03 | 13.6 |
-| tt_2v7_125c | 1.765 | 3485 | 0.4525 | 33.99 | 0.2855 | 33.54 | 33.99 | 15.3 |
-| tt_3v3_m40c | 2.310 | 1988 | 0.4533 | 25.28 | 0.4101 | 24.84 | 25.28 | 16.3 |
-| tt_3v3_125c | 2.325 | 2515 | 0.4531 | 31.83 | 0.4133 | 31.44 | 31.83 | 13.6 |
-| ss_2v7_m40c | 1.700 | 3919 | 0.4484 | 29.26 | 0.2683 | 28.52 | 29.26 | 18.4 |
-| ss_2v7_125c | 1.705 | 4389 | 0.4480 | 38.68 | 0.2692 | 38.90 | 38.90 | 12.9 |
-| ss_3v3_m40c | 2.245 | 2502 | 0.4488 | 27.42 | 0.3914 | 26.88 | 27.42 | 14.2 |
-| ss_3v3_125c | 2.280 | 3097 | 0.4486 | 35.46 | 0.3991 | 35.18 | 35.46 | 15.6 |
-| ff_2v7_m40c | 1.830 | 2265 | 0.4583 | 23.17 | 0.3041 | 21.17 | 23.17 | 16.8 |
-| ff_2v7_125c | 1.815 | 2803 | 0.4579 | 29.68 | 0.3003 | 27.79 | 29.68 | 15.2 |
-| ff_3v3_m40c | 2.370 | 1586 | 0.4588 | 22.98 | 0.4288 | 22.54 | 22.98 | 20.8 |
-| ff_3v3_125c | 2.370 | 2059 | 0.4585 | 27.80 | 0.4286 | 27.29 | 27.80 | 16.9 |
-| sf_2v7_m40c | 1.725 | 2856 | 0.4529 | 26.34 | 0.2766 | 25.15 | 26.34 | 25.1 |
-| sf_2v7_125c | 1.710 | 3397 | 0.4525 | 34.34 | 0.2729 | 33.93 | 34.34 | 15.9 |
-| sf_3v3_m40c | 2.265 | 1879 | 0.4533 | 25.51 | 0.3999 | 24.99 | 25.51 | 20.1 |
-| sf_3v3_125c | 2.270 | 2393 | 0.4530 | 32.27 | 0.4008 | 31.83 | 32.27 | 16.8 |
-| fs_2v7_m40c | 1.805 | 3026 | 0.4529 | 25.70 | 0.2948 | 24.43 | 25.70 | 15.6 |
-| fs_2v7_125c | 1.815 | 3578 | 0.4525 | 33.60 | 0.2969 | 33.05 | 33.60 | 13.8 |
-| fs_3v3_m40c | 2.350 | 2106 | 0.4534 | 25.02 | 0.4193 | 24.64 | 25.02 | 14.7 |
-| fs_3v3_125c | 2.375 | 2652 | 0.4531 | 31.32 | 0.4247 | 31.00 | 31.32 | 12.9 |
+| typical | 2.040 | 2564 | 0.4116 | 28.20 | 0.3169 | 27.11 | 28.20 | 9.4 |
+| tt_2v7_m40c | 1.765 | 2941 | 0.4117 | 26.73 | 0.2603 | 25.09 | 26.73 | 9.5 |
+| tt_2v7_125c | 1.765 | 3485 | 0.4113 | 36.08 | 0.2601 | 35.34 | 36.08 | 8.7 |
+| tt_3v3_m40c | 2.310 | 1988 | 0.4117 | 25.02 | 0.3725 | 24.38 | 25.02 | 9.7 |
+| tt_3v3_125c | 2.325 | 2515 | 0.4114 | 32.56 | 0.3754 | 32.20 | 32.56 | 9.2 |
+| ss_2v7_m40c | 1.700 | 3919 | 0.4106 | 29.77 | 0.2464 | 27.92 | 29.77 | 10.5 |
+| ss_2v7_125c | 1.705 | 4389 | 0.4103 | 39.91 | 0.2472 | 38.77 | 39.91 | 10.0 |
+| ss_3v3_m40c | 2.245 | 2502 | 0.4106 | 27.27 | 0.3583 | 26.47 | 27.27 | 10.7 |
+| ss_3v3_125c | 2.280 | 3097 | 0.4103 | 35.71 | 0.3652 | 35.25 | 35.71 | 8.8 |
+| ff_2v7_m40c | 1.830 | 2265 | 0.4129 | 24.22 | 0.2745 | 22.62 | 24.22 | 9.6 |
+| ff_2v7_125c | 1.815 | 2803 | 0.4126 | 33.26 | 0.2712 | 32.74 | 33.26 | 8.2 |
+| ff_3v3_m40c | 2.370 | 1586 | 0.4129 | 22.66 | 0.3861 | 22.17 | 22.66 | 10.6 |
+| ff_3v3_125c | 2.370 | 2059 | 0.4126 | 29.52 | 0.3858 | 29.27 | 29.52 | 9.1 |
+| sf_2v7_m40c | 1.725 | 2856 | 0.4117 | 27.04 | 0.2521 | 25.34 | 27.04 | 14.0 |
+| sf_2v7_125c | 1.710 | 3398 | 0.4113 | 36.00 | 0.2487 | 35.20 | 36.00 | 13.3 |
+| sf_3v3_m40c | 2.265 | 1880 | 0.4117 | 25.28 | 0.3633 | 24.52 | 25.28 | 12.6 |
+| sf_3v3_125c | 2.270 | 2393 | 0.4114 | 32.73 | 0.3640 | 32.24 | 32.73 | 10.3 |
+| fs_2v7_m40c | 1.805 | 3026 | 0.4117 | 26.43 | 0.2686 | 24.84 | 26.43 | 13.3 |
+| fs_2v7_125c | 1.815 | 3578 | 0.4113 | 36.54 | 0.2704 | 35.62 | 36.54 | 9.6 |
+| fs_3v3_m40c | 2.350 | 2106 | 0.4116 | 24.74 | 0.3808 | 24.21 | 24.74 | 10.9 |
+| fs_3v3_125c | 2.375 | 2652 | 0.4114 | 32.47 | 0.3857 | 32.23 | 32.47 | 12.0 |
 
-The worst settling time with the extracted parts is 38.90 ns at ss_2v7_125c, the weak-switch case, 6.1 ns inside the 45 ns limit and 7.5 ns above the schematic's. At that corner alone the weak-switch case is the slower one. The largest step grows to 0.448 V to 0.459 V per side, because the extracted capacitor array carries wiring capacitance between the plates of each capacitor and from the C_int top plates to the C_ref bottom plates (up to 42 fF between CINTN_B and CINTN_T and 27 fF between CINTN_T and CREFN_B), which the noise bench's capacitance runs see as 25 % more C_in and C_ref and 8 % more C_int. A step of 0.458 V per side lies beyond the 0.4 V of thesis eq. 2.54 and 2.62 that the OTA's output swing was sized for. The extracted OTA and CMFB each moved the step by less than 0.001 V in one-part runs at typical. The runs took 12.9 s to 25.1 s each, with four runs sharing an eight-core machine, against the 25 s per run of the budget. The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
+The worst settling time with the extracted parts is 39.91 ns at ss_2v7_125c, 5.1 ns inside the 45 ns limit and 8.4 ns above the schematic's, and the largest step settles last at every corner. The largest step is 0.410 V to 0.413 V per side, against 0.3996 V to 0.3999 V on the schematic, as the extracted capacitor array adds wiring capacitance to each capacitor (the caparray section). The runs took 8.2 s to 14.0 s each, two at a time on an eight-core machine that other runs shared, against the 25 s per run of the budget. The peak on-resistance and its input agree with the switch bench above (4389 ohm at 1.705 V against 4390 ohm at 1.71 V at ss_2v7_125c).
 
-With only the four input switches at the kit's minimum width, 0.30/0.30 um, the weak-switch case becomes the slower one and misses the limit. At ss_2v7_125c the largest step settled in 45.25 ns and the weak-switch case in 66.94 ns, where the narrow switch peaks at 44.4 kOhm at 1.77 V (`signoff sim signoff/modulator.toml settle --corner ss_2v7_125c --schematic` on a copy at commit 367ef9f). This is the `input_switch_min_width` fault, which is planted once the input switches have a cell of their own.
+The `input_switch_min_width` fault shrinks the four input switches to the kit's minimum width, 0.30/0.30 um, and the Faults section of the integrator gives its figures on the drawn integrator.
 
 At ss and -40 C the operating point from zero needed ngspice's transient fallback, which signoff notes as a node that may float. Every node has a DC path in the parked sampling phase, and a `.nodeset` of OUTP, OUTN, SUMP and SUMN at VCM removed the fallback at ss_2v7_m40c and ss_3v3_m40c without moving t_settle_ns by more than 0.002 ns.
 
@@ -700,7 +700,7 @@ A copy of the typical run's deck from that characterisation, with the early-phas
 
 ## preamp
 
-The preamplifier is a chain of four NMOS differential pairs with PMOS diode loads after thesis section 3.3.1 (Fig. 3.8). A diode load sets each stage's output common mode without a common-mode loop, at the price of a low gain per stage, so four stages are needed for the gain of eq. 2.136. Every tail copies IBIAS 1:1 from one diode, so each pair carries 10 uA. Power-down pulls the mirror's gate to VSS, every tail turns off, and the outputs rise towards VDD less a PMOS threshold.
+The preamplifier is a chain of four NMOS differential pairs with PMOS diode loads after thesis section 3.3.1 (Fig. 3.8). A diode load sets each stage's output common mode without a common-mode loop, at the price of a low gain per stage, so four stages are needed for the gain of eq. 2.136. Every tail copies IBIAS 1:1 from one diode, so each pair carries 10 uA. Two sinks from A1P and A1N to VSS copy about 0.6 uA each from the same diode, so that neither first-stage load turns off when the integrator's largest step steers the first pair completely. A load without current drifts towards VDD less a PMOS threshold in weak inversion for far longer than a phase, and the first pair's gate-drain overlap carries that drift into the integrator's outputs, which then settle late (the settle bench's section of the integrator). Power-down pulls the mirror's gate to VSS, every tail turns off, and the outputs rise towards VDD less a PMOS threshold.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -715,7 +715,8 @@ The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The
 | Role | Device | W / L (um) | Fingers |
 |---|---|---|---|
 | stage 1 pair | sg13_hv_nmos | 9.74 / 2 | 2 |
-| stage 1 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
+| stage 1 loads | sg13_hv_pmos | 1.13 / 1.5 | 1 |
+| stage 1 sinks | sg13_hv_nmos | 0.5 / 8 | 1 |
 | stage 2 pair | sg13_hv_nmos | 1.86 / 1 | 1 |
 | stage 2 loads | sg13_hv_pmos | 1.01 / 1.5 | 1 |
 | stage 3 pair | sg13_hv_nmos | 3.77 / 1 | 1 |
@@ -728,12 +729,13 @@ The sizes are those of `design/preamp.toml`, written by `tekal size preamp`. The
 
 | Prediction | tt, 27 C | ss, 125 C |
 |---|---|---|
-| gain | 208 | 244 |
-| fraction of a 100 uV step settled after 30 ns | 0.99994 | 0.99903 |
-| offset sigma, first pair and chain (mV) | 2.25, 3.18 | 2.25, 3.13 |
+| gain | 186 | 218 |
+| fraction of a 100 uV step settled after 30 ns | 0.99995 | 0.99917 |
+| offset sigma, first pair and chain (mV) | 2.25, 3.35 | 2.25, 3.29 |
 | output common mode at 2.7 V (V) | 1.324 | 1.229 |
+| current of each sink (uA) | 0.619 | 0.619 |
 
-The predictions take 11 fF of wiring on every stage output, the first stage's figure after extraction with the 2 um second pair (10.8 fF on A1P and 11.1 fF on A1N at commit 2f9604e), and 5 fF for the latch's input. With the 1 um second pair A1P and A1N carry 9.05 and 9.36 fF (`python -m tekal.pexcaps` on `signoff extract` at commit c0b0fe4). The gain prediction is the ratio of the pairs' gm/ID to the loads' and leaves out the output conductance and the body effect. A first ngspice study of the chain on its own gave 156 at ss, 2.7 V and 125 C, 159 at typical and 126 at sf, 2.7 V and -40 C, which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench still loads each OTA output with 30 fF.
+The predictions take 11 fF of wiring on every stage output, the first stage's figure after extraction with the 2 um second pair (10.8 fF on A1P and 11.1 fF on A1N at commit 2f9604e), and 5 fF for the latch's input. With the 1 um second pair and the sinks, A1P and A1N carry 10.54 and 10.28 fF (`python -m tekal.pexcaps` on `signoff extract` at commit 1e8a320). The gain prediction is the ratio of the pairs' gm to the loads' and leaves out the output conductance and the body effect. The first load carries its sink's current as well, which lowers the first stage's gain from 4.21 to 3.75 at typical. The sinks' current is their W/L over the bias diode's times IBIAS, a long-channel estimate, and ngspice gives 0.558 uA at typical, 0.596 uA at ss, 2.7 V and 125 C and 0.521 uA at ff, 3.3 V and -40 C (`tests/test_preamp_sink.py`). Operating points of the schematic chain on its own, with the input 20 uV either side of balance at 1.25 V, give a gain of 139 at typical, 131 at ss, 2.7 V and 125 C and 117 at sf, 2.7 V and -40 C (ngspice at commit 1e8a320), which is still above the 82 of eq. 2.136. Note that the first pair's gate-source capacitance is about 59 fF (from the model card's oxide thickness), twice the 30 fF that `tekal size ota` assumes for the preamplifier's input. The settle bench therefore loads the OTA outputs with the comparator itself.
 
 ## latch
 
@@ -785,41 +787,41 @@ The comparator joins the preamplifier's outputs to the latch's inputs. It decide
 
 ![comparator layout](images/comparator.png)
 
-The latch is placed transposed beside the preamplifier's output end, with its axis level between OUTP and OUTN, so the two links to its inputs are 2.4 um straight Metal4 runs and mirror images. The cell is 82.5 x 26.7 um (2207 um2 in `make signoff` at commit 7507911, against 3327 um2 for the earlier placement of the latch above the preamplifier at commit 80710a3), 1.29 times the sum of the two cells, and its extraction carries 158 fF of wiring in the same run. LP and LN carry 5.15 and 5.10 fF (0.9 % apart), the latch's OP and ON 3.75 fF each, and the largest coupling to OP is ON at 1.08 fF (`signoff extract signoff/modulator.toml comparator` and `python -m tekal.pexcaps` at commit c0b0fe4). The latch of commit 6f09b07 carried 18.3 fF on OP and 16.5 fF on ON. No output or power-down wire runs beside OP or ON.
+The latch is placed transposed beside the preamplifier's output end, with its axis level between OUTP and OUTN, so the two links to its inputs are 2.4 um straight Metal4 runs and mirror images. The cell is 82.5 x 26.9 um (2220 um2 in `make signoff` at commit 288e3bc with the preamplifier's sinks, against 3327 um2 for the earlier placement of the latch above the preamplifier at commit 80710a3), 1.29 times the sum of the two cells, and its extraction carries 171 fF of wiring in the same run. LP and LN carry 5.16 and 5.11 fF (0.9 % apart) and the latch's OP and ON 3.75 fF each (`signoff extract signoff/modulator.toml comparator` and `python -m tekal.pexcaps` at commit 288e3bc). The largest coupling to OP was ON at 1.08 fF at commit c0b0fe4, before the sinks. The latch of commit 6f09b07 carried 18.3 fF on OP and 16.5 fF on ON. No output or power-down wire runs beside OP or ON.
 
 ![latch layout](images/latch.png) ![preamp layout](images/preamp.png)
 
 ### Comparator bench across corners
 
-The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the extracted comparator's figures from `make signoff` at commit 7507911 (`signoff run signoff/modulator.toml`, eight runs at a time on an eight-core machine). History is the trip point after a decision of 1 less the one after a 0, settled is preamp_settled, and the seconds are taken from each run's folder. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
+The bench is described in the user guide. The inputs are driven through 5611 ohm and loaded with 343.6 fF each, the OTA's closed-loop output resistance 1/(beta gm) and its load without the preamplifier, from the slow-corner prediction of `design/ota.toml`. The table gives the extracted comparator's figures from `make signoff` in `bash .ci/run` on a clean clone of commit 288e3bc, pinned to two cores of an eight-core machine while other runs used the other cores. History is the trip point after a decision of 1 less the one after a 0, settled is preamp_settled, and the seconds are taken from each run's folder. The current includes the 10 uA of IBIAS. In power-down IBIAS still flows, into the power-down switch, and is not counted.
 
 | Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | History (uV) | Kickback (uV) | Settled (%) | Current (uA) | Power-down (nA) | Seconds |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.623 | 0.624 | -0.39 | 2.94 | 99.91 | 51.6 | 0.0018 | 11.8 |
-| tt_2v7_m40c | 0.641 | 0.640 | -0.39 | 2.80 | 99.97 | 50.6 | 0.00004 | 11.6 |
-| tt_2v7_125c | 0.998 | 0.996 | -0.39 | 2.94 | 99.66 | 50.6 | 0.70 | 11.5 |
-| tt_3v3_m40c | 0.456 | 0.454 | -0.39 | 4.17 | 99.97 | 52.4 | 0.0001 | 12.8 |
-| tt_3v3_125c | 0.693 | 0.694 | -1.17 | 3.26 | 99.70 | 52.5 | 0.78 | 11.5 |
-| ss_2v7_m40c | 0.795 | 0.794 | -0.39 | 3.00 | 99.96 | 49.9 | 0.00004 | 12.3 |
-| ss_2v7_125c | 1.206 | 1.203 | +0.39 | 3.19 | 99.59 | 49.4 | 0.25 | 11.9 |
-| ss_3v3_m40c | 0.527 | 0.526 | -0.39 | 3.34 | 99.96 | 51.9 | 0.00006 | 12.8 |
-| ss_3v3_125c | 0.790 | 0.788 | -0.40 | 2.59 | 99.66 | 52.0 | 0.28 | 11.6 |
-| ff_2v7_m40c | 0.533 | 0.535 | -0.39 | 3.19 | 99.97 | 51.2 | 0.0006 | 11.9 |
-| ff_2v7_125c | 0.847 | 0.846 | -0.39 | 2.92 | 99.70 | 51.3 | 2.31 | 11.7 |
-| ff_3v3_m40c | 0.397 | 0.398 | -1.17 | 5.07 | 99.97 | 52.8 | 0.0027 | 11.9 |
-| ff_3v3_125c | 0.618 | 0.614 | -1.17 | 4.05 | 99.72 | 53.0 | 2.60 | 12.1 |
-| sf_2v7_m40c | 0.652 | 0.651 | +0.39 | 2.61 | 99.97 | 50.5 | 0.0001 | 11.6 |
-| sf_2v7_125c | 1.005 | 1.009 | -0.39 | 2.68 | 99.71 | 50.5 | 0.91 | 12.3 |
-| sf_3v3_m40c | 0.462 | 0.463 | -1.17 | 3.85 | 99.97 | 52.3 | 0.0005 | 11.5 |
-| sf_3v3_125c | 0.703 | 0.700 | -1.17 | 2.98 | 99.74 | 52.4 | 1.01 | 11.6 |
-| fs_2v7_m40c | 0.636 | 0.632 | -0.39 | 3.02 | 99.96 | 50.7 | 0.00004 | 11.4 |
-| fs_2v7_125c | 0.991 | 0.987 | -0.39 | 3.20 | 99.61 | 50.7 | 0.75 | 11.5 |
-| fs_3v3_m40c | 0.450 | 0.447 | -0.39 | 4.49 | 99.96 | 52.4 | 0.00006 | 12.5 |
-| fs_3v3_125c | 0.689 | 0.687 | -1.17 | 3.54 | 99.66 | 52.6 | 0.85 | 11.7 |
+| typical | 0.627 | 0.629 | -0.40 | 2.29 | 99.92 | 52.7 | 0.0018 | 11.2 |
+| tt_2v7_m40c | 0.646 | 0.644 | -0.39 | 2.09 | 99.97 | 51.6 | 0.000049 | 14.5 |
+| tt_2v7_125c | 1.006 | 1.005 | -0.39 | 2.23 | 99.68 | 51.8 | 0.70 | 14.4 |
+| tt_3v3_m40c | 0.458 | 0.457 | -1.17 | 3.23 | 99.97 | 53.4 | 0.00013 | 16.5 |
+| tt_3v3_125c | 0.700 | 0.699 | -1.17 | 2.54 | 99.72 | 53.7 | 0.78 | 15.1 |
+| ss_2v7_m40c | 0.800 | 0.799 | -0.39 | 2.28 | 99.97 | 51.0 | 0.000043 | 13.1 |
+| ss_2v7_125c | 1.214 | 1.208 | -0.39 | 2.45 | 99.61 | 50.6 | 0.25 | 14.6 |
+| ss_3v3_m40c | 0.531 | 0.531 | -0.39 | 2.59 | 99.97 | 53.0 | 0.000068 | 15.0 |
+| ss_3v3_125c | 0.796 | 0.795 | -0.39 | 2.02 | 99.68 | 53.2 | 0.28 | 13.3 |
+| ff_2v7_m40c | 0.538 | 0.537 | -0.39 | 2.48 | 99.97 | 52.2 | 0.00063 | 17.1 |
+| ff_2v7_125c | 0.855 | 0.852 | -0.39 | 2.19 | 99.72 | 52.5 | 2.31 | 12.8 |
+| ff_3v3_m40c | 0.400 | 0.400 | -1.18 | 3.92 | 99.98 | 53.9 | 0.0027 | 15.3 |
+| ff_3v3_125c | 0.623 | 0.620 | -1.17 | 3.15 | 99.75 | 54.2 | 2.60 | 16.4 |
+| sf_2v7_m40c | 0.655 | 0.653 | -0.39 | 1.95 | 99.97 | 51.6 | 0.00011 | 14.2 |
+| sf_2v7_125c | 1.016 | 1.014 | -0.39 | 2.04 | 99.73 | 51.7 | 0.91 | 13.3 |
+| sf_3v3_m40c | 0.465 | 0.467 | -1.17 | 2.98 | 99.98 | 53.4 | 0.00052 | 14.5 |
+| sf_3v3_125c | 0.708 | 0.707 | -1.17 | 2.33 | 99.76 | 53.6 | 1.01 | 12.9 |
+| fs_2v7_m40c | 0.639 | 0.637 | -0.39 | 2.29 | 99.97 | 51.7 | 0.000044 | 11.8 |
+| fs_2v7_125c | 0.996 | 0.998 | -0.39 | 2.42 | 99.63 | 51.9 | 0.75 | 12.2 |
+| fs_3v3_m40c | 0.453 | 0.451 | -0.40 | 3.47 | 99.97 | 53.5 | 0.000063 | 12.5 |
+| fs_3v3_125c | 0.694 | 0.693 | -1.17 | 2.76 | 99.68 | 53.8 | 0.85 | 15.3 |
 
-The delay row is met at every corner. The slowest are ss_2v7_125c at 1.206 ns, sf_2v7_125c at 1.009 ns and tt_2v7_125c at 0.998 ns, against the 2 ns limit and the 1.6 ns aimed for, which leaves room for the load that the modulator's reference logic will add to D and DB. The preamplifier settles to at least 99.59 % of a 100 uV step in its 30 ns window at every corner.
+The delay row is met at every corner. The slowest are ss_2v7_125c at 1.214 ns, sf_2v7_125c at 1.016 ns and tt_2v7_125c at 1.006 ns, against the 2 ns limit and the 1.6 ns aimed for, which leaves room for the load that the modulator's reference logic will add to D and DB. The preamplifier settles to at least 99.61 % of a 100 uV step in its 30 ns window at every corner.
 
-Over the 40 seeds at typical in the same run the offset sigma is 3.35 mV with a mean of -0.98 mV, against the 4.5 mV limit and the 3.18 mV that `tekal size preamp` predicts, and the bisection and the DC sweep agree within 0.197 mV on every seed. The slowest seed decided in 0.631 ns, and history lay between -1.18 uV and -0.39 uV.
+Over the 40 seeds at typical in the same run the offset sigma is 3.21 mV with a mean of -0.39 mV, against the 4.5 mV limit and the 3.35 mV that `tekal size preamp` predicts, and the bisection and the DC sweep agree within 0.197 mV on every seed. The slowest seed decided in 0.641 ns, and history lay between -1.18 uV and -0.39 uV.
 
 Each delay period sees its designed overdrive. The first bisection ends in a bracket of 0.85 uV and the second in one of 0.78 uV, so the period that decides 1 fires 12.2 uV plus or minus 0.43 uV above the trip point after a 0, and the period that decides 0 fires 12.2 uV plus or minus 0.39 uV below the trip point after a 1. Both trip points are found with the same approach as their delay period, 100 uV away one period earlier, and the input reaches each level 77 ns before the firing. History stayed within 1.2 uV of zero at every corner and seed, about the two brackets' resolution. On the earlier latch layout it read -6.8 uV at ss_2v7_125c, -15.4 uV at typical and -27.3 uV at ff_3v3_m40c (the long form with `--extracted comparator` on the working tree after commit 5a60d75), and with one trip point for both periods the period that decides 0 went the wrong way at 13 of the 21 corners.
 
@@ -842,33 +844,33 @@ The delay row was brought under its limit in these steps, each on the extracted 
 | 4 | the latch redrawn with OP and ON as short Metal1 runs in a mirrored core (3.75 fF each), the preamplifier's outputs rerouted and its second pair shortened to 1 um | 1.204 at ss_2v7_125c, 1.008 at sf_2v7_125c, 0.997 at tt_2v7_125c (`signoff sim signoff/modulator.toml comparator --samples 0` at commit 191c482) |
 | 5 | the latch placed beside the preamplifier (step 4's cells) | 1.206 at ss_2v7_125c, 1.009 at sf_2v7_125c, 0.998 at tt_2v7_125c (`make signoff` at commit 7507911) |
 
-The comparator bench takes 10.5 s to 15.5 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures, and R9 of `doc/design_review.rst` what was tried.
+The comparator bench took 11.1 s to 20.4 s a run in this run, against 8 s in the budget. The run time section gives the two-core CI figures, and R9 of `doc/design_review.rst` what was tried.
 
-The schematic's figures below come from `signoff sim signoff/modulator.toml comparator --schematic --samples 0` at commit 6804289.
+The schematic's figures below come from `signoff sim signoff/modulator.toml comparator --schematic --samples 0` at commit 0a71148, whose schematics are those of the drawn comparator above. At ff_2v7_125c one trial of the bisection stopped 5.5 ns into its transient with the time step too small at the bias node, so signoff voided the run. A copy of that run's deck with a shunt of 10 aF instead of 1 aF, or with reltol=5e-4, finished, and the extracted comparator finished at every corner and seed.
 
 | Corner | Delay, deciding 1 (ns) | Delay, deciding 0 (ns) | History (uV) | Settled (%) |
 |---|---|---|---|---|
-| typical | 0.695 | 0.693 | -0.39 | 99.97 |
-| tt_2v7_m40c | 0.744 | 0.741 | -0.39 | 99.98 |
-| tt_2v7_125c | 1.144 | 1.144 | -0.39 | 99.88 |
-| tt_3v3_m40c | 0.487 | 0.484 | -1.17 | 99.99 |
-| tt_3v3_125c | 0.757 | 0.752 | -1.17 | 99.90 |
-| ss_2v7_m40c | 0.938 | 0.935 | -0.39 | 99.99 |
-| ss_2v7_125c | 1.393 | 1.389 | -0.39 | 99.87 |
-| ss_3v3_m40c | 0.565 | 0.562 | -0.39 | 99.99 |
-| ss_3v3_125c | 0.861 | 0.857 | -0.39 | 99.89 |
-| ff_2v7_m40c | 0.611 | 0.609 | -0.39 | 99.99 |
-| ff_2v7_125c | 0.964 | 0.962 | -0.39 | 99.89 |
-| ff_3v3_m40c | 0.426 | 0.424 | -1.17 | 99.99 |
-| ff_3v3_125c | 0.673 | 0.668 | -1.17 | 99.90 |
-| sf_2v7_m40c | 0.753 | 0.751 | -0.39 | 99.98 |
-| sf_2v7_125c | 1.155 | 1.152 | -0.39 | 99.91 |
-| sf_3v3_m40c | 0.497 | 0.494 | -1.17 | 99.99 |
-| sf_3v3_125c | 0.766 | 0.760 | -1.17 | 99.92 |
-| fs_2v7_m40c | 0.736 | 0.733 | -0.39 | 99.99 |
-| fs_2v7_125c | 1.136 | 1.135 | -0.39 | 99.86 |
-| fs_3v3_m40c | 0.481 | 0.477 | -1.17 | 99.98 |
-| fs_3v3_125c | 0.751 | 0.748 | -0.39 | 99.88 |
+| typical | 0.701 | 0.698 | -0.39 | 99.97 |
+| tt_2v7_m40c | 0.752 | 0.747 | +0.39 | 99.99 |
+| tt_2v7_125c | 1.154 | 1.153 | -0.39 | 99.89 |
+| tt_3v3_m40c | 0.491 | 0.488 | -1.17 | 99.99 |
+| tt_3v3_125c | 0.763 | 0.759 | -1.17 | 99.91 |
+| ss_2v7_m40c | 0.945 | 0.942 | -0.39 | 99.98 |
+| ss_2v7_125c | 1.405 | 1.400 | -0.39 | 99.88 |
+| ss_3v3_m40c | 0.569 | 0.567 | -0.39 | 99.99 |
+| ss_3v3_125c | 0.868 | 0.864 | -0.39 | 99.90 |
+| ff_2v7_m40c | 0.616 | 0.613 | -0.39 | 99.99 |
+| ff_2v7_125c | run stopped | run stopped | run stopped | run stopped |
+| ff_3v3_m40c | 0.430 | 0.428 | -1.17 | 99.99 |
+| ff_3v3_125c | 0.676 | 0.674 | -1.95 | 99.92 |
+| sf_2v7_m40c | 0.758 | 0.756 | -0.39 | 99.99 |
+| sf_2v7_125c | 1.165 | 1.162 | -0.39 | 99.92 |
+| sf_3v3_m40c | 0.500 | 0.498 | -1.17 | 99.99 |
+| sf_3v3_125c | 0.773 | 0.767 | -1.17 | 99.93 |
+| fs_2v7_m40c | 0.741 | 0.739 | -0.39 | 99.98 |
+| fs_2v7_125c | 1.146 | 1.145 | -0.39 | 99.88 |
+| fs_3v3_m40c | 0.485 | 0.482 | -1.17 | 99.99 |
+| fs_3v3_125c | 0.758 | 0.750 | -1.17 | 99.89 |
 
 The bench integrates with Gear's method and gives every node 1 aF to ground. With the trapezoidal rule, ngspice stopped with its time step too small at the bias node just after a firing at two ff corners of the extracted comparator, and with Gear's method alone in 2 of the 61 runs of `make signoff` at commit 2e6e3c3. With both, none of those 61 runs and none of 56 further seeds stopped. The cause inside the simulator was not found.
 
@@ -876,17 +878,17 @@ The staircase offset is checked against the DC sweep on every run, as above. The
 
 ## Run time
 
-The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit a65b664, pinned to two cores with `taskset -c 0,1` and with an empty HOME, with no other run on the machine. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn cell extracted with wire resistance (`parasitics = "rc"`).
+The table gives the seconds of each bench a run in one named `make signoff` run, that of `bash .ci/run` on a clean clone of commit 288e3bc, pinned to two cores of an eight-core machine with `taskset -c 6,7` and with an empty HOME, while other runs used the other six cores. Each run's seconds are taken from its run folder, from signoff's command file to its last file, the post script's included. The integrator is the drawn cell extracted with wire resistance (`parasitics = "rc"`), and the settle bench carries the extracted comparator on its outputs.
 
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run | Core-minutes, measured | Budget |
 |---|---|---|---|---|---|---|---|
-| settle | 21 | 13.0 (sf_2v7_125c) | 22.8 (typical) | 318 | 25 | | |
-| settle in the two settling faults | 42 | 20.4 (ota_tail_halved_settling) | 45.2 (input_switch_min_width) | 1444 | 25 | 29.4 with the line above | 26 |
-| loopgain | 21 | 6.5 (tt_2v7_125c) | 13.4 (fs_2v7_m40c) | 203 | 3 | 3.4 | 2 |
-| noise | 21 | 12.2 (sf_3v3_125c) | 31.4 (tt_2v7_m40c) | 419 | 25 | 7.0 | 9 |
-| comparator | 61 | 10.1 (typical, seed 39) | 14.1 (typical, seed 6) | 686 | 8 | 11.4 | 8 |
+| settle | 21 | 19.9 (ss_2v7_125c) | 34.3 (ff_2v7_m40c) | 522 | 25 | | |
+| settle in the two settling faults | 42 | 24.0 (input_switch_min_width, typical) | 58.7 (input_switch_min_width, tt_3v3_m40c) | 1937 | 25 | 41.0 with the line above | 26 |
+| loopgain | 21 | 7.2 (sf_2v7_125c) | 14.6 (ff_2v7_m40c) | 219 | 3 | 3.6 | 2 |
+| noise | 21 | 14.1 (ss_2v7_125c) | 34.0 (fs_2v7_m40c) | 472 | 25 | 7.9 | 9 |
+| comparator | 61 | 11.1 (typical, seed 38) | 20.4 (typical, seed 24) | 885 | 8 | 14.8 | 8 |
 
-In the same run the modulator's spec group took 827 s, its five faults 443 s, DRC 14 s, LVS 15 s and extraction 15 s, pytest 193 s for 858 tests, and the whole CI 1517 s against its 3600 s. With the capacitance-only extraction of commit db00cf6 the same CI took 839 s, with settle at 8.0 s to 17.3 s a run, loopgain 0.3 s to 0.9 s and noise 0.6 s to 2.1 s. Wire resistance therefore brings settle, with its fault runs, 3.4 core-minutes over its line and loopgain 1.4 core-minutes over its line, while noise stays inside its line in sum but its -40 C runs at 2.7 V take 25 s to 31 s. The comparator was over its line before, and in this run it took 10.1 s to 14.1 s against 7.6 s to 10.8 s at commit db00cf6, although its deck and cell did not change, so part of every figure here depends on the machine. The four benches take 51 core-minutes together, against the 80 that the budget gives every bench of the release, of which 34 are booked for the benches not built yet. What each bench's time goes into, and what was tried, is in R9 and R11 of `doc/design_review.rst`.
+In the same run the modulator's spec group took 1068 s, its five faults 555 s, DRC 16 s, LVS 14 s and extraction 14 s, pytest 253 s for 868 tests, and the whole CI 1935 s against its 3600 s. In the same CI at commit a65b664, with 30 fF in place of the comparator, settle took 13.0 s to 22.8 s a run and 29.4 core-minutes with its fault runs, so the comparator on the outputs adds about 12 core-minutes, and settle is now 15.0 core-minutes over its line. With the capacitance-only extraction of commit db00cf6 the same CI took 839 s, with settle at 8.0 s to 17.3 s a run, loopgain 0.3 s to 0.9 s and noise 0.6 s to 2.1 s. Loopgain is 1.6 core-minutes over its line, and noise stays inside its line in sum but its -40 C runs at 2.7 V take up to 34 s. The comparator bench's deck did not change and the comparator gained only the two sinks, yet it took 11.1 s to 20.4 s a run against 10.1 s to 14.1 s at commit a65b664, with other runs on the machine this time. The four benches take 67 core-minutes together, against the 80 that the budget gives every bench of the release, of which 34 are booked for the benches not built yet, so the budget does not hold once those benches come unless these are brought back. What each bench's time goes into, and what was tried, is in R9 and R11 of `doc/design_review.rst`.
 
 pytest runs in parallel workers (pytest-xdist), one for each core that the run may use, each test file on one worker, one ngspice thread a worker. The table compares `bash .ci/run` on clean clones pinned to two cores, with an empty HOME and no other run on the machine, before the workers (commit b658bf1) and with them (commit db00cf6).
 
@@ -895,6 +897,7 @@ pytest runs in parallel workers (pytest-xdist), one for each core that the run m
 | b658bf1 | one test at a time | 758 passed, 1 expected failure | 198 s | 411 s | 273 s | 934 s |
 | db00cf6 | two workers | 772 passed, 1 expected failure | 153 s | 405 s | 235 s | 839 s |
 | a65b664 | two workers, integrator with "rc" | 858 passed, 1 expected failure | 193 s | 827 s | 443 s | 1517 s |
+| 288e3bc | two workers, comparator on the settle bench, other runs on the machine | 868 passed, 1 expected failure | 253 s | 1068 s | 555 s | 1935 s |
 
 pytest-xdist's own worker count (`-n auto`) counts every core of the machine, not those that `taskset` leaves, once spicelib brings psutil into the environment. At commit 2cc7993 it started eight workers on the two cores and pytest took 147 s, so the test command counts the cores with `nproc` instead. The gain is smaller than two, and its cause was not studied.
 
