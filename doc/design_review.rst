@@ -73,7 +73,7 @@ Findings R1 to R10 come from the review of the plan, R11 to R14 from the review 
      - At 0.67 ms a time point for the extracted integrator at reltol=1e-6 and a 50 ps step, settle, noise, wakeup, predict and fft with their fault reruns came to 130 to 150 core-minutes against 80.
      - medium
      - The noise bench takes its figure from three .noise runs and three single-point AC runs that measure C_int, C_in and C_ref on the netlist it is given, and its 256-clock transient runs only in the long form, once at typical in ``tests/test_noise_second.py``, as the figure's second simulation. The settle bench holds its integrating phase for 150 ns instead of 400 ns and keeps the 50 ps step and reltol=1e-6, since at ss_2v7_125c every shorter hold and coarser setting tried moved t_settle_ns by at most 0.005 ns (the table in the datasheet's settle section). The integrator is extracted with wire resistance. Its settle deck takes KLU, a 200 ps step and a two-stage sweep (R11), and the loopgain and noise benches start their operating points with gmin stepping (``noopiter``), which cut the noise run at ss_2v7_m40c from 56 s to 21 s, and sweep the loop at ten points a decade to 1 GHz. KLU made the loopgain run slower and the noise run's operating point fail, so neither takes it. The comparator bench holds the staircase of 17 firings, 19 bisection trials of two firings each, the three-firing delay run, a 36 ns settling run and a DC sweep. On copies of extracted runs at commits 16c78c7 and 94444d5, KLU and a 2 ns step limit outside the forced steps each changed the run's time by under 2 %, and trtol = 10 made it 7 % longer, so none was kept. Seeding the first bracket from the DC sweep would save two trials but would tie the two offset methods together, so it was not done. pytest runs in parallel workers, one ngspice thread a worker.
-     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). With "rc", in ``bash .ci/run`` on a clean clone of commit a65b664 pinned to two cores, settle took 13.0 s to 22.8 s a run and 20.4 s to 45.2 s in the two settling faults (29.4 core-minutes against 26), loopgain 6.5 s to 13.4 s (3.4 against 2), noise 12.2 s to 31.4 s (7.0 against 9) and the comparator 10.1 s to 14.1 s (11.4 against 8), and the whole CI 1517 s (the datasheet's Run time section). With the extracted comparator on the settle bench's outputs, in ``bash .ci/run`` on a clean clone of commit 288e3bc pinned to two cores while other runs used the rest of the machine, settle took 19.9 s to 34.3 s a run and 24.0 s to 58.7 s in the two settling faults (41.0 core-minutes against 26), loopgain 3.6 against 2, noise 7.9 against 9, the comparator 14.8 against 8, and the whole CI 1935 s. Settle, loopgain and the comparator are over their lines. Open.
+     - In ``bash .ci/run`` on a clean clone of commit 48e3779 pinned to two cores, settle took 9.2 s to 15.8 s a run against 25 s, loopgain 0.4 s to 1.3 s against 3 s and noise 0.7 s to 2.7 s against 25 s, on the integrator schematic. In ``bash .ci/run`` on a clean clone of commit a4e0999 pinned to two cores (``taskset -c 0,1``, empty HOME), the comparator bench took 11.0 s to 21.9 s a run, 844 s for its 61 runs, against its 8 s line, the modulator's spec group 627 s, its five faults 402 s, pytest 330 s for 759 tests and the whole CI 1430 s wall against its 60 minutes. pytest now runs in one worker a core, and on clean clones pinned to two cores it took 198 s one test at a time (commit b658bf1, whole CI 934 s) and 153 s with two workers (commit db00cf6, whole CI 839 s), where the comparator bench took 7.6 s to 10.8 s a run (the datasheet's Run time section). With "rc", in ``bash .ci/run`` on a clean clone of commit a65b664 pinned to two cores, settle took 13.0 s to 22.8 s a run and 20.4 s to 45.2 s in the two settling faults (29.4 core-minutes against 26), loopgain 6.5 s to 13.4 s (3.4 against 2), noise 12.2 s to 31.4 s (7.0 against 9) and the comparator 10.1 s to 14.1 s (11.4 against 8), and the whole CI 1517 s (the datasheet's Run time section). With the extracted comparator on the settle bench's outputs, in ``bash .ci/run`` on a clean clone of commit 288e3bc pinned to two cores while other runs used the rest of the machine, settle took 19.9 s to 34.3 s a run and 24.0 s to 58.7 s in the two settling faults, whose runs shared the two cores four at a time (25.8 core-minutes against 26 from the cores' busy time), loopgain 3.6 against 2, noise 7.9 against 9, the comparator 14.8 against 8, and the whole CI 1935 s. Loopgain and the comparator are over their lines. Open.
    * - R10
      - The current row left out the switch drivers
      - About 26 clocked gates with 25 fF to 60 fF each need 26 uA to 62 uA at 3.3 V and 12 MHz, which ideal phase sources would supply outside the measured VDD.

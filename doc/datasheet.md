@@ -883,12 +883,12 @@ The table gives the seconds of each bench a run in one named `make signoff` run,
 | Bench | Runs | Seconds a run, least | Most | Sum | Budget a run | Core-minutes, measured | Budget |
 |---|---|---|---|---|---|---|---|
 | settle | 21 | 19.9 (ss_2v7_125c) | 34.3 (ff_2v7_m40c) | 522 | 25 | | |
-| settle in the two settling faults | 42 | 24.0 (input_switch_min_width, typical) | 58.7 (input_switch_min_width, tt_3v3_m40c) | 1937 | 25 | 41.0 with the line above | 26 |
+| settle in the two settling faults | 42 | 24.0 (input_switch_min_width, typical) | 58.7 (input_switch_min_width, tt_3v3_m40c) | 1937, four at a time | 25 | 25.8 with the line above | 26 |
 | loopgain | 21 | 7.2 (sf_2v7_125c) | 14.6 (ff_2v7_m40c) | 219 | 3 | 3.6 | 2 |
 | noise | 21 | 14.1 (ss_2v7_125c) | 34.0 (fs_2v7_m40c) | 472 | 25 | 7.9 | 9 |
 | comparator | 61 | 11.1 (typical, seed 38) | 20.4 (typical, seed 24) | 885 | 8 | 14.8 | 8 |
 
-In the same run the modulator's spec group took 1068 s, its five faults 555 s, DRC 16 s, LVS 14 s and extraction 14 s, pytest 253 s for 868 tests, and the whole CI 1935 s against its 3600 s. In the same CI at commit a65b664, with 30 fF in place of the comparator, settle took 13.0 s to 22.8 s a run and 29.4 core-minutes with its fault runs, so the comparator on the outputs adds about 12 core-minutes, and settle is now 15.0 core-minutes over its line. With the capacitance-only extraction of commit db00cf6 the same CI took 839 s, with settle at 8.0 s to 17.3 s a run, loopgain 0.3 s to 0.9 s and noise 0.6 s to 2.1 s. Loopgain is 1.6 core-minutes over its line, and noise stays inside its line in sum but its -40 C runs at 2.7 V take up to 34 s. The comparator bench's deck did not change and the comparator gained only the two sinks, yet it took 11.1 s to 20.4 s a run against 10.1 s to 14.1 s at commit a65b664, with other runs on the machine this time. The four benches take 67 core-minutes together, against the 80 that the budget gives every bench of the release, of which 34 are booked for the benches not built yet, so the budget does not hold once those benches come unless these are brought back. What each bench's time goes into, and what was tried, is in R9 and R11 of `doc/design_review.rst`.
+In the same run the modulator's spec group took 1068 s, its five faults 555 s, DRC 16 s, LVS 14 s and extraction 14 s, pytest 253 s for 868 tests, and the whole CI 1935 s against its 3600 s. signoff ran the faulted copies' settle runs up to four at a time on the two cores, so each of those runs took about twice its share of a core, and their seconds add up to more than the cores gave. From the run folders' times, the two cores were busy with them for at most 1025 core-seconds (17.1 core-minutes), which with the 8.7 core-minutes of the unfaulted runs puts settle at 25.8 against its line of 26. The spec group's runs never ran more than two at a time, so their sums stand. In the same CI at commit a65b664, with 30 fF in place of the comparator, settle took 13.0 s to 22.8 s a run, and the 29.4 core-minutes given then for settle with its fault runs were summed from the runs' seconds without this correction. With the capacitance-only extraction of commit db00cf6 the same CI took 839 s, with settle at 8.0 s to 17.3 s a run, loopgain 0.3 s to 0.9 s and noise 0.6 s to 2.1 s. Loopgain is 1.6 core-minutes over its line, and noise stays inside its line in sum but its -40 C runs at 2.7 V take up to 34 s. The comparator bench's deck did not change and the comparator gained only the two sinks, yet it took 11.1 s to 20.4 s a run against 10.1 s to 14.1 s at commit a65b664, with other runs on the machine this time. The four benches take 52 core-minutes together, against the 80 that the budget gives every bench of the release, of which 34 are booked for the benches not built yet, so the budget does not hold once those benches come unless these are brought back. What each bench's time goes into, and what was tried, is in R9 and R11 of `doc/design_review.rst`.
 
 pytest runs in parallel workers (pytest-xdist), one for each core that the run may use, each test file on one worker, one ngspice thread a worker. The table compares `bash .ci/run` on clean clones pinned to two cores, with an empty HOME and no other run on the machine, before the workers (commit b658bf1) and with them (commit db00cf6).
 
