@@ -26,7 +26,7 @@ The OTA is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos. `make gmid`
 
 `tekal size ota` works from the budget's targets (`tekal budget`) and the `[ota]` and `[cmfb]` tables of the spec. You choose each signal device's length and gm/ID there. The command finds the load C_O of eq. 2.124 with the CMFB, preamplifier and wiring estimates, sets the tail current from the slew rate and the gm that the OTA's share of the settling time constant needs at the slow corner, and takes each width from the table's ID/W. Every mirror runs at the density of the device it copies. The cascode bias diodes are sized so that each current source keeps its saturation voltage plus `vds_margin_v`. The command refuses a spec whose output swing misses the window of eq. 2.60 and 2.61, whose predictions at ss and 125 C miss the settling time constant, slew rate or the locked loop-gain limit, or whose CMFB has C_S below C_C/4. A width you want to set by hand goes in `[ota.override.<role>]` with `w_um` and a `reason`, and the reason is written into `design/ota.toml`.
 
-`tekal size preamp` sizes the four diode-loaded differential pairs of the preamplifier (thesis section 3.3.1, Fig. 3.8) from the `[preamp]` table of the spec. Every tail copies IBIAS 1:1, so each pair carries `tail_ua`, and you choose each device's length and gm/ID in `[preamp.device.<role>]`. The widths come from the tables at tt and 27 C, and the predictions are made there and at the locked corner named in `corner` (ss_2v7_125c). Each stage's gain is the ratio of the input pair's gm/ID to the load's, and the chain's gain must reach the preamplifier gain of the budget (eq. 2.136). Each stage output has a pole set by its load's gm and the gate capacitance of the next pair, its own load and the wiring estimate, with `c_latch_ff` on the last output. The step response of the four poles must be within `settle_error` of its final value after `window_ns`. The offset sigma comes from the kit's mismatch parameters in `sg13g2_moshv_mismatch.lib`, read at run time. The first input pair may take `offset_share` of the locked offset limit, and the whole chain, with each load referred through its stage's gain and each stage through the gain ahead of it, must stay within the limit. Two sinks from the first stage's outputs to VSS (`[preamp.device.bleed1]`, a fixed W and L) copy IBIAS by their W/L over the bias diode's, a long-channel estimate that `tests/test_preamp_sink.py` checks against ngspice. They keep both first-stage loads conducting when a full-scale step steers the first pair completely, because a load without current drifts towards VDD less a threshold for far longer than a phase, and the first pair's gate-drain overlap carries that drift to the integrator's outputs. Their current adds to the first load's, which is sized for the sum, and to the supply, and their mismatch is referred to the input through their gm over the first pair's. The command refuses a spec that misses any of these at either corner, and it writes the output common mode at the lowest supply and the supply current into `design/preamp.toml`. Note that the gain is the ratio of gm/ID values alone, so it leaves out the output conductance and the body effect and lies above what ngspice gives. A width you want to set by hand goes in `[preamp.override.<role>]` with `w_um` and a `reason`.
+`tekal size preamp` sizes the four diode-loaded differential pairs of the preamplifier (thesis section 3.3.1, Fig. 3.8) from the `[preamp]` table of the spec. Every tail copies IBIAS 1:1, so each pair carries `tail_ua`, and you choose each device's length and gm/ID in `[preamp.device.<role>]`. The widths come from the tables at tt and 27 C, and the predictions are made there and at the locked corner named in `corner` (ss_2v7_125c). Each stage's gain is the ratio of the input pair's gm to the load's, each gm/ID times its current, and the chain's gain must reach the preamplifier gain of the budget (eq. 2.136). Each stage output has a pole set by its load's gm and the gate capacitance of the next pair, its own load and the wiring estimate, with `c_latch_ff` on the last output. The step response of the four poles must be within `settle_error` of its final value after `window_ns`. The offset sigma comes from the kit's mismatch parameters in `sg13g2_moshv_mismatch.lib`, read at run time. The first input pair may take `offset_share` of the locked offset limit, and the whole chain, with each load referred through its stage's gain and each stage through the gain ahead of it, must stay within the limit. Two sinks from the first stage's outputs to VSS (`[preamp.device.bleed1]`, a fixed W and L) copy IBIAS by their W/L over the bias diode's, a long-channel estimate that `tests/test_preamp_sink.py` checks against ngspice. They keep both first-stage loads conducting when a full-scale step steers the first pair completely, because a load without current drifts towards VDD less a threshold for far longer than a phase, and the first pair's gate-drain overlap carries that drift to the integrator's outputs. Their current adds to the first load's, which is sized for the sum, and to the supply, and their mismatch is referred to the input through their gm over the first pair's. The command refuses a spec that misses any of these at either corner, and it writes the output common mode at the lowest supply and the supply current into `design/preamp.toml`. Note that the gain leaves out the output conductance and the body effect and lies above what ngspice gives. A width you want to set by hand goes in `[preamp.override.<role>]` with `w_um` and a `reason`.
 
 `tekal size latch` checks the dynamic latched comparator (thesis section 3.3.2, Fig. 3.10), whose widths you choose in `[latch.device.<role>]`. The command renders `cells/latch.spice.j2` with these sizes and runs one ngspice transient at the locked corner in `[latch]` with the kit's models, composed as `tekal run` composes them. The clock runs at `fs_max_hz` with 0.2 ns edges, and each output carries `load_ff`. The input is the comparator's least input of the budget (1 mV), applied around the slow-corner output common mode in `design/preamp.toml`, or around `input_cm_v` until the preamplifier has been sized. Each measured decision follows one of the opposite sign, so the outputs move. The delay runs from CLK at 50 % to the later of D and DB at 50 %, and the larger of the two directions must not exceed `delay_max_ns` (1.5 ns, inside the locked 2 ns). Both commands also take `--kit`, and a kit other than ihp-sg13g2 stops them with a message and no file.
 
