@@ -44,4 +44,4 @@ def test_sink_current_near_its_estimate(tmp_path, process, vdd, temp):
     for value in (sink_a, sink_b):
         assert abs(value / estimate - 1) <= 0.2
     assert sink_a == pytest.approx(sink_b, rel=1e-6)
-    assert not abs(2 * value / estimate - 1) <= 0.2, "an estimate off by a factor of 2 must be seen"
+    assert not abs(2 * sink_a / estimate - 1) <= 0.2, "an estimate off by a factor of 2 must be seen"

@@ -310,3 +310,13 @@ def test_command_writes_the_committed_sizes(tmp_path):
     assert committed[1] == body
     for role in ("in1", "load1", "in2", "load2", "in3", "load3", "in4", "load4", "tail", "bias", "pd_n", "bleed1"):
         assert role in tomllib.loads(body)["device"], role
+
+
+def test_sink_current_follows_a_bias_diode_set_by_hand(tmp_path):
+    print("a bias diode twice as wide by hand must halve the sinks' estimated current")
+    _, drawn = sized(tmp_path / "drawn")
+    extra = '\n[preamp.override.bias]\nw_um = 4.04\nreason = "wider diode for the test"\n'
+    design, wider = sized(tmp_path / "wider", edited(tmp_path, extra=extra))
+    print(f"  {drawn['currents']['bleed_ua']} uA at 2.02 um, {wider['currents']['bleed_ua']} uA at 4.04 um")
+    close("sink current halved", drawn["currents"]["bleed_ua"] / 2, wider["currents"]["bleed_ua"], 1e-3)
+    assert wider["device"]["bias"]["w_um"] == 4.04

@@ -145,21 +145,23 @@ def size(inputs):
     side_ua = inputs["tail_ua"] / 2
     flows = {**{role: side_ua for role in (*INPUTS, *LOADS)}, "tail": inputs["tail_ua"], "bias": inputs["ibias_ua"]}
 
-    # Bias diode first, whose W/L the sinks copy in proportion, a long-channel estimate
-    bias = roles["bias"]
-    point = typical[NMOS].at(bias["l_um"], bias["gm_id"])
-    bias_w_um, _ = fingers_on_grid(flows["bias"] / point["id_ua_per_um"], inputs["finger_max_um"], bias["ng"])
-    if "bias" in inputs["overrides"]:
-        bias_w_um, _ = fingers_on_grid(inputs["overrides"]["bias"]["w_um"], inputs["finger_max_um"], bias["ng"])
-    sink = roles["bleed1"]
+    def table_width(role):
+        """Width and fingers from the ID/W of the role's chosen gm/ID."""
+        point = typical[SIGNAL[role]].at(roles[role]["l_um"], roles[role]["gm_id"])
+        return fingers_on_grid(flows[role] / point["id_ua_per_um"], inputs["finger_max_um"], roles[role]["ng"])
+
+    # Sinks copy the drawn bias diode by their W/L, a long-channel estimate
+    sink, bias = roles["bleed1"], roles["bias"]
+    override = inputs["overrides"].get("bias")
+    bias_w_um = (fingers_on_grid(override["w_um"], inputs["finger_max_um"], bias["ng"]) if override
+                 else table_width("bias"))[0]
     bleed_ua = flows["bias"] * (sink["w_um"] / sink["l_um"]) / (bias_w_um / bias["l_um"])
     flows["load1"] += bleed_ua
 
     # Widths from the ID/W of each chosen gm/ID
     devices, notes = {}, []
     for role, kind in SIGNAL.items():
-        point = typical[kind].at(roles[role]["l_um"], roles[role]["gm_id"])
-        w_um, fingers = fingers_on_grid(flows[role] / point["id_ua_per_um"], inputs["finger_max_um"], roles[role]["ng"])
+        w_um, fingers = table_width(role)
         devices[role] = Device(role, kind, w_um, roles[role]["l_um"], fingers, flows[role])
     for role, kind in FIXED.items():
         devices[role] = Device(role, kind, roles[role]["w_um"], roles[role]["l_um"], roles[role]["ng"], 0.0)
